@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------
+# build.tcl   Magic batch run: paint one tile, write GDS and LEF
+# ----------------------------------------------------------------
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require hustl
+source [file join $root paint tiles.tcl]
+
+proc fail {message} {
+    puts stderr "paint: $message"
+    quit -noprompt
+    exit 1
+}
+
+foreach name {HUSTL_CELL HUSTL_WIDTHS HUSTL_OUT} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set"
+    }
+}
+set cell   $::env(HUSTL_CELL)
+set out    [file normalize $::env(HUSTL_OUT)]
+set tiles  {hustl_tinv tinv hustl_ginv ginv}
+if {![dict exists $tiles $cell]} {
+    fail "no painter for cell $cell"
+}
+
+if {[catch {
+    set vector [hustl::widths::read $::env(HUSTL_WIDTHS)]
+    set tile [hustl::paint::[dict get $tiles $cell] $vector]
+} message]} {
+    fail $message
+}
+
+# ----------------------------------------------------------------
+# Paint
+# ----------------------------------------------------------------
+drc off
+file mkdir [file join $out mag]
+cd [file join $out mag]
+load $cell -quiet
+select top cell
+erase *
+foreach rect [dict get $tile rects] {
+    lassign $rect layer x0 y0 x1 y1
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+set index 0
+foreach label [dict get $tile labels] {
+    lassign $label name layer x y
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    select area label
+    port make [incr index]
+}
+foreach {name class use} {A input signal S input signal SB input signal Y output signal
+                          VPWR inout power VGND inout ground} {
+    if {$name ni [dict get $tile ports]} continue
+    select clear
+    if {[catch {
+        port $name class $class
+        port $name use $use
+    } message]} {
+        fail "port $name: $message"
+    }
+}
+set width [dict get $tile width]
+set height [dict get $tile height]
+# FIXED_BBOX is read in lambda (0.01 um here), not in internal units
+property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($height * 100)}]"
+
+# ----------------------------------------------------------------
+# DRC
+# ----------------------------------------------------------------
+drc style drc(full)
+drc on
+select top cell
+drc check
+drc catchup
+set errors [drc listall why]
+if {[llength $errors] > 0} {
+    foreach {why boxes} $errors {
+        puts stderr "DRC: $why ([llength $boxes] places, first [lindex $boxes 0])"
+    }
+    fail "$cell has [llength $errors] kinds of DRC error in Magic's full rules"
+}
+
+# ----------------------------------------------------------------
+# Write
+# ----------------------------------------------------------------
+file mkdir [file join $out gds] [file join $out lef]
+save $cell
+gds write [file join $out gds $cell.gds]
+lef write [file join $out lef $cell.lef]
+puts "paint: $cell [format %.3f $width] x [format %.3f $height] um"
+quit -noprompt

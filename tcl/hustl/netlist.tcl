@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------
+# netlist.tcl   schematic netlists at a width vector
+# ----------------------------------------------------------------
+namespace eval hustl::netlist {}
+
+# xschem needs a folder of its own under HOME, or parallel runs exit 1.
+proc hustl::netlist::xschem {cell folder} {
+    set schematic [hustl::path xschem $cell.sch]
+    if {![file exists $schematic]} {
+        error "cell $cell has no schematic $schematic"
+    }
+    file mkdir $folder [file join $::env(HOME) .xschem]
+    set raw [file join $folder $cell.xschem.spice]
+    file delete $raw
+    set command [list xschem -n -s -q -x --rcfile [hustl::path xschem xschemrc] \
+                     --tcl {set undo_type memory; set lvs_netlist 1; set top_subckt 1} \
+                     -o $folder -N [file tail $raw] $schematic]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "xschem failed on $cell: $output"
+    }
+    if {![file exists $raw]} {
+        error "xschem wrote no netlist for $cell: $output"
+    }
+    set handle [open $raw]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.subckt $cell " $text] || ![regexp -line {^\.ends} $text]} {
+        error "xschem netlist of $cell is cut off"
+    }
+    return $text
+}
+
+# Replace each W=<device> by its width; every one must be found.
+proc hustl::netlist::substitute {text vector} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[string match "\*\* sch_path:*" $line]} continue
+        if {[regexp {\sW=([A-Za-z_]\w*)(\s|$)} $line - device]} {
+            if {![dict exists $vector $device]} {
+                error "device $device has no width in the width vector"
+            }
+            regsub {\sW=[A-Za-z_]\w*} $line " W=[dict get $vector $device]" line
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+proc hustl::netlist::schematic {cell vector folder} {
+    set text [substitute [xschem $cell $folder] $vector]
+    set path [file join $folder $cell.spice]
+    set handle [open $path w]
+    puts $handle "* $cell schematic netlist, written by hustl netlist from xschem/$cell.sch"
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}

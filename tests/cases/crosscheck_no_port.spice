@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------
+* crosscheck_no_port.spice   hustl_tinv without its SB port
+* ----------------------------------------------------------------
+.subckt hustl_tinv Y VGND VPWR
++ A S
+XMPA pmid A VPWR VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.00
+XMPSB Y SB pmid VPWR sky130_fd_pr__pfet_01v8 L=0.15 W=1.00
+XMNS Y S nmid VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.65
+XMNA nmid A VGND VGND sky130_fd_pr__nfet_01v8 L=0.15 W=0.65
+.ends
