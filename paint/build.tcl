@@ -89,9 +89,9 @@ if {[llength $errors] > 0} {
 # ----------------------------------------------------------------
 # Write
 # ----------------------------------------------------------------
-file mkdir [file join $out gds] [file join $out lef]
+file mkdir [file join $out gds] [file join $out paint]
 save $cell
 gds write [file join $out gds $cell.gds]
-lef write [file join $out lef $cell.lef]
+lef write [file join $out paint $cell.lef]
 puts "paint: $cell [format %.3f $width] x [format %.3f $height] um"
 quit -noprompt

@@ -164,7 +164,7 @@ proc hustl::paint::frame {tileWidth} {
 proc hustl::paint::railLabels {tileWidth} {
     variable height
     variable tapPitch
-    return [list [list VGND m1 $tapPitch 0.12] [list VPWR m1 $tapPitch [expr {$height - 0.12}]]]
+    return [list [list VPWR m1 $tapPitch [expr {$height - 0.12}]] [list VGND m1 $tapPitch 0.12]]
 }
 
 # ----------------------------------------------------------------

@@ -16,7 +16,7 @@ proc hustl::path {args} {
     return [file join $root {*}$args]
 }
 
-foreach part {widths netlist characterise liberty verilog} {
+foreach part {widths netlist cells characterise liberty verilog} {
     source [file join $hustl::home $part.tcl]
 }
 

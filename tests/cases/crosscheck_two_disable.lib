@@ -73,6 +73,7 @@ library (hustl__tt_025C_1v80) {
                             "0.046, 0.047, 0.048, 0.049, 0.050", \
                             "0.056, 0.057, 0.058, 0.059, 0.060") ;
                 }
+            }
             timing () {
                 related_pin : "S" ;
                 timing_type : three_state_disable ;

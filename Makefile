@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------
+# Makefile   build, characterise and check the hustl library
+# ----------------------------------------------------------------
+SHELL   := /bin/bash
+ROOT    := $(CURDIR)
+CELLS   := hustl_tinv hustl_ginv
+CORNERS := tt ss ff
+WIDTHS  ?= widths/default.tcl
+TCLSH   ?= tclsh
+HUSTL   := $(TCLSH) bin/hustl
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lib_tt := hustl__tt_025C_1v80
+lib_ss := hustl__ss_100C_1v60
+lib_ff := hustl__ff_n40C_1v95
+
+SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
+GDS        := $(CELLS:%=build/gds/%.gds)
+LEFS       := $(CELLS:%=build/lef/%.lef)
+EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
+CHARS      := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/char/$(corner)/$(cell)/$(cell).char))
+LIBS       := $(foreach corner,$(CORNERS),build/lib/$(lib_$(corner)).lib)
+VERILOG    := $(CELLS:%=build/verilog/%.v)
+TCL        := $(wildcard tcl/hustl/*.tcl) bin/hustl
+
+.PHONY: all netlist paint extract characterise views install-views test signoff clean tools
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+# ----------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------
+all: views
+
+views: $(LEFS) $(LIBS) $(VERILOG)
+
+netlist: $(SCHEMATICS)
+paint: $(GDS) $(LEFS)
+extract: $(EXTRACTED)
+characterise: $(CHARS)
+
+build/schematic/%.spice: xschem/%.sch xschem/%.sym $(WIDTHS) $(TCL)
+	$(HUSTL) netlist -widths $(WIDTHS) -out build/schematic $*
+
+build/gds/%.gds build/paint/%.lef: paint/tiles.tcl paint/build.tcl $(WIDTHS) $(TCL)
+	@mkdir -p build/paint
+	HUSTL_CELL=$* HUSTL_WIDTHS=$(ROOT)/$(WIDTHS) HUSTL_OUT=$(ROOT)/build \
+	  $(MAGIC) paint/build.tcl > build/paint/$*.log 2>&1 || { tail -20 build/paint/$*.log; exit 1; }
+	@grep '^paint:' build/paint/$*.log
+
+build/lef/%.lef: build/paint/%.lef bin/hustl
+	@mkdir -p build/lef
+	$(HUSTL) lef $< $@
+
+# signoff extract runs once for every cell, because parallel runs share its folder.
+$(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/hustl.toml
+	signoff extract signoff/hustl.toml $(CELLS)
+
+# One ngspice session for each cell and corner.
+define char_rule
+build/char/$(1)/$(2)/$(2).char: build/extracted/$(2).spice $(TCL)
+	@mkdir -p build/char/$(1)/$(2)
+	$(HUSTL) characterise $(2) $(1) build/extracted/$(2).spice build/char/$(1)/$(2)
+endef
+define lib_rule
+build/lib/$(lib_$(1)).lib: $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).char) $(LEFS)
+	@mkdir -p build/lib
+	$(HUSTL) liberty $(1) $$@ $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).char)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call char_rule,$(corner),$(cell)))))
+$(foreach corner,$(CORNERS),$(eval $(call lib_rule,$(corner))))
+
+build/verilog/%.v: build/lib/$(lib_tt).lib $(TCL)
+	@mkdir -p build/verilog
+	$(HUSTL) verilog $* $< $@
+
+# Copy the built views over the committed ones, before a commit.
+install-views: views
+	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+
+# ----------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------
+test: views
+	$(TCLSH) tests/all.tcl
+
+signoff: views
+	signoff run signoff/hustl.toml
+
+clean:
+	rm -rf build
