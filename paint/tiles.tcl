@@ -52,10 +52,12 @@ proc hustl::paint::width {vector device} {
     return [dict get $vector $device]
 }
 
-# Split a width into the fewest fingers no wider than the row, each on
-# the 0.005 um grid, the first ones taking the remainder.
-proc hustl::paint::fingers {total maximum} {
-    set count [expr {int(ceil($total / $maximum - 1e-9))}]
+# Split a width into fingers no wider than the row, each on the 0.005 um
+# grid, the first ones taking the remainder.
+proc hustl::paint::fingers {total maximum {count 0}} {
+    if {$count == 0} {
+        set count [expr {int(ceil($total / $maximum - 1e-9))}]
+    }
     set units [expr {round($total * 200)}]
     set base  [expr {$units / $count}]
     set extra [expr {$units % $count}]
@@ -168,10 +170,68 @@ proc hustl::paint::railLabels {tileWidth} {
 }
 
 # ----------------------------------------------------------------
+# Fingers
+# ----------------------------------------------------------------
+
+# Finger widths of each device, every device of a tile split into the
+# same count so that the units repeat. A mirrored pair of units shares
+# its output diffusion, so no output track is needed.
+proc hustl::paint::split {cell vector limits most} {
+    set count 1
+    foreach {device maximum} $limits {
+        set value [width $vector $device]
+        set count [expr {max($count, int(ceil($value / $maximum - 1e-9)))}]
+    }
+    if {$count > $most} {
+        error "$cell: a width needs $count fingers and at most $most can be drawn (rows: [join $limits { }] um)"
+    }
+    set widths [dict create]
+    foreach {device maximum} $limits {
+        set value [width $vector $device]
+        set units [expr {round($value * 200)}]
+        if {$count == 2 && $units < 2 * 84} {
+            error "$cell: device $device of $value um can't be split into two fingers of at least 0.42 um"
+        }
+        dict set widths $device [fingers $value $maximum $count]
+    }
+    return [list $count $widths]
+}
+
+# Move a unit's shapes to its place, mirrored about its own centre when asked.
+proc hustl::paint::place {rects offset unitWidth mirrored} {
+    set out {}
+    foreach rect $rects {
+        lassign $rect layer x0 y0 x1 y1
+        if {$mirrored} {
+            lassign [list [expr {$unitWidth - $x1}] [expr {$unitWidth - $x0}]] x0 x1
+        }
+        lappend out [list $layer [round5 [expr {$x0 + $offset}]] $y0 [round5 [expr {$x1 + $offset}]] $y1]
+    }
+    return $out
+}
+
+# A horizontal met1 track joining contacts placed on li at the given x.
+proc hustl::paint::track {xs yMiddle} {
+    variable contact
+    variable metalEnclose
+    set rects {}
+    set y0 [round5 [expr {$yMiddle - $contact / 2.0}]]
+    set y1 [expr {$y0 + $contact}]
+    foreach x $xs {
+        lappend rects [list mcon $x $y0 [expr {$x + $contact}] $y1]
+    }
+    set left [expr {[tcl::mathfunc::min {*}$xs] - $metalEnclose}]
+    set right [expr {[tcl::mathfunc::max {*}$xs] + $contact + $metalEnclose}]
+    lappend rects [list m1 $left [expr {$y0 - 0.03}] $right [expr {$y1 + 0.03}]]
+    return $rects
+}
+
+# ----------------------------------------------------------------
 # hustl_tinv
 # ----------------------------------------------------------------
-proc hustl::paint::tinv {vector} {
-    variable height
+
+# Supply contacts on the left, output contacts on the right.
+proc hustl::paint::tinvUnit {mna mns mpa mpsb} {
     variable nRowBottom
     variable pRowTop
     variable contact
@@ -181,18 +241,7 @@ proc hustl::paint::tinv {vector} {
     variable padToPdiff
     variable padHeight
 
-    set tileWidth 1.38
-    set mna  [width $vector tinv_mna]
-    set mns  [width $vector tinv_mns]
-    set mpa  [width $vector tinv_mpa]
-    set mpsb [width $vector tinv_mpsb]
-    foreach {device value maximum} [list tinv_mna $mna 0.65 tinv_mns $mns 0.65 tinv_mpa $mpa 1.00 tinv_mpsb $mpsb 1.00] {
-        if {$value > $maximum + 1e-9} {
-            error "device $device: width $value um is wider than its row ($maximum um); fingers of hustl_tinv are not drawn yet"
-        }
-    }
-
-    # columns along x
+    set unitWidth 1.38
     set supplyX 0.125
     set gateA   {0.35 0.50}
     set split   0.71
@@ -204,21 +253,25 @@ proc hustl::paint::tinv {vector} {
     set pBottomA [expr {$pRowTop - $mpa}]
     set pBottomS [expr {$pRowTop - $mpsb}]
 
-    set rects [frame $tileWidth]
+    # Diffusion, each device at its own width. The step between the two
+    # widths sits 0.25 um past the wider gate, as poly.7 asks on that side.
+    set nSplit [expr {$mna >= $mns ? 0.75 : 0.67}]
+    set pSplit [expr {$mpa >= $mpsb ? 0.75 : 0.67}]
+    set rects {}
+    lappend rects [list ndiff 0 $nRowBottom $nSplit $nTopA]
+    lappend rects [list ndiff $nSplit $nRowBottom $unitWidth $nTopS]
+    lappend rects [list pdiff 0 $pBottomA $pSplit $pRowTop]
+    lappend rects [list pdiff $pSplit $pBottomS $unitWidth $pRowTop]
 
-    # diffusion, each device at its own width
-    lappend rects [list ndiff 0 $nRowBottom $split $nTopA]
-    lappend rects [list ndiff $split $nRowBottom $tileWidth $nTopS]
-    lappend rects [list pdiff 0 $pBottomA $split $pRowTop]
-    lappend rects [list pdiff $split $pBottomS $tileWidth $pRowTop]
-
-    # gates and their contact pads
-    set sPad [list [expr {$nTopS + $padToDiff}] [expr {$nTopS + $padToDiff + $padHeight}]]
-    set sbPad [list [expr {$pBottomS - $padToPdiff - $padHeight}] [expr {$pBottomS - $padToPdiff}]]
+    # gates and their contact pads, clear of the taller diffusion
+    set nTop [expr {max($nTopA, $nTopS)}]
+    set pBottom [expr {min($pBottomA, $pBottomS)}]
+    set sPad [list [expr {$nTop + $padToDiff}] [expr {$nTop + $padToDiff + $padHeight}]]
+    set sbPad [list [expr {$pBottom - $padToPdiff - $padHeight}] [expr {$pBottom - $padToPdiff}]]
     if {[lindex $sbPad 0] - [lindex $sPad 1] < $polyGap - 1e-9} {
-        error "hustl_tinv: rows of tinv_mns $mns um and tinv_mpsb $mpsb um leave no room for the S and SB contacts"
+        error "hustl_tinv: rows of $mna and $mns um (tinv_mna, tinv_mns) and of $mpa and $mpsb um (tinv_mpa, tinv_mpsb) leave no room for the S and SB contacts"
     }
-    set aMiddle [padMiddle $nTopA $pBottomA]
+    set aMiddle [padMiddle $nTop $pBottom]
     set aPad [list [expr {$aMiddle - $padHeight / 2.0}] [expr {$aMiddle + $padHeight / 2.0}]]
 
     lassign $gateA ax0 ax1
@@ -230,9 +283,8 @@ proc hustl::paint::tinv {vector} {
     lappend rects [list poly $sx0 [lindex $sbPad 0] $sx1 [expr {$pRowTop + $polyEndcap}]]
     lappend rects [list poly $split [lindex $sbPad 0] $sx1 [lindex $sbPad 1]]
 
-    set pads [list A 0.28 $aPad S 0.76 $sPad SB 0.76 $sbPad]
     set labels {}
-    foreach {name x0 span} $pads {
+    foreach {name x0 span} [list A 0.28 $aPad S 0.76 $sPad SB 0.76 $sbPad] {
         lassign $span y0 y1
         set cy0 [round5 [expr {($y0 + $y1 - $contact) / 2.0}]]
         lappend rects [list pc $x0 $cy0 [expr {$x0 + $contact}] [expr {$cy0 + $contact}]]
@@ -244,7 +296,7 @@ proc hustl::paint::tinv {vector} {
     set contacts [contactColumn $supplyX $nRowBottom $nTopA ndiffc]
     lappend rects {*}$contacts [strap $supplyX $contacts 0]
     set contacts [contactColumn $supplyX $pBottomA $pRowTop pdiffc]
-    lappend rects {*}$contacts [strap $supplyX $contacts "" $height]
+    lappend rects {*}$contacts [strap $supplyX $contacts "" [set ::hustl::paint::height]]
 
     # output contacts and strap
     set contacts [concat [contactColumn $outputX $nRowBottom $nTopS ndiffc] \
@@ -252,40 +304,46 @@ proc hustl::paint::tinv {vector} {
     lappend rects {*}$contacts [strap $outputX $contacts]
     lappend labels [list Y li [expr {$outputX + $contact / 2.0}] [round5 [expr {($nTopS + $pBottomS) / 2.0}]]]
 
-    lappend labels {*}[railLabels $tileWidth]
+    return [dict create width $unitWidth rects $rects labels $labels]
+}
+
+# The two stacks of a second finger would each have their own middle
+# node, which the schematic does not have, so hustl_tinv is one finger.
+proc hustl::paint::tinv {vector} {
+    variable height
+
+    lassign [split hustl_tinv $vector {tinv_mna 0.65 tinv_mns 0.65 tinv_mpa 1.00 tinv_mpsb 1.00} 1] count widths
+    set unit [tinvUnit {*}[lmap device {tinv_mna tinv_mns tinv_mpa tinv_mpsb} {dict get $widths $device}]]
+    set tileWidth [dict get $unit width]
+    set rects [concat [frame $tileWidth] [dict get $unit rects]]
+    set labels [concat [dict get $unit labels] [railLabels $tileWidth]]
     return [dict create cell hustl_tinv width $tileWidth height $height rects $rects labels $labels \
-                ports {A S SB Y VPWR VGND}]
+                fingers $count ports {A S SB Y VPWR VGND}]
 }
 
 # ----------------------------------------------------------------
 # hustl_ginv
 # ----------------------------------------------------------------
-proc hustl::paint::ginv {vector} {
-    variable height
+
+# One unit; the output diffusion reaches the right edge only when a
+# mirrored unit shares it.
+proc hustl::paint::ginvUnit {mn mp shared} {
     variable nRowBottom
     variable pRowTop
     variable contact
     variable polyEndcap
     variable padHeight
 
-    set tileWidth 0.92
-    set mn [width $vector ginv_mn]
-    set mp [width $vector ginv_mp]
-    foreach {device value maximum} [list ginv_mn $mn 0.99 ginv_mp $mp 1.28] {
-        if {$value > $maximum + 1e-9} {
-            error "device $device: width $value um is wider than its row ($maximum um); fingers of hustl_ginv are not drawn yet"
-        }
-    }
-
+    set unitWidth 0.92
     set supplyX 0.125
     set gate    {0.35 0.50}
     set outputX 0.555
-    set diffRight 0.785
+    set diffRight [expr {$shared ? $unitWidth : 0.785}]
 
     set nTop [expr {$nRowBottom + $mn}]
     set pBottom [expr {$pRowTop - $mp}]
 
-    set rects [frame $tileWidth]
+    set rects {}
     lappend rects [list ndiff 0 $nRowBottom $diffRight $nTop]
     lappend rects [list pdiff 0 $pBottom $diffRight $pRowTop]
 
@@ -302,14 +360,54 @@ proc hustl::paint::ginv {vector} {
     set contacts [contactColumn $supplyX $nRowBottom $nTop ndiffc]
     lappend rects {*}$contacts [strap $supplyX $contacts 0]
     set contacts [contactColumn $supplyX $pBottom $pRowTop pdiffc]
-    lappend rects {*}$contacts [strap $supplyX $contacts "" $height]
+    lappend rects {*}$contacts [strap $supplyX $contacts "" [set ::hustl::paint::height]]
 
     set contacts [concat [contactColumn $outputX $nRowBottom $nTop ndiffc] \
                       [contactColumn $outputX $pBottom $pRowTop pdiffc]]
     lappend rects {*}$contacts [strap $outputX $contacts]
     lappend labels [list Y li [expr {$outputX + $contact / 2.0}] $middle]
+    return [dict create width $unitWidth rects $rects labels $labels middle $middle gateX 0.155 outputX $outputX]
+}
 
+proc hustl::paint::ginv {vector} {
+    variable height
+    variable contact
+    variable padHeight
+
+    lassign [split hustl_ginv $vector {ginv_mn 0.99 ginv_mp 1.28} 2] count widths
+    set shared [expr {$count == 2}]
+    set rects {}
+    set xs {}
+    for {set index 0} {$index < $count} {incr index} {
+        set unit [ginvUnit [lindex [dict get $widths ginv_mn] $index] [lindex [dict get $widths ginv_mp] $index] $shared]
+        set unitWidth [dict get $unit width]
+        set mirrored [expr {$index % 2}]
+        set offset [expr {$index * $unitWidth}]
+        lappend rects {*}[place [dict get $unit rects] $offset $unitWidth $mirrored]
+        if {$index == 0} {
+            set labels [dict get $unit labels]
+            set first $unit
+        }
+        set x [dict get $unit gateX]
+        if {$mirrored} {
+            set x [expr {$unitWidth - $x - $contact}]
+        }
+        lappend xs [round5 [expr {$x + $offset}]]
+        lappend middles [dict get $unit middle]
+    }
+    set tileWidth [expr {$count * $unitWidth}]
+
+    # a mirrored pair: outputs bridged on li, inputs joined on met1
+    if {$count == 2} {
+        set outputX [dict get $first outputX]
+        set bridgeY [expr {[tcl::mathfunc::max {*}$middles] + 0.4}]
+        lappend rects [list li $outputX [expr {$bridgeY - $padHeight / 2.0}] \
+                           [expr {$tileWidth - $outputX}] [expr {$bridgeY + $padHeight / 2.0}]]
+        lappend rects {*}[track $xs [tcl::mathfunc::max {*}$middles]]
+    }
+
+    set rects [concat [frame $tileWidth] $rects]
     lappend labels {*}[railLabels $tileWidth]
     return [dict create cell hustl_ginv width $tileWidth height $height rects $rects labels $labels \
-                ports {A Y VPWR VGND}]
+                fingers $count ports {A Y VPWR VGND}]
 }

@@ -1,0 +1,216 @@
+..
+   ----------------------------------------------------------------
+   design_review.rst   review findings, fixes and their coverage
+   ----------------------------------------------------------------
+
+====================
+HUSTL design review
+====================
+
+1. Scope
+========
+
+HUSTL builds one bit slice of a superscalar operand stack in sky130A, with
+eight elements that are each a ganged tri-state inverter multiplexer, a tag
+MUX2 and an active-low D latch. Only hustl_tinv and hustl_ginv are built so
+far. This document keeps the review findings on "HUSTL architecture" with the
+fix adopted and the test or run that covers each one. A part not built yet
+has a row in ``signoff/pending`` under the key given here.
+
+2. Findings of the design review
+================================
+
+The findings of "Design review of the architecture" (Sections 1 and 2) are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - R1
+     - hustl_slice has 87 inputs under a one-hot ``legal`` rule, so no
+       random vector is legal and the logic check stops.
+     - high
+     - Explicit ``vectors`` on both slice cells.
+     - Not built yet, pending rows ``hustl_slice:cell`` and
+       ``hustl_slice_x2:cell``.
+   * - R2
+     - Signoff never moves the four pins of a select change, so select
+       arcs, the disable arcs of hustl_tinv and the S/SB skew window go
+       unsimulated.
+     - high
+     - Multiplexer ``vectors``, the select bench and a second simulation of
+       one arc per cell.
+     - hustl_tinv: the disable cross-check of Section 4. Multiplexers not
+       built yet, pending rows ``bench:select`` and ``test:select_arc``.
+   * - R3
+     - Ganged einvp_1 outputs fail synthesis in the flow, which always
+       repairs the design.
+     - high
+     - Yosys skipped, repair off, instance check of the final netlist.
+     - Not built yet, pending row ``kit:build``.
+   * - R4
+     - One deck cannot take both builds, and a spec limit cannot come from
+       another run.
+     - high
+     - One wrapper, the bound in ``kit/bound.csv``, a 2 percent drift test.
+     - Not built yet, pending rows ``kit:bound`` and ``test:bound_drift``.
+   * - R5
+     - The loop chose at tt on its own extraction, so its point could fail
+       at ss or ff.
+     - high
+     - ``signoff extract`` per point, confirmation at ss and ff.
+     - Not built yet, pending rows ``loop:sweep`` and
+       ``test:extraction_agreement``.
+   * - R6
+     - Mirrored bits merge their control columns, so per-bit control ports
+       fail LVS.
+     - medium
+     - One set of control ports in the two-bit cell.
+     - Not built yet, pending row ``hustl_slice_x2:cell``.
+   * - R7
+     - One ngspice process per point spends about seven core-hours loading
+       models.
+     - high
+     - One ngspice session per cell and corner, bisection by count.
+     - The characterisation stage time recorded at each landing under
+       ``taskset -c 0,1``.
+   * - R8
+     - The first budget put CI at about 86 minutes against 60.
+     - high
+     - Short ``vectors``, measured ``step_ns``, studies outside CI.
+     - The stage times recorded at each landing. Slice terms pending with
+       ``hustl_slice:cell``.
+   * - R9
+     - With every output on an edge lane, six lanes cross some cut and no
+       met3 track is spare.
+     - medium
+     - Only Q0, Q6 and Q7 are ports, and e7 is mirrored.
+     - Not built yet, pending row ``hustl_slice:cell``.
+   * - R10
+     - Open latches in a push or swap move data two places with a long
+       pulse or miss the write with a short one.
+     - high
+     - A stated pulse window and a race bench at both ends of it.
+     - Not built yet, pending row ``bench:race``.
+   * - R11
+     - A tool error was recorded as a rejected point and never retried.
+     - medium
+     - Errors exit non-zero and rerun on resume. The loop fails when no
+       point holds.
+     - Not built yet, pending row ``loop:sweep``.
+   * - R12
+     - The corner table claimed RC corners that signoff does not make.
+     - low
+     - Wire R and C are nominal at every corner.
+     - None needed.
+   * - R13
+     - Select energy counted the column drivers, two more chains on the
+       hustl build.
+     - low
+     - Drivers counted on neither build.
+     - Not built yet, pending rows ``bench:slice:energy_select_fj`` and
+       ``test:energy_hand``.
+   * - R14
+     - The floorplan step removed 61 of 70 kit-build instances.
+     - high
+     - ``set_dont_touch`` on every instance.
+     - Not built yet, pending row ``kit:build``.
+   * - R15
+     - The platform power grid has no room for met4 straps on the kit core.
+     - high
+     - The kit build's own PDN script.
+     - Not built yet, pending row ``kit:build``.
+   * - R16
+     - Widths in SI units find no bin in the combined models.
+     - high
+     - The ``ngspice()`` extract style, widths in microns.
+     - The cells run on the ``signoff extract`` netlist, in microns, as in
+       Section 4. The project's own script is pending with ``kit:build``.
+   * - R17
+     - Resistance took the kit fo5 bench from about 80 s to 5 minutes for
+       8 percent in delay.
+     - high
+     - Capacitance-only extraction, resistance study outside CI.
+     - Cells are extracted with capacitance only. Study pending row
+       ``study:resistance``.
+
+3. Second review
+================
+
+The five cases of the second review of the plan are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule adopted
+     - Status
+   * - 1
+     - Skew between GATE_N columns keeps both latches open longer than the
+       pulse, so a legal pulse moves data two places.
+     - high
+     - The datasheet states a maximum GATE_N skew. The race bench runs the
+       longest pulse with the receiving GATE_N late by it, both ways for the
+       swap.
+     - Not built yet, pending row ``review2:case1``.
+   * - 2
+     - The loop confirms only delay, so a point that races, fails to write
+       or fails DRC can be chosen.
+     - high
+     - Confirmation runs DRC, the race bench and the select bench on each
+       candidate in area order. A failure rejects the point.
+     - Not built yet, pending row ``review2:case2``.
+   * - 3
+     - The VGND seam between bits is in no signed-off cell, so a shape near
+       that edge passes alone and fails against its mirror.
+     - high
+     - Every shape near the VGND and VPWR edges keeps at least half of each
+       spacing rule from the edge, so a tile mirrored about either edge is
+       legal. This holds for the tiles drawn now.
+     - No check of the rule runs yet. The signed-off VGND seam arrives with
+       hustl_slice_x2, pending row ``review2:case3``.
+   * - 4
+     - With specify blocks off, the zero-delay slice model passes MF through
+       two elements in a push and oscillates in a swap.
+     - medium
+     - Each latch output gets a procedural transport delay longer than the
+       longest pulse, outside any specify block. Push and swap are tested
+       with specify off.
+     - Not built yet, pending row ``review2:case4``.
+   * - 5
+     - The latch Liberty has no minimum GATE_N pulse width, so a pulse too
+       short to write passes STA.
+     - high
+     - The shortest GATE_N low pulse that writes each value is measured at
+       every corner. The larger becomes ``min_pulse_width_low`` and a
+       ``$width`` check.
+     - Not built yet, pending row ``review2:case5``.
+
+4. Disable arc cross-check
+==========================
+
+Signoff does not simulate the three_state_disable arcs of hustl_tinv, so
+``tests/disable_crosscheck.test`` simulates the arc from S to Y again with a
+deck written apart from the characteriser (``benches/tinv_disable.tcl``). It
+runs the extracted netlist at tt at the middle point of the typical Liberty's
+table, the third value of index_1 and of index_2. S falls while SB rises on
+straight ramps whose 20 to 80 percent time is index_1. Y carries index_2 to
+VGND and 50 kohm to the rail opposite its driven level. cell_rise starts with
+Y driven low (A = 1) and cell_fall with Y driven high (A = 0). Each delay
+runs from S at 50 percent of VDD to Y moving 0.1 VDD from its level before the
+edge.
+
+Each Liberty value must lie within 10 percent of the simulated one. A table
+with swapped edges would pass both comparisons if the simulated edges lay
+within 10 percent of each other, so the suite also requires them to differ by
+more than that. A missing netlist or Liberty fails the suite.
