@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+set ::env(HUSTL_ROOT) $root
 
 # listed misses
 set misses {}

@@ -1,0 +1,7 @@
+# tinv_mna just under the minimum width
+tinv_mna   0.415
+tinv_mns   0.42
+tinv_mpa   0.42
+tinv_mpsb  0.42
+ginv_mn    0.42
+ginv_mp    0.42

@@ -1,0 +1,4 @@
+# an unbalanced brace
+tinv_mna   0.42
+tinv_mns   {0.42
+tinv_mpa   0.42

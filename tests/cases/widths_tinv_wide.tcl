@@ -1,0 +1,7 @@
+# tri-state inverter wider than its row
+tinv_mna   0.70
+tinv_mns   0.42
+tinv_mpa   0.42
+tinv_mpsb  0.42
+ginv_mn    0.42
+ginv_mp    0.42

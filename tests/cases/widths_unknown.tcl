@@ -1,0 +1,8 @@
+# a device that no schematic has
+tinv_mna   0.42
+tinv_mns   0.42
+tinv_mpa   0.42
+tinv_mpsb  0.42
+ginv_mn    0.42
+ginv_mp    0.42
+latch_mn   0.42

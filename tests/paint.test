@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------
+# paint.test   tile geometry from width vectors
+# ----------------------------------------------------------------
+package require tcltest 2.5
+namespace import tcltest::*
+lappend auto_path [file join $::env(HUSTL_ROOT) tcl]
+package require hustl
+source [file join $::env(HUSTL_ROOT) paint tiles.tcl]
+
+set cases [file join $::env(HUSTL_ROOT) tests cases]
+proc vector {name} {
+    hustl::widths::read [file join $::cases widths_$name.tcl]
+}
+
+# Heights of the diffusion pieces of one layer, left to right.
+proc heights {tile layer} {
+    set pieces {}
+    foreach rect [dict get $tile rects] {
+        lassign $rect kind x0 y0 x1 y1
+        if {$kind eq $layer} {
+            lappend pieces [list $x0 [format %.3f [expr {$y1 - $y0}]]]
+        }
+    }
+    return [lmap piece [lsort -real -index 0 $pieces] {lindex $piece 1}]
+}
+
+# ----------------------------------------------------------------
+# Each device at its own width
+# ----------------------------------------------------------------
+test paint-tinv-widths {the tinv rows take A-side then S-side widths} -body {
+    set tile [hustl::paint::tinv [vector distinct]]
+    list [heights $tile ndiff] [heights $tile pdiff]
+} -result {{0.450 0.600} {0.700 0.950}}
+
+test paint-ginv-widths {the ginv rows take their own widths} -body {
+    set tile [hustl::paint::ginv [vector distinct]]
+    list [heights $tile ndiff] [heights $tile pdiff]
+} -result {0.550 0.850}
+
+test paint-grid {every tile is a whole number of tracks and 4.08 um tall} -body {
+    set sizes {}
+    foreach kind {tinv ginv} {
+        set tile [hustl::paint::$kind [vector distinct]]
+        set tracks [expr {[dict get $tile width] / 0.46}]
+        lappend sizes [expr {abs($tracks - round($tracks)) < 1e-9}] [dict get $tile height]
+    }
+    set sizes
+} -result {1 4.08 1 4.08}
+
+test paint-edges {nothing but wells and implant-free layers cross the tile edges} -body {
+    set outside {}
+    foreach kind {tinv ginv} {
+        set tile [hustl::paint::$kind [vector distinct]]
+        foreach rect [dict get $tile rects] {
+            lassign $rect layer x0 y0 x1 y1
+            if {$layer ne "nwell" && ($x0 < -1e-9 || $y0 < -1e-9 || $x1 > [dict get $tile width] + 1e-9 || $y1 > 4.08 + 1e-9)} {
+                lappend outside $kind $rect
+            }
+        }
+    }
+    set outside
+} -result {}
+
+# ----------------------------------------------------------------
+# Fingers
+# ----------------------------------------------------------------
+test paint-fingers-split {a width splits on the grid, remainder first} -body {
+    list [hustl::paint::fingers 1.305 0.99] [hustl::paint::fingers 0.99 0.99] [hustl::paint::fingers 0.995 0.99]
+} -result {{0.655 0.65} 0.99 {0.5 0.495}}
+
+test paint-ginv-two {a wide ginv is two mirrored fingers} -body {
+    set tile [hustl::paint::ginv [vector two_fingers]]
+    list [dict get $tile fingers] [dict get $tile width] [heights $tile ndiff] [heights $tile pdiff]
+} -result {2 1.84 {0.750 0.750} {1.000 1.000}}
+
+test paint-tinv-wide {a tinv wider than its row is refused, naming the rows} -body {
+    hustl::paint::tinv [vector tinv_wide]
+} -returnCodes error -match glob -result {*hustl_tinv: a width needs 2 fingers and at most 1 can be drawn*}
+
+test paint-missing {a vector without the device fails} -body {
+    hustl::paint::tinv {tinv_mna 0.42}
+} -returnCodes error -match glob -result {*tinv_mns has no width*}
+
+cleanupTests
