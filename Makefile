@@ -21,7 +21,11 @@ EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 CHARS      := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/char/$(corner)/$(cell)/$(cell).char))
 LIBS       := $(foreach corner,$(CORNERS),build/lib/$(lib_$(corner)).lib)
 VERILOG    := $(CELLS:%=build/verilog/%.v)
-TCL        := $(wildcard tcl/hustl/*.tcl) bin/hustl
+BASE       := tcl/hustl/hustl.tcl tcl/hustl/widths.tcl bin/hustl
+NETLIST_TCL:= $(BASE) tcl/hustl/netlist.tcl
+CHAR_TCL   := $(BASE) tcl/hustl/characterise.tcl tcl/hustl/cells.tcl
+LIB_TCL    := $(BASE) tcl/hustl/liberty.tcl tcl/hustl/cells.tcl
+VERILOG_TCL:= $(BASE) tcl/hustl/verilog.tcl tcl/hustl/cells.tcl
 
 .PHONY: all netlist paint extract characterise views install-views test signoff clean tools
 .DELETE_ON_ERROR:
@@ -39,10 +43,10 @@ paint: $(GDS) $(LEFS)
 extract: $(EXTRACTED)
 characterise: $(CHARS)
 
-build/schematic/%.spice: xschem/%.sch xschem/%.sym $(WIDTHS) $(TCL)
+build/schematic/%.spice: xschem/%.sch xschem/%.sym $(WIDTHS) $(NETLIST_TCL)
 	$(HUSTL) netlist -widths $(WIDTHS) -out build/schematic $*
 
-build/gds/%.gds build/paint/%.lef: paint/tiles.tcl paint/build.tcl $(WIDTHS) $(TCL)
+build/gds/%.gds build/paint/%.lef: paint/tiles.tcl paint/build.tcl $(WIDTHS) $(BASE)
 	@mkdir -p build/paint
 	HUSTL_CELL=$* HUSTL_WIDTHS=$(ROOT)/$(WIDTHS) HUSTL_OUT=$(ROOT)/build \
 	  $(MAGIC) paint/build.tcl > build/paint/$*.log 2>&1 || { tail -20 build/paint/$*.log; exit 1; }
@@ -58,19 +62,19 @@ $(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/hustl.toml
 
 # One ngspice session for each cell and corner.
 define char_rule
-build/char/$(1)/$(2)/$(2).char: build/extracted/$(2).spice $(TCL)
+build/char/$(1)/$(2)/$(2).char: build/extracted/$(2).spice $(CHAR_TCL)
 	@mkdir -p build/char/$(1)/$(2)
 	$(HUSTL) characterise $(2) $(1) build/extracted/$(2).spice build/char/$(1)/$(2)
 endef
 define lib_rule
-build/lib/$(lib_$(1)).lib: $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).char) $(LEFS)
+build/lib/$(lib_$(1)).lib: $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).char) $(LEFS) $(LIB_TCL)
 	@mkdir -p build/lib
 	$(HUSTL) liberty $(1) $$@ $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).char)
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call char_rule,$(corner),$(cell)))))
 $(foreach corner,$(CORNERS),$(eval $(call lib_rule,$(corner))))
 
-build/verilog/%.v: build/lib/$(lib_tt).lib $(TCL)
+build/verilog/%.v: build/lib/$(lib_tt).lib $(VERILOG_TCL)
 	@mkdir -p build/verilog
 	$(HUSTL) verilog $* $< $@
 

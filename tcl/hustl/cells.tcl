@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------
 namespace eval hustl::cells {
     variable cells [dict create]
-    variable keys  {ports inputs output function enable legal liberty three_state groups}
+    variable keys  {ports inputs output function enable legal liberty three_state groups
+        summary verilog}
 }
 
 # Logic is written as Tcl expressions over the input pins ($A); the
@@ -20,7 +21,7 @@ proc hustl::cells::define {cell description} {
         }
         dict set entry $key $value
     }
-    foreach key {ports inputs output function liberty groups} {
+    foreach key {ports inputs output function liberty groups summary verilog} {
         if {![dict exists $entry $key]} {
             error "cell $cell: key $key is missing"
         }
@@ -164,6 +165,10 @@ hustl::cells::define hustl_ginv {
     function  {!$A}
     liberty   (!A)
     groups    {{A}}
+    summary   inverter
+    verilog   {
+        not (Y, A);
+    }
 }
 
 hustl::cells::define hustl_tinv {
@@ -176,4 +181,11 @@ hustl::cells::define hustl_tinv {
     liberty     (!A)
     three_state (!S)
     groups      {{A} {S SB}}
+    summary     {three-state inverter}
+    verilog     {
+        // x unless SB is the complement of S
+        wire enable = (S ^ SB) ? S : 1'bx;
+
+        notif1 (Y, A, enable);
+    }
 }

@@ -12,16 +12,18 @@ namespace eval hustl::characterise {
     variable transitions {0.01 0.035 0.12 0.42 1.5}
     variable loads       {0.0005 0.0016 0.005 0.016 0.05}
 
-    # stimulus and measurement settings
-    variable startNs     0.1
-    variable settleNs    0.4
-    variable settleNsPf  300.0
-    variable pullOhm     50e3
-    variable capPoint    {2 0}
-    variable settledPart 0.02
-    variable stepsPerRamp 40
-    variable stepMinNs   0.0005
-    variable stepMaxNs   0.01
+    # stimulus (ns, ns/pF, ohm)
+    variable startNs        0.1
+    variable settleNs       0.4
+    variable settleNsPerPf  300.0
+    variable pullOhm        50e3
+    variable stepsPerWindow 400
+    variable stepMinNs      0.001
+    variable stepMaxNs      0.05
+
+    # capacitance point (grid indices) and settling bound (share of VDD)
+    variable capacitancePoint {2 0}
+    variable settled          0.02
 }
 
 # ----------------------------------------------------------------
@@ -57,31 +59,50 @@ proc hustl::characterise::slowest {pairs} {
     return [greatest $pairs]
 }
 
+proc hustl::characterise::range {count} {
+    set list {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend list $index
+    }
+    return $list
+}
+
+proc hustl::characterise::number {value} {
+    return [format %.6e $value]
+}
+
+proc hustl::characterise::relative {path} {
+    set path [file normalize $path]
+    set root [file normalize [hustl::root]]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return [file tail $path]
+}
+
 # ----------------------------------------------------------------
-# Plan: testbench instances, runs and measurements
+# Testbench
 # ----------------------------------------------------------------
 
-# Instances of the testbench. Every moving instance sees two edges in a
-# run: the move (edge 1) and its return (edge 2).
+# Instances of the testbench. Each moving instance sees two edges in a
+# run, the move (edge 1) and its return (edge 2).
 #   combinational  delay, transition and energy of both edges
 #   enable         output starts at the other rail, edge 1 enables
 #   disable        50 kohm to the rail opposite the driven level, edge 2 disables
-#   quiet          input toggles while the output holds, energy only
+#   quiet          inputs toggle while the output holds, energy only
 #   ycap           three-state output driven by a source while off
-#   leakage        one per legal state, operating point only
 proc hustl::characterise::instances {cell} {
     set list {}
     set count 0
     foreach move [hustl::cells::moves $cell] {
-        set kind [dict get $move kind]
         set after [dict get $move after]
-        switch -- $kind {
+        switch -- [dict get $move kind] {
             combinational - quiet {
-                lappend list [dict create name u[incr count] role $kind move $move]
+                lappend list [dict create name u[incr count] role [dict get $move kind] move $move]
             }
             three_state {
                 lappend list [dict create name u[incr count] role enable move $move \
-                                  ic [expr {1 - $after}]]
+                                  start [expr {1 - $after}]]
                 lappend list [dict create name u[incr count] role disable move $move \
                                   pull [expr {1 - $after}]]
             }
@@ -94,242 +115,10 @@ proc hustl::characterise::instances {cell} {
             }
         }
     }
-    foreach state [hustl::cells::states $cell] {
-        lappend list [dict create name u[incr count] role leakage state $state]
-    }
     return $list
 }
 
-proc hustl::characterise::number {value} {
-    return [format %.6e $value]
-}
-
-# Time points of one run, in ns.
-proc hustl::characterise::timing {transition load} {
-    variable startNs
-    variable settleNs
-    variable settleNsPf
-    variable stepsPerRamp
-    variable stepMinNs
-    variable stepMaxNs
-    set ramp [expr {$transition / 0.6}]
-    set window [expr {$ramp + $settleNs + $settleNsPf * $load}]
-    set t1 $startNs
-    set t2 [expr {$t1 + $window}]
-    set stop [expr {$t2 + $window}]
-    set step [expr {min(max($ramp / $stepsPerRamp, $stepMinNs), $stepMaxNs)}]
-    return [dict create ramp $ramp t1 $t1 t2 $t2 stop $stop step $step]
-}
-
-# Build the deck and the list of measurements.
-proc hustl::characterise::plan {cell corner netlist} {
-    variable transitions
-    variable loads
-    variable capPoint
-    variable pullOhm
-
-    set conditions [corner $corner]
-    set vdd [dict get $conditions voltage]
-    set half [expr {$vdd / 2.0}]
-    set low  [expr {$vdd * 0.2}]
-    set high [expr {$vdd * 0.8}]
-    set ports [hustl::cells::get $cell ports]
-    set inputs [hustl::cells::get $cell inputs]
-    set output [hustl::cells::get $cell output]
-    set instances [instances $cell]
-
-    set names [dict create]
-    set lookup [dict create]
-    set control {}
-
-    # netlist
-    set models [file join [pdk] sky130A libs.tech combined sky130.lib.spice]
-    set deck [list "* $cell at $corner, characterisation testbench written by hustl::characterise" \
-                  ".lib \"$models\" [dict get $conditions process]" \
-                  ".include \"[file normalize $netlist]\"" \
-                  ".temp [dict get $conditions temperature]" \
-                  ".option reltol=1e-4" {}]
-    set initial {}
-    foreach instance $instances {
-        set name [dict get $instance name]
-        set role [dict get $instance role]
-        set nodes {}
-        foreach port $ports {
-            switch -- $port {
-                VPWR    { lappend nodes ${name}_vpwr }
-                VGND    { lappend nodes 0 }
-                default { lappend nodes ${name}_[string tolower $port] }
-            }
-        }
-        lappend deck "* $name: $role [description $instance]"
-        lappend deck "x$name [join $nodes] $cell"
-        lappend deck "v${name}_vpwr ${name}_vpwr 0 $vdd"
-        set state [expr {[dict exists $instance move] ? [dict get $instance move from] \
-                             : [dict get $instance state]}]
-        dict for {pin value} $state {
-            lappend deck "v${name}_[string tolower $pin] ${name}_[string tolower $pin] 0 [expr {$value * $vdd}]"
-        }
-        set y ${name}_[string tolower $output]
-        if {$role eq "ycap"} {
-            lappend deck "v${y} $y 0 0"
-        } else {
-            lappend deck "c$name $y 0 [lindex $loads 0]p"
-        }
-        if {[dict exists $instance pull]} {
-            set rail [expr {[dict get $instance pull] ? "${name}_vpwr" : "0"}]
-            lappend deck "r$name $y $rail $pullOhm"
-        }
-        if {[dict exists $instance ic]} {
-            lappend initial "v($y)=[expr {[dict get $instance ic] * $vdd}]"
-        }
-    }
-    if {[llength $initial]} {
-        lappend deck ".ic [join $initial]"
-    }
-
-    # leakage at the operating point
-    lappend control op
-    foreach instance $instances {
-        if {[dict get $instance role] ne "leakage"} continue
-        set name [dict get $instance name]
-        set key [measure names lookup 0 $name current 0 "leakage current of $name ([hustl::cells::label [dict get $instance state]])"]
-        lappend control "let $key = i(v${name}_vpwr)"
-    }
-    lappend control {*}[report $names 0]
-
-    # one transient a grid point
-    set run 0
-    foreach transition $transitions i [range [llength $transitions]] {
-        foreach load $loads j [range [llength $loads]] {
-            incr run
-            set times [timing $transition $load]
-            dict with times {}
-            set where "at transition $transition ns, load $load pF"
-            set capRun [expr {[list $i $j] eq $capPoint}]
-            lappend control "* run $run: transition $transition ns, load $load pF"
-            foreach instance $instances {
-                set name [dict get $instance name]
-                set role [dict get $instance role]
-                if {$role in {leakage}} continue
-                if {$role ne "ycap"} {
-                    lappend control "alter c$name [number [expr {$load * 1e-12}]]"
-                }
-                if {$role eq "ycap"} {
-                    set y ${name}_[string tolower $output]
-                    lappend control "alter @v${y}\[pulse\] = \[ [pulse 0 $vdd $times] \]"
-                    continue
-                }
-                set move [dict get $instance move]
-                foreach pin [dict get $move group] {
-                    set from [expr {[dict get $move from $pin] * $vdd}]
-                    set to [expr {[dict get $move to $pin] * $vdd}]
-                    lappend control "alter @v${name}_[string tolower $pin]\[pulse\] = \[ [pulse $from $to $times] \]"
-                }
-            }
-            lappend control "tran [number [expr {$step * 1e-9}]] [number [expr {($stop + $step * 4) * 1e-9}]] 0 [number [expr {$step * 1e-9}]]"
-            set marks [dict create 0 [expr {$t1 * 1e-9}] 1 [expr {$t2 * 1e-9}] 2 [expr {$stop * 1e-9}]]
-            set first [llength $control]
-            foreach instance $instances {
-                set name [dict get $instance name]
-                set role [dict get $instance role]
-                if {$role eq "leakage"} continue
-                set y v(${name}_[string tolower $output])
-                set supply i(v${name}_vpwr)
-                if {$role eq "ycap"} {
-                    if {!$capRun} continue
-                    foreach edge {1 2} {
-                        set key [measure names lookup $run $name charge$edge [string tolower $output] \
-                                     "charge into $output of $name, edge $edge, $where"]
-                        lappend control "meas tran $key integ i(v${name}_[string tolower $output]) from=[number [dict get $marks [expr {$edge - 1}]]] to=[number [dict get $marks $edge]]"
-                    }
-                    continue
-                }
-                set move [dict get $instance move]
-                set lead [lindex [dict get $move group] 0]
-                set leadNode v(${name}_[string tolower $lead])
-                set text "$name ($role, [description $instance])"
-                if {$role eq "quiet" && $j != 0} continue
-
-                # settled currents and output levels at the marks
-                foreach mark {0 1 2} {
-                    set key [measure names lookup $run $name current $mark "supply current of $text at mark $mark, $where"]
-                    lappend control "meas tran $key find $supply at=[number [dict get $marks $mark]]"
-                    if {$mark > 0 && $role ne "quiet"} {
-                        set key [measure names lookup $run $name level $mark "output level of $text at mark $mark, $where"]
-                        lappend control "meas tran $key find $y at=[number [dict get $marks $mark]]"
-                    }
-                }
-
-                # supply charge of each edge
-                if {$role ne "disable"} {
-                    foreach edge {1 2} {
-                        set key [measure names lookup $run $name energy $edge "supply charge of $text, edge $edge, $where"]
-                        lappend control "meas tran $key integ $supply from=[number [dict get $marks [expr {$edge - 1}]]] to=[number [dict get $marks $edge]]"
-                    }
-                }
-
-                # input charge at the capacitance point
-                if {$capRun && $role ne "disable"} {
-                    foreach pin [dict get $move group] {
-                        foreach edge {1 2} {
-                            set key [measure names lookup $run $name charge$edge [string tolower $pin] \
-                                         "charge into $pin of $text, edge $edge, $where"]
-                            lappend control "meas tran $key integ i(v${name}_[string tolower $pin]) from=[number [dict get $marks [expr {$edge - 1}]]] to=[number [dict get $marks $edge]]"
-                        }
-                    }
-                }
-
-                # delays and transitions
-                set edges [dict create combinational {1 2} enable {1} disable {2} quiet {}]
-                foreach edge [dict get $edges $role] {
-                    set begin [number [dict get $marks [expr {$edge - 1}]]]
-                    lassign [edgeStates $move $edge] from to
-                    set pinDirection [hustl::cells::direction [dict get $from $lead] [dict get $to $lead]]
-                    set out0 [hustl::cells::output $cell $from]
-                    set out1 [hustl::cells::output $cell $to]
-                    if {$role eq "disable"} {
-                        set key [measure names lookup $run $name delay $edge "disable delay of $text, $where"]
-                        set mark [measure names lookup $run $name before $edge "output before the disabling edge of $text, $where"]
-                        set sign [expr {$out0 ? "-" : "+"}]
-                        set outDirection [expr {$out0 ? "fall" : "rise"}]
-                        lappend control "meas tran $mark find $y at=$begin"
-                        lappend control "let ${mark}_target = $mark $sign [expr {0.1 * $vdd}]"
-                        lappend control "meas tran $key trig $leadNode val=$half td=$begin $pinDirection=1 targ $y val=\$&${mark}_target td=$begin $outDirection=1"
-                        continue
-                    }
-                    set level [expr {$out0 eq "z" ? 1 - $out1 : $out0}]
-                    set outDirection [hustl::cells::direction $level $out1]
-                    set key [measure names lookup $run $name delay $edge "delay of $text, edge $edge, $where"]
-                    lappend control "meas tran $key trig $leadNode val=$half td=$begin $pinDirection=1 targ $y val=$half td=$begin $outDirection=1"
-                    set key [measure names lookup $run $name transition $edge "transition of $text, edge $edge, $where"]
-                    lassign [expr {$outDirection eq "rise" ? [list $low $high] : [list $high $low]}] from20 to80
-                    lappend control "meas tran $key trig $y val=$from20 td=$begin $outDirection=1 targ $y val=$to80 td=$begin $outDirection=1"
-                }
-            }
-            lappend control {*}[report $names $run]
-        }
-    }
-
-    set text [join [concat $deck [list {} .control] $control [list quit .endc .end]] \n]
-    return [dict create deck $text names $names lookup $lookup instances $instances]
-}
-
-proc hustl::characterise::range {count} {
-    set list {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend list $index
-    }
-    return $list
-}
-
-proc hustl::characterise::pdk {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set"
-    }
-    return $::env(PDK_ROOT)
-}
-
-# Start and end state of an edge of a move.
+# Input states before and after an edge of a move.
 proc hustl::characterise::edgeStates {move edge} {
     if {$edge == 1} {
         return [list [dict get $move from] [dict get $move to]]
@@ -337,90 +126,335 @@ proc hustl::characterise::edgeStates {move edge} {
     return [list [dict get $move to] [dict get $move from]]
 }
 
-proc hustl::characterise::description {instance} {
-    if {[dict exists $instance move]} {
-        set move [dict get $instance move]
-        set text "[join [dict get $move group] /] from [hustl::cells::label [dict get $move from]]"
-        if {[dict exists $instance pull]} {
-            append text ", pulled to [expr {[dict get $instance pull] ? {VPWR} : {VGND}}]"
-        }
-        return $text
+# Output levels before and after an edge; an enabled output starts at
+# the other rail.
+proc hustl::characterise::edgeLevels {cell instance edge} {
+    lassign [edgeStates [dict get $instance move] $edge] from to
+    set before [hustl::cells::output $cell $from]
+    set after [hustl::cells::output $cell $to]
+    if {$before eq "z" && $after ne "z"} {
+        set before [expr {1 - $after}]
     }
-    return [hustl::cells::label [dict get $instance state]]
+    return [list $before $after]
 }
 
-# Pulse source values for a level change at t1 and back at t2.
+proc hustl::characterise::describe {instance} {
+    if {![dict exists $instance move]} {
+        return "[dict get $instance name] ([dict get $instance role], [hustl::cells::label [dict get $instance state]])"
+    }
+    set move [dict get $instance move]
+    set text "[dict get $instance name] ([dict get $instance role], [join [dict get $move group] /]"
+    append text " from [hustl::cells::label [dict get $move from]]"
+    if {[dict exists $instance pull]} {
+        append text ", 50 kohm to [expr {[dict get $instance pull] ? {VPWR} : {VGND}}]"
+    }
+    return "$text)"
+}
+
+# Time points of one run (ns). Each edge has a window of its ramp and
+# the settling after it.
+proc hustl::characterise::timing {transition load} {
+    variable startNs
+    variable settleNs
+    variable settleNsPerPf
+    variable stepsPerWindow
+    variable stepMinNs
+    variable stepMaxNs
+    set ramp [expr {$transition / 0.6}]
+    set window [expr {$ramp + $settleNs + $settleNsPerPf * $load}]
+    set t1 $startNs
+    set t2 [expr {$t1 + $window}]
+    set stop [expr {$t2 + $window}]
+    set step [expr {min(max($window / $stepsPerWindow, $stepMinNs), $stepMaxNs)}]
+    set lead [expr {min($window / 50.0, $startNs / 2.0)}]
+    return [dict create ramp $ramp t1 $t1 t2 $t2 stop $stop step $step lead $lead]
+}
+
+# Pulse source values: the level changes at t1 and returns at t2.
 proc hustl::characterise::pulse {from to times} {
     dict with times {}
-    set width [expr {$t2 - $t1 - $ramp}]
     set values [list $from $to [expr {$t1 * 1e-9}] [expr {$ramp * 1e-9}] [expr {$ramp * 1e-9}] \
-                    [expr {$width * 1e-9}] [expr {4 * $stop * 1e-9}]]
+                    [expr {($t2 - $t1 - $ramp) * 1e-9}] [expr {4 * $stop * 1e-9}]]
     return [join [lmap value $values {number $value}]]
 }
 
-# Register one measurement; its key names it in the deck and the output.
-proc hustl::characterise::measure {namesVar lookupVar run instance quantity edge text} {
-    upvar 1 $namesVar names $lookupVar lookup
-    set key m${run}_[expr {[dict size $names] + 1}]
-    dict set names $key [dict create run $run text $text]
-    dict set lookup [list $run $instance $quantity $edge] $key
+# Register one measurement; its key names it in the deck and in the output.
+proc hustl::characterise::measure {planVar run subject quantity edge text} {
+    upvar 1 $planVar plan
+    set key m${run}_[expr {[dict size [dict get $plan names]] + 1}]
+    dict set plan names $key [dict create run $run text $text]
+    dict set plan lookup [list $run $subject $quantity $edge] $key
     return $key
 }
 
-proc hustl::characterise::report {names run} {
+proc hustl::characterise::echo {plan run} {
     set lines {}
-    dict for {key info} $names {
+    dict for {key info} [dict get $plan names] {
         if {[dict get $info run] == $run} {
-            lappend lines "echo \"hustl $key \$&$key\""
+            lappend lines "echo \"@hustl $key \$&$key\""
         }
     }
     return $lines
 }
 
-# ----------------------------------------------------------------
-# ngspice output
-# ----------------------------------------------------------------
+proc hustl::characterise::node {instance pin} {
+    return [dict get $instance name]_[string tolower $pin]
+}
 
-# Values of every expected measurement from ngspice's output. Any error
-# line, failed measurement, unknown or garbled value line fails.
-proc hustl::characterise::parse {text names context} {
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp -nocase {^error\b|\mfailed!|simulation\(s\) aborted|^\s*fatal} $line]} {
-            set blame ""
-            foreach key [regexp -all -inline {\mm\d+_\d+\M} $line] {
-                if {[dict exists $names $key]} {
-                    set blame ": [dict get $names $key text]"
-                    break
+# ----------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------
+proc hustl::characterise::plan {cell corner netlist} {
+    variable transitions
+    variable loads
+    variable pullOhm
+
+    set conditions [corner $corner]
+    set vdd [dict get $conditions voltage]
+    set ports [hustl::cells::get $cell ports]
+    set output [hustl::cells::get $cell output]
+    set instances [instances $cell]
+    set plan [dict create names {} lookup {} instances $instances]
+
+    # circuit
+    set models [file join [pdk] sky130A libs.tech combined sky130.lib.spice]
+    set lines [list "* $cell at $corner, characterisation testbench written by hustl::characterise" \
+                   ".lib \"$models\" [dict get $conditions process]" \
+                   ".include \"[file normalize $netlist]\"" \
+                   ".temp [dict get $conditions temperature]"]
+
+    # With reltol at a tenth of the default and the step limits above,
+    # delays of hustl_tinv at tt and ss came within 1 percent or 2 ps of
+    # a run with ten times finer steps.
+    lappend lines ".option reltol=1e-4" ""
+    set initial {}
+    foreach instance $instances {
+        set name [dict get $instance name]
+        set nodes {}
+        foreach port $ports {
+            switch -- $port {
+                VPWR    { lappend nodes ${name}_vpwr }
+                VGND    { lappend nodes 0 }
+                default { lappend nodes [node $instance $port] }
+            }
+        }
+        set y [node $instance $output]
+        lappend lines "* [describe $instance]"
+        lappend lines "x$name [join $nodes] $cell"
+        lappend lines "v${name}_vpwr ${name}_vpwr 0 $vdd"
+        set state [expr {[dict exists $instance move] ? [dict get $instance move from] : [dict get $instance state]}]
+        dict for {pin value} $state {
+            lappend lines "v[node $instance $pin] [node $instance $pin] 0 [expr {$value * $vdd}]"
+        }
+        if {[dict get $instance role] eq "ycap"} {
+            lappend lines "v$y $y 0 0"
+        } else {
+            lappend lines "c$name $y 0 [number [expr {[lindex $loads 0] * 1e-12}]]"
+        }
+        if {[dict exists $instance pull]} {
+            lappend lines "r$name $y [expr {[dict get $instance pull] ? "${name}_vpwr" : 0}] $pullOhm"
+        }
+        if {[dict exists $instance start]} {
+            lappend initial "v($y)=[expr {[dict get $instance start] * $vdd}]"
+        }
+    }
+    if {[llength $initial]} {
+        lappend lines ".ic [join $initial]"
+    }
+    lappend lines "" .control
+
+    # leakage: operating points of the first instance set to each state
+    set probe [lindex $instances 0]
+    foreach state [hustl::cells::states $cell] {
+        dict for {pin value} $state {
+            lappend lines "alter v[node $probe $pin] dc = [expr {$value * $vdd}]"
+        }
+        set key [measure plan 0 [hustl::cells::label $state] leakage 0 \
+                     "leakage current at [hustl::cells::label $state]"]
+        lappend lines op "let $key = i(v[dict get $probe name]_vpwr)" "echo \"@hustl $key \$&$key\""
+    }
+    dict for {pin value} [dict get $probe move from] {
+        lappend lines "alter v[node $probe $pin] dc = [expr {$value * $vdd}]"
+    }
+
+    # one transient a grid point
+    set run 0
+    foreach transition $transitions i [range [llength $transitions]] {
+        foreach load $loads j [range [llength $loads]] {
+            incr run
+            lappend lines "* run $run: transition $transition ns, load $load pF"
+            lappend lines {*}[runLines plan $cell $vdd $run $i $j]
+            lappend lines {*}[echo $plan $run]
+        }
+    }
+    lappend lines quit .endc .end
+    dict set plan deck [join $lines \n]
+    return $plan
+}
+
+proc hustl::characterise::runLines {planVar cell vdd run i j} {
+    upvar 1 $planVar plan
+    variable transitions
+    variable loads
+    variable capacitancePoint
+
+    set transition [lindex $transitions $i]
+    set load [lindex $loads $j]
+    set times [timing $transition $load]
+    set where "at transition $transition ns, load $load pF"
+    set output [hustl::cells::get $cell output]
+    set capacitanceRun [expr {[list $i $j] eq $capacitancePoint}]
+    set half [expr {$vdd / 2.0}]
+    set marks [list [dict get $times t1] [dict get $times t2] [dict get $times stop]]
+    set lead [dict get $times lead]
+
+    # stimulus
+    set lines {}
+    foreach instance [dict get $plan instances] {
+        set name [dict get $instance name]
+        if {[dict get $instance role] eq "ycap"} {
+            lappend lines "alter @v[node $instance $output]\[pulse\] = \[ [pulse 0 $vdd $times] \]"
+            continue
+        }
+        lappend lines "alter c$name [number [expr {$load * 1e-12}]]"
+        set move [dict get $instance move]
+        foreach pin [dict get $move group] {
+            set from [expr {[dict get $move from $pin] * $vdd}]
+            set to [expr {[dict get $move to $pin] * $vdd}]
+            lappend lines "alter @v[node $instance $pin]\[pulse\] = \[ [pulse $from $to $times] \]"
+        }
+    }
+    set step [expr {[dict get $times step] * 1e-9}]
+    lappend lines "tran [number $step] [number [expr {[dict get $times stop] * 1e-9 + 4 * $step}]] 0 [number $step]"
+
+    # measurements
+    foreach instance [dict get $plan instances] {
+        set name [dict get $instance name]
+        set role [dict get $instance role]
+        set text "[describe $instance] $where"
+
+        # charge into the pins at the capacitance point
+        if {$capacitanceRun && $role ni {disable}} {
+            set pins [expr {$role eq "ycap" ? [list $output] : [dict get $instance move group]}]
+            foreach pin $pins {
+                foreach edge {1 2} {
+                    set key [measure plan $run $name charge$edge $pin "charge into $pin of $text, edge $edge"]
+                    lappend lines "meas tran $key integ i(v[node $instance $pin]) from=[ns [lindex $marks $edge-1]] to=[ns [lindex $marks $edge]]"
                 }
             }
-            error "$context: ngspice error$blame: $line"
         }
+        if {$role eq "ycap" || ($role eq "quiet" && $j != 0)} continue
+
+        # Output levels are sampled just before each edge, because at the
+        # edge itself ngspice interpolates into the ramp.
+        set y v([node $instance $output])
+        set levels [dict get {combinational {0 1 2} enable {0 1} disable {1} quiet {}} $role]
+        set levelKeys [dict create]
+        foreach mark $levels {
+            set at [expr {$mark < 2 ? [lindex $marks $mark] - $lead : [lindex $marks $mark]}]
+            set key [measure plan $run $name level $mark "output of $text before mark $mark"]
+            lappend lines "meas tran $key find $y at=[ns $at]"
+            dict set levelKeys $mark $key
+        }
+
+        # supply charge of each edge
+        if {$role ne "disable"} {
+            foreach edge {1 2} {
+                set key [measure plan $run $name charge$edge VPWR "supply charge of $text, edge $edge"]
+                lappend lines "meas tran $key integ i(v${name}_vpwr) from=[ns [lindex $marks $edge-1]] to=[ns [lindex $marks $edge]]"
+            }
+        }
+
+        # delays and transitions
+        set move [dict get $instance move]
+        set related [lindex [dict get $move group] 0]
+        set edges [dict get {combinational {1 2} enable {1} disable {2} quiet {}} $role]
+        foreach edge $edges {
+            set begin [ns [lindex $marks $edge-1]]
+            lassign [edgeStates $move $edge] from to
+            set pinDirection [hustl::cells::direction [dict get $from $related] [dict get $to $related]]
+            set trigger "trig v([node $instance $related]) val=$half td=$begin $pinDirection=1"
+            lassign [edgeLevels $cell $instance $edge] before after
+            if {$role eq "disable"} {
+                set key [measure plan $run $name delay $edge "disable delay of $text"]
+                set level [dict get $levelKeys 1]
+                set direction [expr {$before ? "fall" : "rise"}]
+                set offset [expr {($before ? -0.1 : 0.1) * $vdd}]
+                lappend lines "let ${level}_target = $level + $offset"
+                lappend lines "meas tran $key $trigger targ $y val=\$&${level}_target td=$begin $direction=1"
+                continue
+            }
+            set direction [hustl::cells::direction $before $after]
+            lassign [expr {$direction eq "rise" ? {0.2 0.8} : {0.8 0.2}}] first second
+            set key [measure plan $run $name delay $edge "delay of $text, edge $edge"]
+            lappend lines "meas tran $key $trigger targ $y val=$half td=$begin $direction=1"
+            set key [measure plan $run $name transition $edge "transition of $text, edge $edge"]
+            lappend lines "meas tran $key trig $y val=[expr {$first * $vdd}] td=$begin $direction=1\
+                               targ $y val=[expr {$second * $vdd}] td=$begin $direction=1"
+        }
+    }
+    return $lines
+}
+
+proc hustl::characterise::ns {value} {
+    return [number [expr {$value * 1e-9}]]
+}
+
+proc hustl::characterise::pdk {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $models]} {
+        error "device models $models not found"
+    }
+    return $::env(PDK_ROOT)
+}
+
+# ----------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------
+
+# Values of every expected measurement in ngspice's output. An error
+# line, a failed measurement, and an unknown, repeated, empty or garbled
+# value line each fail.
+proc hustl::characterise::parse {text names context} {
+    foreach line [split $text \n] {
+        if {![regexp -nocase {\merror\M|\mfailed!|\maborted\M|\mfatal\M} $line]} continue
+        set blame ""
+        foreach key [regexp -all -inline {\mm\d+_\d+\M} $line] {
+            if {[dict exists $names $key]} {
+                set blame " in [dict get $names $key text]"
+                break
+            }
+        }
+        error "$context: ngspice error$blame: [string trim $line]"
     }
     set values [dict create]
     foreach line [split $text \n] {
-        if {![string match "hustl *" $line]} continue
-        if {![regexp {^hustl (\S+) ?(.*)$} $line - key value]} {
+        if {![string match "@hustl*" $line]} continue
+        if {![regexp {^@hustl (m\d+_\d+) ?(.*)$} $line - key value]} {
             error "$context: unparsed ngspice line '$line'"
         }
         if {![dict exists $names $key]} {
-            error "$context: unknown measurement in line '$line'"
+            error "$context: unknown measurement $key in ngspice output"
         }
+        set what [dict get $names $key text]
         set value [string trim $value]
         if {$value eq ""} {
-            error "$context: measurement missing: [dict get $names $key text]"
+            error "$context: no value for $what"
         }
         if {![string is double -strict $value]} {
-            error "$context: garbled value '$value' for [dict get $names $key text]"
+            error "$context: garbled value '$value' for $what"
         }
         if {[dict exists $values $key]} {
-            error "$context: measurement given twice: [dict get $names $key text]"
+            error "$context: two values for $what"
         }
         dict set values $key $value
     }
     dict for {key info} $names {
         if {![dict exists $values $key]} {
-            error "$context: measurement missing from ngspice output: [dict get $info text]"
+            error "$context: missing from ngspice output: [dict get $info text]"
         }
     }
     return $values
@@ -433,336 +467,346 @@ proc hustl::characterise::simulate {deck folder cell} {
     puts $handle "set ngbehavior=hsa"
     puts $handle "set num_threads=1"
     close $handle
-    set path [file join $folder $cell.cir]
-    set handle [open $path w]
+    set handle [open [file join $folder $cell.cir] w]
     puts $handle $deck
     close $handle
+
+    # ngspice reads .spiceinit from its working folder
     set log [file join $folder $cell.log]
     set here [pwd]
     cd $folder
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set status [catch {exec ngspice -b $cell.cir >& $log} message]
+    set status [catch {exec ngspice -b $cell.cir >& $log} message options]
     cd $here
-    unset ::env(SPICE_USERINIT_DIR)
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set message "exit status [lindex $code 2]"
+        }
+        error "ngspice failed ($message), see $log"
+    }
     set handle [open $log]
     set text [read $handle]
     close $handle
-    if {$status} {
-        set last [lindex [split [string trim $text] \n] end]
-        error "ngspice failed ($message): $last"
-    }
     return $text
 }
 
 # ----------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------
+proc hustl::characterise::value {plan values args} {
+    set key [dict get $plan lookup $args]
+    if {![dict exists $values $key]} {
+        error "no value for measurement $key ($args)"
+    }
+    return [dict get $values $key]
+}
+
+proc hustl::characterise::measured {plan args} {
+    return [dict exists [dict get $plan lookup] $args]
+}
+
 proc hustl::characterise::figures {cell corner plan values netlist} {
     variable transitions
     variable loads
-    variable capPoint
-    variable settledPart
+    variable capacitancePoint
 
     set conditions [corner $corner]
     set vdd [dict get $conditions voltage]
-    set lookup [dict get $plan lookup]
-    set context "$cell at $corner"
-    set get [list apply {{values lookup run instance quantity edge} {
-        return [dict get $values [dict get $lookup [list $run $instance $quantity $edge]]]
-    }} $values $lookup]
 
-    # leakage
-    set leakage {}
-    foreach instance [dict get $plan instances] {
-        if {[dict get $instance role] ne "leakage"} continue
-        set current [{*}$get 0 [dict get $instance name] current 0]
-        lappend leakage [hustl::cells::when [dict get $instance state]] [expr {-$current * $vdd * 1e9}]
+    # leakage (W) of every legal state
+    set leakage [dict create]
+    set power [dict create]
+    foreach state [hustl::cells::states $cell] {
+        set watts [expr {-[value $plan $values 0 [hustl::cells::label $state] leakage 0] * $vdd}]
+        dict set power [hustl::cells::label $state] $watts
+        dict set leakage [hustl::cells::when $state] [expr {$watts * 1e9}]
     }
 
-    set delays [dict create]
-    set energies [dict create]
-    set capacitance [dict create]
+    set arcs [dict create]
+    set groups [dict create]
     set quiet [dict create]
+    set charges [dict create]
     foreach transition $transitions i [range [llength $transitions]] {
         foreach load $loads j [range [llength $loads]] {
             set run [expr {1 + $i * [llength $loads] + $j}]
             set times [timing $transition $load]
-            set where "transition $transition ns, load $load pF"
+            set point [list $i $j]
             foreach instance [dict get $plan instances] {
-                set name [dict get $instance name]
-                set role [dict get $instance role]
-                if {$role eq "leakage"} continue
-                if {$role eq "ycap"} {
-                    if {[list $i $j] ne $capPoint} continue
-                    set output [hustl::cells::get $cell output]
-                    set label [hustl::cells::label [dict get $instance state]]
-                    foreach edge {1 2} direction {rise fall} {
-                        set charge [{*}$get $run $name charge$edge [string tolower $output]]
-                        set sign [expr {$direction eq "rise" ? -1 : 1}]
-                        dict lappend capacitance [list $output $direction] $label [expr {$sign * $charge / $vdd * 1e12}]
-                    }
-                    continue
-                }
-                if {$role eq "quiet" && $j != 0} continue
-                set move [dict get $instance move]
-                set lead [lindex [dict get $move group] 0]
-                set label [hustl::cells::label [dict get $move side]]
-
-                # output settled before each new edge
-                foreach mark {1 2} edge {1 2} {
-                    if {$role eq "quiet" || ($role ne "combinational" && $mark == 2)} continue
-                    lassign [edgeStates $move $edge] from to
-                    set level [hustl::cells::output $cell $to]
-                    set measured [{*}$get $run $name level $mark]
-                    if {$role eq "disable"} {
-                        if {($measured - $vdd / 2.0) * ($level - 0.5) <= 0} {
-                            error "$context: output of $name is not driven to $level before the disabling edge ($measured V), $where"
-                        }
-                    } elseif {abs($measured - $level * $vdd) > $settledPart * $vdd} {
-                        error "$context: output of $name has not settled to $level after edge $edge ($measured V), $where"
+                set context "$cell at $corner, [describe $instance] at transition $transition ns, load $load pF"
+                set entry [instanceFigures $cell $instance $plan $values $run $times $vdd $load $power $context]
+                if {$point eq $capacitancePoint} {
+                    dict for {key value} [dict get $entry charges] {
+                        dict lappend charges $key [dict get $instance name] $value
                     }
                 }
-
-                # energy of each edge, less leakage and the load's charge
-                set marks [list [dict get $times t1] [dict get $times t2] [dict get $times stop]]
-                set edgeEnergy [dict create]
-                if {$role ne "disable"} {
-                    foreach edge {1 2} {
-                        set charge [{*}$get $run $name energy $edge]
-                        set before [{*}$get $run $name current [expr {$edge - 1}]]
-                        set after [{*}$get $run $name current $edge]
-                        set span [expr {([lindex $marks $edge] - [lindex $marks [expr {$edge - 1}]]) * 1e-9}]
-                        set energy [expr {-$vdd * ($charge - ($before + $after) / 2.0 * $span) * 1e12}]
-                        lassign [edgeStates $move $edge] from to
-                        set out0 [hustl::cells::output $cell $from]
-                        set out1 [hustl::cells::output $cell $to]
-                        if {$role eq "enable" && $edge == 1} {
-                            set out0 [expr {1 - $out1}]
-                        }
-                        if {$out0 eq "0" && $out1 eq "1"} {
-                            set energy [expr {$energy - $load * $vdd * $vdd}]
-                        }
-                        dict set edgeEnergy $edge $energy
-                    }
+                foreach arc [dict get $entry arcs] {
+                    lassign $arc pin type direction label figure
+                    dict set arcs [list $pin $type] $direction $label $i $j $figure
                 }
-
-                # input capacitance
-                if {[list $i $j] eq $capPoint && $role ne "disable"} {
-                    foreach pin [dict get $move group] {
-                        foreach edge {1 2} {
-                            lassign [edgeStates $move $edge] from to
-                            set direction [hustl::cells::direction [dict get $from $pin] [dict get $to $pin]]
-                            set charge [{*}$get $run $name charge$edge [string tolower $pin]]
-                            set sign [expr {$direction eq "rise" ? -1 : 1}]
-                            dict lappend capacitance [list $pin $direction] "$name $label" [expr {$sign * $charge / $vdd * 1e12}]
-                        }
-                    }
+                foreach group [dict get $entry groups] {
+                    lassign $group pin when direction energy
+                    dict set groups [list $pin $when] $direction $i $j $energy
                 }
-
-                switch -- $role {
-                    quiet {
-                        foreach pin [dict get $move group] {
-                            foreach edge {1 2} {
-                                lassign [edgeStates $move $edge] from to
-                                set direction [hustl::cells::direction [dict get $from $pin] [dict get $to $pin]]
-                                dict set quiet [list $pin [hustl::cells::when [dict get $move side]]] ${direction}_power $i [dict get $edgeEnergy $edge]
-                            }
-                        }
-                    }
-                    combinational {
-                        foreach edge {1 2} {
-                            lassign [edgeStates $move $edge] from to
-                            set outDirection [hustl::cells::direction [hustl::cells::output $cell $from] [hustl::cells::output $cell $to]]
-                            foreach pin [dict get $move group] {
-                                set sense [expr {[hustl::cells::direction [dict get $from $pin] [dict get $to $pin]] eq $outDirection ? "positive_unate" : "negative_unate"}]
-                                set arc [list $pin combinational]
-                                dict set delays $arc $outDirection $label $i $j \
-                                    [list [expr {[{*}$get $run $name delay $edge] * 1e9}] \
-                                         [expr {[{*}$get $run $name transition $edge] * 1e9}] \
-                                         [dict get $edgeEnergy $edge] $sense]
-                            }
-                        }
-                    }
-                    enable {
-                        set level [dict get $move after]
-                        set outDirection [expr {$level ? "rise" : "fall"}]
-                        foreach pin [dict get $move group] {
-                            lassign [edgeStates $move 1] from to
-                            set pinDirection [hustl::cells::direction [dict get $from $pin] [dict get $to $pin]]
-                            set sense [expr {$pinDirection eq "rise" ? "positive_unate" : "negative_unate"}]
-                            dict set delays [list $pin three_state_enable] $outDirection $label $i $j \
-                                [list [expr {[{*}$get $run $name delay 1] * 1e9}] \
-                                     [expr {[{*}$get $run $name transition 1] * 1e9}] \
-                                     [dict get $edgeEnergy 1] $sense]
-
-                            # enabling and disabling energy by side state
-                            set group [list $pin [hustl::cells::when [dict get $move side]]]
-                            dict set energies $group $outDirection $i $j [dict get $edgeEnergy 1]
-                            set other [expr {$level ? "fall" : "rise"}]
-                            dict set energies $group $other $i $j [dict get $edgeEnergy 2]
-                        }
-                    }
-                    disable {
-                        set level [dict get $move after]
-                        set outDirection [expr {$level ? "fall" : "rise"}]
-                        foreach pin [dict get $move group] {
-                            lassign [edgeStates $move 2] from to
-                            set pinDirection [hustl::cells::direction [dict get $from $pin] [dict get $to $pin]]
-                            set sense [expr {$pinDirection eq "rise" ? "positive_unate" : "negative_unate"}]
-                            dict set delays [list $pin three_state_disable] $outDirection $label $i $j \
-                                [list [expr {[{*}$get $run $name delay 2] * 1e9}] {} {} $sense]
-                        }
-                    }
+                foreach group [dict get $entry quiet] {
+                    lassign $group pin when direction energy
+                    dict set quiet [list $pin $when] $direction $i $energy
                 }
             }
         }
     }
 
-    # arcs: slowest side state at each grid point
-    set timing {}
-    set power {}
+    # pin capacitance: the greatest over the instances where the pin moves
+    set capacitance [dict create]
+    foreach key [lsort [dict keys $charges]] {
+        lassign $key pin direction
+        lassign [greatest [dict get $charges $key]] - value
+        dict set capacitance $pin ${direction}_capacitance $value
+    }
+
     set count [llength $transitions]
     set width [llength $loads]
-    foreach arc [lsort -index 0 [dict keys $delays]] {
+    set timing {}
+    set internal {}
+    foreach arc [lsort [dict keys $arcs]] {
         lassign $arc pin type
-        set tables [dict create]
-        set senses {}
-        set picks [dict create]
-        foreach direction {rise fall} {
-            if {![dict exists $delays $arc $direction]} continue
-            set byState [dict get $delays $arc $direction]
-            set delay {}
-            set slew {}
-            set energy {}
-            set picked {}
-            foreach i [range $count] {
-                set delayRow {}
-                set slewRow {}
-                set energyRow {}
-                set pickRow {}
-                foreach j [range $width] {
-                    set pairs {}
-                    dict for {state grid} $byState {
-                        lappend pairs $state [lindex [dict get $grid $i $j] 0]
-                    }
-                    lassign [slowest $pairs] state value
-                    lassign [dict get $byState $state $i $j] - transition edgeEnergy sense
-                    lappend delayRow $value
-                    lappend slewRow $transition
-                    lappend energyRow $edgeEnergy
-                    lappend pickRow $state
-                    if {$sense ni $senses} {
-                        lappend senses $sense
-                    }
-                }
-                lappend delay $delayRow
-                lappend slew $slewRow
-                lappend energy $energyRow
-                lappend picked $pickRow
-            }
-            dict set tables cell_$direction $delay
-            if {$type ne "three_state_disable"} {
-                dict set tables ${direction}_transition $slew
-            }
-            if {$type eq "combinational"} {
-                dict set tables ${direction}_power $energy
-            }
-            dict set picks cell_$direction $picked
-        }
+        lassign [pickArc [dict get $arcs $arc] $count $width] tables picks senses
         set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
         set entry [dict create pin $pin type $type sense $sense]
-        foreach table {cell_rise cell_fall rise_transition fall_transition} {
-            if {[dict exists $tables $table]} {
+        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+            if {[dict exists $tables $table] && !($type eq "three_state_disable" && [string match *_transition $table])} {
                 dict set entry $table [dict get $tables $table]
             }
         }
         dict set entry states $picks
         lappend timing $entry
-        if {$type eq "combinational"} {
-            set group [dict create pin $pin when ""]
-            foreach table {rise_power fall_power} {
-                if {[dict exists $tables $table]} {
-                    dict set group $table [dict get $tables $table]
-                }
-            }
-            lappend power $group
-        }
     }
-    foreach group [lsort -index 0 [dict keys $energies]] {
-        lassign $group pin when
-        set entry [dict create pin $pin when $when]
+    foreach key [lsort [dict keys $groups]] {
+        lassign $key pin when
+        set group [dict create pin $pin when $when]
         foreach direction {rise fall} {
-            set grid [dict get $energies $group $direction]
-            dict set entry ${direction}_power [lmap i [range $count] {
-                lmap j [range $width] {dict get $grid $i $j}
+            dict set group ${direction}_power [lmap i [range $count] {
+                lmap j [range $width] {dict get $groups $key $direction $i $j}
             }]
         }
-        lappend power $entry
+        lappend internal $group
     }
     set inputPower {}
-    dict for {group tables} $quiet {
-        lassign $group pin when
-        set entry [dict create pin $pin when $when]
+    foreach key [lsort [dict keys $quiet]] {
+        lassign $key pin when
+        set group [dict create pin $pin when $when]
         foreach direction {rise fall} {
-            dict set entry ${direction}_power [lmap i [range $count] {
-                dict get $tables ${direction}_power $i
-            }]
+            dict set group ${direction}_power [lmap i [range $count] {dict get $quiet $key $direction $i}]
         }
-        lappend inputPower $entry
+        lappend inputPower $group
     }
 
-    # capacitance: the greatest over the states where the pin moves
-    set pins [dict create]
-    foreach key [lsort [dict keys $capacitance]] {
-        lassign $key pin direction
-        lassign [greatest [dict get $capacitance $key]] - value
-        dict set pins $pin ${direction}_capacitance $value
-    }
-
+    lassign $capacitancePoint i j
     return [dict create \
-                cell        $cell \
-                corner      $corner \
-                process     [dict get $conditions process] \
-                voltage     $vdd \
-                temperature [dict get $conditions temperature] \
-                netlist     [relative $netlist] \
-                transitions $transitions \
-                loads       $loads \
-                capacitance $pins \
-                leakage     $leakage \
-                timing      $timing \
-                power       $power \
-                input_power $inputPower]
+                cell              $cell \
+                corner            $corner \
+                process           [dict get $conditions process] \
+                voltage           $vdd \
+                temperature       [dict get $conditions temperature] \
+                netlist           [relative $netlist] \
+                transitions       $transitions \
+                loads             $loads \
+                capacitance_point [list [lindex $transitions $i] [lindex $loads $j]] \
+                capacitance       $capacitance \
+                leakage           $leakage \
+                timing            $timing \
+                power             $internal \
+                input_power       $inputPower]
 }
 
-proc hustl::characterise::relative {path} {
-    set path [file normalize $path]
-    set root [file normalize [hustl::root]]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
+# Figures of one instance at one grid point:
+#   arcs     {pin type direction side {delay transition sense}}
+#   groups   {pin when direction energy} of moves that change the output
+#   quiet    {pin when direction energy} of inputs that move alone
+#   charges  {pin direction} -> capacitance (pF)
+proc hustl::characterise::instanceFigures {cell instance plan values run times vdd load power context} {
+    variable settled
+    set name [dict get $instance name]
+    set role [dict get $instance role]
+    set output [hustl::cells::get $cell output]
+    set result [dict create arcs {} groups {} quiet {} charges {}]
+
+    # charge over swing
+    foreach edge {1 2} direction {rise fall} {
+        if {$role eq "ycap"} {
+            set pins [list $output]
+        } elseif {$role ne "disable"} {
+            set pins [dict get $instance move group]
+        } else {
+            set pins {}
+        }
+        foreach pin $pins {
+            if {![measured $plan $run $name charge$edge $pin]} continue
+            if {$role ne "ycap"} {
+                lassign [edgeStates [dict get $instance move] $edge] from to
+                set direction [hustl::cells::direction [dict get $from $pin] [dict get $to $pin]]
+            }
+            set sign [expr {$direction eq "rise" ? -1 : 1}]
+            set charge [value $plan $values $run $name charge$edge $pin]
+            dict set result charges [list $pin $direction] [expr {$sign * $charge / $vdd * 1e12}]
+        }
     }
-    return [file tail $path]
+    if {$role eq "ycap" || ($role eq "quiet" && ![measured $plan $run $name charge1 VPWR])} {
+        return $result
+    }
+
+    # settled before each new edge
+    set move [dict get $instance move]
+    set marks [list [dict get $times t1] [dict get $times t2] [dict get $times stop]]
+    foreach edge {1 2} {
+        if {$role eq "quiet" || ($role ne "combinational" && $edge == 2)} continue
+        lassign [edgeLevels $cell $instance $edge] before after
+        set level [value $plan $values $run $name level $edge]
+        if {$role eq "disable"} {
+            if {($level - $vdd / 2.0) * ($after - 0.5) <= 0} {
+                error "$context: output is not driven to $after before the disabling edge ($level V)"
+            }
+        } elseif {abs($level - $after * $vdd) > $settled * $vdd} {
+            error "$context: output has not settled to $after after edge $edge ($level V)"
+        }
+    }
+
+    # energy drawn from VPWR by each edge, less leakage and the load's charge
+    set energy [dict create]
+    if {$role ne "disable"} {
+        foreach edge {1 2} {
+            lassign [edgeStates $move $edge] from to
+            set span [expr {([lindex $marks $edge] - [lindex $marks $edge-1]) * 1e-9}]
+            set leak [expr {([dict get $power [hustl::cells::label $from]] +
+                             [dict get $power [hustl::cells::label $to]]) / 2.0 * $span}]
+            set joules [expr {-$vdd * [value $plan $values $run $name charge$edge VPWR] - $leak}]
+            lassign [edgeLevels $cell $instance $edge] before after
+            if {$before eq "0" && $after eq "1"} {
+                set swing [expr {[value $plan $values $run $name level $edge] - [value $plan $values $run $name level [expr {$edge - 1}]]}]
+                set joules [expr {$joules - $load * 1e-12 * $vdd * $swing}]
+            }
+            dict set energy $edge [expr {$joules * 1e12}]
+        }
+    }
+
+    set side [hustl::cells::label [dict get $move side]]
+    set when [hustl::cells::when [dict get $move side]]
+    foreach pin [dict get $move group] {
+        switch -- $role {
+            quiet {
+                foreach edge {1 2} {
+                    lassign [edgeStates $move $edge] from to
+                    set direction [hustl::cells::direction [dict get $from $pin] [dict get $to $pin]]
+                    dict lappend result quiet [list $pin $when $direction [dict get $energy $edge]]
+                }
+            }
+            combinational {
+                foreach edge {1 2} {
+                    lassign [edgeStates $move $edge] from to
+                    lassign [edgeLevels $cell $instance $edge] before after
+                    set direction [hustl::cells::direction $before $after]
+                    set pinDirection [hustl::cells::direction [dict get $from $pin] [dict get $to $pin]]
+                    set sense [expr {$pinDirection eq $direction ? "positive_unate" : "negative_unate"}]
+                    set figure [list [expr {[value $plan $values $run $name delay $edge] * 1e9}] \
+                                    [expr {[value $plan $values $run $name transition $edge] * 1e9}] $sense]
+                    dict lappend result arcs [list $pin combinational $direction $side $figure]
+                    dict lappend result groups [list $pin $when $direction [dict get $energy $edge]]
+                }
+            }
+            enable - disable {
+                set edge [expr {$role eq "enable" ? 1 : 2}]
+                lassign [edgeStates $move $edge] from to
+                lassign [edgeLevels $cell $instance $edge] before after
+                set pinDirection [hustl::cells::direction [dict get $from $pin] [dict get $to $pin]]
+                set sense [expr {$pinDirection eq "rise" ? "positive_unate" : "negative_unate"}]
+                if {$role eq "enable"} {
+                    set direction [expr {$after ? "rise" : "fall"}]
+                    set figure [list [expr {[value $plan $values $run $name delay 1] * 1e9}] \
+                                    [expr {[value $plan $values $run $name transition 1] * 1e9}] $sense]
+                    dict lappend result arcs [list $pin three_state_enable $direction $side $figure]
+
+                    # The disabling edge counts as rise from 0 and as fall from 1.
+                    set other [expr {$after ? "fall" : "rise"}]
+                    dict lappend result groups [list $pin $when $direction [dict get $energy 1]]
+                    dict lappend result groups [list $pin $when $other [dict get $energy 2]]
+                } else {
+                    set direction [expr {$before ? "fall" : "rise"}]
+                    set figure [list [expr {[value $plan $values $run $name delay 2] * 1e9}] {} $sense]
+                    dict lappend result arcs [list $pin three_state_disable $direction $side $figure]
+                }
+            }
+        }
+    }
+    return $result
 }
 
-# Subcircuit line of the netlist must carry the cell's ports in order.
+# Tables of one arc: at each grid point the slowest side state gives the
+# delay, and its transition goes with it.
+proc hustl::characterise::pickArc {byDirection count width} {
+    set tables [dict create]
+    set picks [dict create]
+    set senses {}
+    foreach direction {rise fall} {
+        if {![dict exists $byDirection $direction]} continue
+        set byState [dict get $byDirection $direction]
+        set delay {}
+        set transition {}
+        set picked {}
+        foreach i [range $count] {
+            set rows [dict create delay {} transition {} picked {}]
+            foreach j [range $width] {
+                set pairs {}
+                dict for {state grid} $byState {
+                    lappend pairs $state [lindex [dict get $grid $i $j] 0]
+                }
+                lassign [slowest $pairs] state value
+                lassign [dict get $byState $state $i $j] - slew sense
+                dict lappend rows delay $value
+                dict lappend rows transition $slew
+                dict lappend rows picked $state
+                if {$sense ni $senses} {
+                    lappend senses $sense
+                }
+            }
+            lappend delay [dict get $rows delay]
+            lappend transition [dict get $rows transition]
+            lappend picked [dict get $rows picked]
+        }
+        dict set tables cell_$direction $delay
+        dict set tables ${direction}_transition $transition
+        dict set picks cell_$direction $picked
+    }
+    return [list $tables $picks $senses]
+}
+
+# ----------------------------------------------------------------
+# Entry point
+# ----------------------------------------------------------------
+
+# The netlist's subcircuit must carry the cell's ports in order.
 proc hustl::characterise::checkNetlist {cell netlist} {
     if {[catch {open $netlist} handle]} {
         error "netlist $netlist can't be read: $handle"
     }
     set text [read $handle]
     close $handle
-    set ports [hustl::cells::get $cell ports]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text - found]} {
         error "netlist $netlist has no subcircuit $cell"
     }
+    set ports [hustl::cells::get $cell ports]
     if {[string toupper [join $found]] ne [string toupper [join $ports]]} {
         error "netlist $netlist: ports of $cell are '[join $found]', expected '[join $ports]'"
     }
 }
 
-# ----------------------------------------------------------------
-# Entry point
-# ----------------------------------------------------------------
+proc hustl::characterise::write {figures path} {
+    set handle [open $path w]
+    dict for {key value} $figures {
+        puts $handle [list $key $value]
+    }
+    close $handle
+    return $path
+}
+
 proc hustl::characterise::cell {cell corner netlist folder} {
     set context "$cell at $corner"
     corner $corner
@@ -774,11 +818,5 @@ proc hustl::characterise::cell {cell corner netlist folder} {
     }
     set values [parse $text [dict get $plan names] $context]
     set figures [figures $cell $corner $plan $values $netlist]
-    set path [file join $folder $cell.char]
-    set handle [open $path w]
-    dict for {key value} $figures {
-        puts $handle [list $key $value]
-    }
-    close $handle
-    return $path
+    return [write $figures [file join $folder $cell.char]]
 }

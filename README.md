@@ -1,0 +1,52 @@
+# HUSTL
+
+HUSTL is a full-custom standard-cell library for SKY130 (sky130A) that sizes and builds one bit slice of a superscalar operand stack. The slice holds eight stack elements, a tidal zone of four 3:1 multiplexers and a hot zone of 5:1, 4:1, 4:1 and 5:1 multiplexers. Each element is a ganged tri-state inverter multiplexer with one-hot selects, a tag MUX2 and an active-low D latch. Every cell is drawn as an xschem schematic, painted in Magic by Tcl from a width vector, checked against its schematic with netgen, extracted, and characterised with ngspice at the tt, ss and ff corners.
+
+The library holds two cells today, listed in the following table. The rest of the slice is on the pending list (`signoff/pending`).
+
+| Cell       | Function                                   | Size (um)     |
+|------------|--------------------------------------------|---------------|
+| hustl_tinv | tri-state inverter, Y = !A while S is high | 1.38 x 4.08   |
+| hustl_ginv | gang output inverter, Y = !A               | 0.92 x 4.08   |
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine, from the repository root:
+
+```
+make -j2          # netlist, paint, extract and characterise every cell, and write the views under build/
+make -j2 test     # the same build, then every test suite; ends with "N passed, N failed"
+```
+
+`make install-views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`. `make signoff` runs the project's sign-off, and `bash .ci/run` runs the whole of CI with an empty HOME.
+
+## Tools
+
+The build needs these tools on PATH, and the sky130A PDK under `$PDK_ROOT`:
+
+| Tool    | Used for                                                    |
+|---------|-------------------------------------------------------------|
+| tclsh   | the `hustl` command, the characteriser and the tests (8.6, with tcltest) |
+| make    | the build                                                   |
+| xschem  | schematic netlists                                          |
+| magic   | painting, DRC while painting, GDS and LEF                   |
+| netgen  | layout against schematic, inside `signoff extract`          |
+| ngspice | characterisation                                            |
+| signoff | extraction and the project's sign-off                       |
+
+`signoff` is the project's sign-off command. `signoff run signoff/hustl.toml` judges the library, and only a run whose last line is `SIGNOFF PASS` is signed off.
+
+## Layout of the repository
+
+| Path                | Contents                                               |
+|---------------------|--------------------------------------------------------|
+| xschem/             | schematics, symbols and the xschemrc                   |
+| widths/default.tcl  | the default width vector (device name, width in um)    |
+| paint/              | Magic painting procedures and the batch script         |
+| bin/hustl, tcl/hustl/ | the command and its Tcl package                      |
+| benches/            | ngspice decks                                          |
+| lef/ lib/ verilog/  | committed views, each written by the build             |
+| signoff/            | sign-off configuration, the locked limits and the pending list |
+| doc/                | datasheet and design review                            |
+| tests/              | tcltest suites, cases/ for inputs written here         |
+| reports/            | short committed reports                                |
