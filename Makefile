@@ -36,6 +36,12 @@ VERILOG_TCL:= $(BASE) tcl/hustl/verilog.tcl tcl/hustl/cells.tcl
 # ----------------------------------------------------------------
 all: views
 
+tools:
+	@for tool in $(TCLSH) xschem magic netgen ngspice signoff; do \
+	  command -v $$tool > /dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; done
+	@test -n "$(PDK_ROOT)" && test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
+	  { echo "make: sky130A is not installed under PDK_ROOT ('$(PDK_ROOT)')" >&2; exit 1; }
+
 views: $(LEFS) $(LIBS) $(VERILOG)
 
 netlist: $(SCHEMATICS)
@@ -43,10 +49,10 @@ paint: $(GDS) $(LEFS)
 extract: $(EXTRACTED)
 characterise: $(CHARS)
 
-build/schematic/%.spice: xschem/%.sch xschem/%.sym $(WIDTHS) $(NETLIST_TCL)
+build/schematic/%.spice: xschem/%.sch xschem/%.sym $(WIDTHS) $(NETLIST_TCL) | tools
 	$(HUSTL) netlist -widths $(WIDTHS) -out build/schematic $*
 
-build/gds/%.gds build/paint/%.lef: paint/tiles.tcl paint/build.tcl $(WIDTHS) $(BASE)
+build/gds/%.gds build/paint/%.lef: paint/tiles.tcl paint/build.tcl $(WIDTHS) $(BASE) | tools
 	@mkdir -p build/paint
 	HUSTL_CELL=$* HUSTL_WIDTHS=$(ROOT)/$(WIDTHS) HUSTL_OUT=$(ROOT)/build \
 	  $(MAGIC) paint/build.tcl > build/paint/$*.log 2>&1 || { tail -20 build/paint/$*.log; exit 1; }
@@ -87,7 +93,7 @@ install-views: views
 # ----------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------
-test: views
+test: views | tools
 	$(TCLSH) tests/all.tcl
 
 signoff: views

@@ -3,9 +3,9 @@
    datasheet.rst   hustl cell library datasheet
    ----------------------------------------------------------------
 
-==========================
+===========================
 HUSTL cell library, sky130A
-==========================
+===========================
 
 1. Description
 ==============
@@ -181,3 +181,174 @@ on the 0.005 um grid, each at least 0.42 um. The default vector
 
 In each stack the device on S or SB sits at the output, so that an inactive
 ``hustl_tinv`` loads the shared node with one drain only.
+
+5. Views
+========
+
+Every view is built from the schematics, the painting procedures and the
+width vector by ``make``. The committed views are copies of the built ones,
+made by ``make install-views``, and signoff's ``rebuilt`` check holds them
+equal to a fresh build. The views are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - Written by
+     - Committed
+   * - schematic netlist
+     - xschem from ``xschem/CELL.sch``, widths substituted by ``bin/hustl netlist``
+     - no
+   * - layout (GDS)
+     - Magic from ``paint/tiles.tcl``, with Magic's full DRC at every paint
+     - no
+   * - extracted netlist
+     - ``signoff extract``, capacitance only
+     - no
+   * - LEF
+     - Magic ``lef write``
+     - ``lef/CELL.lef``
+   * - Liberty
+     - the characteriser, ``bin/hustl characterise`` and ``bin/hustl liberty``
+     - ``lib/hustl__CORNER.lib``
+   * - Verilog
+     - ``bin/hustl verilog`` from the typical Liberty
+     - ``verilog/CELL.v``
+
+6. Characterisation
+===================
+
+The corners are listed in the following table. Extracted wire capacitance
+is nominal at every corner, and the netlist carries no wire resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Liberty
+   * - tt
+     - tt
+     - 1.80
+     - 25
+     - hustl__tt_025C_1v80.lib
+   * - ss
+     - ss
+     - 1.60
+     - 100
+     - hustl__ss_100C_1v60.lib
+   * - ff
+     - ff
+     - 1.95
+     - -40
+     - hustl__ff_n40C_1v95.lib
+
+ngspice runs once for each cell and corner, on one thread, with the PDK's
+models from ``libs.tech/combined``, and steps through every point inside that
+session. Tables are 5 by 5, with input transitions of 0.01, 0.035, 0.12,
+0.42 and 1.5 ns and loads of 0.0005, 0.0016, 0.005, 0.016 and 0.05 pF. An
+input is a straight ramp whose 20 to 80 percent time is the transition.
+Delays are taken at 50 percent of input and output, and transitions between
+20 and 80 percent. Each delay is that of the slowest side state that its
+``when`` allows.
+
+S and SB move together in every simulation, because they are a
+complementary pair. Their enable and disable arcs are therefore equal in
+the Liberty. An enabled output starts at the rail opposite its final level.
+The disable arcs are defined with Y loaded by the table's capacitance to
+VGND and by 50 kohm to the rail opposite its driven level. cell_rise runs
+from S at 50 percent to Y rising 0.1 VDD above its driven-low level, and
+cell_fall to Y falling 0.1 VDD below its driven-high level. At large input
+transitions the output moves before S reaches 50 percent, so these delays
+are negative there. The input capacitance of Y is taken with both stacks
+off, as the load that an inactive gang input puts on the shared node.
+
+7. Typical figures
+==================
+
+The figures below were read from ``lib/hustl__tt_025C_1v80.lib``, written by
+``make views`` from the default width vector, at an input transition of
+0.12 ns and a load of 0.005 pF. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Rise delay (ps)
+     - Fall delay (ps)
+     - Rise transition (ps)
+     - Fall transition (ps)
+   * - hustl_tinv
+     - A to Y
+     - 150.8
+     - 91.3
+     - 125.7
+     - 59.8
+   * - hustl_tinv
+     - S and SB to Y, enable
+     - 119.6
+     - 77.8
+     - 127.2
+     - 66.5
+   * - hustl_tinv
+     - S and SB to Y, disable
+     - 29.1
+     - 23.0
+     - none
+     - none
+   * - hustl_ginv
+     - A to Y
+     - 86.7
+     - 63.2
+     - 66.4
+     - 45.4
+
+The pin capacitances and areas from the same file are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Capacitance (fF)
+   * - hustl_tinv
+     - A
+     - 2.42
+   * - hustl_tinv
+     - S
+     - 1.18
+   * - hustl_tinv
+     - SB
+     - 1.42
+   * - hustl_tinv
+     - Y, both stacks off
+     - 1.38
+   * - hustl_ginv
+     - A
+     - 2.56
+
+The Liberty area is 5.6304 um2 for ``hustl_tinv`` and 3.7536 um2 for
+``hustl_ginv``, the tile sizes of Section 2.
+
+8. What signoff judges
+======================
+
+``signoff run signoff/hustl.toml`` re-simulates every delay and transition
+table, the pin capacitances, the leakage states and the energies of both
+cells at every corner, except the three_state_disable arcs of
+``hustl_tinv``, which it does not simulate. Those arcs are compared at one
+point with a second simulation, written apart from the characteriser, by
+``tests/disable_crosscheck.test`` (``benches/tinv_disable.tcl``). It runs
+the extracted ``hustl_tinv`` at tt at 0.12 ns and 0.005 pF and holds each
+Liberty value within 10 percent of its own. Its last run gave 29.11 ps
+(rise) and 23.07 ps (fall) against 29.10 ps and 23.01 ps in the Liberty.
+Because the two edges differ by more than 10 percent, a table with the
+edges swapped, or a value twice or half as large, fails it.
+
+Signoff does not judge the abutment of these tiles, because they are blocks
+and no cell that abuts them is listed yet. That judgement arrives with the
+multiplexers and ``hustl_slice_x2``, which are on the pending list.

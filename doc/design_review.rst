@@ -177,7 +177,10 @@ table.
      - Every shape near the VGND and VPWR edges keeps at least half of each
        spacing rule from the edge, so a tile mirrored about either edge is
        legal. This holds for the tiles drawn now.
-     - No check of the rule runs yet. The signed-off VGND seam arrives with
+     - No check of the rule runs in CI. A probe outside CI painted each
+       tile beside its own mirror image about each of its four edges and
+       ran Magic's full rules, with no error; the KLayout deck was not run
+       on those pairs. The signed-off VGND seam arrives with
        hustl_slice_x2, pending row ``review2:case3``.
    * - 4
      - With specify blocks off, the zero-delay slice model passes MF through
