@@ -16,6 +16,15 @@ proc hustl::path {args} {
     return [file join $root {*}$args]
 }
 
+# Write a whole file, making its folder; returns the path.
+proc hustl::writeFile {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 foreach part {widths netlist cells characterise liberty verilog} {
     source [file join $hustl::home $part.tcl]
 }

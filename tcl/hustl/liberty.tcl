@@ -71,6 +71,21 @@ proc hustl::liberty::checkTable {where table rows columns} {
     }
 }
 
+# Each named table of a group, present and of the grid's shape; a group of
+# one row holds a plain list.
+proc hustl::liberty::requireTables {path where group tables rows columns} {
+    foreach table $tables {
+        if {![dict exists $group $table]} {
+            error "$path: table $table of $where is missing"
+        }
+        set values [dict get $group $table]
+        if {$rows == 1} {
+            set values [list $values]
+        }
+        checkTable "$path: $table of $where" $values $rows $columns
+    }
+}
+
 proc hustl::liberty::find {list keys} {
     foreach entry $list {
         set match 1
@@ -122,12 +137,7 @@ proc hustl::liberty::readChar {path corner} {
         if {![dict exists $arc sense]} {
             error "$path: arc $pin ($type) has no timing sense"
         }
-        foreach table $tables {
-            if {![dict exists $arc $table]} {
-                error "$path: table $table of arc $pin ($type) is missing"
-            }
-            checkTable "$path: $table of arc $pin ($type)" [dict get $arc $table] $rows $columns
-        }
+        requireTables $path "arc $pin ($type)" $arc $tables $rows $columns
     }
     dict for {key tables} [dict get $expected power] {
         lassign $key pin when
@@ -135,12 +145,7 @@ proc hustl::liberty::readChar {path corner} {
         if {$group eq ""} {
             error "$path: internal power of $pin (when '$when') is missing"
         }
-        foreach table $tables {
-            if {![dict exists $group $table]} {
-                error "$path: $table of $pin (when '$when') is missing"
-            }
-            checkTable "$path: $table of $pin (when '$when')" [dict get $group $table] $rows $columns
-        }
+        requireTables $path "$pin (when '$when')" $group $tables $rows $columns
     }
     dict for {key tables} [dict get $expected input_power] {
         lassign $key pin when
@@ -148,12 +153,7 @@ proc hustl::liberty::readChar {path corner} {
         if {$group eq ""} {
             error "$path: input power of $pin (when '$when') is missing"
         }
-        foreach table $tables {
-            if {![dict exists $group $table]} {
-                error "$path: $table of input $pin is missing"
-            }
-            checkTable "$path: $table of input $pin" [list [dict get $group $table]] 1 $rows
-        }
+        requireTables $path "input $pin" $group $tables 1 $rows
     }
     foreach pin [dict get $expected capacitance] {
         foreach key {rise_capacitance fall_capacitance} {
@@ -376,11 +376,7 @@ proc hustl::liberty::write {corner charFiles areas outPath} {
     }
     lappend lines "\}"
 
-    file mkdir [file dirname $outPath]
-    set handle [open $outPath w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $outPath
+    return [hustl::writeFile $outPath "[join $lines \n]\n"]
 }
 
 proc hustl::liberty::cellLines {figure area} {

@@ -48,10 +48,6 @@ proc hustl::netlist::substitute {text vector} {
 
 proc hustl::netlist::schematic {cell vector folder} {
     set text [substitute [xschem $cell $folder] $vector]
-    set path [file join $folder $cell.spice]
-    set handle [open $path w]
-    puts $handle "* $cell schematic netlist, written by hustl netlist from xschem/$cell.sch"
-    puts -nonewline $handle $text
-    close $handle
-    return $path
+    set header "* $cell schematic netlist, written by hustl netlist from xschem/$cell.sch"
+    return [hustl::writeFile [file join $folder $cell.spice] "$header\n$text"]
 }

@@ -183,11 +183,7 @@ proc hustl::verilog::write {cell libPath outPath} {
     }
     lappend lines "    endspecify" "endmodule" "`endcelldefine"
 
-    file mkdir [file dirname $outPath]
-    set handle [open $outPath w]
-    puts $handle [join $lines \n]
-    close $handle
-    return $outPath
+    return [hustl::writeFile $outPath "[join $lines \n]\n"]
 }
 
 # Lines of a block, its common indent replaced by the given one.
