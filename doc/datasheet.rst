@@ -106,9 +106,9 @@ following table, with y measured from the bottom edge of the tile.
    * - n-well
      - y 1.90 to 4.08, and 0.18 past the left and right edges
    * - n row
-     - from y 0.565 upwards, at most 0.65 um (hustl_tinv) or 0.99 um (hustl_ginv) a finger
+     - from y 0.565 upwards, at most 0.995 um a finger
    * - p row
-     - down from y 3.38, at most 1.00 um (hustl_tinv) or 1.28 um (hustl_ginv) a finger
+     - down from y 3.38, at most 1.30 um a finger
 
 Every shape near an edge keeps at least half of each spacing rule from it,
 and the shapes that reach an edge are wells, taps, rails or shared
@@ -127,11 +127,15 @@ than the tile. Signoff's ``area_um2`` figure is the bounding box of the
 layout, while the Liberty area and the LEF size are the tile, which is the
 area a cell takes in an array.
 
-A device wider than its row is drawn as two mirrored fingers that share the
-output diffusion, which ``hustl_ginv`` does. ``hustl_tinv`` is drawn with one
-finger only, because a second finger of a stack has a middle node of its own
-that the schematic does not have. Widths beyond its rows are refused with a
-message, and the item is on the pending list.
+The gate contacts sit between the rows, so the widest n finger and the
+widest p finger of a tile may take at most 1.68 um together in
+``hustl_tinv``, which has three contacts there, and 2.105 um in
+``hustl_ginv``, which has one. A ``hustl_ginv`` whose widths do not fit is
+drawn as two mirrored fingers that share the output diffusion, each device
+split evenly on the 0.005 um grid. ``hustl_tinv`` is drawn with one finger
+only, because a second finger of a stack has a middle node of its own that
+the schematic does not have. Widths that fit no drawing are refused with a
+message that names them, and ``hustl_tinv`` fingers are on the pending list.
 
 4. Widths
 =========
@@ -317,19 +321,19 @@ following table.
      - Capacitance (fF)
    * - hustl_tinv
      - A
-     - 2.42
+     - 2.418
    * - hustl_tinv
      - S
-     - 1.18
+     - 1.175
    * - hustl_tinv
      - SB
-     - 1.42
+     - 1.425
    * - hustl_tinv
      - Y, both stacks off
-     - 1.38
+     - 1.376
    * - hustl_ginv
      - A
-     - 2.56
+     - 2.559
 
 The Liberty area is 5.6304 um2 for ``hustl_tinv`` and 3.7536 um2 for
 ``hustl_ginv``, the tile sizes of Section 2.

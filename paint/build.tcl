@@ -6,9 +6,9 @@ lappend auto_path [file join $root tcl]
 package require hustl
 source [file join $root paint tiles.tcl]
 
+# Tcl's exit, not Magic's quit, which always returns status 0.
 proc fail {message} {
     puts stderr "paint: $message"
-    quit -noprompt
     exit 1
 }
 

@@ -29,6 +29,9 @@ namespace eval hustl::paint {
     variable polyGap    0.21
     variable padToDiff  0.11
     variable padToPdiff 0.155
+    # The A contact sits over the supply straps in x, so its li keeps
+    # 0.17 um from them: 0.19 um from either diffusion to its pad.
+    variable padToStrap 0.19
     variable wellOverhang 0.18
     variable padHeight  0.33
     variable contactToGate 0.055
@@ -36,6 +39,7 @@ namespace eval hustl::paint {
     variable mconToEdge 0.095
     variable metalEnclose 0.06
     variable gateLength 0.15
+    variable minimumWidth 0.42
 }
 
 # ----------------------------------------------------------------
@@ -52,12 +56,9 @@ proc hustl::paint::width {vector device} {
     return [dict get $vector $device]
 }
 
-# Split a width into fingers no wider than the row, each on the 0.005 um
-# grid, the first ones taking the remainder.
-proc hustl::paint::fingers {total maximum {count 0}} {
-    if {$count == 0} {
-        set count [expr {int(ceil($total / $maximum - 1e-9))}]
-    }
+# Split a width into fingers on the 0.005 um grid, the first ones
+# taking the remainder.
+proc hustl::paint::fingers {total count} {
     set units [expr {round($total * 200)}]
     set base  [expr {$units / $count}]
     set extra [expr {$units % $count}]
@@ -88,13 +89,12 @@ proc hustl::paint::contactColumn {x0 y0 y1 layer} {
     return $rects
 }
 
-# Centre of a gate contact between the rows, clear of both diffusions.
-proc hustl::paint::padMiddle {nTop pBottom} {
-    variable padToDiff
-    variable padToPdiff
+# Centre of a gate contact between the rows, its pad at least the given
+# distances from the n and p diffusions.
+proc hustl::paint::padMiddle {nTop pBottom below above} {
     variable padHeight
-    set low [expr {$nTop + $padToDiff + $padHeight / 2.0}]
-    set high [expr {$pBottom - $padToPdiff - $padHeight / 2.0}]
+    set low [expr {$nTop + $below + $padHeight / 2.0}]
+    set high [expr {$pBottom - $above - $padHeight / 2.0}]
     if {$high < $low - 1e-9} {
         error "rows end at $nTop and $pBottom um, which leaves no room for a gate contact"
     }
@@ -174,27 +174,43 @@ proc hustl::paint::railLabels {tileWidth} {
 # ----------------------------------------------------------------
 
 # Finger widths of each device, every device of a tile split into the
-# same count so that the units repeat. A mirrored pair of units shares
-# its output diffusion, so no output track is needed.
-proc hustl::paint::split {cell vector limits most} {
-    set count 1
-    foreach {device maximum} $limits {
-        set value [width $vector $device]
-        set count [expr {max($count, int(ceil($value / $maximum - 1e-9)))}]
-    }
-    if {$count > $most} {
-        error "$cell: a width needs $count fingers and at most $most can be drawn (rows: [join $limits { }] um)"
-    }
-    set widths [dict create]
-    foreach {device maximum} $limits {
-        set value [width $vector $device]
-        set units [expr {round($value * 200)}]
-        if {$count == 2 && $units < 2 * 84} {
-            error "$cell: device $device of $value um can't be split into two fingers of at least 0.42 um"
+# same count so that the units repeat. The count is the least for which
+# every finger fits its row and the widest n and p fingers leave the
+# room between the rows that the gate contacts need. A mirrored pair of
+# units shares its output diffusion, so no output track is needed.
+proc hustl::paint::split {cell vector nDevices pDevices between most} {
+    variable nRowBottom
+    variable pRowTop
+    variable nwellBottom
+    variable wellOverhang
+    variable minimumWidth
+
+    set nMaximum [expr {$nwellBottom - 0.34 - $nRowBottom}]
+    set pMaximum [expr {$pRowTop - $nwellBottom - $wellOverhang}]
+    set budget [expr {$pRowTop - $nRowBottom - $between}]
+    for {set count 1} {$count <= $most} {incr count} {
+        set widths [dict create]
+        set widest {n 0 p 0}
+        foreach row {n p} devices [list $nDevices $pDevices] {
+            foreach device $devices {
+                set split [fingers [width $vector $device] $count]
+                dict set widths $device $split
+                dict set widest $row [tcl::mathfunc::max [dict get $widest $row] {*}$split]
+            }
         }
-        dict set widths $device [fingers $value $maximum $count]
+        set least [tcl::mathfunc::min {*}[concat {*}[dict values $widths]]]
+        if {$least < $minimumWidth - 1e-9} {
+            break
+        }
+        if {[dict get $widest n] <= $nMaximum + 1e-9 && [dict get $widest p] <= $pMaximum + 1e-9 &&
+            [dict get $widest n] + [dict get $widest p] <= $budget + 1e-9} {
+            return [list $count $widths]
+        }
     }
-    return [list $count $widths]
+    set listed [lmap device [concat $nDevices $pDevices] {format "%s %s" $device [width $vector $device]}]
+    error "$cell: widths [join $listed {, }] um fit no drawing of up to $most finger(s):\
+           a finger is at most [format %.3f $nMaximum] um (n) and [format %.3f $pMaximum] um (p),\
+           the widest n and p fingers at most [format %.3f $budget] um together, each finger at least $minimumWidth um"
 }
 
 # Move a unit's shapes to its place, mirrored about its own centre when asked.
@@ -232,6 +248,7 @@ proc hustl::paint::track {xs yMiddle} {
 
 # Supply contacts on the left, output contacts on the right.
 proc hustl::paint::tinvUnit {mna mns mpa mpsb} {
+    variable padToStrap
     variable nRowBottom
     variable pRowTop
     variable contact
@@ -271,7 +288,7 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb} {
     if {[lindex $sbPad 0] - [lindex $sPad 1] < $polyGap - 1e-9} {
         error "hustl_tinv: rows of $mna and $mns um (tinv_mna, tinv_mns) and of $mpa and $mpsb um (tinv_mpa, tinv_mpsb) leave no room for the S and SB contacts"
     }
-    set aMiddle [padMiddle $nTop $pBottom]
+    set aMiddle [padMiddle $nTop $pBottom $padToStrap $padToStrap]
     set aPad [list [expr {$aMiddle - $padHeight / 2.0}] [expr {$aMiddle + $padHeight / 2.0}]]
 
     lassign $gateA ax0 ax1
@@ -311,8 +328,13 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb} {
 # node, which the schematic does not have, so hustl_tinv is one finger.
 proc hustl::paint::tinv {vector} {
     variable height
+    variable padToDiff
+    variable padToPdiff
+    variable padHeight
+    variable polyGap
 
-    lassign [split hustl_tinv $vector {tinv_mna 0.65 tinv_mns 0.65 tinv_mpa 1.00 tinv_mpsb 1.00} 1] count widths
+    set between [expr {$padToDiff + 2 * $padHeight + $polyGap + $padToPdiff}]
+    lassign [split hustl_tinv $vector {tinv_mna tinv_mns} {tinv_mpa tinv_mpsb} $between 1] count widths
     set unit [tinvUnit {*}[lmap device {tinv_mna tinv_mns tinv_mpa tinv_mpsb} {dict get $widths $device}]]
     set tileWidth [dict get $unit width]
     set rects [concat [frame $tileWidth] [dict get $unit rects]]
@@ -328,6 +350,7 @@ proc hustl::paint::tinv {vector} {
 # One unit; the output diffusion reaches the right edge only when a
 # mirrored unit shares it.
 proc hustl::paint::ginvUnit {mn mp shared} {
+    variable padToStrap
     variable nRowBottom
     variable pRowTop
     variable contact
@@ -348,7 +371,7 @@ proc hustl::paint::ginvUnit {mn mp shared} {
     lappend rects [list pdiff 0 $pBottom $diffRight $pRowTop]
 
     lassign $gate gx0 gx1
-    set middle [padMiddle $nTop $pBottom]
+    set middle [padMiddle $nTop $pBottom $padToStrap $padToStrap]
     set pad [list [expr {$middle - $padHeight / 2.0}] [expr {$middle + $padHeight / 2.0}]]
     lappend rects [list poly $gx0 [expr {$nRowBottom - $polyEndcap}] $gx1 [expr {$pRowTop + $polyEndcap}]]
     lappend rects [list poly 0.105 [lindex $pad 0] $gx1 [lindex $pad 1]]
@@ -373,8 +396,10 @@ proc hustl::paint::ginv {vector} {
     variable height
     variable contact
     variable padHeight
+    variable padToStrap
 
-    lassign [split hustl_ginv $vector {ginv_mn 0.99 ginv_mp 1.28} 2] count widths
+    set between [expr {2 * $padToStrap + $padHeight}]
+    lassign [split hustl_ginv $vector ginv_mn ginv_mp $between 2] count widths
     set shared [expr {$count == 2}]
     set rects {}
     set xs {}

@@ -65,7 +65,7 @@ test paint-edges {nothing but wells and implant-free layers cross the tile edges
 # Fingers
 # ----------------------------------------------------------------
 test paint-fingers-split {a width splits on the grid, remainder first} -body {
-    list [hustl::paint::fingers 1.305 0.99] [hustl::paint::fingers 0.99 0.99] [hustl::paint::fingers 0.995 0.99]
+    list [hustl::paint::fingers 1.305 2] [hustl::paint::fingers 0.99 1] [hustl::paint::fingers 0.995 2]
 } -result {{0.655 0.65} 0.99 {0.5 0.495}}
 
 test paint-ginv-two {a wide ginv is two mirrored fingers} -body {
@@ -73,9 +73,35 @@ test paint-ginv-two {a wide ginv is two mirrored fingers} -body {
     list [dict get $tile fingers] [dict get $tile width] [heights $tile ndiff] [heights $tile pdiff]
 } -result {2 1.84 {0.750 0.750} {1.000 1.000}}
 
-test paint-tinv-wide {a tinv wider than its row is refused, naming the rows} -body {
+test paint-ginv-limit-one {n and p at exactly the room between the rows take one finger} -body {
+    dict get [hustl::paint::ginv [vector ginv_one]] fingers
+} -result 1
+
+test paint-ginv-limit-two {0.005 um more takes two fingers} -body {
+    set tile [hustl::paint::ginv [vector ginv_two]]
+    list [dict get $tile fingers] [heights $tile ndiff] [heights $tile pdiff]
+} -result {2 {0.495 0.495} {0.560 0.560}}
+
+test paint-ginv-wide {a finger over its row even in two is refused} -body {
+    hustl::paint::ginv [vector ginv_wide]
+} -returnCodes error -match glob -result {*hustl_ginv: widths * fit no drawing of up to 2 finger(s)*}
+
+test paint-ginv-narrow {a device too narrow to split is refused} -body {
+    hustl::paint::ginv [vector ginv_narrow]
+} -returnCodes error -match glob -result {*each finger at least 0.42 um*}
+
+test paint-tinv-fits {tinv n and p at exactly the room between the rows are drawn} -body {
+    set tile [hustl::paint::tinv [vector tinv_fits]]
+    list [heights $tile ndiff] [heights $tile pdiff]
+} -result {{0.420 0.900} {0.420 0.780}}
+
+test paint-tinv-crowded {0.005 um more is refused, naming the widths} -body {
+    hustl::paint::tinv [vector tinv_crowded]
+} -returnCodes error -match glob -result {*hustl_tinv: widths * tinv_mns 0.90, * tinv_mpsb 0.785 um fit no drawing of up to 1 finger(s)*}
+
+test paint-tinv-wide {a tinv n device over its row is refused} -body {
     hustl::paint::tinv [vector tinv_wide]
-} -returnCodes error -match glob -result {*hustl_tinv: a width needs 2 fingers and at most 1 can be drawn*}
+} -returnCodes error -match glob -result {*a finger is at most 0.995 um (n) and 1.300 um (p)*}
 
 test paint-missing {a vector without the device fails} -body {
     hustl::paint::tinv {tinv_mna 0.42}

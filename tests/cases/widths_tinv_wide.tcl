@@ -1,5 +1,5 @@
-# tri-state inverter wider than its row
-tinv_mna   0.70
+# tinv_mna just over the n row of 0.995 um
+tinv_mna   1.00
 tinv_mns   0.42
 tinv_mpa   0.42
 tinv_mpsb  0.42
