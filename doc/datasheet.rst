@@ -130,12 +130,15 @@ area a cell takes in an array.
 The gate contacts sit between the rows, so the widest n finger and the
 widest p finger of a tile may take at most 1.68 um together in
 ``hustl_tinv``, which has three contacts there, and 2.105 um in
-``hustl_ginv``, which has one. A ``hustl_ginv`` whose widths do not fit is
-drawn as two mirrored fingers that share the output diffusion, each device
-split evenly on the 0.005 um grid. ``hustl_tinv`` is drawn with one finger
-only, because a second finger of a stack has a middle node of its own that
-the schematic does not have. Widths that fit no drawing are refused with a
-message that names them, and ``hustl_tinv`` fingers are on the pending list.
+``hustl_ginv``, which has one. A tile whose widths do not fit is drawn as
+two mirrored fingers that share the output diffusion, each device split
+evenly on the 0.005 um grid, and the tile doubles in width. The two fingers
+of ``hustl_tinv`` join their A, S and SB gates and the middle nodes of both
+stacks on met1 tracks, one for each net, so the netlist keeps one middle
+node a stack as in the schematic. Those tracks take room between the rows,
+so its widest n and p fingers may take 1.435 um together. Widths that fit
+no drawing of one or two fingers, or that would split below 0.42 um, are
+refused with a message that names them.
 
 4. Widths
 =========

@@ -178,7 +178,7 @@ proc hustl::paint::railLabels {tileWidth} {
 # every finger fits its row and the widest n and p fingers leave the
 # room between the rows that the gate contacts need. A mirrored pair of
 # units shares its output diffusion, so no output track is needed.
-proc hustl::paint::split {cell vector nDevices pDevices between most} {
+proc hustl::paint::split {cell vector nDevices pDevices betweens most} {
     variable nRowBottom
     variable pRowTop
     variable nwellBottom
@@ -187,8 +187,8 @@ proc hustl::paint::split {cell vector nDevices pDevices between most} {
 
     set nMaximum [expr {$nwellBottom - 0.34 - $nRowBottom}]
     set pMaximum [expr {$pRowTop - $nwellBottom - $wellOverhang}]
-    set budget [expr {$pRowTop - $nRowBottom - $between}]
     for {set count 1} {$count <= $most} {incr count} {
+        set budget [expr {$pRowTop - $nRowBottom - [lindex $betweens [expr {min($count, [llength $betweens]) - 1}]]}]
         set widths [dict create]
         set widest {n 0 p 0}
         foreach row {n p} devices [list $nDevices $pDevices] {
@@ -208,9 +208,10 @@ proc hustl::paint::split {cell vector nDevices pDevices between most} {
         }
     }
     set listed [lmap device [concat $nDevices $pDevices] {format "%s %s" $device [width $vector $device]}]
+    set budgets [lmap between $betweens {format %.3f [expr {$pRowTop - $nRowBottom - $between}]}]
     error "$cell: widths [join $listed {, }] um fit no drawing of up to $most finger(s):\
            a finger is at most [format %.3f $nMaximum] um (n) and [format %.3f $pMaximum] um (p),\
-           the widest n and p fingers at most [format %.3f $budget] um together, each finger at least $minimumWidth um"
+           the widest n and p fingers at most [join $budgets { or }] um together, each finger at least $minimumWidth um"
 }
 
 # Move a unit's shapes to its place, mirrored about its own centre when asked.
@@ -246,8 +247,12 @@ proc hustl::paint::track {xs yMiddle} {
 # hustl_tinv
 # ----------------------------------------------------------------
 
-# Supply contacts on the left, output contacts on the right.
-proc hustl::paint::tinvUnit {mna mns mpa mpsb} {
+# Supply contacts on the left, output contacts on the right. The gate
+# contacts are placed against the rows given (the widest of every finger),
+# so that the fingers of a tile line up. A joined unit also contacts its
+# middle nodes, low in the n row and high in the p row, clear of the S
+# and SB contacts.
+proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined} {
     variable padToStrap
     variable nRowBottom
     variable pRowTop
@@ -257,6 +262,7 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb} {
     variable padToDiff
     variable padToPdiff
     variable padHeight
+    variable height
 
     set unitWidth 1.38
     set supplyX 0.125
@@ -264,6 +270,7 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb} {
     set split   0.71
     set gateS   {0.92 1.07}
     set outputX 1.125
+    set middleX 0.555
 
     set nTopA [expr {$nRowBottom + $mna}]
     set nTopS [expr {$nRowBottom + $mns}]
@@ -281,8 +288,6 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb} {
     lappend rects [list pdiff $pSplit $pBottomS $unitWidth $pRowTop]
 
     # gates and their contact pads, clear of the taller diffusion
-    set nTop [expr {max($nTopA, $nTopS)}]
-    set pBottom [expr {min($pBottomA, $pBottomS)}]
     set sPad [list [expr {$nTop + $padToDiff}] [expr {$nTop + $padToDiff + $padHeight}]]
     set sbPad [list [expr {$pBottom - $padToPdiff - $padHeight}] [expr {$pBottom - $padToPdiff}]]
     if {[lindex $sbPad 0] - [lindex $sPad 1] < $polyGap - 1e-9} {
@@ -301,44 +306,117 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb} {
     lappend rects [list poly $split [lindex $sbPad 0] $sx1 [lindex $sbPad 1]]
 
     set labels {}
+    set taps [dict create]
     foreach {name x0 span} [list A 0.28 $aPad S 0.76 $sPad SB 0.76 $sbPad] {
         lassign $span y0 y1
         set cy0 [round5 [expr {($y0 + $y1 - $contact) / 2.0}]]
         lappend rects [list pc $x0 $cy0 [expr {$x0 + $contact}] [expr {$cy0 + $contact}]]
         lappend rects [list li $x0 [expr {$cy0 - 0.08}] [expr {$x0 + $contact}] [expr {$cy0 + $contact + 0.08}]]
         lappend labels [list $name li [expr {$x0 + $contact / 2.0}] [expr {$cy0 + $contact + 0.04}]]
+        dict set taps $name [list $x0 [expr {$cy0 - 0.08}] [expr {$cy0 + $contact + 0.08}]]
     }
 
     # source contacts strapped to the rails
     set contacts [contactColumn $supplyX $nRowBottom $nTopA ndiffc]
     lappend rects {*}$contacts [strap $supplyX $contacts 0]
     set contacts [contactColumn $supplyX $pBottomA $pRowTop pdiffc]
-    lappend rects {*}$contacts [strap $supplyX $contacts "" [set ::hustl::paint::height]]
+    lappend rects {*}$contacts [strap $supplyX $contacts "" $height]
 
     # output contacts and strap
     set contacts [concat [contactColumn $outputX $nRowBottom $nTopS ndiffc] \
                       [contactColumn $outputX $pBottomS $pRowTop pdiffc]]
-    lappend rects {*}$contacts [strap $outputX $contacts]
+    set outputStrap [strap $outputX $contacts]
+    lappend rects {*}$contacts $outputStrap
     lappend labels [list Y li [expr {$outputX + $contact / 2.0}] [round5 [expr {($nTopS + $pBottomS) / 2.0}]]]
+    dict set taps Y [list $outputX [lindex $outputStrap 2] [lindex $outputStrap 4]]
 
-    return [dict create width $unitWidth rects $rects labels $labels]
+    # middle nodes, for joining to another finger
+    if {$joined} {
+        set nLow [expr {min($nTopA, $nTopS)}]
+        set pHigh [expr {max($pBottomA, $pBottomS)}]
+        foreach {name y0 y1 layer} [list nmid $nRowBottom [expr {$nLow - 0.076}] ndiffc \
+                                        pmid [expr {$pHigh + 0.076}] $pRowTop pdiffc] {
+            set contacts [contactColumn $middleX $y0 $y1 $layer]
+            set middleStrap [strap $middleX $contacts]
+            lappend rects {*}$contacts $middleStrap
+            dict set taps $name [list $middleX [lindex $middleStrap 2] [lindex $middleStrap 4]]
+        }
+    }
+    return [dict create width $unitWidth rects $rects labels $labels taps $taps]
 }
 
-# The two stacks of a second finger would each have their own middle
-# node, which the schematic does not have, so hustl_tinv is one finger.
+# Two fingers are two units mirrored about their shared output
+# diffusion, with every other net joined on met1.
 proc hustl::paint::tinv {vector} {
     variable height
+    variable nRowBottom
+    variable pRowTop
     variable padToDiff
     variable padToPdiff
     variable padHeight
     variable polyGap
+    variable contact
 
-    set between [expr {$padToDiff + 2 * $padHeight + $polyGap + $padToPdiff}]
-    lassign [split hustl_tinv $vector {tinv_mna tinv_mns} {tinv_mpa tinv_mpsb} $between 1] count widths
-    set unit [tinvUnit {*}[lmap device {tinv_mna tinv_mns tinv_mpa tinv_mpsb} {dict get $widths $device}]]
-    set tileWidth [dict get $unit width]
-    set rects [concat [frame $tileWidth] [dict get $unit rects]]
-    set labels [concat [dict get $unit labels] [railLabels $tileWidth]]
+    # room between the rows: S, A and SB contacts, and for two fingers
+    # one met1 track on each of them
+    set oneFinger [expr {$padToDiff + 2 * $padHeight + $polyGap + $padToPdiff}]
+    set twoFingers [expr {2 * ($padToPdiff + $padHeight / 2.0 + 0.37)}]
+    lassign [split hustl_tinv $vector {tinv_mna tinv_mns} {tinv_mpa tinv_mpsb} [list $oneFinger $twoFingers] 2] count widths
+
+    set nWidest [tcl::mathfunc::max {*}[dict get $widths tinv_mna] {*}[dict get $widths tinv_mns]]
+    set pWidest [tcl::mathfunc::max {*}[dict get $widths tinv_mpa] {*}[dict get $widths tinv_mpsb]]
+    set nTop [expr {$nRowBottom + $nWidest}]
+    set pBottom [expr {$pRowTop - $pWidest}]
+
+    set rects {}
+    set units {}
+    for {set index 0} {$index < $count} {incr index} {
+        set unit [tinvUnit {*}[lmap device {tinv_mna tinv_mns tinv_mpa tinv_mpsb} {
+            lindex [dict get $widths $device] $index}] $nTop $pBottom [expr {$count > 1}]]
+        set unitWidth [dict get $unit width]
+        set mirrored [expr {$index % 2}]
+        set offset [expr {$index * $unitWidth}]
+        lappend rects {*}[place [dict get $unit rects] $offset $unitWidth $mirrored]
+        if {$index == 0} {
+            set labels [dict get $unit labels]
+        }
+        lappend units [list $unit $offset $mirrored]
+    }
+    set tileWidth [expr {$count * $unitWidth}]
+
+    if {$count == 2} {
+        # each net's li pieces, placed; the track runs where they all are
+        foreach name {nmid S A SB pmid Y} {
+            set xs {}
+            set low -1e9
+            set high 1e9
+            foreach entry $units {
+                lassign $entry unit offset mirrored
+                lassign [dict get $unit taps $name] x y0 y1
+                if {$mirrored} {
+                    set x [expr {[dict get $unit width] - $x - $contact}]
+                }
+                lappend xs [round5 [expr {$x + $offset}]]
+                set low [expr {max($low, $y0)}]
+                set high [expr {min($high, $y1)}]
+            }
+            if {$high - $low < $contact - 1e-9} {
+                error "hustl_tinv: the $name contacts of the two fingers do not line up"
+            }
+            set middle [round5 [expr {($low + $high) / 2.0}]]
+            if {$name eq "Y"} {
+                set yTrack $middle
+                continue
+            }
+            lappend rects {*}[track $xs $middle]
+        }
+        # outputs bridged on li beside the A track, clear of every pad
+        lassign $xs left right
+        lappend rects [list li $left [expr {$yTrack - $contact / 2.0}] [expr {$right + $contact}] [expr {$yTrack + $contact / 2.0}]]
+    }
+
+    set rects [concat [frame $tileWidth] $rects]
+    lappend labels {*}[railLabels $tileWidth]
     return [dict create cell hustl_tinv width $tileWidth height $height rects $rects labels $labels \
                 fingers $count ports {A S SB Y VPWR VGND}]
 }

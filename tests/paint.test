@@ -97,11 +97,29 @@ test paint-tinv-fits {tinv n and p at exactly the room between the rows are draw
 
 test paint-tinv-crowded {0.005 um more is refused, naming the widths} -body {
     hustl::paint::tinv [vector tinv_crowded]
-} -returnCodes error -match glob -result {*hustl_tinv: widths * tinv_mns 0.90, * tinv_mpsb 0.785 um fit no drawing of up to 1 finger(s)*}
+} -returnCodes error -match glob -result {*hustl_tinv: widths * tinv_mns 0.90, * tinv_mpsb 0.785 um fit no drawing of up to 2 finger(s)*}
 
-test paint-tinv-wide {a tinv n device over its row is refused} -body {
+test paint-tinv-wide {a tinv finger over its row even in two is refused} -body {
     hustl::paint::tinv [vector tinv_wide]
 } -returnCodes error -match glob -result {*a finger is at most 0.995 um (n) and 1.300 um (p)*}
+
+test paint-tinv-narrow {a tinv device too narrow to split is refused} -body {
+    hustl::paint::tinv [vector tinv_narrow]
+} -returnCodes error -match glob -result {*hustl_tinv: widths tinv_mna 1.00, *each finger at least 0.42 um*}
+
+test paint-tinv-two {a wide tinv is two mirrored fingers} -body {
+    set tile [hustl::paint::tinv [vector tinv_two]]
+    list [dict get $tile fingers] [dict get $tile width] [heights $tile ndiff] [heights $tile pdiff]
+} -result {2 2.76 {0.600 0.425 0.425 0.600} {0.800 0.650 0.650 0.800}}
+
+test paint-tinv-two-fits {two fingers at exactly the room for three tracks are drawn} -body {
+    set tile [hustl::paint::tinv [vector tinv_two_fits]]
+    list [dict get $tile fingers] [heights $tile pdiff]
+} -result {2 {0.420 0.735 0.735 0.420}}
+
+test paint-tinv-two-crowded {0.005 um more is refused} -body {
+    hustl::paint::tinv [vector tinv_two_crowded]
+} -returnCodes error -match glob -result {*fit no drawing of up to 2 finger(s)*1.680 or 1.435 um together*}
 
 test paint-missing {a vector without the device fails} -body {
     hustl::paint::tinv {tinv_mna 0.42}

@@ -31,6 +31,7 @@ proc paint {cell widths} {
 
 foreach {cell widths} {
     hustl_tinv 0420  hustl_tinv distinct  hustl_tinv tinv_fits
+    hustl_tinv tinv_two  hustl_tinv tinv_two_fits
     hustl_ginv 0420  hustl_ginv distinct  hustl_ginv ginv_one  hustl_ginv ginv_two
 } {
     test paint-magic-$cell-$widths "$cell at widths_$widths paints with no DRC error" -body {
