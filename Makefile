@@ -27,7 +27,7 @@ CHAR_TCL   := $(BASE) tcl/hustl/characterise.tcl tcl/hustl/cells.tcl
 LIB_TCL    := $(BASE) tcl/hustl/liberty.tcl tcl/hustl/cells.tcl
 VERILOG_TCL:= $(BASE) tcl/hustl/verilog.tcl tcl/hustl/cells.tcl
 
-.PHONY: all netlist paint extract characterise views install-views test signoff clean tools
+.PHONY: all netlist paint extract characterise views install-views test signoff clean tools FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -49,12 +49,20 @@ paint: $(GDS) $(LEFS)
 extract: $(EXTRACTED)
 characterise: $(CHARS)
 
-build/schematic/%.spice: xschem/%.sch xschem/%.sym $(WIDTHS) $(NETLIST_TCL) | tools
-	$(HUSTL) netlist -widths $(WIDTHS) -out build/schematic $*
+# The vector in use is copied only when it differs, so that naming
+# another WIDTHS remakes what depends on it and nothing else does.
+VECTOR := build/widths.tcl
+$(VECTOR): FORCE
+	@mkdir -p build
+	@cmp -s $(WIDTHS) $@ || cp $(WIDTHS) $@
+FORCE:
 
-build/gds/%.gds build/paint/%.lef: paint/tiles.tcl paint/build.tcl $(WIDTHS) $(BASE) | tools
+build/schematic/%.spice: xschem/%.sch xschem/%.sym $(VECTOR) $(NETLIST_TCL) | tools
+	$(HUSTL) netlist -widths $(VECTOR) -out build/schematic $*
+
+build/gds/%.gds build/paint/%.lef: paint/tiles.tcl paint/build.tcl $(VECTOR) $(BASE) | tools
 	@mkdir -p build/paint
-	HUSTL_CELL=$* HUSTL_WIDTHS=$(ROOT)/$(WIDTHS) HUSTL_OUT=$(ROOT)/build \
+	HUSTL_CELL=$* HUSTL_WIDTHS=$(ROOT)/$(VECTOR) HUSTL_OUT=$(ROOT)/build \
 	  $(MAGIC) paint/build.tcl > build/paint/$*.log 2>&1 || { tail -20 build/paint/$*.log; exit 1; }
 	@grep '^paint:' build/paint/$*.log
 

@@ -116,7 +116,8 @@ diffusion, so a tile may be mirrored about any of its four edges. The
 diffusion of ``hustl_tinv`` reaches its left edge on the supply side and its
 right edge on the output side. A second ``hustl_tinv`` mirrored in x shares
 the output diffusion at the common edge, and one mirrored on its left edge
-shares the supply diffusion. The output diffusion of ``hustl_ginv`` stops
+shares the supply diffusion. A two-finger tile has its supply diffusion on
+both edges. The output diffusion of ``hustl_ginv`` stops
 0.135 um inside its right edge, and its supply diffusion reaches the left
 edge, so it may face the supply edge of a ``hustl_tinv``. A bit mirrored in y
 shares the VPWR rail, the n-well tap and the n-well with its neighbour, and
@@ -355,6 +356,13 @@ Liberty value within 10 percent of its own. Its last run gave 29.11 ps
 (rise) and 23.07 ps (fall) against 29.10 ps and 23.01 ps in the Liberty.
 Because the two edges differ by more than 10 percent, a table with the
 edges swapped, or a value twice or half as large, fails it.
+
+The fault ``wrong_device_width`` (``tests/faults/wrong_device_width.patch``)
+makes the painter draw ``tinv_mna`` at the width of its neighbour
+``tinv_mns``. Signoff's faults check plants it in a copy, builds the copy at
+``tests/cases/widths_distinct.tcl``, where every device has its own width,
+and its LVS check catches it. The default vector, with equal widths in each
+stack, would not show it.
 
 Signoff does not judge the abutment of these tiles, because they are blocks
 and no cell that abuts them is listed yet. That judgement arrives with the
