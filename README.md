@@ -18,7 +18,9 @@ make -j2          # netlist, paint, extract and characterise every cell, and wri
 make -j2 test     # the same build, then every test suite; ends with "N passed, N failed"
 ```
 
-`make install-views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`. `make signoff` runs the project's sign-off, and `bash .ci/run` runs the whole of CI with an empty HOME.
+The sizing loop (`hustl sweep`) is not built yet. Once it is, `make` runs it on its default grid as well, and until then it stands on the pending list.
+
+`make WIDTHS=FILE` builds the cells at another width vector, and `make install-views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`. `make signoff` runs the project's sign-off, and `bash .ci/run` runs the whole of CI with an empty HOME.
 
 ## Tools
 
