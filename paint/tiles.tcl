@@ -243,6 +243,61 @@ proc hustl::paint::track {xs yMiddle} {
     return $rects
 }
 
+# Units placed side by side, every second one mirrored, so that a pair
+# shares its output diffusion. A pair joins the nets of its tracks on
+# met1 and bridges its output straps on li. Each unit gives the li piece
+# of every such net as x, low y and high y; a track or bridge runs where
+# the pieces of both units are.
+proc hustl::paint::assemble {cell units tracks bridge ports} {
+    variable height
+    variable contact
+
+    set rects {}
+    set placed {}
+    set offset 0
+    foreach unit $units {
+        set unitWidth [dict get $unit width]
+        set mirrored [expr {[llength $placed] % 2}]
+        lappend rects {*}[place [dict get $unit rects] $offset $unitWidth $mirrored]
+        lappend placed [list $unit $offset $mirrored]
+        set offset [expr {$offset + $unitWidth}]
+    }
+    set tileWidth $offset
+
+    if {[llength $units] == 2} {
+        foreach name [concat $tracks $bridge] {
+            set xs {}
+            set low -1e9
+            set high 1e9
+            foreach entry $placed {
+                lassign $entry unit offset mirrored
+                lassign [dict get $unit taps $name] x y0 y1
+                if {$mirrored} {
+                    set x [expr {[dict get $unit width] - $x - $contact}]
+                }
+                lappend xs [round5 [expr {$x + $offset}]]
+                set low [expr {max($low, $y0)}]
+                set high [expr {min($high, $y1)}]
+            }
+            if {$high - $low < $contact - 1e-9} {
+                error "$cell: the $name contacts of the two fingers do not line up"
+            }
+            set middle [round5 [expr {($low + $high) / 2.0}]]
+            if {$name eq $bridge} {
+                lassign $xs left right
+                lappend rects [list li $left [expr {$middle - $contact / 2.0}] [expr {$right + $contact}] [expr {$middle + $contact / 2.0}]]
+            } else {
+                lappend rects {*}[track $xs $middle]
+            }
+        }
+    }
+
+    set rects [concat [frame $tileWidth] $rects]
+    set labels [concat [dict get [lindex $units 0] labels] [railLabels $tileWidth]]
+    return [dict create cell $cell width $tileWidth height $height rects $rects labels $labels \
+                fingers [llength $units] ports $ports]
+}
+
 # ----------------------------------------------------------------
 # hustl_tinv
 # ----------------------------------------------------------------
@@ -345,17 +400,13 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined} {
     return [dict create width $unitWidth rects $rects labels $labels taps $taps]
 }
 
-# Two fingers are two units mirrored about their shared output
-# diffusion, with every other net joined on met1.
 proc hustl::paint::tinv {vector} {
-    variable height
     variable nRowBottom
     variable pRowTop
     variable padToDiff
     variable padToPdiff
     variable padHeight
     variable polyGap
-    variable contact
 
     # room between the rows: S, A and SB contacts, and for two fingers
     # one met1 track on each of them
@@ -368,57 +419,12 @@ proc hustl::paint::tinv {vector} {
     set nTop [expr {$nRowBottom + $nWidest}]
     set pBottom [expr {$pRowTop - $pWidest}]
 
-    set rects {}
     set units {}
     for {set index 0} {$index < $count} {incr index} {
-        set unit [tinvUnit {*}[lmap device {tinv_mna tinv_mns tinv_mpa tinv_mpsb} {
+        lappend units [tinvUnit {*}[lmap device {tinv_mna tinv_mns tinv_mpa tinv_mpsb} {
             lindex [dict get $widths $device] $index}] $nTop $pBottom [expr {$count > 1}]]
-        set unitWidth [dict get $unit width]
-        set mirrored [expr {$index % 2}]
-        set offset [expr {$index * $unitWidth}]
-        lappend rects {*}[place [dict get $unit rects] $offset $unitWidth $mirrored]
-        if {$index == 0} {
-            set labels [dict get $unit labels]
-        }
-        lappend units [list $unit $offset $mirrored]
     }
-    set tileWidth [expr {$count * $unitWidth}]
-
-    if {$count == 2} {
-        # each net's li pieces, placed; the track runs where they all are
-        foreach name {nmid S A SB pmid Y} {
-            set xs {}
-            set low -1e9
-            set high 1e9
-            foreach entry $units {
-                lassign $entry unit offset mirrored
-                lassign [dict get $unit taps $name] x y0 y1
-                if {$mirrored} {
-                    set x [expr {[dict get $unit width] - $x - $contact}]
-                }
-                lappend xs [round5 [expr {$x + $offset}]]
-                set low [expr {max($low, $y0)}]
-                set high [expr {min($high, $y1)}]
-            }
-            if {$high - $low < $contact - 1e-9} {
-                error "hustl_tinv: the $name contacts of the two fingers do not line up"
-            }
-            set middle [round5 [expr {($low + $high) / 2.0}]]
-            if {$name eq "Y"} {
-                set yTrack $middle
-                continue
-            }
-            lappend rects {*}[track $xs $middle]
-        }
-        # outputs bridged on li beside the A track, clear of every pad
-        lassign $xs left right
-        lappend rects [list li $left [expr {$yTrack - $contact / 2.0}] [expr {$right + $contact}] [expr {$yTrack + $contact / 2.0}]]
-    }
-
-    set rects [concat [frame $tileWidth] $rects]
-    lappend labels {*}[railLabels $tileWidth]
-    return [dict create cell hustl_tinv width $tileWidth height $height rects $rects labels $labels \
-                fingers $count ports {A S SB Y VPWR VGND}]
+    return [assemble hustl_tinv $units {nmid S A SB pmid} Y {A S SB Y VPWR VGND}]
 }
 
 # ----------------------------------------------------------------
@@ -457,6 +463,7 @@ proc hustl::paint::ginvUnit {mn mp shared} {
     lappend rects [list pc 0.155 $cy0 [expr {0.155 + $contact}] [expr {$cy0 + $contact}]]
     lappend rects [list li 0.155 [expr {$cy0 - 0.08}] [expr {0.155 + $contact}] [expr {$cy0 + $contact + 0.08}]]
     set labels [list [list A li [expr {0.155 + $contact / 2.0}] [expr {$cy0 + $contact + 0.04}]]]
+    set taps [dict create A [list 0.155 [expr {$cy0 - 0.08}] [expr {$cy0 + $contact + 0.08}]]]
 
     set contacts [contactColumn $supplyX $nRowBottom $nTop ndiffc]
     lappend rects {*}$contacts [strap $supplyX $contacts 0]
@@ -465,52 +472,23 @@ proc hustl::paint::ginvUnit {mn mp shared} {
 
     set contacts [concat [contactColumn $outputX $nRowBottom $nTop ndiffc] \
                       [contactColumn $outputX $pBottom $pRowTop pdiffc]]
-    lappend rects {*}$contacts [strap $outputX $contacts]
+    set outputStrap [strap $outputX $contacts]
+    lappend rects {*}$contacts $outputStrap
     lappend labels [list Y li [expr {$outputX + $contact / 2.0}] $middle]
-    return [dict create width $unitWidth rects $rects labels $labels middle $middle gateX 0.155 outputX $outputX]
+    dict set taps Y [list $outputX [lindex $outputStrap 2] [lindex $outputStrap 4]]
+    return [dict create width $unitWidth rects $rects labels $labels taps $taps]
 }
 
 proc hustl::paint::ginv {vector} {
-    variable height
-    variable contact
     variable padHeight
     variable padToStrap
 
     set between [expr {2 * $padToStrap + $padHeight}]
     lassign [split hustl_ginv $vector ginv_mn ginv_mp $between 2] count widths
-    set shared [expr {$count == 2}]
-    set rects {}
-    set xs {}
+    set units {}
     for {set index 0} {$index < $count} {incr index} {
-        set unit [ginvUnit [lindex [dict get $widths ginv_mn] $index] [lindex [dict get $widths ginv_mp] $index] $shared]
-        set unitWidth [dict get $unit width]
-        set mirrored [expr {$index % 2}]
-        set offset [expr {$index * $unitWidth}]
-        lappend rects {*}[place [dict get $unit rects] $offset $unitWidth $mirrored]
-        if {$index == 0} {
-            set labels [dict get $unit labels]
-            set first $unit
-        }
-        set x [dict get $unit gateX]
-        if {$mirrored} {
-            set x [expr {$unitWidth - $x - $contact}]
-        }
-        lappend xs [round5 [expr {$x + $offset}]]
-        lappend middles [dict get $unit middle]
+        lappend units [ginvUnit [lindex [dict get $widths ginv_mn] $index] \
+                           [lindex [dict get $widths ginv_mp] $index] [expr {$count > 1}]]
     }
-    set tileWidth [expr {$count * $unitWidth}]
-
-    # a mirrored pair: outputs bridged on li, inputs joined on met1
-    if {$count == 2} {
-        set outputX [dict get $first outputX]
-        set bridgeY [expr {[tcl::mathfunc::max {*}$middles] + 0.4}]
-        lappend rects [list li $outputX [expr {$bridgeY - $padHeight / 2.0}] \
-                           [expr {$tileWidth - $outputX}] [expr {$bridgeY + $padHeight / 2.0}]]
-        lappend rects {*}[track $xs [tcl::mathfunc::max {*}$middles]]
-    }
-
-    set rects [concat [frame $tileWidth] $rects]
-    lappend labels {*}[railLabels $tileWidth]
-    return [dict create cell hustl_ginv width $tileWidth height $height rects $rects labels $labels \
-                fingers $count ports {A Y VPWR VGND}]
+    return [assemble hustl_ginv $units A Y {A Y VPWR VGND}]
 }
