@@ -139,21 +139,19 @@ proc hustl::liberty::readChar {path corner} {
         }
         requireTables $path "arc $pin ($type)" $arc $tables $rows $columns
     }
-    dict for {key tables} [dict get $expected power] {
-        lassign $key pin when
-        set group [find [dict get $text power] [list pin $pin when $when]]
-        if {$group eq ""} {
-            error "$path: internal power of $pin (when '$when') is missing"
+    foreach {kind label} {power "internal power" input_power "input power"} {
+        dict for {key tables} [dict get $expected $kind] {
+            lassign $key pin when
+            set group [find [dict get $text $kind] [list pin $pin when $when]]
+            if {$group eq ""} {
+                error "$path: $label of $pin (when '$when') is missing"
+            }
+            if {$kind eq "power"} {
+                requireTables $path "$pin (when '$when')" $group $tables $rows $columns
+            } else {
+                requireTables $path "input $pin" $group $tables 1 $rows
+            }
         }
-        requireTables $path "$pin (when '$when')" $group $tables $rows $columns
-    }
-    dict for {key tables} [dict get $expected input_power] {
-        lassign $key pin when
-        set group [find [dict get $text input_power] [list pin $pin when $when]]
-        if {$group eq ""} {
-            error "$path: input power of $pin (when '$when') is missing"
-        }
-        requireTables $path "input $pin" $group $tables 1 $rows
     }
     foreach pin [dict get $expected capacitance] {
         foreach key {rise_capacitance fall_capacitance} {
@@ -379,6 +377,15 @@ proc hustl::liberty::write {corner charFiles areas outPath} {
     return [hustl::writeFile $outPath "[join $lines \n]\n"]
 }
 
+# A pin's capacitance, the mean of its rise and fall figures.
+proc hustl::liberty::capacitanceLines {figure pin} {
+    set rise [dict get $figure capacitance $pin rise_capacitance]
+    set fall [dict get $figure capacitance $pin fall_capacitance]
+    return [list "            capacitance : [number [expr {($rise + $fall) / 2.0}]];" \
+                 "            rise_capacitance : [number $rise];" \
+                 "            fall_capacitance : [number $fall];"]
+}
+
 proc hustl::liberty::cellLines {figure area} {
     set cell [dict get $figure cell]
     set description [hustl::cells::get $cell]
@@ -405,15 +412,11 @@ proc hustl::liberty::cellLines {figure area} {
 
     # inputs
     foreach pin [dict get $description inputs] {
-        set rise [dict get $figure capacitance $pin rise_capacitance]
-        set fall [dict get $figure capacitance $pin fall_capacitance]
         lappend lines "        pin (\"$pin\") \{"
         lappend lines "            direction : input;"
         lappend lines "            related_power_pin : \"VPWR\";"
         lappend lines "            related_ground_pin : \"VGND\";"
-        lappend lines "            capacitance : [number [expr {($rise + $fall) / 2.0}]];"
-        lappend lines "            rise_capacitance : [number $rise];"
-        lappend lines "            fall_capacitance : [number $fall];"
+        lappend lines {*}[capacitanceLines $figure $pin]
         lappend lines "            max_transition : [number [lindex $transitions end]];"
         foreach group [dict get $figure input_power] {
             if {[dict get $group pin] ne $pin} continue
@@ -434,12 +437,8 @@ proc hustl::liberty::cellLines {figure area} {
     lappend lines "            direction : output;"
     lappend lines "            function : \"[dict get $description liberty]\";"
     if {[dict get $description three_state] ne ""} {
-        set rise [dict get $figure capacitance $output rise_capacitance]
-        set fall [dict get $figure capacitance $output fall_capacitance]
         lappend lines "            three_state : \"[dict get $description three_state]\";"
-        lappend lines "            capacitance : [number [expr {($rise + $fall) / 2.0}]];"
-        lappend lines "            rise_capacitance : [number $rise];"
-        lappend lines "            fall_capacitance : [number $fall];"
+        lappend lines {*}[capacitanceLines $figure $output]
     }
     lappend lines "            related_power_pin : \"VPWR\";"
     lappend lines "            related_ground_pin : \"VGND\";"
