@@ -70,6 +70,9 @@ set height [dict get $tile height]
 # FIXED_BBOX is read in lambda (0.01 um here), not in internal units
 property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($height * 100)}]"
 
+# tiles are drawn to be mirrored about any edge
+property LEFsymmetry "X Y"
+
 # ----------------------------------------------------------------
 # DRC
 # ----------------------------------------------------------------
