@@ -12,11 +12,11 @@ The run ended in `SIGNOFF PASS hustl: 11 passed` and exit status 0. Its stages a
 | Stage                          | Seconds | Budget line                                      | Budget (s) |
 |--------------------------------|---------|--------------------------------------------------|------------|
 | install and tool checks        | 5       | tests and tool checks                            | 120        |
-| lock and configuration         | 3       | tests and tool checks                            |            |
+| lock and configuration         | 2       | tests and tool checks                            |            |
 | netlist, paint, LEF, extract   | 5       | paint, LEF and extraction of every cell          | 180        |
-| characterise, three corners    | 52      | characterisation, three corners                  | 900        |
-| tests (`make -j2 test`)        | 41      | tests and tool checks                            |            |
-| signoff run                    | 23      | signoff run                                      | 1500       |
-| total                          | 129     |                                                  | 3360       |
+| characterise, three corners    | 48      | characterisation, three corners                  | 900        |
+| tests (`make -j2 test`)        | 40      | tests and tool checks                            |            |
+| signoff run                    | 21      | signoff run                                      | 1500       |
+| total                          | 121     |                                                  | 3360       |
 
 The tests stage holds the Magic painting of every limit case (`tests/paint_magic.test`) and the disable-arc cross-check, which runs ngspice once. Only two cells are built so far, so every line is far inside its budget. The latch, the multiplexers, the slice and the kit build will take the rest.
