@@ -7,7 +7,7 @@ env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" CI=true HOME=/nonexistent \
     taskset -c 0,1 bash .ci/run
 ```
 
-The run ended in `SIGNOFF PASS hustl: 11 passed` and exit status 0. Its stages are listed in the following table, against the lines of the plan's budget for two cores (the architecture, Section 15).
+The run ended in `SIGNOFF PASS hustl: 11 passed` and exit status 0. Its stages are listed in the following table, against the budget for two cores in HUSTL architecture, Section 15.
 
 | Stage                          | Seconds | Budget line                                      | Budget (s) |
 |--------------------------------|---------|--------------------------------------------------|------------|
