@@ -5,40 +5,36 @@ namespace eval hustl::paint {
     # ------------------------------------------------------------
     # Tile grid (um)
     # ------------------------------------------------------------
-    variable height     4.08
-    variable track      0.46
-    variable rail       0.24
+    variable height       4.08
+    variable rail         0.24
 
     # Rail taps and rows. Every shape keeps at least half of its spacing
     # rule from the tile edges, so a tile mirrored about any edge is legal.
-    variable tapPitch   0.46
-    variable ptapTop    0.295
-    variable ntapBottom 3.65
-    variable ntapTop    3.90
-    variable nwellBottom 1.90
-    variable nRowBottom 0.565
-    variable pRowTop    3.38
+    variable tapPitch     0.46
+    variable ptapTop      0.295
+    variable ntapBottom   3.65
+    variable ntapTop      3.90
+    variable nwellBottom  1.90
+    variable nRowBottom   0.565
+    variable pRowTop      3.38
 
     # ------------------------------------------------------------
     # Rules used in placement (um)
     # ------------------------------------------------------------
-    variable contact    0.17
-    variable contactGap 0.17
-    variable diffEnclose 0.06
-    variable polyEndcap 0.13
-    variable polyGap    0.21
-    variable padToDiff  0.11
-    variable padToPdiff 0.155
+    variable contact      0.17
+    variable contactGap   0.17
+    variable diffEnclose  0.06
+    variable polyEndcap   0.13
+    variable polyGap      0.21
+    variable padHeight    0.33
+    variable padToDiff    0.11
+    variable padToPdiff   0.155
     # The A contact sits over the supply straps in x, so its li keeps
     # 0.17 um from them: 0.19 um from either diffusion to its pad.
-    variable padToStrap 0.19
+    variable padToStrap   0.19
     variable wellOverhang 0.18
-    variable padHeight  0.33
-    variable contactToGate 0.055
-    variable mconGap    0.19
-    variable mconToEdge 0.095
+    variable mconToEdge   0.095
     variable metalEnclose 0.06
-    variable gateLength 0.15
     variable minimumWidth 0.42
 }
 
