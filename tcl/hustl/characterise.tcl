@@ -463,13 +463,8 @@ proc hustl::characterise::parse {text names context} {
 proc hustl::characterise::simulate {deck folder cell} {
     file mkdir $folder
     set folder [file normalize $folder]
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa"
-    puts $handle "set num_threads=1"
-    close $handle
-    set handle [open [file join $folder $cell.cir] w]
-    puts $handle $deck
-    close $handle
+    hustl::writeFile [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
+    hustl::writeFile [file join $folder $cell.cir] "$deck\n"
 
     # ngspice reads .spiceinit from its working folder
     set log [file join $folder $cell.log]
@@ -484,10 +479,7 @@ proc hustl::characterise::simulate {deck folder cell} {
         }
         error "ngspice failed ($message), see $log"
     }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [hustl::readFile $log "ngspice log"]
 }
 
 # ----------------------------------------------------------------
@@ -784,11 +776,7 @@ proc hustl::characterise::pickArc {byDirection count width} {
 
 # The netlist's subcircuit must carry the cell's ports in order.
 proc hustl::characterise::checkNetlist {cell netlist} {
-    if {[catch {open $netlist} handle]} {
-        error "netlist $netlist can't be read: $handle"
-    }
-    set text [read $handle]
-    close $handle
+    set text [hustl::readFile $netlist netlist]
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text - found]} {
         error "netlist $netlist has no subcircuit $cell"
     }
@@ -799,12 +787,11 @@ proc hustl::characterise::checkNetlist {cell netlist} {
 }
 
 proc hustl::characterise::write {figures path} {
-    set handle [open $path w]
+    set lines {}
     dict for {key value} $figures {
-        puts $handle [list $key $value]
+        lappend lines [list $key $value]
     }
-    close $handle
-    return $path
+    return [hustl::writeFile $path "[join $lines \n]\n"]
 }
 
 proc hustl::characterise::cell {cell corner netlist folder} {

@@ -16,6 +16,16 @@ proc hustl::path {args} {
     return [file join $root {*}$args]
 }
 
+# Read a whole file; what names it in the error.
+proc hustl::readFile {path what} {
+    if {[catch {open $path} handle]} {
+        error "$what $path can't be read: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Write a whole file, making its folder; returns the path.
 proc hustl::writeFile {path text} {
     file mkdir [file dirname $path]

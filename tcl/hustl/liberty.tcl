@@ -104,11 +104,7 @@ proc hustl::liberty::find {list keys} {
 
 # Read a .char file and check it holds every figure of its cell.
 proc hustl::liberty::readChar {path corner} {
-    if {[catch {open $path} handle]} {
-        error "characterisation $path can't be read: $handle"
-    }
-    set text [read $handle]
-    close $handle
+    set text [hustl::readFile $path characterisation]
     if {[catch {dict size $text}]} {
         error "$path: garbled, not a dict"
     }

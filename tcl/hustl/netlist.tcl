@@ -21,9 +21,7 @@ proc hustl::netlist::xschem {cell folder} {
     if {![file exists $raw]} {
         error "xschem wrote no netlist for $cell: $output"
     }
-    set handle [open $raw]
-    set text [read $handle]
-    close $handle
+    set text [hustl::readFile $raw "xschem netlist"]
     if {![regexp -line "^\\.subckt $cell " $text] || ![regexp -line {^\.ends} $text]} {
         error "xschem netlist of $cell is cut off"
     }

@@ -66,11 +66,7 @@ proc hustl::verilog::write {cell libPath outPath} {
     variable transition
     variable load
 
-    if {[catch {open $libPath} handle]} {
-        error "library $libPath can't be read: $handle"
-    }
-    set text [read $handle]
-    close $handle
+    set text [hustl::readFile $libPath library]
     set statements [hustl::liberty::parse $text]
     set library [hustl::liberty::select $statements group library]
     if {[llength $library] != 1} {

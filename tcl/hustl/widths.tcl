@@ -17,9 +17,7 @@ proc hustl::widths::devices {{folder ""}} {
         error "no schematic found in $folder"
     }
     foreach file $files {
-        set handle [open $file]
-        set text [::read $handle]
-        close $handle
+        set text [hustl::readFile $file schematic]
         foreach {- name} [regexp -all -inline -line {^W=([A-Za-z_]\w*)\s*$} $text] {
             if {$name in $names} {
                 error "device $name is named twice in the schematics ([file tail $file])"
@@ -83,10 +81,6 @@ proc hustl::widths::parse {text {where "width vector"} {devices ""}} {
 }
 
 proc hustl::widths::read {path {devices ""}} {
-    if {[catch {open $path} handle]} {
-        error "width vector $path can't be read: $handle"
-    }
-    set text [::read $handle]
-    close $handle
+    set text [hustl::readFile $path "width vector"]
     return [parse $text "width vector $path" $devices]
 }
