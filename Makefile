@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------
 SHELL   := /bin/bash
 ROOT    := $(CURDIR)
-CELLS   := hustl_tinv hustl_ginv
+CELLS   := hustl_tinv hustl_ginv hustl_latch
 CORNERS := tt ss ff
 WIDTHS  ?= widths/default.tcl
 TCLSH   ?= tclsh
@@ -60,7 +60,7 @@ FORCE:
 build/schematic/%.spice: xschem/%.sch xschem/%.sym $(VECTOR) $(NETLIST_TCL) | tools
 	$(HUSTL) netlist -widths $(VECTOR) -out build/schematic $*
 
-build/gds/%.gds build/paint/%.lef: paint/tiles.tcl paint/build.tcl $(VECTOR) $(BASE) | tools
+build/gds/%.gds build/paint/%.lef: $(wildcard paint/*.tcl) $(VECTOR) $(BASE) | tools
 	@mkdir -p build/paint
 	HUSTL_CELL=$* HUSTL_WIDTHS=$(ROOT)/$(VECTOR) HUSTL_OUT=$(ROOT)/build \
 	  $(MAGIC) paint/build.tcl > build/paint/$*.log 2>&1 || { tail -20 build/paint/$*.log; exit 1; }

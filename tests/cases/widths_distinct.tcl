@@ -5,3 +5,17 @@ tinv_mpa   0.70
 tinv_mpsb  0.95
 ginv_mn    0.55
 ginv_mp    0.85
+latch_mne  0.43
+latch_mpe  0.51
+latch_mnd  0.47
+latch_mnc  0.48
+latch_mpd  0.52
+latch_mpc  0.53
+latch_mnk  0.44
+latch_mpk  0.54
+latch_mnh  0.46
+latch_mnf  0.49
+latch_mph  0.56
+latch_mpf  0.57
+latch_mnq  0.62
+latch_mpq  0.90
