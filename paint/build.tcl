@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require hustl
 source [file join $root paint tiles.tcl]
+source [file join $root paint latch.tcl]
 
 # Tcl's exit, not Magic's quit, which always returns status 0.
 proc fail {message} {
@@ -19,7 +20,7 @@ foreach name {HUSTL_CELL HUSTL_WIDTHS HUSTL_OUT} {
 }
 set cell   $::env(HUSTL_CELL)
 set out    [file normalize $::env(HUSTL_OUT)]
-set tiles  {hustl_tinv tinv hustl_ginv ginv}
+set tiles  {hustl_tinv tinv hustl_ginv ginv hustl_latch latch}
 if {![dict exists $tiles $cell]} {
     fail "no painter for cell $cell"
 }
@@ -55,6 +56,7 @@ foreach label [dict get $tile labels] {
     port make [incr index]
 }
 foreach {name class use} {A input signal S input signal SB input signal Y output signal
+                          D input signal GATE_N input signal Q output signal
                           VPWR inout power VGND inout ground} {
     if {$name ni [dict get $tile ports]} continue
     select clear
