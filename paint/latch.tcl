@@ -24,7 +24,7 @@ namespace eval hustl::paint {
     # ------------------------------------------------------------
     # Room between the rows (um)
     # ------------------------------------------------------------
-    # Three levels cross the E, D, C and H columns: the n gate pads with
+    # Three levels cross the E, D, C, H and F columns: the n gate pads with
     # the en wire on li and the GATE_N wire on met1 (low), the E and D pads
     # with the store wire on met1 (middle), and the p gate pads with the
     # GATE_N wire on li and the en wire on met1 (high).
@@ -147,15 +147,14 @@ proc hustl::paint::latchWidths {vector} {
         }
     }
 
-    # E, D, C and H under the three levels
-    set stack {latch_mne latch_mpe latch_mnd latch_mpd latch_mnc latch_mpc latch_mnh latch_mph}
+    # E, D, C, H and F under the three levels. F is counted because its
+    # diffusion, where wider, steps to within 0.08 um of the H gate.
+    set stack {latch_mne latch_mpe latch_mnd latch_mpd latch_mnc latch_mpc
+               latch_mnh latch_mph latch_mnf latch_mpf}
     set nWidest [tcl::mathfunc::max {*}[lmap {n p} $stack {width $vector $n}]]
     set pWidest [tcl::mathfunc::max {*}[lmap {n p} $stack {width $vector $p}]]
     if {$nWidest + $pWidest > $threeLevels + 1e-9} {
-        latchRefuse $vector $stack [format "the widest n and p of E, D, C and H are at most %.3f um together" $threeLevels]
-    }
-    if {[width $vector latch_mnf] + [width $vector latch_mpf] > $oneLevel + 1e-9} {
-        latchRefuse $vector {latch_mnf latch_mpf} [format "n and p of F are at most %.3f um together" $oneLevel]
+        latchRefuse $vector $stack [format "the widest n and p of E, D, C, H and F are at most %.3f um together" $threeLevels]
     }
 
     # output inverter
@@ -220,14 +219,12 @@ proc hustl::paint::latch {vector} {
     # ------------------------------------------------------------
     # Levels between the rows
     # ------------------------------------------------------------
-    set nTop [expr {$nRowBottom + max($w(n,E), $w(n,D), $w(n,C), $w(n,H))}]
-    set pBottom [expr {$pRowTop - max($w(p,E), $w(p,D), $w(p,C), $w(p,H))}]
+    set nTop [expr {$nRowBottom + max($w(n,E), $w(n,D), $w(n,C), $w(n,H), $w(n,F))}]
+    set pBottom [expr {$pRowTop - max($w(p,E), $w(p,D), $w(p,C), $w(p,H), $w(p,F))}]
     set low [round5 [expr {$nTop + $lowToDiff}]]
     set high [round5 [expr {$pBottom - $highToDiff}]]
     set middle [round5 [expr {$low + floor(($high - $low) * 100 + 1e-6) / 200.0}]]
 
-    set feed [round5 [clamp $middle [expr {$nRowBottom + $w(n,F) + $padToRow}] \
-                          [expr {$pRowTop - $w(p,F) - $padToRow}]]]
     set outputGates [expr {$count > 1 ? {K Q Q2} : {K Q}}]
     set nOut [tcl::mathfunc::max {*}[lmap name $outputGates {set w(n,$name)}]]
     set pOut [tcl::mathfunc::max {*}[lmap name $outputGates {set w(p,$name)}]]
@@ -281,7 +278,7 @@ proc hustl::paint::latch {vector} {
         lappend rects [list poly $g($name) [expr {$high - $half}] [expr {$g($name) + $gateLength}] $polyTop]
         lappend rects {*}[latchPad $g($name) $low] {*}[latchPad $g($name) $high]
     }
-    lappend rects {*}[latchPad $g(E) $middle] {*}[latchPad $g(D) $middle] {*}[latchPad $g(F) $feed]
+    lappend rects {*}[latchPad $g(E) $middle] {*}[latchPad $g(D) $middle] {*}[latchPad $g(F) $middle]
 
     # K and Q share one pad over the ground contact between them
     set last [lindex $outputGates end]
@@ -312,7 +309,7 @@ proc hustl::paint::latch {vector} {
                        [expr {$padX(H) + $contact + $metalEnclose}] [expr {$low + $track + 0.03}]]
 
     # fb: li from its strap to the F pad
-    lappend rects [list li $padX(F) [expr {$feed - $track}] [expr {$c(fb) + $contact}] [expr {$feed + $track}]]
+    lappend rects [list li $padX(F) [expr {$middle - $track}] [expr {$c(fb) + $contact}] [expr {$middle + $track}]]
 
     # store: met1 from its strap to the K and Q pad
     lappend rects {*}[latchMcon $c(store) $middle] {*}[latchMcon $c(outGround) $bar]
