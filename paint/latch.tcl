@@ -7,15 +7,14 @@ namespace eval hustl::paint {
     # ------------------------------------------------------------
     # Two chains of diffusion:
     #   en E VGND D (ni) C store H (nf) F VGND  |  fb K VGND Q out [Q VGND]
-    # One finger keeps a whole diffusion spacing from both side edges, so
-    # that any neighbour can abut. Two fingers bring the supply to the
-    # right edge.
+    # Both keep a whole diffusion spacing from the side edges, so that a
+    # neighbour with diffusion on its edge can abut.
     variable latchGate [dict create \
         E 0.66  D 1.14  C 1.62  H 2.30  F 2.78  K 3.73  Q 4.21  Q2 4.69]
     variable latchContact [dict create \
         en 0.31  ground 0.865  store 1.95  feedGround 2.985 \
         fb 3.505  outGround 3.935  out 4.415  outGround2 4.895]
-    variable latchChains  {{0.27 3.195} {3.465 4.625}}
+    variable latchChains  {{0.27 3.195} {3.465 4.625 5.105}}
     variable latchTileWidths {5.06 5.52}
     variable gateLength   0.15
     variable polyBottom   0.435
@@ -236,7 +235,7 @@ proc hustl::paint::latch {vector} {
     # ------------------------------------------------------------
     lassign $latchChains first second
     set tileWidth [lindex $latchTileWidths [expr {$count - 1}]]
-    set right [expr {$count > 1 ? $tileWidth : [lindex $second 1]}]
+    set right [lindex $second $count]
     set rects {}
     set straps {}
     set nodes [list en E ground {E D} store {C H} feedGround F fb K outGround {K Q}]
