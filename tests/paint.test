@@ -6,6 +6,7 @@ namespace import tcltest::*
 lappend auto_path [file join $::env(HUSTL_ROOT) tcl]
 package require hustl
 source [file join $::env(HUSTL_ROOT) paint tiles.tcl]
+source [file join $::env(HUSTL_ROOT) paint latch.tcl]
 
 set cases [file join $::env(HUSTL_ROOT) tests cases]
 proc vector {name} {
@@ -37,19 +38,25 @@ test paint-ginv-widths {the ginv rows take their own widths} -body {
     list [heights $tile ndiff] [heights $tile pdiff]
 } -result {0.550 0.850}
 
+# The rows run E D C H F, then K Q, each left to right.
+test paint-latch-widths {the latch rows take each device's own width} -body {
+    set tile [hustl::paint::latch [vector distinct]]
+    list [heights $tile ndiff] [heights $tile pdiff]
+} -result {{0.430 0.470 0.480 0.460 0.490 0.440 0.620} {0.510 0.520 0.530 0.560 0.570 0.540 0.900}}
+
 test paint-grid {every tile is a whole number of tracks and 4.08 um tall} -body {
     set sizes {}
-    foreach kind {tinv ginv} {
+    foreach kind {tinv ginv latch} {
         set tile [hustl::paint::$kind [vector distinct]]
         set tracks [expr {[dict get $tile width] / 0.46}]
         lappend sizes [expr {abs($tracks - round($tracks)) < 1e-9}] [dict get $tile height]
     }
     set sizes
-} -result {1 4.08 1 4.08}
+} -result {1 4.08 1 4.08 1 4.08}
 
 test paint-edges {nothing but wells and implant-free layers cross the tile edges} -body {
     set outside {}
-    foreach kind {tinv ginv} {
+    foreach kind {tinv ginv latch} {
         set tile [hustl::paint::$kind [vector distinct]]
         foreach rect [dict get $tile rects] {
             lassign $rect layer x0 y0 x1 y1
@@ -120,6 +127,24 @@ test paint-tinv-two-fits {two fingers at exactly the room for three tracks are d
 test paint-tinv-two-crowded {0.005 um more is refused} -body {
     hustl::paint::tinv [vector tinv_two_crowded]
 } -returnCodes error -match glob -result {*fit no drawing of up to 2 finger(s)*1.680 or 1.435 um together*}
+
+test paint-latch-one {latch rows at exactly the room of one finger are drawn} -body {
+    set tile [hustl::paint::latch [vector latch_one]]
+    list [dict get $tile fingers] [dict get $tile width] [heights $tile ndiff] [heights $tile pdiff]
+} -result {1 5.06 {0.960 0.800 0.960 0.700 0.960 0.840 0.840} {0.420 0.420 0.420 0.420 0.420 0.935 0.935}}
+
+test paint-latch-two {0.005 um more of Q takes two fingers of Q} -body {
+    set tile [hustl::paint::latch [vector latch_two]]
+    list [dict get $tile fingers] [dict get $tile width] [lrange [heights $tile ndiff] 5 end] [lrange [heights $tile pdiff] 5 end]
+} -result {2 5.52 {0.840 0.425 0.420} {0.935 0.470 0.465}}
+
+test paint-latch-crowded {latch stack columns past their room are refused, naming the widths} -body {
+    hustl::paint::latch [vector latch_crowded]
+} -returnCodes error -match glob -result {hustl_latch: widths latch_mne 0.42, * latch_mnc 0.69, latch_mpc 0.695, * um fit no drawing: *1.380 um together}
+
+test paint-latch-wide {a latch Q over its row even in two fingers is refused} -body {
+    hustl::paint::latch [vector latch_wide]
+} -returnCodes error -match glob -result {hustl_latch: widths latch_mnk 0.42, latch_mpk 0.42, latch_mnq 2.00, latch_mpq 1.00 um fit no drawing: up to 2 finger(s) of Q, a finger is at most 0.995 um (n)*}
 
 test paint-missing {a vector without the device fails} -body {
     hustl::paint::tinv {tinv_mna 0.42}

@@ -33,6 +33,7 @@ foreach {cell widths} {
     hustl_tinv 0420  hustl_tinv distinct  hustl_tinv tinv_fits
     hustl_tinv tinv_two  hustl_tinv tinv_two_fits
     hustl_ginv 0420  hustl_ginv distinct  hustl_ginv ginv_one  hustl_ginv ginv_two
+    hustl_latch 0420  hustl_latch distinct  hustl_latch latch_one  hustl_latch latch_two
 } {
     test paint-magic-$cell-$widths "$cell at widths_$widths paints with no DRC error" -body {
         lindex [paint $cell $widths] 0
@@ -43,8 +44,12 @@ test paint-magic-crowded {a tinv past the room between its rows is refused} -bod
     paint hustl_tinv tinv_crowded
 } -match glob -result {1 {paint: hustl_tinv: widths * fit no drawing*}}
 
+test paint-magic-latch-crowded {a latch past the room between its rows is refused} -body {
+    paint hustl_latch latch_crowded
+} -match glob -result {1 {paint: hustl_latch: widths * fit no drawing*}}
+
 test paint-magic-unknown-cell {a cell with no painter is refused} -body {
-    paint hustl_latch 0420
-} -result {1 {paint: no painter for cell hustl_latch}}
+    paint hustl_nocell 0420
+} -result {1 {paint: no painter for cell hustl_nocell}}
 
 cleanupTests
