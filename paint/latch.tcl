@@ -193,7 +193,6 @@ proc hustl::paint::latch {vector} {
     variable height
     variable contact
     variable padHeight
-    variable levelPitch
     variable lowToDiff
     variable highToDiff
     variable padToRow
@@ -237,7 +236,6 @@ proc hustl::paint::latch {vector} {
     set tileWidth [lindex $latchTileWidths [expr {$count - 1}]]
     set right [lindex $second $count]
     set rects {}
-    set straps {}
     set nodes [list en E ground {E D} store {C H} feedGround F fb K outGround {K Q}]
     if {$count > 1} {
         lappend nodes out {Q Q2} outGround2 Q2
