@@ -3,19 +3,30 @@
 # ----------------------------------------------------------------
 namespace eval hustl::paint {
     # ------------------------------------------------------------
-    # Latch columns (um, left edges)
+    # Latch columns (um, left edges), by count of Q fingers
     # ------------------------------------------------------------
     # Two chains of diffusion:
-    #   en E VGND D (ni) C store H (nf) F VGND  |  fb K VGND Q out [Q VGND]
-    # Both keep a whole diffusion spacing from the side edges, so that a
-    # neighbour with diffusion on its edge can abut.
+    #   en E VGND D (ni) C store H (nf) F VGND K fb  |  out Q VGND
+    #   en E VGND D (ni) C store H (nf) F VGND K fb  |  VGND Q2 out Q VGND
+    # The first keeps a whole diffusion spacing from the left edge, so that
+    # any neighbour abuts there. The second runs its supply diffusion to the
+    # right edge, where it merges with a mirrored latch or the supply side of
+    # hustl_tinv. Gates sit 0.48 um apart, so that a width step fits between
+    # any two of them.
     variable latchGate [dict create \
-        E 0.66  D 1.14  C 1.62  H 2.30  F 2.78  K 3.73  Q 4.21  Q2 4.69]
+        1 {E 0.535  D 1.015  C 1.495  H 2.175  F 2.655  K 3.135  Q 4.085} \
+        2 {E 0.535  D 1.015  C 1.495  H 2.175  F 2.655  K 3.135  Q2 4.085  Q 4.565}]
     variable latchContact [dict create \
-        en 0.31  ground 0.865  store 1.95  feedGround 2.985 \
-        fb 3.505  outGround 3.935  out 4.415  outGround2 4.895]
-    variable latchChains  {{0.27 3.195} {3.465 4.625 5.105}}
-    variable latchTileWidths {5.06 5.52}
+        1 {en 0.31  ground 0.74  store 1.825  feedGround 2.885  fb 3.34 \
+           out 3.86  outGround 4.29} \
+        2 {en 0.31  ground 0.74  store 1.825  feedGround 2.885  fb 3.34 \
+           outGround2 3.86  out 4.315  outGround 4.77}]
+    variable latchChains     {3.55 3.82}
+    variable latchTileWidths {4.60 5.06}
+
+    # The en and fb straps step aside between the rows, en to the left of
+    # the E pad and fb to the right of the K pad, 0.17 um from each.
+    variable latchBands   {en 0.185  fb 3.465}
     variable gateLength   0.15
     variable polyBottom   0.435
     variable polyTop      3.51
@@ -26,7 +37,8 @@ namespace eval hustl::paint {
     # Three levels cross the E, D, C, H and F columns: the n gate pads with
     # the en wire on li and the GATE_N wire on met1 (low), the E and D pads
     # with the store wire on met1 (middle), and the p gate pads with the
-    # GATE_N wire on li and the en wire on met1 (high).
+    # GATE_N wire on li and the en wire on met1 (high). The F pad and its fb
+    # wire cross the K column at least one level from the K pad.
     variable levelPitch   0.42
     variable lowToDiff    0.275
     variable highToDiff   0.32
@@ -104,10 +116,6 @@ proc hustl::paint::latchMcon {x y} {
                       [expr {$x + $contact + $metalEnclose}] [expr {$y0 + $contact + 0.03}]]]
 }
 
-proc hustl::paint::clamp {value low high} {
-    return [expr {min(max($value, $low), $high)}]
-}
-
 # ----------------------------------------------------------------
 # Widths and fingers
 # ----------------------------------------------------------------
@@ -116,9 +124,46 @@ proc hustl::paint::latchRefuse {vector devices reason} {
     error "hustl_latch: widths [join $listed {, }] um fit no drawing: $reason"
 }
 
+# Levels of the F pad, the K and Q pad and the fb wire that crosses the
+# K column between them. A pad keeps padToRow from the diffusion on both
+# sides of its gate, so the F pad counts K and the K pad counts F. The
+# fb wire passes the shared VGND strap of F and K, and keeps one level
+# from the K pad. Returns the levels, or an empty list when none fit.
+proc hustl::paint::latchRightLevels {stack feed keeper out} {
+    variable nRowBottom
+    variable pRowTop
+    variable padToRow
+    variable levelPitch
+    variable lowToDiff
+    lassign $stack nStack pStack
+    lassign $feed nFeed pFeed
+    lassign $keeper nKeeper pKeeper
+    lassign $out nOut pOut
+
+    set feedLow  [expr {$nRowBottom + max($nStack, $nKeeper) + $padToRow}]
+    set feedHigh [expr {$pRowTop - max($pStack, $pKeeper) - $padToRow}]
+    set barLow   [expr {$nRowBottom + max($nFeed, $nKeeper, $nOut) + $padToRow}]
+    set barHigh  [expr {$pRowTop - max($pFeed, $pKeeper, $pOut) - $padToRow}]
+    set wireLow  [expr {$nRowBottom + min($nFeed, $nKeeper) + $lowToDiff}]
+    set wireHigh [expr {$pRowTop - min($pFeed, $pKeeper) - $lowToDiff}]
+    if {$feedHigh < $feedLow - 1e-9 || $barHigh < $barLow - 1e-9} {
+        return {}
+    }
+    if {$wireHigh - $barLow >= $barHigh - $wireLow} {
+        lassign [list $barLow $wireHigh] bar wire
+    } else {
+        lassign [list $barHigh $wireLow] bar wire
+    }
+    if {abs($wire - $bar) < $levelPitch - 1e-9} {
+        return {}
+    }
+    set pad [expr {min(max($wire, $feedLow), $feedHigh)}]
+    return [lmap level [list $pad $bar $wire] {round5 $level}]
+}
+
 # Every device is one finger but the output inverter, which takes the
-# least count of fingers (up to fingerMost) that fits its row and the
-# room that it shares with the keeper.
+# least count of fingers (up to fingerMost) that fits its row, the room
+# that it shares with the keeper, and the level of the F pad.
 proc hustl::paint::latchWidths {vector} {
     variable nRowBottom
     variable pRowTop
@@ -129,13 +174,12 @@ proc hustl::paint::latchWidths {vector} {
     variable lowToDiff
     variable highToDiff
     variable padToRow
-    variable padHeight
     variable fingerMost
 
     set nMaximum [expr {$nwellBottom - 0.34 - $nRowBottom}]
     set pMaximum [expr {$pRowTop - $nwellBottom - $wellOverhang}]
     set rows [expr {$pRowTop - $nRowBottom}]
-    set oneLevel [expr {$rows - 2 * $padToRow - $padHeight}]
+    set padRoom [expr {$rows - 2 * $padToRow}]
     set threeLevels [expr {$rows - $lowToDiff - 2 * $levelPitch - $highToDiff}]
 
     set single {latch_mne latch_mpe latch_mnd latch_mpd latch_mnc latch_mpc
@@ -146,8 +190,7 @@ proc hustl::paint::latchWidths {vector} {
         }
     }
 
-    # E, D, C, H and F under the three levels. F is counted because its
-    # diffusion, where wider, steps to within 0.08 um of the H gate.
+    # E, D, C, H and F under the three levels
     set stack {latch_mne latch_mpe latch_mnd latch_mpd latch_mnc latch_mpc
                latch_mnh latch_mph latch_mnf latch_mpf}
     set nWidest [tcl::mathfunc::max {*}[lmap {n p} $stack {width $vector $n}]]
@@ -156,9 +199,17 @@ proc hustl::paint::latchWidths {vector} {
         latchRefuse $vector $stack [format "the widest n and p of E, D, C, H and F are at most %.3f um together" $threeLevels]
     }
 
-    # output inverter
+    # F pad, clear of the K diffusion beside it
     set nKeeper [width $vector latch_mnk]
     set pKeeper [width $vector latch_mpk]
+    if {max($nWidest, $nKeeper) + max($pWidest, $pKeeper) > $padRoom + 1e-9} {
+        latchRefuse $vector [concat $stack latch_mnk latch_mpk] [format "the widest n and p of E, D, C, H, F and K are at most %.3f um together" $padRoom]
+    }
+
+    # output inverter
+    set stackWidths [list $nWidest $pWidest]
+    set feed [list [width $vector latch_mnf] [width $vector latch_mpf]]
+    set keeper [list $nKeeper $pKeeper]
     for {set count 1} {$count <= $fingerMost} {incr count} {
         set nFingers [fingers [width $vector latch_mnq] $count]
         set pFingers [fingers [width $vector latch_mpq] $count]
@@ -168,13 +219,13 @@ proc hustl::paint::latchWidths {vector} {
             break
         }
         if {$nFinger <= $nMaximum + 1e-9 && $pFinger <= $pMaximum + 1e-9 &&
-            max($nKeeper, $nFinger) + max($pKeeper, $pFinger) <= $oneLevel + 1e-9} {
+            [llength [latchRightLevels $stackWidths $feed $keeper [list $nFinger $pFinger]]] > 0} {
             return [list $count $nFingers $pFingers]
         }
     }
-    latchRefuse $vector {latch_mnk latch_mpk latch_mnq latch_mpq} [format \
-        "up to %d finger(s) of Q, a finger is at most %.3f um (n) and %.3f um (p), the widest n and p of K and a Q finger at most %.3f um together, each finger at least %s um" \
-        $fingerMost $nMaximum $pMaximum $oneLevel $minimumWidth]
+    latchRefuse $vector {latch_mnf latch_mpf latch_mnk latch_mpk latch_mnq latch_mpq} [format \
+        "up to %d finger(s) of Q, a finger is at most %.3f um (n) and %.3f um (p), the widest n and p of F, K and a Q finger at most %.3f um together with the fb wire a level from their pad, each finger at least %s um" \
+        $fingerMost $nMaximum $pMaximum $padRoom $minimumWidth]
 }
 
 # ----------------------------------------------------------------
@@ -185,6 +236,7 @@ proc hustl::paint::latch {vector} {
     variable latchContact
     variable latchChains
     variable latchTileWidths
+    variable latchBands
     variable gateLength
     variable polyBottom
     variable polyTop
@@ -195,7 +247,6 @@ proc hustl::paint::latch {vector} {
     variable padHeight
     variable lowToDiff
     variable highToDiff
-    variable padToRow
     variable metalEnclose
 
     lassign [latchWidths $vector] count nFingers pFingers
@@ -207,45 +258,46 @@ proc hustl::paint::latch {vector} {
         set w($row,Q) [lindex $fingerList 0]
         set w($row,Q2) [lindex $fingerList end]
     }
-    foreach name [dict keys $latchGate] {
-        set g($name) [dict get $latchGate $name]
+    foreach {name x} [dict get $latchGate $count] {
+        set g($name) $x
     }
-    foreach name [dict keys $latchContact] {
-        set c($name) [dict get $latchContact $name]
+    foreach {name x} [dict get $latchContact $count] {
+        set c($name) $x
+    }
+    foreach {name x} $latchBands {
+        set band($name) $x
     }
 
     # ------------------------------------------------------------
     # Levels between the rows
     # ------------------------------------------------------------
-    set nTop [expr {$nRowBottom + max($w(n,E), $w(n,D), $w(n,C), $w(n,H), $w(n,F))}]
-    set pBottom [expr {$pRowTop - max($w(p,E), $w(p,D), $w(p,C), $w(p,H), $w(p,F))}]
-    set low [round5 [expr {$nTop + $lowToDiff}]]
-    set high [round5 [expr {$pBottom - $highToDiff}]]
+    set nStack [expr {max($w(n,E), $w(n,D), $w(n,C), $w(n,H), $w(n,F))}]
+    set pStack [expr {max($w(p,E), $w(p,D), $w(p,C), $w(p,H), $w(p,F))}]
+    set low [round5 [expr {$nRowBottom + $nStack + $lowToDiff}]]
+    set high [round5 [expr {$pRowTop - $pStack - $highToDiff}]]
     set middle [round5 [expr {$low + floor(($high - $low) * 100 + 1e-6) / 200.0}]]
 
-    set outputGates [expr {$count > 1 ? {K Q Q2} : {K Q}}]
-    set nOut [tcl::mathfunc::max {*}[lmap name $outputGates {set w(n,$name)}]]
-    set pOut [tcl::mathfunc::max {*}[lmap name $outputGates {set w(p,$name)}]]
-    set bar [round5 [clamp $middle [expr {$nRowBottom + $nOut + $padToRow}] \
-                         [expr {$pRowTop - $pOut - $padToRow}]]]
+    set outputGates [expr {$count > 1 ? {K Q2 Q} : {K Q}}]
+    lassign [latchRightLevels [list $nStack $pStack] [list $w(n,F) $w(p,F)] [list $w(n,K) $w(p,K)] \
+                 [list $w(n,Q) $w(p,Q)]] feed bar wire
 
     # ------------------------------------------------------------
     # Diffusion and contacts
     # ------------------------------------------------------------
-    lassign $latchChains first second
+    lassign $latchChains firstRight secondLeft
     set tileWidth [lindex $latchTileWidths [expr {$count - 1}]]
-    set right [lindex $second $count]
     set rects {}
-    set nodes [list en E ground {E D} store {C H} feedGround F fb K outGround {K Q}]
+    set nodes [list en E ground {E D} store {C H} feedGround {F K} fb K]
     if {$count > 1} {
-        lappend nodes out {Q Q2} outGround2 Q2
+        lappend nodes outGround2 Q2 out {Q2 Q} outGround Q
     } else {
-        lappend nodes out Q
+        lappend nodes out Q outGround Q
     }
     foreach row {n p} {
-        lappend rects {*}[latchDiffusion $row [lmap name {E D C H F} {list $g($name) $w($row,$name)}] {*}$first]
-        lappend rects {*}[latchDiffusion $row [lmap name $outputGates {list $g($name) $w($row,$name)}] \
-                              [lindex $second 0] $right]
+        lappend rects {*}[latchDiffusion $row [lmap name {E D C H F K} {list $g($name) $w($row,$name)}] \
+                              0.27 $firstRight]
+        lappend rects {*}[latchDiffusion $row [lmap name [lrange $outputGates 1 end] {list $g($name) $w($row,$name)}] \
+                              $secondLeft $tileWidth]
         foreach {node beside} $nodes {
             set contacts($row,$node) [latchContacts $row $c($node) [lmap name $beside {set w($row,$name)}]]
             lappend rects {*}$contacts($row,$node)
@@ -254,9 +306,14 @@ proc hustl::paint::latch {vector} {
 
     # supplies to the rails, signal nodes joined across the rows
     foreach {node -} $nodes {
-        if {$node in {en store fb out}} {
+        if {$node in {store out}} {
             set strap($node) [strap $c($node) [concat $contacts(n,$node) $contacts(p,$node)]]
             lappend rects $strap($node)
+        } elseif {$node in {en fb}} {
+            set nStrap [strap $c($node) $contacts(n,$node)]
+            set pStrap [strap $c($node) $contacts(p,$node)]
+            lappend rects $nStrap $pStrap \
+                [list li $band($node) [lindex $nStrap 2] [expr {$band($node) + $contact}] [lindex $pStrap 4]]
         } else {
             lappend rects [strap $c($node) $contacts(n,$node) 0]
             lappend rects [strap $c($node) $contacts(p,$node) "" $height]
@@ -275,26 +332,23 @@ proc hustl::paint::latch {vector} {
         lappend rects [list poly $g($name) [expr {$high - $half}] [expr {$g($name) + $gateLength}] $polyTop]
         lappend rects {*}[latchPad $g($name) $low] {*}[latchPad $g($name) $high]
     }
-    lappend rects {*}[latchPad $g(E) $middle] {*}[latchPad $g(D) $middle] {*}[latchPad $g(F) $middle]
+    lappend rects {*}[latchPad $g(E) $middle] {*}[latchPad $g(D) $middle] {*}[latchPad $g(F) $feed]
 
-    # K and Q share one pad over the ground contact between them
-    set last [lindex $outputGates end]
-    lappend rects [list poly $g(K) [expr {$bar - $half}] [expr {$g($last) + $gateLength}] [expr {$bar + $half}]]
-    lappend rects [list pc $c(outGround) [expr {$bar - $contact / 2.0}] [expr {$c(outGround) + $contact}] [expr {$bar + $contact / 2.0}]]
-    lappend rects [list li $c(outGround) [expr {$bar - $half}] [expr {$c(outGround) + $contact}] [expr {$bar + $half}]]
+    # K and Q share one pad on K, its poly running under the fb and out straps
+    lappend rects {*}[latchPad $g(K) $bar]
+    lappend rects [list poly $g(K) [expr {$bar - $half}] [expr {$g(Q) + $gateLength}] [expr {$bar + $half}]]
 
     # ------------------------------------------------------------
     # Wiring
     # ------------------------------------------------------------
-    set padX(E) [round5 [expr {$g(E) - 0.01}]]
-    set padX(C) [round5 [expr {$g(C) - 0.01}]]
-    set padX(H) [round5 [expr {$g(H) - 0.01}]]
-    set padX(F) [round5 [expr {$g(F) - 0.01}]]
+    foreach name {E C H F K} {
+        set padX($name) [round5 [expr {$g($name) - 0.01}]]
+    }
     set track [expr {$contact / 2.0}]
 
     # en: li to the C pad low, met1 to the H pad high
-    lappend rects [list li $c(en) [expr {$low - $track}] [expr {$padX(C) + $contact}] [expr {$low + $track}]]
-    lappend rects {*}[track [list $c(en) $padX(H)] $high]
+    lappend rects [list li $band(en) [expr {$low - $track}] [expr {$padX(C) + $contact}] [expr {$low + $track}]]
+    lappend rects {*}[track [list $band(en) $padX(H)] $high]
 
     # GATE_N: li from the E pad to the C pad high, met1 down to the H pad low
     lappend rects [list li $padX(E) [expr {$middle - $half}] [expr {$padX(E) + $contact}] [expr {$high + $track}]]
@@ -305,17 +359,17 @@ proc hustl::paint::latch {vector} {
     lappend rects [list m1 [expr {$padX(E) - 0.03}] [expr {$low - $track - 0.03}] \
                        [expr {$padX(H) + $contact + $metalEnclose}] [expr {$low + $track + 0.03}]]
 
-    # fb: li from its strap to the F pad
-    lappend rects [list li $padX(F) [expr {$middle - $track}] [expr {$c(fb) + $contact}] [expr {$middle + $track}]]
+    # fb: li from its band across the K column, then along F to its pad
+    lappend rects [list li $padX(F) [expr {$wire - $track}] [expr {$band(fb) + $contact}] [expr {$wire + $track}]]
+    lappend rects [list li $padX(F) [expr {min($wire, $feed) - $track}] [expr {$padX(F) + $contact}] \
+                       [expr {max($wire, $feed) + $track}]]
 
-    # store: met1 from its strap to the K and Q pad
-    lappend rects {*}[latchMcon $c(store) $middle] {*}[latchMcon $c(outGround) $bar]
+    # store: met1 from its strap to the K pad
+    lappend rects {*}[latchMcon $c(store) $middle] [lindex [latchMcon $padX(K) $bar] 0]
     lappend rects [list m1 [expr {$c(store) - $metalEnclose}] [expr {$middle - $track - 0.03}] \
-                       [expr {$c(outGround) + $contact + $metalEnclose}] [expr {$middle + $track + 0.03}]]
-    if {$bar != $middle} {
-        lappend rects [list m1 [expr {$c(outGround) - 0.03}] [expr {min($bar, $middle) - $track - $metalEnclose}] \
-                           [expr {$c(outGround) + $contact + 0.03}] [expr {max($bar, $middle) + $track + $metalEnclose}]]
-    }
+                       [expr {$padX(K) + $contact + 0.03}] [expr {$middle + $track + 0.03}]]
+    lappend rects [list m1 [expr {$padX(K) - 0.03}] [expr {min($bar, $middle) - $track - $metalEnclose}] \
+                       [expr {$padX(K) + $contact + 0.03}] [expr {max($bar, $middle) + $track + $metalEnclose}]]
 
     # ------------------------------------------------------------
     # Tile

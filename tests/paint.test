@@ -131,12 +131,21 @@ test paint-tinv-two-crowded {0.005 um more is refused} -body {
 test paint-latch-one {latch rows at exactly the room of one finger are drawn} -body {
     set tile [hustl::paint::latch [vector latch_one]]
     list [dict get $tile fingers] [dict get $tile width] [heights $tile ndiff] [heights $tile pdiff]
-} -result {1 5.06 {0.960 0.800 0.960 0.700 0.960 0.840 0.840} {0.420 0.420 0.420 0.420 0.420 0.935 0.935}}
+} -result {1 4.60 {0.960 0.800 0.960 0.700 0.960 0.840 0.960} {0.420 0.420 0.420 0.420 0.420 0.935 1.145}}
 
 test paint-latch-two {0.005 um more of Q takes two fingers of Q} -body {
     set tile [hustl::paint::latch [vector latch_two]]
     list [dict get $tile fingers] [dict get $tile width] [lrange [heights $tile ndiff] 5 end] [lrange [heights $tile pdiff] 5 end]
-} -result {2 5.52 {0.840 0.425 0.420} {0.935 0.470 0.465}}
+} -result {2 5.06 {0.840 0.480 0.480} {0.935 0.575 0.575}}
+
+test paint-latch-keeper {K at exactly the room of the F pad is drawn} -body {
+    set tile [hustl::paint::latch [vector latch_keeper]]
+    list [dict get $tile fingers] [lindex [heights $tile pdiff] 5]
+} -result {1 1.145}
+
+test paint-latch-keeper-wide {0.005 um more of K is refused, naming the widths} -body {
+    hustl::paint::latch [vector latch_keeper_wide]
+} -returnCodes error -match glob -result {hustl_latch: widths latch_mne 0.96, * latch_mpk 1.15 um fit no drawing: *E, D, C, H, F and K are at most 2.105 um together}
 
 test paint-latch-crowded {latch stack columns past their room are refused, naming the widths} -body {
     hustl::paint::latch [vector latch_crowded]
@@ -144,7 +153,7 @@ test paint-latch-crowded {latch stack columns past their room are refused, namin
 
 test paint-latch-wide {a latch Q over its row even in two fingers is refused} -body {
     hustl::paint::latch [vector latch_wide]
-} -returnCodes error -match glob -result {hustl_latch: widths latch_mnk 0.42, latch_mpk 0.42, latch_mnq 2.00, latch_mpq 1.00 um fit no drawing: up to 2 finger(s) of Q, a finger is at most 0.995 um (n)*}
+} -returnCodes error -match glob -result {hustl_latch: widths latch_mnf 0.42, latch_mpf 0.42, latch_mnk 0.42, latch_mpk 0.42, latch_mnq 2.00, latch_mpq 1.00 um fit no drawing: up to 2 finger(s) of Q, a finger is at most 0.995 um (n)*}
 
 test paint-missing {a vector without the device fails} -body {
     hustl::paint::tinv {tinv_mna 0.42}

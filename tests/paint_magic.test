@@ -34,6 +34,7 @@ foreach {cell widths} {
     hustl_tinv tinv_two  hustl_tinv tinv_two_fits
     hustl_ginv 0420  hustl_ginv distinct  hustl_ginv ginv_one  hustl_ginv ginv_two
     hustl_latch 0420  hustl_latch distinct  hustl_latch latch_one  hustl_latch latch_two
+    hustl_latch latch_keeper
 } {
     test paint-magic-$cell-$widths "$cell at widths_$widths paints with no DRC error" -body {
         lindex [paint $cell $widths] 0

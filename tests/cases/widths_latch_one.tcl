@@ -1,4 +1,4 @@
-# latch at the limit of one finger: E, D, C, H and F at 1.38 um, K with Q at 1.775 um of n and p
+# latch at the limit of one finger: E, D, C, H and F at 1.38 um, the widest n and p of F, K and Q at 2.105 um
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42
@@ -17,5 +17,5 @@ latch_mnh  0.70
 latch_mnf  0.96
 latch_mph  0.42
 latch_mpf  0.42
-latch_mnq  0.84
-latch_mpq  0.935
+latch_mnq  0.96
+latch_mpq  1.145

@@ -17,5 +17,5 @@ latch_mnh  0.70
 latch_mnf  0.96
 latch_mph  0.42
 latch_mpf  0.42
-latch_mnq  0.845
-latch_mpq  0.935
+latch_mnq  0.96
+latch_mpq  1.15
