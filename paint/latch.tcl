@@ -11,8 +11,8 @@ namespace eval hustl::paint {
     # The first keeps a whole diffusion spacing from the left edge, so that
     # any neighbour abuts there. The second runs its supply diffusion to the
     # right edge, where it merges with a mirrored latch or the supply side of
-    # hustl_tinv. Gates sit 0.48 um apart, so that a width step fits between
-    # any two of them.
+    # hustl_tinv. Neighbouring gates sit at least 0.48 um apart, so that a
+    # width step fits between any two of them.
     variable latchGate [dict create \
         1 {E 0.535  D 1.015  C 1.495  H 2.175  F 2.655  K 3.135  Q 4.085} \
         2 {E 0.535  D 1.015  C 1.495  H 2.175  F 2.655  K 3.135  Q2 4.085  Q 4.565}]
