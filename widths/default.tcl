@@ -11,8 +11,8 @@ latch_mne  0.42
 latch_mpe  0.42
 latch_mnd  0.42
 latch_mnc  0.42
-latch_mpd  0.42
-latch_mpc  0.42
+latch_mpd  0.84
+latch_mpc  0.84
 latch_mnk  0.42
 latch_mpk  0.42
 latch_mnh  0.42

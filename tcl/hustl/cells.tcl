@@ -4,7 +4,7 @@
 namespace eval hustl::cells {
     variable cells [dict create]
     variable keys  {ports inputs output function enable legal liberty three_state groups
-        summary verilog}
+        summary verilog kind data clock}
 }
 
 # Logic is written as Tcl expressions over the input pins ($A); the
@@ -14,7 +14,7 @@ namespace eval hustl::cells {
 proc hustl::cells::define {cell description} {
     variable cells
     variable keys
-    set entry [dict create enable 1 legal 1 three_state ""]
+    set entry [dict create enable 1 legal 1 three_state "" kind combinational]
     foreach {key value} $description {
         if {$key ni $keys} {
             error "cell $cell: unknown key $key"
@@ -188,4 +188,69 @@ hustl::cells::define hustl_tinv {
 
         notif1 (Y, A, enable);
     }
+}
+
+# GATE_N makes its own complement inside the cell. While GATE_N is low
+# the latch is transparent and Q follows D; it holds from the rising edge.
+hustl::cells::define hustl_latch {
+    kind      latch
+    ports     {D GATE_N Q VPWR VGND}
+    inputs    {D GATE_N}
+    output    Q
+    data      D
+    clock     GATE_N
+    function  {$D}
+    liberty   IQ
+    groups    {{D} {GATE_N}}
+    summary   {active-low D latch}
+    verilog   {
+        reg stored;
+
+        always @(D or GATE_N)
+            if (!GATE_N)
+                stored = D;
+
+        buf (Q, stored);
+    }
+}
+
+# ----------------------------------------------------------------
+# Kit cells, characterised on the same bench for comparison
+# ----------------------------------------------------------------
+hustl::cells::define sky130_fd_sc_hd__einvp_1 {
+    ports       {A TE VGND VNB VPB VPWR Z}
+    inputs      {A TE}
+    output      Z
+    function    {!$A}
+    enable      {$TE}
+    liberty     (!A)
+    three_state (!TE)
+    groups      {{A} {TE}}
+    summary     {kit three-state inverter}
+    verilog     {}
+}
+
+hustl::cells::define sky130_fd_sc_hd__inv_1 {
+    ports     {A VGND VNB VPB VPWR Y}
+    inputs    {A}
+    output    Y
+    function  {!$A}
+    liberty   (!A)
+    groups    {{A}}
+    summary   {kit inverter}
+    verilog   {}
+}
+
+hustl::cells::define sky130_fd_sc_hd__dlxtn_1 {
+    kind      latch
+    ports     {D GATE_N VGND VNB VPB VPWR Q}
+    inputs    {D GATE_N}
+    output    Q
+    data      D
+    clock     GATE_N
+    function  {$D}
+    liberty   IQ
+    groups    {{D} {GATE_N}}
+    summary   {kit active-low D latch}
+    verilog   {}
 }

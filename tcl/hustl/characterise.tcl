@@ -233,9 +233,9 @@ proc hustl::characterise::plan {cell corner netlist} {
         set nodes {}
         foreach port $ports {
             switch -- $port {
-                VPWR    { lappend nodes ${name}_vpwr }
-                VGND    { lappend nodes 0 }
-                default { lappend nodes [node $instance $port] }
+                VPWR - VPB { lappend nodes ${name}_vpwr }
+                VGND - VNB { lappend nodes 0 }
+                default    { lappend nodes [node $instance $port] }
             }
         }
         set y [node $instance $output]
@@ -799,6 +799,9 @@ proc hustl::characterise::cell {cell corner netlist folder} {
     corner $corner
     hustl::cells::get $cell
     checkNetlist $cell $netlist
+    if {[hustl::cells::get $cell kind] eq "latch"} {
+        return [hustl::sequential::cell $cell $corner $netlist $folder]
+    }
     set plan [plan $cell $corner $netlist]
     if {[catch {simulate [dict get $plan deck] $folder $cell} text]} {
         error "$context: $text"

@@ -14,6 +14,16 @@ namespace eval hustl::liberty {}
 #   capacitance  pins
 #   leakage      when conditions
 proc hustl::liberty::expected {cell} {
+    if {[hustl::cells::get $cell kind] eq "latch"} {
+        set tables {cell_fall cell_rise fall_transition rise_transition}
+        set energy {rise_power fall_power}
+        return [dict create \
+                    timing      [dict create {D combinational} $tables {GATE_N falling_edge} $tables] \
+                    power       [dict create {D {}} $energy {GATE_N {}} $energy] \
+                    input_power [dict create {D GATE_N} $energy {GATE_N {}} $energy] \
+                    capacitance {D GATE_N} \
+                    leakage     [lmap state [hustl::sequential::leakageStates] {hustl::sequential::when {*}$state}]]
+    }
     set timing [dict create]
     set power [dict create]
     set inputPower [dict create]
@@ -163,7 +173,39 @@ proc hustl::liberty::readChar {path corner} {
         }
         checkTable "$path: leakage at $when" [list [list [dict get $text leakage $when]]] 1 1
     }
+    if {[hustl::cells::get $cell kind] eq "latch"} {
+        readConstraints $path $text
+    }
     return $text
+}
+
+# Setup, hold and pulse width of a latch, each table of the constraint grid.
+proc hustl::liberty::readConstraints {path text} {
+    foreach key {constraints pulse} {
+        if {![dict exists $text $key]} {
+            error "$path: figure $key is missing"
+        }
+    }
+    set constraints [dict get $text constraints]
+    if {![dict exists $constraints transitions]} {
+        error "$path: the constraint grid is missing"
+    }
+    set size [llength [dict get $constraints transitions]]
+    checkTable "$path: constraint grid" [list [dict get $constraints transitions]] 1 $size
+    foreach group {setup_rising hold_rising} {
+        if {![dict exists $constraints $group]} {
+            error "$path: $group is missing"
+        }
+        requireTables $path $group [dict get $constraints $group] {rise_constraint fall_constraint} $size $size
+    }
+    set pulse [dict get $text pulse]
+    if {![dict exists $pulse min_pulse_width_low]} {
+        error "$path: min_pulse_width_low is missing"
+    }
+    checkTable "$path: min_pulse_width_low" [list [list [dict get $pulse min_pulse_width_low]]] 1 1
+    if {[dict get $pulse min_pulse_width_low] <= 0} {
+        error "$path: min_pulse_width_low [dict get $pulse min_pulse_width_low] ns is not positive"
+    }
 }
 
 # ----------------------------------------------------------------
@@ -347,6 +389,17 @@ proc hustl::liberty::write {corner charFiles areas outPath} {
     lappend lines "        variable_1 : input_transition_time;"
     lappend lines "        index_1 ($index1);"
     lappend lines "    \}"
+    foreach figure $figures {
+        if {![dict exists $figure constraints]} continue
+        set grid [row [dict get $figure constraints transitions]]
+        lappend lines "    lu_table_template (\"hustl_constraint\") \{"
+        lappend lines "        variable_1 : related_pin_transition;"
+        lappend lines "        variable_2 : constrained_pin_transition;"
+        lappend lines "        index_1 ($grid);"
+        lappend lines "        index_2 ($grid);"
+        lappend lines "    \}"
+        break
+    }
     lappend lines "    lu_table_template (\"hustl_driver\") \{"
     lappend lines "        variable_1 : input_net_transition;"
     lappend lines "        variable_2 : normalized_voltage;"
@@ -405,6 +458,12 @@ proc hustl::liberty::cellLines {figure area} {
         "            voltage_name : \"VPWR\";" "        \}"
     lappend lines "        pg_pin (\"VGND\") \{" "            pg_type : primary_ground;" \
         "            voltage_name : \"VGND\";" "        \}"
+    set latch [expr {[dict get $description kind] eq "latch"}]
+    if {$latch} {
+        lappend lines "        latch (\"IQ\", \"IQ_N\") \{" \
+            "            enable : \"![dict get $description clock]\";" \
+            "            data_in : \"[dict get $description data]\";" "        \}"
+    }
 
     # inputs
     foreach pin [dict get $description inputs] {
@@ -414,6 +473,22 @@ proc hustl::liberty::cellLines {figure area} {
         lappend lines "            related_ground_pin : \"VGND\";"
         lappend lines {*}[capacitanceLines $figure $pin]
         lappend lines "            max_transition : [number [lindex $transitions end]];"
+        if {$latch && $pin eq [dict get $description clock]} {
+            lappend lines "            clock : true;"
+            lappend lines "            min_pulse_width_low : [number [dict get $figure pulse min_pulse_width_low]];"
+        }
+        if {$latch && $pin eq [dict get $description data]} {
+            dict for {type tables} [dict get $figure constraints] {
+                if {$type eq "transitions"} continue
+                lappend lines "            timing () \{"
+                lappend lines "                related_pin : \"[dict get $description clock]\";"
+                lappend lines "                timing_type : $type;"
+                foreach table {rise_constraint fall_constraint} {
+                    lappend lines {*}[table 16 $table hustl_constraint [dict get $tables $table]]
+                }
+                lappend lines "            \}"
+            }
+        }
         foreach group [dict get $figure input_power] {
             if {[dict get $group pin] ne $pin} continue
             lappend lines "            internal_power () \{"

@@ -122,7 +122,7 @@ proc hustl::verilog::write {cell libPath outPath} {
     foreach pin [dict get $description inputs] {
         set where "$libPath: $cell arc $pin"
         set value [dict create]
-        foreach type {combinational three_state_enable three_state_disable} {
+        foreach type {combinational three_state_enable three_state_disable falling_edge} {
             if {![dict exists $arcs [list $pin $type]]} continue
             dict for {table grid} [dict get $arcs [list $pin $type]] {
                 dict set value $type $table [delay $grid $row $column "$where ($type) $table"]
@@ -133,6 +133,11 @@ proc hustl::verilog::write {cell libPath outPath} {
             set fall [dict get $value combinational cell_fall]
             lappend paths "($pin => $output) = ($rise, $fall);"
         }
+        if {[dict exists $value falling_edge]} {
+            set rise [dict get $value falling_edge cell_rise]
+            set fall [dict get $value falling_edge cell_fall]
+            lappend paths "(negedge $pin => ($output +: [dict get $description data])) = ($rise, $fall);"
+        }
         if {[dict exists $value three_state_enable]} {
             set enable [dict get $value three_state_enable]
             set disable [dict get $value three_state_disable]
@@ -141,6 +146,10 @@ proc hustl::verilog::write {cell libPath outPath} {
             set list [list $rise $fall [dict get $disable cell_rise] $rise [dict get $disable cell_fall] $fall]
             lappend paths "($pin => $output) = ([join $list {, }]);"
         }
+    }
+
+    if {[dict get $description kind] eq "latch"} {
+        lappend paths {*}[checks $body [lindex $cells 0 3] $description "$libPath: $cell"]
     }
 
     # file
@@ -156,6 +165,11 @@ proc hustl::verilog::write {cell libPath outPath} {
     if {[dict get $description three_state] ne ""} {
         lappend lines "// Three-state paths give t01, t10, t0z, tz1, t1z and tz0, the first two" \
             "// equal to the enabling delays."
+    }
+    if {[dict get $description kind] eq "latch"} {
+        lappend lines "// Setup and hold are the greater of the rising and falling constraints" \
+            "// at the constraint grid point nearest to $transition ns on both pins, and" \
+            "// the width check is min_pulse_width_low."
     }
     lappend lines "" \
         "`timescale 1ns/1ps" \
@@ -196,4 +210,49 @@ proc hustl::verilog::indent {block pad} {
     return [lmap line $lines {
         expr {[string trim $line] eq "" ? "" : "$pad[string range $line $common end]"}
     }]
+}
+
+# Timing checks of a latch from its Liberty constraints: setup and hold at
+# the constraint grid point nearest to the stated transition on both pins,
+# the greater of rise and fall, and the low pulse width of the clock.
+proc hustl::verilog::checks {library cellBody description where} {
+    variable transition
+    set data [dict get $description data]
+    set clock [dict get $description clock]
+    set templates [hustl::liberty::select $library group lu_table_template hustl_constraint]
+    if {[llength $templates] != 1} {
+        error "$where: template hustl_constraint is missing"
+    }
+    set grid [lindex [hustl::liberty::numbers [lindex [hustl::liberty::select [lindex $templates 0 3] complex index_1] 0]] 0]
+    set point [nearest $grid $transition]
+
+    set limits [dict create]
+    set pins [hustl::liberty::select $cellBody group pin $data]
+    foreach timing [hustl::liberty::select [lindex $pins 0 3] group timing] {
+        set type [hustl::liberty::attribute [lindex $timing 3] timing_type]
+        set values {}
+        foreach table {rise_constraint fall_constraint} {
+            set groups [hustl::liberty::select [lindex $timing 3] group $table]
+            if {[llength $groups] != 1} {
+                error "$where: $type has no $table"
+            }
+            set numbers [hustl::liberty::numbers [lindex [hustl::liberty::select [lindex $groups 0 3] complex values] 0]]
+            lappend values [lindex $numbers $point $point]
+        }
+        dict set limits $type [tcl::mathfunc::max {*}$values]
+    }
+    foreach type {setup_rising hold_rising} {
+        if {![dict exists $limits $type]} {
+            error "$where: pin $data has no $type constraint"
+        }
+    }
+    set pins [hustl::liberty::select $cellBody group pin $clock]
+    set width [hustl::liberty::attribute [lindex $pins 0 3] min_pulse_width_low]
+    if {![string is double -strict $width]} {
+        error "$where: pin $clock has no min_pulse_width_low"
+    }
+    set setup [format %.3f [expr {ceil([dict get $limits setup_rising] * 1000.0) / 1000.0}]]
+    set hold [format %.3f [expr {ceil([dict get $limits hold_rising] * 1000.0) / 1000.0}]]
+    set width [format %.3f [expr {ceil($width * 1000.0) / 1000.0}]]
+    return [list "\$setuphold(posedge $clock, $data, $setup, $hold);" "\$width(negedge $clock, $width);"]
 }
