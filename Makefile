@@ -23,7 +23,7 @@ LIBS       := $(foreach corner,$(CORNERS),build/lib/$(lib_$(corner)).lib)
 VERILOG    := $(CELLS:%=build/verilog/%.v)
 BASE       := tcl/hustl/hustl.tcl tcl/hustl/widths.tcl bin/hustl
 NETLIST_TCL:= $(BASE) tcl/hustl/netlist.tcl
-CHAR_TCL   := $(BASE) tcl/hustl/characterise.tcl tcl/hustl/cells.tcl
+CHAR_TCL   := $(BASE) tcl/hustl/characterise.tcl tcl/hustl/sequential.tcl tcl/hustl/session.tcl tcl/hustl/cells.tcl
 LIB_TCL    := $(BASE) tcl/hustl/liberty.tcl tcl/hustl/cells.tcl
 VERILOG_TCL:= $(BASE) tcl/hustl/verilog.tcl tcl/hustl/cells.tcl
 

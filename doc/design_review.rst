@@ -12,10 +12,11 @@ HUSTL design review
 
 HUSTL builds one bit slice of a superscalar operand stack in sky130A, with
 eight elements that are each a ganged tri-state inverter multiplexer, a tag
-MUX2 and an active-low D latch. Only hustl_tinv and hustl_ginv are built so
-far. This document keeps the review findings on "HUSTL architecture" with the
-fix adopted and the test or run that covers each one. A part not built yet
-has a row in ``signoff/pending`` under the key given here.
+MUX2 and an active-low D latch. Only hustl_tinv, hustl_ginv and hustl_latch
+are built so far. This document keeps the review findings on "HUSTL
+architecture" with the fix adopted and the test or run that covers each one.
+A part not built yet has a row in ``signoff/pending`` under the key given
+here.
 
 2. Findings of the design review
 ================================
@@ -197,9 +198,83 @@ table.
      - The shortest GATE_N low pulse that writes each value is measured at
        every corner. The larger becomes ``min_pulse_width_low`` and a
        ``$width`` check.
-     - Not built yet, pending row ``review2:case5``.
+     - Built. ``hustl::sequential`` bisects the pulse that writes 1 and the
+       pulse that writes 0 at every corner and keeps the larger
+       (``tests/sequential.test``, both orders). Signoff's arcs check
+       simulates the pulse width of ``hustl_latch`` at each corner, and its
+       liberty check reads the ``$width`` check of ``verilog/hustl_latch.v``.
 
-4. Disable arc cross-check
+4. Review of the latch, gang and slice work
+===========================================
+
+The findings of "Design review of the architecture" (Section 3) are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - R18
+     - A ``vectors`` row lasts far longer than a write pulse, so a push or a
+       swap written in one row opens two latches at once and moves data two
+       places, in ngspice and in Verilog alike.
+     - high
+     - Every row opens at most one GATE_N. A push is written from the top
+       down, a pop from the bottom up and a swap through CDB. Simultaneous
+       writes are judged by the race bench and the slice model test.
+     - Not built yet, pending rows ``hustl_slice:cell``, ``bench:race`` and
+       ``review2:case4``.
+   * - R19
+     - A latch fed back from Q puts Q's load inside the storage loop, so
+       setup and pulse width grow with the load while Liberty and signoff
+       take them at the lightest load.
+     - high
+     - ``hustl_latch`` holds its storage node with its own keeper inverter
+       and a clocked feedback tri-state inverter, and a separate output
+       inverter drives Q (14 devices).
+     - Built. Signoff's arcs check simulates setup, hold and pulse width of
+       ``hustl_latch`` at every corner. The characteriser also runs setup
+       and pulse width at tt with 16 fF on Q, and the datasheet (Section 8)
+       gives both loads side by side. The race bench at the Q4 load is
+       pending with ``bench:race``.
+   * - R20
+     - Three slice-level cells with full ``vectors`` lists cost about 64
+       minutes of CI.
+     - high
+     - Only ``hustl_slice`` carries the full list. ``hustl_slice_x3`` takes
+       the place of ``hustl_slice_x2`` with a short list.
+     - Not built yet, pending rows ``hustl_slice:cell`` and
+       ``hustl_slice_x2:cell``. The stage times of this landing are in
+       ``reports/ci_stage_times.md``.
+   * - R21
+     - xschem writes one ``hustl_tinv`` subcircuit for every gang, so
+       per-gang widths never reach the schematic netlist and every gang
+       fails LVS at a vector that sizes them apart.
+     - medium
+     - Each gang cell has its own copies of the tri-state and output
+       inverter subcircuits with its own width entries. The distinct-width
+       vector sizes every gang apart and LVS runs there.
+     - Not built yet, pending rows of the multiplexer cells. The latch
+       entries of ``tests/cases/widths_distinct.tcl`` give each latch device
+       its own width, and the ``netlist-latch`` test of
+       ``tests/widths.test`` reads them back from the latch netlist.
+   * - R22
+     - An odd gang leaves shared-node diffusion at one edge, which breaks
+       diffusion spacing or shorts the node against a neighbour in the
+       slice.
+     - medium
+     - An end unit closes the odd gang short of the edge. The datasheet
+       states each tile's edge kinds and a test paints every neighbour pair
+       of the slice order.
+     - Not built yet, pending row ``gang:generator``. The edge kinds of
+       ``hustl_latch`` are stated in the datasheet (Section 3).
+
+5. Disable arc cross-check
 ==========================
 
 Signoff does not simulate the three_state_disable arcs of hustl_tinv, so

@@ -122,6 +122,22 @@ test low-pulse-negative {a negative width stays above half the supply} -body {
 } -result 1
 
 # ================================================================
+# Trial criterion
+# ================================================================
+test judge-end {Q must end within 10 percent of the swing from the new value} -body {
+    list [hustl::sequential::judge 1 1.8 1.63] [hustl::sequential::judge 1 1.8 1.61] \
+        [hustl::sequential::judge 0 1.8 0.17] [hustl::sequential::judge 0 1.8 0.19]
+} -result {1 0 1 0}
+
+test judge-hold-one {a kept 1 fails once Q dips past half the swing} -body {
+    list [hustl::sequential::judge 1 1.8 1.8 0.91] [hustl::sequential::judge 1 1.8 1.8 0.89]
+} -result {1 0}
+
+test judge-hold-zero {a kept 0 fails once Q rises past half the swing} -body {
+    list [hustl::sequential::judge 0 1.8 0 0.89] [hustl::sequential::judge 0 1.8 0 0.91]
+} -result {1 0}
+
+# ================================================================
 # Grid figures
 # ================================================================
 set plan [hustl::sequential::gridPlan 1.8 0 0]

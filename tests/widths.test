@@ -13,11 +13,12 @@ proc vector {name} {
 
 test widths-devices {every schematic device is listed once} -body {
     lsort [hustl::widths::devices]
-} -result {ginv_mn ginv_mp tinv_mna tinv_mns tinv_mpa tinv_mpsb}
+} -result {ginv_mn ginv_mp latch_mnc latch_mnd latch_mne latch_mnf latch_mnh latch_mnk latch_mnq\
+    latch_mpc latch_mpd latch_mpe latch_mpf latch_mph latch_mpk latch_mpq tinv_mna tinv_mns tinv_mpa tinv_mpsb}
 
 test widths-default {the default vector reads} -body {
     dict size [hustl::widths::read [hustl::path widths default.tcl]]
-} -result 6
+} -result 20
 
 # ----------------------------------------------------------------
 # Limits
@@ -84,6 +85,21 @@ test netlist-substitute {each W=<device> takes its width} -body {
 test netlist-unknown {a device with no width fails} -body {
     hustl::netlist::substitute "XM1 a b c d nfet W=tinv_mnx nf=1" {tinv_mna 0.45}
 } -returnCodes error -match glob -result {*tinv_mnx has no width*}
+
+test netlist-latch {xschem netlists the latch with each device at its own width} -setup {
+    set folder [makeDirectory netlist]
+} -body {
+    set path [hustl::netlist::schematic hustl_latch [vector distinct] $folder]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    lmap line [lsort [regexp -all -inline -line {^XM\S+ .* W=\S+} $text]] {
+        list [lindex $line 0] [lindex [regexp -inline {W=\S+} $line] 0]
+    }
+} -cleanup {
+    removeDirectory netlist
+} -result {{XMNC W=0.48} {XMND W=0.47} {XMNE W=0.43} {XMNF W=0.49} {XMNH W=0.46} {XMNK W=0.44} {XMNQ W=0.62}\
+    {XMPC W=0.53} {XMPD W=0.52} {XMPE W=0.51} {XMPF W=0.57} {XMPH W=0.56} {XMPK W=0.54} {XMPQ W=0.90}}
 
 test netlist-xschem {xschem netlists the tinv with every width substituted} -setup {
     set folder [makeDirectory netlist]

@@ -199,6 +199,10 @@ proc hustl::liberty::readConstraints {path text} {
         requireTables $path $group [dict get $constraints $group] {rise_constraint fall_constraint} $size $size
     }
     set pulse [dict get $text pulse]
+    if {![dict exists $pulse table]} {
+        error "$path: the pulse width table is missing"
+    }
+    checkTable "$path: pulse width table" [list [dict get $pulse table]] 1 $size
     if {![dict exists $pulse min_pulse_width_low]} {
         error "$path: min_pulse_width_low is missing"
     }
@@ -281,7 +285,17 @@ proc hustl::liberty::header {fileName conditions capacitancePoint netlists} {
         "   which the pin moves. A three-state output is driven by a source while" \
         "   off. An input pin's own internal_power is the energy of the pin moving" \
         "   while the output holds (A of hustl_tinv with S low). Leakage is drawn" \
-        "   from VPWR at each legal state. */" \
+        "   from VPWR at each legal state." \
+        "" \
+        "   Latch constraints are bisections of a fixed count of steps inside a" \
+        "   stated bracket, with Q at the table's lightest load; rise and fall" \
+        "   name the edge of D. Setup is the least time by which D at 50 percent" \
+        "   may lead GATE_N rising at 50 percent and still be stored. Hold is the" \
+        "   least time after that edge at which D may leave while Q stays within" \
+        "   half its swing of the kept value. min_pulse_width is the shortest" \
+        "   GATE_N low pulse, 50 to 50 percent, that writes 1 and the one that" \
+        "   writes 0, the larger of the two, by GATE_N transition, and" \
+        "   min_pulse_width_low is the largest of that table. */" \
         ""]
 }
 
@@ -398,6 +412,10 @@ proc hustl::liberty::write {corner charFiles areas outPath} {
         lappend lines "        index_1 ($grid);"
         lappend lines "        index_2 ($grid);"
         lappend lines "    \}"
+        lappend lines "    lu_table_template (\"hustl_pulse\") \{"
+        lappend lines "        variable_1 : related_pin_transition;"
+        lappend lines "        index_1 ($grid);"
+        lappend lines "    \}"
         break
     }
     lappend lines "    lu_table_template (\"hustl_driver\") \{"
@@ -476,6 +494,11 @@ proc hustl::liberty::cellLines {figure area} {
         if {$latch && $pin eq [dict get $description clock]} {
             lappend lines "            clock : true;"
             lappend lines "            min_pulse_width_low : [number [dict get $figure pulse min_pulse_width_low]];"
+            lappend lines "            timing () \{"
+            lappend lines "                related_pin : \"$pin\";"
+            lappend lines "                timing_type : min_pulse_width;"
+            lappend lines {*}[table 16 fall_constraint hustl_pulse [list [dict get $figure pulse table]]]
+            lappend lines "            \}"
         }
         if {$latch && $pin eq [dict get $description data]} {
             dict for {type tables} [dict get $figure constraints] {

@@ -11,6 +11,10 @@ namespace eval hustl::sequential {
     variable heavyLoad    0.016
     variable searchSettle 0.6
     variable searchStep   0.02
+
+    # A hold search writes its value at 0.05 ns; from here on Q must stand
+    # within half its swing of it (ns).
+    variable holdFrom     0.55
     variable checkPoint   {1 1}
 
     # grid runs (ns): the latch is closed and D moved before edge 1
@@ -19,8 +23,9 @@ namespace eval hustl::sequential {
     variable dataAt       0.25
     variable firstEdge    0.5
 
-    # leakage states are held this long before the current is read (ns)
-    variable leakageNs    5.0
+    # Leakage states are held this long before the current is read (ns),
+    # because floating stack nodes settle through leakage alone.
+    variable leakageNs    1e5
 }
 
 # ----------------------------------------------------------------
@@ -141,8 +146,8 @@ proc hustl::sequential::lowPulse {vdd ramp fall width} {
 
 # Every constraint search of a corner: setup and hold of each D edge at
 # each point of the constraint grid, the pulse that writes each value at
-# the check point's GATE_N transition, and at tt the setup and pulse of
-# the check point once more with the heavy load on Q.
+# each GATE_N transition, and at tt the setup and pulse of the check point
+# once more with the heavy load on Q.
 proc hustl::sequential::searches {corner} {
     variable constraintTransitions
     variable checkPoint
@@ -159,14 +164,14 @@ proc hustl::sequential::searches {corner} {
                 }
             }
         }
+        foreach value {1 0} {
+            lappend list [dict create name w${value}_$i kind pulse value $value related $related \
+                              constrained 0 load $lightLoad point [list $i]]
+        }
     }
     lassign $checkPoint i j
     set related [lindex $constraintTransitions $i]
     set constrained [lindex $constraintTransitions $j]
-    foreach value {1 0} {
-        lappend list [dict create name w${value}_$i kind pulse value $value related $related \
-                          constrained 0 load $lightLoad point [list $i]]
-    }
     if {$corner ne "tt"} {
         return $list
     }
@@ -182,7 +187,8 @@ proc hustl::sequential::searches {corner} {
 }
 
 # The value a search writes or keeps: setup writes the level D rises or
-# falls to, hold keeps the level D leaves.
+# falls to, hold keeps the level D leaves. A hold search passes only while
+# Q stands within half its swing of the kept value, as a held output must.
 proc hustl::sequential::newValue {search} {
     switch -- [dict get $search kind] {
         setup   { return [expr {[dict get $search direction] eq "rise"}] }
@@ -387,7 +393,7 @@ proc hustl::sequential::measureLine {namesVar key text line} {
 # take the state. A held state is reached this way without knowing the
 # cell's inner nodes. These transients integrate by Gear's method, because
 # the trapezoidal rule leaves a ringing supply current tens of times the
-# leakage.
+# leakage, and the current must agree with its value at a tenth of the time.
 proc hustl::sequential::leakage {sessionVar vdd context} {
     upvar 1 $sessionVar session
     variable leakageNs
@@ -410,20 +416,28 @@ proc hustl::sequential::leakage {sessionVar vdd context} {
             set current m0_[incr key]
             lappend measures($first) {*}[measureLine names $current "leakage current at [when {*}$state]" \
                                              "find i(v${role}_vpwr) at=[$ns $leakageNs]"]
+            set early m0_[incr key]
+            lappend measures($first) {*}[measureLine names $early "leakage current at [when {*}$state], a tenth of the way" \
+                                             "find i(v${role}_vpwr) at=[$ns [expr {$leakageNs / 10.0}]]"]
             set level m0_[incr key]
             lappend measures($first) {*}[measureLine names $level "level of Q at [when {*}$state]" \
                                              "find v(${role}_q) at=[$ns $leakageNs]"]
-            lappend measured $state $current $level
+            lappend measured $state $current $early $level
         }
-        lappend commands "option method=gear" "tran [$ns 0.01] [$ns $leakageNs]" {*}$measures($first) \
-            "option method=trap"
+        lappend commands "option method=gear" "tran [$ns [expr {$leakageNs / 100.0}]] [$ns $leakageNs]" \
+            {*}$measures($first) "option method=trap"
         set values [run session $commands $names "$context, leakage"]
-        foreach {state current level} $measured {
+        foreach {state current early level} $measured {
             set level [dict get $values $level]
             if {abs($level - [lindex $state 2] * $vdd) > 0.1 * $vdd} {
                 error "$context: Q is at $level V in the leakage state [when {*}$state]"
             }
-            dict set leakage [when {*}$state] [expr {-[dict get $values $current] * $vdd}]
+            set current [dict get $values $current]
+            set early [dict get $values $early]
+            if {abs($current - $early) > max(0.05 * abs($current), 1e-12)} {
+                error "$context: leakage at [when {*}$state] has not settled ($early A, then $current A)"
+            }
+            dict set leakage [when {*}$state] [expr {-$current * $vdd}]
         }
     }
     return $leakage
@@ -532,12 +546,23 @@ proc hustl::sequential::gridResult {plan values vdd context} {
     return $result
 }
 
+# A trial passes when Q ends within 10 percent of the swing from the new
+# value and, where its extreme is given, never crosses half the swing.
+proc hustl::sequential::judge {new vdd end {extreme ""}} {
+    set pass [expr {abs($end - $new * $vdd) <= 0.1 * $vdd}]
+    if {$extreme ne ""} {
+        set pass [expr {$pass && ($extreme - $vdd / 2.0) * ($new - 0.5) > 0}]
+    }
+    return $pass
+}
+
 # One transient that carries a search step and the next grid point, as
 # far as either is left; returns the search results. The grid figures are
 # kept in the job.
 proc hustl::sequential::step {trials} {
     variable job
     variable searchStep
+    variable holdFrom
     set vdd [dict get $job vdd]
     set context [dict get $job context]
     set ns hustl::characterise::ns
@@ -567,6 +592,13 @@ proc hustl::sequential::step {trials} {
             lappend measures {*}[measureLine names $key "Q of $name at the end" \
                                      "find v(${name}_q) at=[$ns [expr {$stop - 0.001}]]"]
             dict set keys $name end $key
+            if {[dict get $search kind] eq "hold"} {
+                set extreme [expr {[newValue $search] ? "min" : "max"}]
+                set key m2_[incr index]
+                lappend measures {*}[measureLine names $key "$extreme of Q of $name while it holds" \
+                    "$extreme v(${name}_q) from=[$ns $holdFrom] to=[$ns [expr {$stop - 0.001}]]"]
+                dict set keys $name extreme $key
+            }
         }
     }
 
@@ -599,7 +631,11 @@ proc hustl::sequential::step {trials} {
             error "$context: $name does not start from the old value (Q at $start V)"
         }
         set end [value $values [dict get $keys $name end] "$context: Q of $name at the end"]
-        dict set results $name [expr {abs($end - $new * $vdd) <= 0.1 * $vdd}]
+        set extreme ""
+        if {[dict exists $keys $name extreme]} {
+            set extreme [value $values [dict get $keys $name extreme] "$context: Q of $name while it holds"]
+        }
+        dict set results $name [judge $new $vdd $end $extreme]
     }
     return $results
 }
@@ -757,17 +793,23 @@ proc hustl::sequential::cell {cell corner netlist folder} {
             }]
         }
     }
+    set widths [dict create]
+    foreach value {1 0} {
+        dict set widths $value [lmap i $range {dict get $found w${value}_$i}]
+    }
+    set table [lmap i $range {
+        pulseWidth [list 1 [dict get $found w1_$i] 0 [dict get $found w0_$i]]
+    }]
+    set pulse [dict create transitions $constraintTransitions widths $widths table $table \
+                   min_pulse_width_low [tcl::mathfunc::max {*}$table]]
     lassign $checkPoint i j
-    set pulse [dict create transition [lindex $constraintTransitions $i] \
-                   widths [list 1 [dict get $found w1_$i] 0 [dict get $found w0_$i]] \
-                   min_pulse_width_low [pulseWidth [list 1 [dict get $found w1_$i] 0 [dict get $found w0_$i]]]]
     set loadCheck {}
     if {[dict exists $found sr_heavy]} {
         set loadCheck [dict create transition [lindex $constraintTransitions $i] \
                            light $hustl::sequential::lightLoad heavy $hustl::sequential::heavyLoad \
                            setup_light [list [dict get $found sr_$i$j] [dict get $found sf_$i$j]] \
                            setup_heavy [list [dict get $found sr_heavy] [dict get $found sf_heavy]] \
-                           pulse_light [dict get $pulse min_pulse_width_low] \
+                           pulse_light [lindex $table $i] \
                            pulse_heavy [pulseWidth [list 1 [dict get $found w1_heavy] 0 [dict get $found w0_heavy]]]]
     }
 

@@ -169,7 +169,7 @@ proc hustl::verilog::write {cell libPath outPath} {
     if {[dict get $description kind] eq "latch"} {
         lappend lines "// Setup and hold are the greater of the rising and falling constraints" \
             "// at the constraint grid point nearest to $transition ns on both pins, and" \
-            "// the width check is min_pulse_width_low."
+            "// the width check is the min_pulse_width table at that GATE_N transition."
     }
     lappend lines "" \
         "`timescale 1ns/1ps" \
@@ -214,7 +214,8 @@ proc hustl::verilog::indent {block pad} {
 
 # Timing checks of a latch from its Liberty constraints: setup and hold at
 # the constraint grid point nearest to the stated transition on both pins,
-# the greater of rise and fall, and the low pulse width of the clock.
+# the greater of rise and fall, and the low pulse width of the clock at
+# the same transition.
 proc hustl::verilog::checks {library cellBody description where} {
     variable transition
     set data [dict get $description data]
@@ -230,6 +231,7 @@ proc hustl::verilog::checks {library cellBody description where} {
     set pins [hustl::liberty::select $cellBody group pin $data]
     foreach timing [hustl::liberty::select [lindex $pins 0 3] group timing] {
         set type [hustl::liberty::attribute [lindex $timing 3] timing_type]
+        if {$type ni {setup_rising hold_rising}} continue
         set values {}
         foreach table {rise_constraint fall_constraint} {
             set groups [hustl::liberty::select [lindex $timing 3] group $table]
@@ -246,10 +248,18 @@ proc hustl::verilog::checks {library cellBody description where} {
             error "$where: pin $data has no $type constraint"
         }
     }
+    set width ""
     set pins [hustl::liberty::select $cellBody group pin $clock]
-    set width [hustl::liberty::attribute [lindex $pins 0 3] min_pulse_width_low]
+    foreach timing [hustl::liberty::select [lindex $pins 0 3] group timing] {
+        if {[hustl::liberty::attribute [lindex $timing 3] timing_type] ne "min_pulse_width"} continue
+        set groups [hustl::liberty::select [lindex $timing 3] group fall_constraint]
+        if {[llength $groups] != 1} {
+            error "$where: the min_pulse_width of $clock has no fall_constraint"
+        }
+        set width [lindex [hustl::liberty::numbers [lindex [hustl::liberty::select [lindex $groups 0 3] complex values] 0]] 0 $point]
+    }
     if {![string is double -strict $width]} {
-        error "$where: pin $clock has no min_pulse_width_low"
+        error "$where: pin $clock has no min_pulse_width table"
     }
     set setup [format %.3f [expr {ceil([dict get $limits setup_rising] * 1000.0) / 1000.0}]]
     set hold [format %.3f [expr {ceil([dict get $limits hold_rising] * 1000.0) / 1000.0}]]

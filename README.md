@@ -2,12 +2,13 @@
 
 HUSTL is a full-custom standard-cell library for SKY130 (sky130A) that sizes and builds one bit slice of a superscalar operand stack. The slice holds eight stack elements, a tidal zone of four 3:1 multiplexers and a hot zone of 5:1, 4:1, 4:1 and 5:1 multiplexers. Each element is a ganged tri-state inverter multiplexer with one-hot selects, a tag MUX2 and an active-low D latch. Every cell is drawn as an xschem schematic, painted in Magic by Tcl from a width vector, checked against its schematic with netgen, extracted, and characterised with ngspice at the tt, ss and ff corners.
 
-The library holds two cells today, listed in the following table. The rest of the slice is on the pending list (`signoff/pending`).
+The library holds three cells today, listed in the following table. The rest of the slice is on the pending list (`signoff/pending`).
 
-| Cell       | Function                                   | Size (um)     |
-|------------|--------------------------------------------|---------------|
-| hustl_tinv | tri-state inverter, Y = !A while S is high | 1.38 x 4.08   |
-| hustl_ginv | gang output inverter, Y = !A               | 0.92 x 4.08   |
+| Cell        | Function                                               | Size (um)     |
+|-------------|--------------------------------------------------------|---------------|
+| hustl_tinv  | tri-state inverter, Y = !A while S is high             | 1.38 x 4.08   |
+| hustl_ginv  | gang output inverter, Y = !A                           | 0.92 x 4.08   |
+| hustl_latch | active-low D latch, Q follows D while GATE_N is low    | 4.60 x 4.08   |
 
 ## Set-up and use
 
@@ -20,7 +21,7 @@ make -j2 test     # the same build, then every test suite; ends with "N passed, 
 
 The sizing loop (`hustl sweep`) is not built yet. Once it is, `make` runs it on its default grid as well, and until then it stands on the pending list.
 
-`make WIDTHS=FILE` builds the cells at another width vector, and `make install-views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`. `make signoff` runs the project's sign-off, and `bash .ci/run` runs the whole of CI with an empty HOME.
+`make WIDTHS=FILE` builds the cells at another width vector, and `make install-views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`. `make signoff` runs the project's sign-off, and `bash .ci/run` runs the whole of CI with an empty HOME. `make kit-compare` characterises the kit cells that the hustl cells replace on the same bench and writes `reports/kit_compare.md`; it is not part of `make` or CI, because the kit latch alone takes several minutes.
 
 ## Tools
 
