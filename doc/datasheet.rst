@@ -12,9 +12,10 @@ HUSTL cell library, sky130A
 
 HUSTL is a full-custom cell library for one bit slice of a superscalar
 operand stack in sky130A. The slice is built from gangs of tri-state
-inverters on a shared node, each followed by a gang output inverter. The
-library holds the first two of these cells, the tri-state inverter
-``hustl_tinv`` and the gang output inverter ``hustl_ginv``. Every device is
+inverters on a shared node, each followed by a gang output inverter, and
+every element stores its bit in an active-low D latch. The library holds
+three of these cells, the tri-state inverter ``hustl_tinv``, the gang output
+inverter ``hustl_ginv`` and the latch bit ``hustl_latch``. Every device is
 ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8`` with L = 0.15 um.
 The cells are drawn from xschem schematics, painted in Magic from a width
 vector, and characterised with ngspice on the netlist that ``signoff
@@ -40,6 +41,10 @@ The cells are listed in the following table.
      - Y = !A
      - 1 nfet_01v8, 1 pfet_01v8
      - 0.92 x 4.08
+   * - hustl_latch
+     - Q follows D while GATE_N is low and holds from its rising edge
+     - 7 nfet_01v8, 7 pfet_01v8
+     - 4.60 x 4.08
 
 SB must be the complement of S. With S low and SB high both stacks of
 ``hustl_tinv`` are off and Y floats, which is the inactive state of a gang
@@ -83,6 +88,49 @@ The pins of ``hustl_tinv`` are listed in the following table.
 The pins of ``hustl_ginv`` are A (input, li1), Y (output, li1), VPWR and
 VGND (met1), with the same rails.
 
+``hustl_latch`` makes the complement of GATE_N (net ``en``) with its own
+inverter. A clocked tri-state inverter writes the complement of D onto the
+storage node while GATE_N is low. A keeper inverter and a clocked feedback
+tri-state inverter hold that node while GATE_N is high, and a separate
+output inverter drives Q. The load on Q is therefore outside the storage
+loop, and the latch holds statically with no refresh. Its pins are listed
+in the following table, with x measured from the left edge of the tile at
+the default width vector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Place (um)
+     - Function
+   * - D
+     - input
+     - li1
+     - gate pad at x 1.005 to 1.175, near the left side
+     - data
+   * - GATE_N
+     - input
+     - li1
+     - x 0.525 to 1.655, y 1.575 to 2.385, with met1 under the E gate pad
+     - enable, active low, clock of the latch
+   * - Q
+     - output
+     - li1
+     - output strap at x 3.86 to 4.03, near the right side
+     - the stored value, not inverted
+   * - VPWR
+     - supply
+     - met1
+     - top half rail
+     -
+   * - VGND
+     - ground
+     - met1
+     - bottom half rail
+     -
+
 3. Physical grid
 ================
 
@@ -112,16 +160,43 @@ following table, with y measured from the bottom edge of the tile.
 
 Every shape near an edge keeps at least half of each spacing rule from it,
 and the shapes that reach an edge are wells, taps, rails or shared
-diffusion, so a tile may be mirrored about any of its four edges. The
-diffusion of ``hustl_tinv`` reaches its left edge on the supply side and its
-right edge on the output side. A second ``hustl_tinv`` mirrored in x shares
-the output diffusion at the common edge, and one mirrored on its left edge
-shares the supply diffusion. A two-finger tile has its supply diffusion on
-both edges. The output diffusion of ``hustl_ginv`` stops
-0.135 um inside its right edge, and its supply diffusion reaches the left
-edge, so it may face the supply edge of a ``hustl_tinv``. A bit mirrored in y
-shares the VPWR rail, the n-well tap and the n-well with its neighbour, and
-one mirrored about VGND shares the VGND rail and the substrate tap.
+diffusion, so a tile may be mirrored about any of its four edges. A bit
+mirrored in y shares the VPWR rail, the n-well tap and the n-well with its
+neighbour, and one mirrored about VGND shares the VGND rail and the
+substrate tap. The edge kind of each side of each tile is listed in the
+following table. Supply diffusion reaches the edge and merges with supply
+diffusion across it, output diffusion reaches the edge and is shared with
+the mirrored neighbour, and a clear side keeps its diffusion back from the
+edge by the distance given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tile
+     - Left side
+     - Right side
+   * - hustl_tinv, one finger
+     - supply diffusion
+     - output diffusion
+   * - hustl_tinv, two fingers
+     - supply diffusion
+     - supply diffusion
+   * - hustl_ginv
+     - supply diffusion
+     - clear, 0.135 um
+   * - hustl_latch, one or two Q fingers
+     - clear, 0.27 um
+     - supply diffusion
+
+A second ``hustl_tinv`` mirrored in x shares the output diffusion at the
+common edge, and one mirrored on its left edge shares the supply diffusion.
+``hustl_ginv`` may face the supply edge of a ``hustl_tinv``. The left side
+of ``hustl_latch`` keeps a whole diffusion spacing, so it abuts a side of any
+kind, and its right side merges with the supply side of ``hustl_tinv`` or
+of a mirrored latch. Magic's full rules found no error in a probe outside
+CI that painted the latch beside its own mirror image about each edge and
+beside ``hustl_tinv`` and ``hustl_ginv`` on both sides. Signoff does not
+judge these pairs yet, as Section 10 says.
 
 Because the n-well and the implants pass the tile edge, the layout is larger
 than the tile. Signoff's ``area_um2`` figure is the bounding box of the
@@ -140,6 +215,29 @@ node a stack as in the schematic. Those tracks take room between the rows,
 so its widest n and p fingers may take 1.435 um together. Widths that fit
 no drawing of one or two fingers, or that would split below 0.42 um, are
 refused with a message that names them.
+
+``hustl_latch`` is drawn as two chains of diffusion, ``en E VGND D C store H
+F VGND K fb`` and ``out Q VGND``, with the gates of C and H split between
+their n and p devices, each half with its own contact pad between the rows.
+Its limits are listed in the following table. Only the output inverter is
+drawn in two fingers (the tile then grows to 11 tracks, 5.06 um). Widths
+of the other devices past their limits are refused with a message that
+names them, and this stays on the pending list as ``hustl_latch:fingers``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Limit (um)
+   * - widest n and widest p of E, D, C, H and F together
+     - 1.38
+   * - widest n and widest p of E, D, C, H, F and K together
+     - 2.105
+   * - widest n and p of F, K and one Q finger together
+     - 2.105
+   * - one Q finger
+     - 0.995 (n), 1.30 (p), at least 0.42
+
 
 4. Widths
 =========
@@ -190,6 +288,57 @@ on the 0.005 um grid, each at least 0.42 um. The default vector
 In each stack the device on S or SB sits at the output, so that an inactive
 ``hustl_tinv`` loads the shared node with one drain only.
 
+The latch entries are listed in the following table. In each tri-state
+inverter of the latch the clocked device sits at the storage node. The
+input tri-state inverter's p devices are twice as wide as its n devices,
+because they write a 0 through two p devices in series, and the output
+inverter is sized as ``sky130_fd_sc_hd__dlxtn_1``'s, for the fan-out-5 lane
+that Q drives in the slice. These are starting widths for the sizing loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Gate
+     - Between
+     - Width (um)
+   * - latch_mne, latch_mpe
+     - nfet_01v8, pfet_01v8
+     - GATE_N
+     - en and the rails
+     - 0.42, 0.42
+   * - latch_mnd, latch_mpd
+     - nfet_01v8, pfet_01v8
+     - D
+     - the rails and the stack middles
+     - 0.42, 0.84
+   * - latch_mnc, latch_mpc
+     - nfet_01v8, pfet_01v8
+     - en, GATE_N
+     - the stack middles and store
+     - 0.42, 0.84
+   * - latch_mnh, latch_mph
+     - nfet_01v8, pfet_01v8
+     - GATE_N, en
+     - store and the feedback stack middles
+     - 0.42, 0.42
+   * - latch_mnf, latch_mpf
+     - nfet_01v8, pfet_01v8
+     - fb
+     - the feedback stack middles and the rails
+     - 0.42, 0.42
+   * - latch_mnk, latch_mpk
+     - nfet_01v8, pfet_01v8
+     - store
+     - fb and the rails (keeper)
+     - 0.42, 0.42
+   * - latch_mnq, latch_mpq
+     - nfet_01v8, pfet_01v8
+     - store
+     - Q and the rails
+     - 0.65, 1.00
+
 5. Views
 ========
 
@@ -208,7 +357,8 @@ equal to a fresh build. The views are listed in the following table.
      - xschem from ``xschem/CELL.sch``, widths substituted by ``bin/hustl netlist``
      - no
    * - layout (GDS)
-     - Magic from ``paint/tiles.tcl``, with Magic's full DRC at every paint
+     - Magic from ``paint/tiles.tcl`` and ``paint/latch.tcl``, with Magic's
+       full DRC at every paint
      - no
    * - extracted netlist
      - ``signoff extract``, capacitance only
@@ -272,6 +422,32 @@ cell_fall to Y falling 0.1 VDD below its driven-high level. At large input
 transitions the output moves before S reaches 50 percent, so these delays
 are negative there. The input capacitance of Y is taken with both stacks
 off, as the load that an inactive gang input puts on the shared node.
+
+``hustl_latch`` is characterised in two ngspice sessions a corner, one for
+the delay and energy grid and one for the constraint searches, because
+every instance of a deck is simulated in every transient and the searches
+need 42 instances. The D to Q arc is taken with GATE_N low. The GATE_N to Q
+arc (falling_edge) starts with the latch closed on the value opposite to D,
+so Q rises with D high and falls with D low. Leakage is read for six states
+of D, GATE_N and Q, each written while the latch is open and then held,
+after 100 us of a transient integrated by Gear's method. The current must
+agree with its value at 10 us within 5 percent, because the stack nodes
+between two off devices settle through leakage alone.
+
+Setup and hold of D against the rising edge of GATE_N are searched at each
+point of a 3 by 3 grid of GATE_N and D transitions (0.01, 0.12 and 1.5 ns),
+with 0.5 fF on Q. Each search is a bisection of 12 steps inside a bracket
+of -(rG/2 + rD/2 + 0.3) to rG/2 + rD/2 + 0.8 ns, where rG and rD are the
+full ramps of GATE_N and D. A trial passes when Q ends within 10 percent of
+the swing from the value to be stored, and for hold only while Q also
+stays within half its swing of the kept value. A bracket whose ends do not
+hold one pass and one fail stops the run with an error, and the value
+written is the last trial that passed. The minimum pulse width is the
+shortest GATE_N low pulse, 50 to 50 percent, that writes a 1 and the
+shortest that writes a 0, searched from -rG (no pulse) to 1 + rG ns. The
+larger of the two at each GATE_N transition forms the ``min_pulse_width``
+table of GATE_N, and ``min_pulse_width_low`` is the largest entry of that
+table.
 
 7. Typical figures
 ==================
@@ -342,13 +518,121 @@ following table.
 The Liberty area is 5.6304 um2 for ``hustl_tinv`` and 3.7536 um2 for
 ``hustl_ginv``, the tile sizes of Section 2.
 
-8. What signoff judges
-======================
+The delays of ``hustl_latch`` at the same point of
+``lib/hustl__tt_025C_1v80.lib`` are listed in the following table. D has
+2.042 fF and GATE_N 4.114 fF of pin capacitance, the Liberty area is
+18.768 um2, and the leakage is 0.40 nW on average over its six states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Rise delay (ps)
+     - Fall delay (ps)
+     - Rise transition (ps)
+     - Fall transition (ps)
+   * - D to Q, GATE_N low
+     - 186.3
+     - 215.1
+     - 65.7
+     - 55.6
+   * - GATE_N falling to Q
+     - 262.7
+     - 192.9
+     - 65.9
+     - 55.3
+
+Its constraints at 0.12 ns on GATE_N and on D are listed for each corner in
+the following table, from the three Liberty files. Rise and fall name the
+edge of D. The hold values are negative because the storage node decides
+before GATE_N reaches 50 percent, and setup and hold of one edge add up to
+a few picoseconds, the aperture of the latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup rise (ps)
+     - Setup fall (ps)
+     - Hold rise (ps)
+     - Hold fall (ps)
+     - Pulse width (ps)
+     - min_pulse_width_low (ps)
+   * - tt
+     - 101.7
+     - 211.2
+     - -84.0
+     - -198.6
+     - 191.4
+     - 609.9
+   * - ss
+     - 165.4
+     - 267.2
+     - -129.4
+     - -247.3
+     - 269.6
+     - 694.8
+   * - ff
+     - 78.2
+     - 178.2
+     - -66.8
+     - -168.9
+     - 157.2
+     - 579.1
+
+The pulse width in the table is the ``min_pulse_width`` entry at a GATE_N
+transition of 0.12 ns, the larger of the pulse that writes 1 and the pulse
+that writes 0. ``min_pulse_width_low`` is the largest entry over the three
+transitions, which is the one at 1.5 ns, where a low pulse shorter than its
+own ramps barely leaves the rail. The Verilog model checks
+``$setuphold`` and ``$width`` with the values at 0.12 ns.
+
+8. Load on Q
+============
+
+Liberty constraints carry no load index, and signoff tests them at the
+lightest load, so the latch keeps Q outside its storage loop. The
+characteriser runs setup and the writing pulse once more at tt with 16 fF
+on Q, at 0.12 ns on both pins. Both loads are listed in the following
+table, from ``build/char/tt/hustl_latch/hustl_latch.char`` as written by
+``make views`` at the default width vector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load on Q
+     - Setup rise (ps)
+     - Setup fall (ps)
+     - Pulse width (ps)
+   * - 0.5 fF
+     - 101.7
+     - 211.2
+     - 191.4
+   * - 16 fF
+     - 101.0
+     - 209.0
+     - 191.0
+
+The two loads agree within 2.2 ps. Signoff does not simulate the 16 fF
+figures, so ``tests/latch_load.test`` runs ``benches/latch_load.tcl``, a
+deck written apart from the characteriser. It requires the latch with 16 fF
+on Q to store with D 5 percent earlier than each setup, to miss 30 percent
+short of it, to write both values with a pulse 5 percent longer, and to
+miss one value with a pulse 30 percent shorter. Figures doubled, or with
+the D edges swapped, fail it.
+
+10. What signoff judges
+=======================
 
 ``signoff run signoff/hustl.toml`` re-simulates every delay and transition
-table, the pin capacitances, the leakage states and the energies of both
-cells at every corner, except the three_state_disable arcs of
-``hustl_tinv``, which it does not simulate. Those arcs are compared at one
+table, the pin capacitances, the leakage states and the energies of the
+three cells at every corner, except the three_state_disable arcs of
+``hustl_tinv``, which it does not simulate. For ``hustl_latch`` it also
+simulates setup and hold of each D edge and the ``min_pulse_width`` table at
+one grid point of each, requiring the latch to work 5 percent beyond the
+Liberty value and to be disturbed 30 percent short of it. It does not
+simulate the scalar ``min_pulse_width_low``, which is the largest entry of
+the simulated table (``tests/latch_views.test``). Those arcs are compared at one
 point with a second simulation, written apart from the characteriser, by
 ``tests/disable_crosscheck.test`` (``benches/tinv_disable.tcl``). It runs
 the extracted ``hustl_tinv`` at tt at 0.12 ns and 0.005 pF and holds each
@@ -366,4 +650,4 @@ stack, would not show it.
 
 Signoff does not judge the abutment of these tiles, because they are blocks
 and no cell that abuts them is listed yet. That judgement arrives with the
-multiplexers and ``hustl_slice_x2``, which are on the pending list.
+multiplexers and ``hustl_slice_x3``, which are on the pending list.
