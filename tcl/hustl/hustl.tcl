@@ -35,7 +35,7 @@ proc hustl::writeFile {path text} {
     return $path
 }
 
-foreach part {widths netlist cells session characterise sequential liberty verilog} {
+foreach part {widths netlist cells session characterise sequential liberty verilog compare} {
     source [file join $hustl::home $part.tcl]
 }
 
