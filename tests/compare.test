@@ -1,0 +1,274 @@
+# ----------------------------------------------------------------
+# compare.test   hustl cells against kit cells, report figures
+# ----------------------------------------------------------------
+package require tcltest 2.5
+namespace import tcltest::*
+lappend auto_path [file join $::env(HUSTL_ROOT) tcl]
+package require hustl
+
+set cases [file join $::env(HUSTL_ROOT) tests cases]
+set folder [hustl::path build tests compare]
+file delete -force $folder
+file mkdir $folder
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc readText {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# A case file with one piece of text replaced, written to the test folder.
+proc changed {name from to} {
+    set text [readText [case $name]]
+    if {[string first $from $text] < 0} {
+        error "changed: '$from' is not in $name"
+    }
+    set path [file join $::folder $name]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    return $path
+}
+
+set sources [dict create \
+                 hustl_char [case compare_hustl_ginv.char] \
+                 kit_char   [case compare_kit_inv_1.char] \
+                 hustl_lef  [case compare_hustl_ginv.lef] \
+                 kit_lef    [case compare_kit.lef] \
+                 liberty    [case compare_kit.lib]]
+set loads {stated 0.005 slice 0.012}
+
+proc ginvPair {args} {
+    hustl::compare::pair hustl_ginv [dict merge $::sources $args] $::loads
+}
+
+proc shown {result} {
+    lmap row [dict get $result rows] {
+        set quantity [dict get $row quantity]
+        concat [list [dict get $row label]] [lmap value [dict get $row values] {
+            hustl::compare::show $value $quantity
+        }]
+    }
+}
+
+proc six {value} {
+    format %.6f $value
+}
+
+# ================================================================
+# Interpolation
+# ================================================================
+
+# By hand at transition 0.15 and load 0.004: u = 0.5 and v = 1/3, so
+# the rows give 1 + 1/3 and 3 + 2/3, and their mean is 2.5.
+set byTransition {variables {input_net_transition total_output_net_capacitance}
+    indices {{0.1 0.2} {0.001 0.01}} values {{1 2} {3 5}}}
+set byLoad {variables {total_output_net_capacitance input_net_transition}
+    indices {{0.001 0.01} {0.1 0.2}} values {{1 3} {2 5}}}
+set offGrid {input_net_transition 0.15 total_output_net_capacitance 0.004}
+
+test interpolate-off-grid {bilinear value off the grid against a hand calculation} -body {
+    six [hustl::compare::at $byTransition $offGrid test]
+} -result 2.500000
+
+test interpolate-load-first {a table whose index_1 is the load gives the same value} -body {
+    six [hustl::compare::at $byLoad $offGrid test]
+} -result 2.500000
+
+# With its variables exchanged, the load index is asked for the transition.
+test interpolate-order-matters {the variables, not the index position, decide the order} -body {
+    set swapped [dict replace $byLoad variables {input_net_transition total_output_net_capacitance}]
+    hustl::compare::at $swapped $offGrid test
+} -returnCodes error -match glob -result {*0.15 lies outside the index 0.001 to 0.01*}
+
+test interpolate-grid-point {a grid point returns the table value exactly} -body {
+    list [hustl::compare::at $byTransition {input_net_transition 0.2 total_output_net_capacitance 0.001} test] \
+        [hustl::compare::at $byLoad {input_net_transition 0.2 total_output_net_capacitance 0.001} test] \
+        [hustl::compare::at $byTransition {input_net_transition 0.1 total_output_net_capacitance 0.01} test]
+} -result {3.0 3.0 2.0}
+
+# By hand: 0.1390263 + (0.12 - 0.01) / (0.5 - 0.01) * (0.8333333 - 0.1390263)
+test interpolate-one-index {linear value in a table of one index} -body {
+    six [hustl::compare::at {variables related_pin_transition indices {{0.01 0.5 1.5}}
+        values {0.1390263 0.8333333 2.5}} {related_pin_transition 0.12} test]
+} -result 0.294891
+
+test interpolate-above {a point above the index fails} -body {
+    hustl::compare::at $byTransition {input_net_transition 0.25 total_output_net_capacitance 0.004} "kit cell_rise"
+} -returnCodes error -result {kit cell_rise, index_1: 0.25 lies outside the index 0.1 to 0.2, and is not extrapolated}
+
+test interpolate-below {a load below the index fails} -body {
+    hustl::compare::at $byTransition {input_net_transition 0.15 total_output_net_capacitance 0.0005} "kit cell_rise"
+} -returnCodes error -result {kit cell_rise, index_2: 0.0005 lies outside the index 0.001 to 0.01, and is not extrapolated}
+
+test interpolate-garbled {a garbled table value fails} -body {
+    hustl::compare::at [dict replace $byTransition values {{1 2} {3 5x}}] $offGrid "kit cell_rise"
+} -returnCodes error -result {kit cell_rise: '5x' is not a number}
+
+test interpolate-short-row {a short row fails} -body {
+    hustl::compare::at [dict replace $byTransition values {{1 2} {3}}] $offGrid "kit cell_rise"
+} -returnCodes error -result {kit cell_rise: a row of 1 values for an index of 2}
+
+test interpolate-unknown-variable {a table variable the point lacks fails} -body {
+    hustl::compare::at [dict replace $byTransition variables {input_net_transition output_net_length}] \
+        $offGrid "kit cell_rise"
+} -returnCodes error -result {kit cell_rise: no value for the table variable output_net_length}
+
+# ================================================================
+# Percent
+# ================================================================
+test percent-faster {a faster hustl cell shows a negative percent} -body {
+    hustl::compare::percent 0.08 0.1
+} -result -20.0
+
+test percent-slower {the same values the other way round show a positive percent} -body {
+    hustl::compare::percent 0.1 0.08
+} -result +25.0
+
+test percent-negative-kit {against a negative kit figure the sign still follows hustl minus kit} -body {
+    list [hustl::compare::percent -0.05 -0.1] [hustl::compare::percent -0.1 -0.05]
+} -result {+50.0 -100.0}
+
+test percent-zero {a kit figure of 0 gives no ratio} -body {
+    hustl::compare::percent 0.1 0
+} -result {no ratio, kit is 0}
+
+# ================================================================
+# A whole pair
+# ================================================================
+
+# Kit Liberty by hand at 0.12 ns and 0.005 pF in 2 x 2 tables: u = 0.2
+# and v = 4/9. cell_fall is stored with the load as index_1.
+test pair-ginv {every figure of the ginv pair against a hand calculation} -body {
+    shown [ginvPair]
+} -result [list \
+    {Area 3.754 3.754 3.754} \
+    {{A to Y, cell_rise} 50.00 100.00 19.33} \
+    {{A to Y, cell_fall} 40.00 32.00 12.71} \
+    {{A to Y, rise_transition} 60.00 75.00 31.78} \
+    {{A to Y, fall_transition} 45.00 45.00 23.11} \
+    {{Capacitance A} 2.55 2.50 2.30} \
+    {{Energy A to Y, rise_power} 7.00 5.60 11.09} \
+    {{Energy A to Y, fall_power} -1.00 -2.00 -5.24} \
+    {{Leakage, mean over states} 252.00 5.00 6.00}]
+
+test pair-table {the pair's table has a percent in every row} -body {
+    set text [hustl::compare::figureTable [ginvPair] stated]
+    lmap line [lrange [split $text \n] 2 end] {
+        string trim [lindex [split $line |] end-1]
+    }
+} -result {+0.0 -50.0 +25.0 -20.0 +0.0 +2.0 +25.0 +50.0 +4940.0}
+
+test pair-blank-cell {a table with a blank cell fails} -body {
+    hustl::compare::table {Figure Unit} {{Area um2} {Leakage {}}}
+} -returnCodes error -result {table row 'Leakage' has a blank cell}
+
+test rows-latch {the latch pair has its constraints, pulse width and slice delays} -body {
+    lmap row [hustl::compare::rows hustl_latch] {
+        if {[dict get $row quantity] ne "time" || [string match *transition [dict get $row label]]} continue
+        list [dict get $row label] [dict get $row point] [dict get $row liberty]
+    }
+} -result [list \
+    {{D to Q, cell_rise} stated {timing Q D combinational cell_rise}} \
+    {{D to Q, cell_fall} stated {timing Q D combinational cell_fall}} \
+    {{GATE_N to Q, cell_rise} stated {timing Q GATE_N falling_edge cell_rise}} \
+    {{GATE_N to Q, cell_fall} stated {timing Q GATE_N falling_edge cell_fall}} \
+    {{Setup, D rise} stated {constraint D GATE_N setup_rising rise_constraint}} \
+    {{Setup, D fall} stated {constraint D GATE_N setup_rising fall_constraint}} \
+    {{Hold, D rise} stated {constraint D GATE_N hold_rising rise_constraint}} \
+    {{Hold, D fall} stated {constraint D GATE_N hold_rising fall_constraint}} \
+    {{Minimum pulse width low, GATE_N} stated {pulse GATE_N fall_constraint}} \
+    {{D to Q, cell_rise} slice {timing Q D combinational cell_rise}} \
+    {{D to Q, cell_fall} slice {timing Q D combinational cell_fall}} \
+    {{GATE_N to Q, cell_rise} slice {timing Q GATE_N falling_edge cell_rise}} \
+    {{GATE_N to Q, cell_fall} slice {timing Q GATE_N falling_edge cell_fall}}]
+
+test constraint-point {setup is read where both transitions are 0.12 ns, in either index order} -body {
+    set figures {cell hustl_latch constraints {transitions {0.01 0.12 1.5}
+        setup_rising {rise_constraint {{1 2 3} {4 5 6} {7 8 9}}}}}
+    set point [hustl::compare::point 0.005]
+    list [hustl::compare::charValue $figures {constraint setup_rising rise_constraint} $point] \
+        [hustl::compare::at {variables {constrained_pin_transition related_pin_transition}
+            indices {{0.01 0.5} {0.01 0.5}} values {{0 0} {1 1}}} \
+             [dict merge $point {constrained_pin_transition 0.5}] test]
+} -result {5.0 1.0}
+
+# ================================================================
+# Missing and garbled figures
+# ================================================================
+test missing-kit-cell {a kit Liberty without the kit cell fails and names it} -body {
+    ginvPair liberty [changed compare_kit.lib {cell ("sky130_fd_sc_hd__inv_1")} {cell ("sky130_fd_sc_hd__inv_4")}]
+} -returnCodes error -match glob -result {*kit Liberty has no cell sky130_fd_sc_hd__inv_1}
+
+test missing-kit-char {a kit cell never characterised fails and names it} -body {
+    ginvPair kit_char [file join $folder nothing sky130_fd_sc_hd__inv_1.char]
+} -returnCodes error -match glob -result {characterisation of sky130_fd_sc_hd__inv_1 *sky130_fd_sc_hd__inv_1.char can't be read*}
+
+test missing-macro {a LEF without the kit macro fails and names it} -body {
+    ginvPair kit_lef [changed compare_kit.lef {MACRO sky130_fd_sc_hd__inv_1
+} {MACRO sky130_fd_sc_hd__inv_6
+}]
+} -returnCodes error -match glob -result {*: no MACRO sky130_fd_sc_hd__inv_1}
+
+test missing-arc {a .char file without the arc fails and names it} -body {
+    ginvPair hustl_char [changed compare_hustl_ginv.char {type combinational} {type three_state_enable}]
+} -returnCodes error -result {hustl_ginv: arc A (combinational) is missing}
+
+test missing-table {a .char arc without one table fails and names it} -body {
+    ginvPair kit_char [changed compare_kit_inv_1.char {rise_transition} {rise_slew}]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1: rise_transition of arc A (combinational) is missing}
+
+test missing-capacitance {a .char file without a pin capacitance fails and names it} -body {
+    ginvPair hustl_char [changed compare_hustl_ginv.char "capacitance \{A" "capacitance \{B"]
+} -returnCodes error -result {hustl_ginv: capacitance A rise_capacitance is missing}
+
+test missing-liberty-power {a kit Liberty without the internal power fails and names it} -body {
+    ginvPair liberty [changed compare_kit.lib {internal_power ()} {internal_energy ()}]
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__inv_1, internal power of Y from A when '': found 0 groups, expected one}
+
+test missing-liberty-table {a kit arc without its cell_fall table fails and names it} -body {
+    ginvPair liberty [changed compare_kit.lib {cell_fall ("load_first")} {cell_drop ("load_first")}]
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__inv_1, arc A to Y (combinational): table cell_fall is missing}
+
+test garbled-char {a garbled .char table value fails} -body {
+    ginvPair hustl_char [changed compare_hustl_ginv.char {{0.03 0.05 0.25}} {{0.03 0.05x 0.25}}]
+} -returnCodes error -result {hustl_ginv: cell_rise of arc A (combinational): '0.05x' is not a number}
+
+test garbled-leakage {a garbled leakage fails} -body {
+    ginvPair kit_char [changed compare_kit_inv_1.char {A 0.008} {A 8pW}]
+} -returnCodes error -result {sky130_fd_sc_hd__inv_1: leakage at A: '8pW' is not a number}
+
+test garbled-liberty {a garbled kit Liberty value fails} -body {
+    ginvPair liberty [changed compare_kit.lib {"0.030, 0.050"} {"0.030, 0.05o"}]
+} -returnCodes error -match glob -result {*arc A to Y (combinational): values of cell_rise: Liberty: '0.05o' is not a number}
+
+test garbled-area {a garbled LEF SIZE fails} -body {
+    ginvPair hustl_lef [changed compare_hustl_ginv.lef {0.920 BY} {O.920 BY}]
+} -returnCodes error -match glob -result {*: width of hustl_ginv: 'O.920' is not a number}
+
+test kit-units {a kit Liberty in other units fails} -body {
+    ginvPair liberty [changed compare_kit.lib {time_unit : "1ns"} {time_unit : "1ps"}]
+} -returnCodes error -match glob -result {*time_unit is '1ps', expected '1ns'}
+
+test off-grid-char {a simulated grid without the stated point fails} -body {
+    ginvPair hustl_char [changed compare_hustl_ginv.char {loads {0.0005 0.005 0.05}} {loads {0.0005 0.006 0.05}}]
+} -returnCodes error -result {hustl_ginv: 0.005 is not one of its loads (0.0005, 0.006, 0.05)}
+
+test other-netlist {a .char file made from another netlist fails} -body {
+    ginvPair kit_char [changed compare_kit_inv_1.char {netlist build/extracted/} {netlist build/schematic/}]
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__inv_1 was characterised from build/schematic/sky130_fd_sc_hd__inv_1.spice, not from build/extracted/sky130_fd_sc_hd__inv_1.spice of signoff extract}
+
+test other-corner {a .char file of another corner fails} -body {
+    ginvPair kit_char [changed compare_kit_inv_1.char {corner tt} {corner ss}]
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__inv_1 is characterised at ss, expected tt}
+
+test unpaired {a cell without a kit pair fails} -body {
+    hustl::compare::rows nokit_inv
+} -returnCodes error -result {no kit cell is paired with nokit_inv}
+
+cleanupTests
