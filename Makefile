@@ -27,7 +27,11 @@ CHAR_TCL   := $(BASE) tcl/hustl/characterise.tcl tcl/hustl/cells.tcl
 LIB_TCL    := $(BASE) tcl/hustl/liberty.tcl tcl/hustl/cells.tcl
 VERILOG_TCL:= $(BASE) tcl/hustl/verilog.tcl tcl/hustl/cells.tcl
 
-.PHONY: all netlist paint extract characterise views install-views test signoff clean tools FORCE
+KIT_CELLS     := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtn_1
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_CHARS     := $(foreach cell,$(KIT_CELLS),build/char/kit/tt/$(cell)/$(cell).char)
+
+.PHONY: all netlist paint extract characterise views install-views test signoff kit-compare clean tools FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -97,6 +101,25 @@ install-views: views
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+
+# ----------------------------------------------------------------
+# Kit comparison
+# ----------------------------------------------------------------
+# Not part of make or make test, because the kit latch takes minutes.
+# The kit cells are extracted only once the hustl cells are, because
+# signoff extract runs share a folder.
+$(KIT_EXTRACTED) &: signoff/hustl.toml | $(EXTRACTED)
+	signoff extract signoff/hustl.toml $(KIT_CELLS)
+
+define kit_char_rule
+build/char/kit/tt/$(1)/$(1).char: build/extracted/$(1).spice $(CHAR_TCL) tcl/hustl/sequential.tcl
+	@mkdir -p build/char/kit/tt/$(1)
+	$(HUSTL) characterise $(1) tt build/extracted/$(1).spice build/char/kit/tt/$(1)
+endef
+$(foreach cell,$(KIT_CELLS),$(eval $(call kit_char_rule,$(cell))))
+
+kit-compare: $(KIT_CHARS) $(foreach cell,$(CELLS),build/char/tt/$(cell)/$(cell).char) $(LEFS) | tools
+	$(HUSTL) compare
 
 # ----------------------------------------------------------------
 # Tests and sign-off
