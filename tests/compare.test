@@ -198,6 +198,12 @@ test constraint-point {setup is read where both transitions are 0.12 ns, in eith
              [dict merge $point {constrained_pin_transition 0.5}] test]
 } -result {5.0 1.0}
 
+test constraint-off-grid {setup asked for off the simulated constraint grid fails} -body {
+    set figures {cell hustl_latch constraints {transitions {0.01 0.5 1.5}
+        setup_rising {rise_constraint {{1 2 3} {4 5 6} {7 8 9}}}}}
+    hustl::compare::charValue $figures {constraint setup_rising rise_constraint} [hustl::compare::point 0.005]
+} -returnCodes error -result {hustl_latch: 0.12 ns is not on the constraint grid (0.01, 0.5, 1.5)}
+
 # ================================================================
 # Missing and garbled figures
 # ================================================================
