@@ -164,6 +164,10 @@ test pair-table {the pair's table has a percent in every row} -body {
     }
 } -result {+0.0 -50.0 +25.0 -20.0 +0.0 +2.0 +25.0 +50.0 +4940.0}
 
+test pair-negative-leakage {a state leakage below zero is listed for the note} -body {
+    dict get [ginvPair hustl_char [changed compare_hustl_ginv.char {!A 0.004} {!A -0.004}]] negative
+} -result {{!A of hustl_ginv (-4.00 pW)}}
+
 test pair-blank-cell {a table with a blank cell fails} -body {
     hustl::compare::table {Figure Unit} {{Area um2} {Leakage {}}}
 } -returnCodes error -result {table row 'Leakage' has a blank cell}

@@ -709,7 +709,17 @@ proc hustl::compare::pair {cell sources loads} {
         set shipped [libertyValue $liberty [dict get $row liberty] $point]
         lappend results [dict merge $row [dict create values [list $hustl $simulated $shipped]]]
     }
-    return [dict create cell $cell kit $kit rows $results \
+
+    # states whose simulated leakage is below zero, for a note under the table
+    set negative {}
+    foreach figures [list $hustlFigures $kitFigures] {
+        dict for {state value} [charGet $figures leakage] {
+            if {$value < 0} {
+                lappend negative "$state of [dict get $figures cell] ([show $value power] pW)"
+            }
+        }
+    }
+    return [dict create cell $cell kit $kit rows $results negative $negative \
                 netlists [list [dict get $hustlFigures netlist] [dict get $kitFigures netlist]]]
 }
 
@@ -863,12 +873,17 @@ proc hustl::compare::report {options command} {
         }
         set intro "The figures of $cell and $kit are given in the following table."
         if {[llength $matched]} {
-            append intro " [string toupper [string index [join $matched {, and }] 0]][string range [join $matched {, and }] 1]."
+            set sentence [join $matched {, and }]
+            append intro " [string toupper [string index $sentence 0]][string range $sentence 1 end]."
         }
         if {[dict get $pairs $cell note] ne ""} {
             append intro " [dict get $pairs $cell note]"
         }
         lappend lines $intro "" [figureTable $result stated]
+        if {[llength [dict get $result negative]]} {
+            lappend lines "" "Note that the simulated leakage is below zero at [join [dict get $result negative] {, and at }].\
+                The leakage row gives the mean over the states as characterised."
+        }
         if {$cell eq "hustl_latch"} {
             set slice [dict get $loads slice]
             lappend lines "" \
