@@ -128,7 +128,7 @@ proc hustl::compare::segment {index x what} {
     return [list $k [expr {($x - $low) / double($high - $low)}]]
 }
 
-# Linear in one index or bilinear in two; values are rows of index_1.
+# Linear in one index or bilinear in two, with values in rows of index_1.
 proc hustl::compare::interpolate {indices values point what} {
     if {[llength $indices] != [llength $point]} {
         error "$what: [llength $indices] indices for a point of [llength $point]"
@@ -444,7 +444,8 @@ proc hustl::compare::kitLiberty {path cell} {
     return [dict create path $path cell $cell body [lindex $group 0 3] templates $templates]
 }
 
-# The one group of a kind whose attributes match; when "" asks for none.
+# The one group of a kind whose attributes match. An empty value asks
+# for the attribute to be absent.
 proc hustl::compare::libertyFind {statements kind name attributes what} {
     set found {}
     foreach group [hustl::liberty::select $statements group $kind $name] {
@@ -469,7 +470,7 @@ proc hustl::compare::libertyFind {statements kind name attributes what} {
     return [lindex $found 0]
 }
 
-# A table group as a dict of variables, indices and values; a table's own
+# A table group as a dict of variables, indices and values. A table's own
 # index overrides its template's.
 proc hustl::compare::libertyTable {liberty body name what} {
     set groups [hustl::liberty::select $body group $name]
@@ -730,7 +731,7 @@ proc hustl::compare::show {value quantity} {
     return [format %.${decimals}f [expr {$value * $scale}]]
 }
 
-# A Markdown table with every column padded to its widest cell; columns
+# A Markdown table with every column padded to its widest cell. Columns
 # after the first are aligned right.
 proc hustl::compare::table {header rows} {
     set widths [lmap cell $header {string length $cell}]
