@@ -186,7 +186,7 @@ test rows-latch {the latch pair has its constraints, pulse width and slice delay
     {{Setup, D fall} stated {constraint D GATE_N setup_rising fall_constraint}} \
     {{Hold, D rise} stated {constraint D GATE_N hold_rising rise_constraint}} \
     {{Hold, D fall} stated {constraint D GATE_N hold_rising fall_constraint}} \
-    {{Minimum pulse width low, GATE_N} stated {pulse GATE_N fall_constraint}} \
+    {{Minimum pulse width, GATE_N low} stated {pulse GATE_N fall_constraint}} \
     {{D to Q, cell_rise} slice {timing Q D combinational cell_rise}} \
     {{D to Q, cell_fall} slice {timing Q D combinational cell_fall}} \
     {{GATE_N to Q, cell_rise} slice {timing Q GATE_N falling_edge cell_rise}} \

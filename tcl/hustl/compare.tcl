@@ -289,25 +289,20 @@ proc hustl::compare::charValue {figures reference point} {
             return [at [dict create variables {transition load} indices $grid values [dict get $arc $table]] \
                         $point "$cell: $what"]
         }
-        power {
+        power - input_power {
             lassign $arguments pin when table
-            set what "internal power of $pin when '$when'"
-            set group [charFind $figures power [list pin $pin when $when] $what]
+            if {$kind eq "power"} {
+                set what "internal power of $pin when '$when'"
+                set axes [dict create variables {transition load} indices $grid]
+            } else {
+                set what "input power of $pin when '$when'"
+                set axes [dict create variables transition indices [lrange $grid 0 0]]
+            }
+            set group [charFind $figures $kind [list pin $pin when $when] $what]
             if {![dict exists $group $table]} {
                 error "$cell: $table of $what is missing"
             }
-            return [at [dict create variables {transition load} indices $grid values [dict get $group $table]] \
-                        $point "$cell: $table of $what"]
-        }
-        input_power {
-            lassign $arguments pin when table
-            set what "input power of $pin when '$when'"
-            set group [charFind $figures input_power [list pin $pin when $when] $what]
-            if {![dict exists $group $table]} {
-                error "$cell: $table of $what is missing"
-            }
-            return [at [dict create variables transition indices [lrange $grid 0 0] values [dict get $group $table]] \
-                        $point "$cell: $table of $what"]
+            return [at [dict set axes values [dict get $group $table]] $point "$cell: $table of $what"]
         }
         capacitance {
             set sum 0.0
@@ -332,11 +327,12 @@ proc hustl::compare::charValue {figures reference point} {
                         $point "$cell: $table of $group"]
         }
         pulse {
-            set at [number [charGet $figures pulse transition] "$cell: pulse transition"]
-            if {$at != [dict get $point related]} {
-                error "$cell: min_pulse_width_low is taken at $at ns, not at [dict get $point related] ns"
+            set grid [charGet $figures pulse transitions]
+            if {[lsearch -real $grid [dict get $point related]] < 0} {
+                error "$cell: [dict get $point related] ns is not on the pulse width grid ([join $grid {, }])"
             }
-            return [number [charGet $figures pulse min_pulse_width_low] "$cell: min_pulse_width_low"]
+            return [at [dict create variables related indices [list $grid] values [charGet $figures pulse table]] \
+                        $point "$cell: min_pulse_width table"]
         }
         leakage {
             return [mean [charGet $figures leakage] "$cell: leakage"]
@@ -664,7 +660,7 @@ proc hustl::compare::rows {cell} {
             }
             pulse {
                 set clock [hustl::cells::get $cell clock]
-                lappend rows [row "Minimum pulse width low, $clock" time stated \
+                lappend rows [row "Minimum pulse width, $clock low" time stated \
                                   {pulse} {pulse} [list pulse [hustl::cells::get $kit clock] fall_constraint]]
             }
             default {
@@ -852,7 +848,7 @@ proc hustl::compare::report {options command} {
          and the kit Liberty value is interpolated bilinearly in the kit's own table at that point.\
          Setup and hold are taken where the GATE_N and D transitions are both $transition ns,\
          a point of the simulated constraint grid, and are interpolated in the kit's constraint tables.\
-         The minimum pulse width low of GATE_N is taken at a GATE_N transition of $transition ns, interpolated in the\
+         The minimum pulse width of GATE_N low is the min_pulse_width table at a GATE_N transition of $transition ns, interpolated in the\
          kit's min_pulse_width table. Pin capacitance is the mean of the rise and fall figures, energy is the\
          internal energy of one transition, and leakage is the mean over the legal states.\
          The percent column is (hustl - kit) / |kit| of the two simulated figures,\

@@ -18,7 +18,7 @@ The kit Liberty column holds the kit's shipped tables (sky130_fd_sc_hd__tt_025C_
 
 ## 2. Figures
 
-Delays, transitions and internal energy are taken at input transition 0.12 ns and load 0.005 pF. The simulated grid holds that point exactly (transitions 0.01, 0.035, 0.12, 0.42, 1.5 ns, loads 0.0005, 0.0016, 0.005, 0.016, 0.05 pF), and the kit Liberty value is interpolated bilinearly in the kit's own table at that point. Setup and hold are taken where the GATE_N and D transitions are both 0.12 ns, a point of the simulated constraint grid, and are interpolated in the kit's constraint tables. The minimum pulse width low of GATE_N is taken at a GATE_N transition of 0.12 ns, interpolated in the kit's min_pulse_width table. Pin capacitance is the mean of the rise and fall figures, energy is the internal energy of one transition, and leakage is the mean over the legal states. The percent column is (hustl - kit) / |kit| of the two simulated figures, so a negative figure means that the hustl cell is faster, smaller or draws less.
+Delays, transitions and internal energy are taken at input transition 0.12 ns and load 0.005 pF. The simulated grid holds that point exactly (transitions 0.01, 0.035, 0.12, 0.42, 1.5 ns, loads 0.0005, 0.0016, 0.005, 0.016, 0.05 pF), and the kit Liberty value is interpolated bilinearly in the kit's own table at that point. Setup and hold are taken where the GATE_N and D transitions are both 0.12 ns, a point of the simulated constraint grid, and are interpolated in the kit's constraint tables. The minimum pulse width of GATE_N low is the min_pulse_width table at a GATE_N transition of 0.12 ns, interpolated in the kit's min_pulse_width table. Pin capacitance is the mean of the rise and fall figures, energy is the internal energy of one transition, and leakage is the mean over the legal states. The percent column is (hustl - kit) / |kit| of the two simulated figures, so a negative figure means that the hustl cell is faster, smaller or draws less.
 
 The hustl cells are drawn on 4.08 um tracks, the kit cells on the 2.72 um rows of sky130_fd_sc_hd. Areas are the SIZE of each LEF macro, and the kit Liberty column gives the kit's Liberty area.
 
@@ -87,22 +87,20 @@ The figures of hustl_latch and sky130_fd_sc_hd__dlxtn_1 are given in the followi
 | GATE_N to Q, fall_transition           |   ps |           55.33 |         37.02 |       37.04 |                 +49.5 |
 | Setup, D rise                          |   ps |          101.68 |        159.18 |      152.35 |                 -36.1 |
 | Setup, D fall                          |   ps |          211.18 |        137.94 |      137.52 |                 +53.1 |
-| Hold, D rise                           |   ps |          -98.27 |       -151.00 |     -142.52 |                 +34.9 |
-| Hold, D fall                           |   ps |         -208.50 |       -134.52 |     -123.12 |                 -55.0 |
-| Minimum pulse width low, GATE_N        |   ps |          191.36 |        255.27 |      294.89 |                 -25.0 |
+| Hold, D rise                           |   ps |          -83.98 |       -151.00 |     -142.52 |                 +44.4 |
+| Hold, D fall                           |   ps |         -198.61 |       -134.52 |     -123.12 |                 -47.6 |
+| Minimum pulse width, GATE_N low        |   ps |          191.36 |        255.27 |      294.89 |                 -25.0 |
 | Capacitance D                          |   fF |            2.04 |          2.02 |        1.80 |                  +0.9 |
 | Capacitance GATE_N                     |   fF |            4.11 |          1.98 |        1.75 |                +107.3 |
-| Energy D to Q, rise_power              |   fJ |           16.86 |         22.50 |       27.59 |                 -25.1 |
+| Energy D to Q, rise_power              |   fJ |           16.86 |         22.51 |       27.59 |                 -25.1 |
 | Energy D to Q, fall_power              |   fJ |           23.83 |         29.82 |       13.20 |                 -20.1 |
 | Energy GATE_N to Q, rise_power         |   fJ |           30.60 |         37.64 |       27.19 |                 -18.7 |
-| Energy GATE_N to Q, fall_power         |   fJ |           29.73 |         38.66 |       11.70 |                 -23.1 |
-| Input energy D when GATE_N, rise_power |   fJ |           -3.16 |          2.28 |        2.42 |                -238.6 |
+| Energy GATE_N to Q, fall_power         |   fJ |           29.73 |         38.67 |       11.70 |                 -23.1 |
+| Input energy D when GATE_N, rise_power |   fJ |           -3.16 |          2.29 |        2.42 |                -238.3 |
 | Input energy D when GATE_N, fall_power |   fJ |            3.23 |          7.52 |        7.57 |                 -57.0 |
 | Input energy GATE_N, rise_power        |   fJ |           -1.59 |         10.16 |       10.08 |                -115.7 |
 | Input energy GATE_N, fall_power        |   fJ |           11.60 |         17.93 |       17.07 |                 -35.3 |
-| Leakage, mean over states              |   pW |         3372.49 |       3556.15 |        8.12 |                  -5.2 |
-
-Note that the simulated leakage is below zero at D&GATE_N&!Q of hustl_latch (-378.60 pW). The leakage row gives the mean over the states as characterised.
+| Leakage, mean over states              |   pW |          399.83 |         36.50 |        8.12 |                +995.5 |
 
 In the slice the latch drives the A inputs of 5 hustl_tinv cells, a load of 5 x 2.42 fF = 12.09 fF (the A pin capacitance of hustl_tinv at tt). The delays into that load at input transition 0.12 ns are interpolated bilinearly in the simulated tables and in the kit Liberty, and are given in the following table.
 
