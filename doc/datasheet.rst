@@ -621,6 +621,86 @@ short of it, to write both values with a pulse 5 percent longer, and to
 miss one value with a pulse 30 percent shorter. Figures doubled, or with
 the D edges swapped, fail it.
 
+9. Comparison with the kit cells
+================================
+
+Each hustl cell was set beside the kit cell that it replaces in the slice,
+``sky130_fd_sc_hd__einvp_1`` for ``hustl_tinv``, ``sky130_fd_sc_hd__inv_1``
+for ``hustl_ginv`` and ``sky130_fd_sc_hd__dlxtn_1`` for ``hustl_latch``. Both
+netlists of each pair come from ``signoff extract`` and went through the
+same characteriser at tt. ``make kit-compare`` made the full report,
+``reports/kit_compare.md``, which also gives the kit's shipped Liberty value
+beside each simulated kit value. The main figures at an input transition of
+0.12 ns and a load of 5 fF are listed in the following table, with the
+constraints at 0.12 ns on both pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - hustl (ps or um2)
+     - kit, same bench
+     - kit, shipped Liberty
+   * - hustl_tinv and einvp_1 area
+     - 5.630
+     - 6.256
+     - 6.256
+   * - A to Y (Z), rise and fall
+     - 150.8, 91.3
+     - 163.2, 84.0
+     - 122.7, 68.2
+   * - hustl_ginv and inv_1 area
+     - 3.754
+     - 3.754
+     - 3.754
+   * - A to Y, rise and fall
+     - 86.7, 63.2
+     - 109.0, 63.1
+     - 92.5, 64.4
+   * - hustl_latch and dlxtn_1 area
+     - 18.768
+     - 15.014
+     - 15.014
+   * - D to Q, rise and fall
+     - 186.3, 215.1
+     - 381.2, 283.6
+     - 360.5, 268.6
+   * - GATE_N falling to Q, rise and fall
+     - 262.7, 192.9
+     - 469.0, 320.0
+     - 436.1, 293.6
+   * - Setup, D rise and fall
+     - 101.7, 211.2
+     - 159.2, 137.9
+     - 152.4, 137.5
+   * - Hold, D rise and fall
+     - -84.0, -198.6
+     - -151.0, -134.5
+     - -142.5, -123.1
+   * - Minimum GATE_N low pulse
+     - 191.4
+     - 255.3
+     - 294.9
+
+Into the load of five ``hustl_tinv`` A inputs (12.09 fF), which the latch of
+element e4 drives in the slice, ``hustl_latch`` gives D to Q in 229.7 ps
+(rise) and 250.7 ps (fall) against 434.7 ps and 309.8 ps for ``dlxtn_1``, and
+GATE_N to Q in 306.0 ps and 228.0 ps against 522.5 ps and 346.1 ps, so the
+default vector is not slower than the kit latch on that load. The latch
+reaches Q through two stages from D where ``dlxtn_1`` uses four, but it is
+25 percent larger, because the bit pitch of 4.08 um leaves the kit cell's
+8 tracks of area to a tile that needs 10. Its setup for a falling D is
+53 percent longer than the kit's, because the input tri-state inverter
+writes a 0 through two p devices in series whose clocked device turns off
+as soon as GATE_N rises. GATE_N carries 4.1 fF against 2.0 fF, because it
+drives the p device of the input stack and the n device of the feedback
+stack directly. The latch leaks 0.40 nW against 0.04 nW, ``hustl_tinv``
+7 times and ``hustl_ginv`` 54 times as much as their kit cells, because the
+extracted kit cells use ``sky130_fd_pr__pfet_01v8_hvt`` and the hustl cells
+``sky130_fd_pr__pfet_01v8`` only. The shipped Liberty of the kit gives
+delays up to about 25 percent shorter than its extracted cells on the same
+bench (``einvp_1`` A to Z rising), so it is not used for these comparisons.
+
 10. What signoff judges
 =======================
 

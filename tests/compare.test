@@ -64,7 +64,7 @@ proc six {value} {
 # Interpolation
 # ================================================================
 
-# By hand at transition 0.15 and load 0.004: u = 0.5 and v = 1/3, so
+# Worked through at transition 0.15 and load 0.004: u = 0.5 and v = 1/3, so
 # the rows give 1 + 1/3 and 3 + 2/3, and their mean is 2.5.
 set byTransition {variables {input_net_transition total_output_net_capacitance}
     indices {{0.1 0.2} {0.001 0.01}} values {{1 2} {3 5}}}
@@ -92,7 +92,7 @@ test interpolate-grid-point {a grid point returns the table value exactly} -body
         [hustl::compare::at $byTransition {input_net_transition 0.1 total_output_net_capacitance 0.01} test]
 } -result {3.0 3.0 2.0}
 
-# By hand: 0.1390263 + (0.12 - 0.01) / (0.5 - 0.01) * (0.8333333 - 0.1390263)
+# Worked through: 0.1390263 + (0.12 - 0.01) / (0.5 - 0.01) * (0.8333333 - 0.1390263)
 test interpolate-one-index {linear value in a table of one index} -body {
     six [hustl::compare::at {variables related_pin_transition indices {{0.01 0.5 1.5}}
         values {0.1390263 0.8333333 2.5}} {related_pin_transition 0.12} test]
@@ -142,7 +142,7 @@ test percent-zero {a kit figure of 0 gives no ratio} -body {
 # A whole pair
 # ================================================================
 
-# Kit Liberty by hand at 0.12 ns and 0.005 pF in 2 x 2 tables: u = 0.2
+# Kit Liberty worked through at 0.12 ns and 0.005 pF in 2 x 2 tables: u = 0.2
 # and v = 4/9. cell_fall is stored with the load as index_1.
 test pair-ginv {every figure of the ginv pair against a hand calculation} -body {
     shown [ginvPair]
