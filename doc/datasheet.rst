@@ -423,10 +423,11 @@ transitions the output moves before S reaches 50 percent, so these delays
 are negative there. The input capacitance of Y is taken with both stacks
 off, as the load that an inactive gang input puts on the shared node.
 
-``hustl_latch`` is characterised in two ngspice sessions a corner, one for
-the delay and energy grid and one for the constraint searches, because
-every instance of a deck is simulated in every transient and the searches
-need 42 instances. The D to Q arc is taken with GATE_N low. The GATE_N to Q
+``hustl_latch`` is characterised in three ngspice sessions a corner, one
+for the delay and energy grid and two for the constraint searches, because
+every instance of a deck is simulated over the whole of every transient.
+The searches with a 1.5 ns edge run about four times as long as the
+others, so they have a session of their own. The D to Q arc is taken with GATE_N low. The GATE_N to Q
 arc (falling_edge) starts with the latch closed on the value opposite to D,
 so Q rises with D high and falls with D low. Leakage is read for six states
 of D, GATE_N and Q, each written while the latch is open and then held,
@@ -437,14 +438,14 @@ between two off devices settle through leakage alone.
 Setup and hold of D against the rising edge of GATE_N are searched at each
 point of a 3 by 3 grid of GATE_N and D transitions (0.01, 0.12 and 1.5 ns),
 with 0.5 fF on Q. Each search is a bisection of 12 steps inside a bracket
-of -(rG/2 + rD/2 + 0.3) to rG/2 + rD/2 + 0.8 ns, where rG and rD are the
+of -((rG + rD)/4 + 0.3) to (rG + rD)/4 + 0.8 ns, where rG and rD are the
 full ramps of GATE_N and D. A trial passes when Q ends within 10 percent of
 the swing from the value to be stored, and for hold only while Q also
 stays within half its swing of the kept value. A bracket whose ends do not
 hold one pass and one fail stops the run with an error, and the value
 written is the last trial that passed. The minimum pulse width is the
 shortest GATE_N low pulse, 50 to 50 percent, that writes a 1 and the
-shortest that writes a 0, searched from -rG (no pulse) to 1 + rG ns. The
+shortest that writes a 0, searched from -rG (no pulse) to 1 + rG/2 ns. The
 larger of the two at each GATE_N transition forms the ``min_pulse_width``
 table of GATE_N, and ``min_pulse_width_low`` is the largest entry of that
 table.
@@ -559,26 +560,26 @@ a few picoseconds, the aperture of the latch.
      - Pulse width (ps)
      - min_pulse_width_low (ps)
    * - tt
-     - 101.7
-     - 211.2
-     - -84.0
-     - -198.6
-     - 191.4
-     - 609.9
+     - 101.8
+     - 211.0
+     - -84.2
+     - -198.5
+     - 191.7
+     - 610.2
    * - ss
-     - 165.4
-     - 267.2
-     - -129.4
+     - 165.6
+     - 267.1
+     - -129.3
      - -247.3
-     - 269.6
-     - 694.8
+     - 269.4
+     - 694.9
    * - ff
-     - 78.2
-     - 178.2
-     - -66.8
+     - 76.7
+     - 178.0
+     - -66.1
      - -168.9
-     - 157.2
-     - 579.1
+     - 157.1
+     - 578.9
 
 The pulse width in the table is the ``min_pulse_width`` entry at a GATE_N
 transition of 0.12 ns, the larger of the pulse that writes 1 and the pulse
@@ -605,15 +606,15 @@ table, from ``build/char/tt/hustl_latch/hustl_latch.char`` as written by
      - Setup fall (ps)
      - Pulse width (ps)
    * - 0.5 fF
-     - 101.7
-     - 211.2
-     - 191.4
+     - 101.8
+     - 211.0
+     - 191.7
    * - 16 fF
-     - 101.0
-     - 209.0
+     - 100.5
+     - 208.7
      - 191.0
 
-The two loads agree within 2.2 ps. Signoff does not simulate the 16 fF
+The two loads agree within 2.3 ps. Signoff does not simulate the 16 fF
 figures, so ``tests/latch_load.test`` runs ``benches/latch_load.tcl``, a
 deck written apart from the characteriser. It requires the latch with 16 fF
 on Q to store with D 5 percent earlier than each setup, to miss 30 percent
@@ -670,16 +671,16 @@ constraints at 0.12 ns on both pins.
      - 469.0, 320.0
      - 436.1, 293.6
    * - Setup, D rise and fall
-     - 101.7, 211.2
-     - 159.2, 137.9
+     - 101.8, 211.0
+     - 159.2, 138.0
      - 152.4, 137.5
    * - Hold, D rise and fall
-     - -84.0, -198.6
-     - -151.0, -134.5
+     - -84.2, -198.5
+     - -151.8, -134.7
      - -142.5, -123.1
    * - Minimum GATE_N low pulse
-     - 191.4
-     - 255.3
+     - 191.7
+     - 255.4
      - 294.9
 
 Into the load of five ``hustl_tinv`` A inputs (12.09 fF), which the latch of

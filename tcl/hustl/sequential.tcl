@@ -7,6 +7,7 @@ namespace eval hustl::sequential {
 
     # searches: bisection steps, loads (pF) and settling (ns)
     variable steps        12
+    variable slowNs       1.0
     variable lightLoad    0.0005
     variable heavyLoad    0.016
     variable searchSettle 0.6
@@ -205,20 +206,20 @@ proc hustl::sequential::searchTimes {search} {
     set dataRamp [expr {[dict get $search constrained] / 0.6}]
     switch -- [dict get $search kind] {
         setup {
-            set fail [expr {-($gateRamp / 2.0 + $dataRamp / 2.0 + 0.3)}]
-            set pass [expr {$gateRamp / 2.0 + $dataRamp / 2.0 + 0.8}]
+            set fail [expr {-(($gateRamp + $dataRamp) / 4.0 + 0.3)}]
+            set pass [expr {($gateRamp + $dataRamp) / 4.0 + 0.8}]
             set edge [expr {0.2 + $pass + $dataRamp / 2.0}]
             set stop [expr {$edge - $fail + $dataRamp / 2.0 + $searchSettle}]
         }
         hold {
-            set fail [expr {-($gateRamp / 2.0 + $dataRamp / 2.0 + 0.3)}]
-            set pass [expr {$gateRamp / 2.0 + $dataRamp / 2.0 + 0.8}]
-            set edge [expr {0.6 + $fastRamp + $gateRamp / 2.0 + $dataRamp + 0.3}]
+            set fail [expr {-(($gateRamp + $dataRamp) / 4.0 + 0.3)}]
+            set pass [expr {($gateRamp + $dataRamp) / 4.0 + 0.8}]
+            set edge [expr {0.6 + $fastRamp + $dataRamp / 2.0 - $fail}]
             set stop [expr {$edge + $pass + $dataRamp / 2.0 + $searchSettle}]
         }
         pulse {
             set fail [expr {-$gateRamp}]
-            set pass [expr {1.0 + $gateRamp}]
+            set pass [expr {1.0 + $gateRamp / 2.0}]
             set edge [expr {0.4 + $gateRamp / 2.0}]
             set stop [expr {$edge + $pass + $gateRamp / 2.0 + $searchSettle}]
         }
@@ -672,6 +673,7 @@ proc hustl::sequential::grid {runs role quantity {scale 1e9}} {
 
 proc hustl::sequential::cell {cell corner netlist folder} {
     variable steps
+    variable slowNs
     variable constraintTransitions
     variable checkPoint
     set context "$cell at $corner"
@@ -692,10 +694,16 @@ proc hustl::sequential::cell {cell corner netlist folder} {
     }
     variable job [dict create vdd $vdd context $context searches $searches queue $queue runs {}]
 
-    # Two sessions, the grid's and the searches', because every instance
-    # of a deck is simulated in every transient, idle or not.
-    foreach phase {grid searches} {
-        set instances [expr {$phase eq "grid" ? [dict keys [gridInstances]] : [dict keys $searches]}]
+    # Three sessions, the grid's and two of searches, because every
+    # instance of a deck is simulated over the whole of every transient.
+    # Searches with a 1.5 ns edge run about four times as long as the rest.
+    set groups [dict create grid [dict keys [gridInstances]] fast {} slow {}]
+    dict for {name search} $searches {
+        set group [expr {max([dict get $search related], [dict get $search constrained]) > $slowNs ? "slow" : "fast"}]
+        dict lappend groups $group $name
+    }
+    set found [dict create]
+    dict for {phase instances} $groups {
         set session [hustl::session::start [deck $cell $corner $netlist $instances] \
                          [file join $folder $phase] $cell]
         dict set job session $session
@@ -708,11 +716,12 @@ proc hustl::sequential::cell {cell corner netlist folder} {
                 }
                 set runs [dict get $job runs]
             } else {
-                set brackets [dict map {name search} $searches {
-                    set times [searchTimes $search]
-                    list [dict get $times fail] [dict get $times pass]
-                }]
-                set found [bisect $brackets $steps hustl::sequential::step]
+                set brackets [dict create]
+                foreach name $instances {
+                    set times [searchTimes [dict get $searches $name]]
+                    dict set brackets $name [list [dict get $times fail] [dict get $times pass]]
+                }
+                set found [dict merge $found [bisect $brackets $steps hustl::sequential::step]]
             }
         } message options]} {
             set session [dict get $job session]

@@ -85,11 +85,11 @@ The figures of hustl_latch and sky130_fd_sc_hd__dlxtn_1 are given in the followi
 | GATE_N to Q, cell_fall                 |   ps |          192.90 |        319.98 |      293.60 |                 -39.7 |
 | GATE_N to Q, rise_transition           |   ps |           65.90 |         69.29 |       60.97 |                  -4.9 |
 | GATE_N to Q, fall_transition           |   ps |           55.33 |         37.02 |       37.04 |                 +49.5 |
-| Setup, D rise                          |   ps |          101.68 |        159.18 |      152.35 |                 -36.1 |
-| Setup, D fall                          |   ps |          211.18 |        137.94 |      137.52 |                 +53.1 |
-| Hold, D rise                           |   ps |          -83.98 |       -151.00 |     -142.52 |                 +44.4 |
-| Hold, D fall                           |   ps |         -198.61 |       -134.52 |     -123.12 |                 -47.6 |
-| Minimum pulse width, GATE_N low        |   ps |          191.36 |        255.27 |      294.89 |                 -25.0 |
+| Setup, D rise                          |   ps |          101.78 |        159.23 |      152.35 |                 -36.1 |
+| Setup, D fall                          |   ps |          210.96 |        137.96 |      137.52 |                 +52.9 |
+| Hold, D rise                           |   ps |          -84.20 |       -151.81 |     -142.52 |                 +44.5 |
+| Hold, D fall                           |   ps |         -198.46 |       -134.67 |     -123.12 |                 -47.4 |
+| Minimum pulse width, GATE_N low        |   ps |          191.65 |        255.44 |      294.89 |                 -25.0 |
 | Capacitance D                          |   fF |            2.04 |          2.02 |        1.80 |                  +0.9 |
 | Capacitance GATE_N                     |   fF |            4.11 |          1.98 |        1.75 |                +107.3 |
 | Energy D to Q, rise_power              |   fJ |           16.86 |         22.51 |       27.59 |                 -25.1 |
