@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------
-# sequential.tcl   latch characterisation in one ngspice session
+# sequential.tcl   latch characterisation: delay grid and bisections
 # ----------------------------------------------------------------
 namespace eval hustl::sequential {
     # constraint grid (ns): GATE_N and D transitions
