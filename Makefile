@@ -78,11 +78,12 @@ build/lef/%.lef: build/paint/%.lef bin/hustl
 $(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/hustl.toml
 	signoff extract signoff/hustl.toml $(CELLS)
 
-# One ngspice session for each cell and corner.
+# One characterisation for each cell and corner, in its own folder; the
+# kit cells go under build/char/kit.
 define char_rule
-build/char/$(1)/$(2)/$(2).char: build/extracted/$(2).spice $(CHAR_TCL)
-	@mkdir -p build/char/$(1)/$(2)
-	$(HUSTL) characterise $(2) $(1) build/extracted/$(2).spice build/char/$(1)/$(2)
+build/char/$(3)$(1)/$(2)/$(2).char: build/extracted/$(2).spice $(CHAR_TCL)
+	@mkdir -p build/char/$(3)$(1)/$(2)
+	$(HUSTL) characterise $(2) $(1) build/extracted/$(2).spice build/char/$(3)$(1)/$(2)
 endef
 define lib_rule
 build/lib/$(lib_$(1)).lib: $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).char) $(LEFS) $(LIB_TCL)
@@ -111,12 +112,7 @@ install-views: views
 $(KIT_EXTRACTED) &: signoff/hustl.toml | $(EXTRACTED)
 	signoff extract signoff/hustl.toml $(KIT_CELLS)
 
-define kit_char_rule
-build/char/kit/tt/$(1)/$(1).char: build/extracted/$(1).spice $(CHAR_TCL) tcl/hustl/sequential.tcl
-	@mkdir -p build/char/kit/tt/$(1)
-	$(HUSTL) characterise $(1) tt build/extracted/$(1).spice build/char/kit/tt/$(1)
-endef
-$(foreach cell,$(KIT_CELLS),$(eval $(call kit_char_rule,$(cell))))
+$(foreach cell,$(KIT_CELLS),$(eval $(call char_rule,tt,$(cell),kit/)))
 
 kit-compare: $(KIT_CHARS) $(foreach cell,$(CELLS),build/char/tt/$(cell)/$(cell).char) $(LEFS) | tools
 	$(HUSTL) compare

@@ -355,28 +355,6 @@ proc hustl::compare::mean {byState what} {
 }
 
 # ----------------------------------------------------------------
-# Areas
-# ----------------------------------------------------------------
-
-# Width times height of a macro's SIZE in a LEF file (um2).
-proc hustl::compare::lefArea {path cell} {
-    set text "\n[string map {"\r" ""} [hustl::readFile $path "LEF of $cell"]]\n"
-    set start [string first "\nMACRO $cell\n" $text]
-    if {$start < 0} {
-        error "$path: no MACRO $cell"
-    }
-    set end [string first "\nEND $cell\n" $text $start]
-    if {$end < 0} {
-        error "$path: MACRO $cell is not closed"
-    }
-    set macro [string range $text $start $end]
-    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $macro - width height]} {
-        error "$path: MACRO $cell has no SIZE"
-    }
-    return [expr {[number $width "$path: width of $cell"] * [number $height "$path: height of $cell"]}]
-}
-
-# ----------------------------------------------------------------
 # Kit Liberty
 # ----------------------------------------------------------------
 
@@ -689,7 +667,7 @@ proc hustl::compare::pair {cell sources loads} {
     onGrid $hustlFigures
     onGrid $kitFigures
     set liberty [kitLiberty [dict get $sources liberty] $kit]
-    set areas [list [lefArea [dict get $sources hustl_lef] $cell] [lefArea [dict get $sources kit_lef] $kit]]
+    set areas [list [hustl::lefArea [dict get $sources hustl_lef] $cell] [hustl::lefArea [dict get $sources kit_lef] $kit]]
 
     set results {}
     foreach row [rows $cell] {

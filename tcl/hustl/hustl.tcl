@@ -35,6 +35,28 @@ proc hustl::writeFile {path text} {
     return $path
 }
 
+# Width times height of a macro's SIZE in a LEF file (um2).
+proc hustl::lefArea {path cell} {
+    set text "\n[string map {"\r" ""} [readFile $path "LEF of $cell"]]\n"
+    set start [string first "\nMACRO $cell\n" $text]
+    if {$start < 0} {
+        error "$path: no MACRO $cell"
+    }
+    set end [string first "\nEND $cell\n" $text $start]
+    if {$end < 0} {
+        error "$path: MACRO $cell is not closed"
+    }
+    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [string range $text $start $end] - width height]} {
+        error "$path: MACRO $cell has no SIZE"
+    }
+    foreach name {width height} {
+        if {![string is double -strict [set $name]]} {
+            error "$path: $name of $cell: '[set $name]' is not a number"
+        }
+    }
+    return [expr {$width * $height}]
+}
+
 foreach part {widths netlist cells session characterise sequential liberty verilog compare} {
     source [file join $hustl::home $part.tcl]
 }
