@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------
 SHELL   := /bin/bash
 ROOT    := $(CURDIR)
-CELLS   := hustl_tinv hustl_ginv hustl_latch
+CELLS   := hustl_tinv hustl_ginv hustl_latch hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux
 CORNERS := tt ss ff
 WIDTHS  ?= widths/default.tcl
 TCLSH   ?= tclsh
@@ -61,7 +61,9 @@ $(VECTOR): FORCE
 	@cmp -s $(WIDTHS) $@ || cp $(WIDTHS) $@
 FORCE:
 
-build/schematic/%.spice: xschem/%.sch xschem/%.sym $(VECTOR) $(NETLIST_TCL) | tools
+# A gang's schematic holds its own tri-state and output inverter copies,
+# so every netlist depends on every schematic and symbol.
+build/schematic/%.spice: $(wildcard xschem/*.sch xschem/*.sym) $(VECTOR) $(NETLIST_TCL) | tools
 	$(HUSTL) netlist -widths $(VECTOR) -out build/schematic $*
 
 build/gds/%.gds build/paint/%.lef: $(wildcard paint/*.tcl) $(VECTOR) $(BASE) | tools

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------
-# build.tcl   Magic batch run: paint one tile, write GDS and LEF
+# build.tcl   Magic batch run: paint a tile or a row of tiles
 # ----------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require hustl
 source [file join $root paint tiles.tcl]
 source [file join $root paint latch.tcl]
+source [file join $root paint gang.tcl]
 
 # Tcl's exit, not Magic's quit, which always returns status 0.
 proc fail {message} {
@@ -20,14 +21,16 @@ foreach name {HUSTL_CELL HUSTL_WIDTHS HUSTL_OUT} {
 }
 set cell   $::env(HUSTL_CELL)
 set out    [file normalize $::env(HUSTL_OUT)]
-set tiles  {hustl_tinv tinv hustl_ginv ginv hustl_latch latch}
-if {![dict exists $tiles $cell]} {
-    fail "no painter for cell $cell"
-}
-
 if {[catch {
     set vector [hustl::widths::read $::env(HUSTL_WIDTHS)]
-    set tile [hustl::paint::[dict get $tiles $cell] $vector]
+    if {[info exists ::env(HUSTL_ROW)]} {
+        set tile [hustl::paint::row $vector $::env(HUSTL_ROW)]
+        dict set tile labels {}
+        dict set tile ports {}
+        dict set tile height $hustl::paint::height
+    } else {
+        set tile [hustl::paint::tile $cell $vector]
+    }
 } message]} {
     fail $message
 }
@@ -55,10 +58,14 @@ foreach label [dict get $tile labels] {
     select area label
     port make [incr index]
 }
-foreach {name class use} {A input signal S input signal SB input signal Y output signal
-                          D input signal GATE_N input signal Q output signal
-                          VPWR inout power VGND inout ground} {
-    if {$name ni [dict get $tile ports]} continue
+foreach name [dict get $tile ports] {
+    switch -regexp -- $name {
+        {^(A|S|SB|D|GATE_N|T|TB|D[0-9]+|S[0-9]+|SB[0-9]+)$} {set class input;  set use signal}
+        {^(Y|Q)$}                                      {set class output; set use signal}
+        {^VPWR$}                                       {set class inout;  set use power}
+        {^VGND$}                                       {set class inout;  set use ground}
+        default {fail "port $name has no class"}
+    }
     select clear
     if {[catch {
         port $name class $class
@@ -94,6 +101,11 @@ if {[llength $errors] > 0} {
 # ----------------------------------------------------------------
 # Write
 # ----------------------------------------------------------------
+# a row of tiles is painted only for its DRC
+if {[info exists ::env(HUSTL_ROW)]} {
+    puts "paint: row $::env(HUSTL_ROW) [format %.3f $width] x [format %.3f $height] um"
+    quit -noprompt
+}
 file mkdir [file join $out gds] [file join $out paint]
 save $cell
 gds write [file join $out gds $cell.gds]

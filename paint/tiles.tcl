@@ -428,8 +428,10 @@ proc hustl::paint::tinv {vector} {
 # ----------------------------------------------------------------
 
 # One unit; the output diffusion reaches the right edge only when a
-# mirrored unit shares it.
-proc hustl::paint::ginvUnit {mn mp shared} {
+# mirrored unit shares it. The gate contact sits near the supply side,
+# so a neighbour that shares that diffusion gives its rows (n top and
+# p bottom) to keep the contact clear of them too.
+proc hustl::paint::ginvUnit {mn mp shared {neighbour ""}} {
     variable padToStrap
     variable nRowBottom
     variable pRowTop
@@ -451,7 +453,12 @@ proc hustl::paint::ginvUnit {mn mp shared} {
     lappend rects [list pdiff 0 $pBottom $diffRight $pRowTop]
 
     lassign $gate gx0 gx1
-    set middle [padMiddle $nTop $pBottom $padToStrap $padToStrap]
+    if {$neighbour eq ""} {
+        set middle [padMiddle $nTop $pBottom $padToStrap $padToStrap]
+    } else {
+        lassign $neighbour nearTop nearBottom
+        set middle [padMiddle [expr {max($nTop, $nearTop)}] [expr {min($pBottom, $nearBottom)}] $padToStrap $padToStrap]
+    }
     set pad [list [expr {$middle - $padHeight / 2.0}] [expr {$middle + $padHeight / 2.0}]]
     lappend rects [list poly $gx0 [expr {$nRowBottom - $polyEndcap}] $gx1 [expr {$pRowTop + $polyEndcap}]]
     lappend rects [list poly 0.105 [lindex $pad 0] $gx1 [lindex $pad 1]]

@@ -7,6 +7,7 @@ lappend auto_path [file join $::env(HUSTL_ROOT) tcl]
 package require hustl
 source [file join $::env(HUSTL_ROOT) paint tiles.tcl]
 source [file join $::env(HUSTL_ROOT) paint latch.tcl]
+source [file join $::env(HUSTL_ROOT) paint gang.tcl]
 
 set cases [file join $::env(HUSTL_ROOT) tests cases]
 proc vector {name} {
@@ -158,5 +159,144 @@ test paint-latch-wide {a latch Q over its row even in two fingers is refused} -b
 test paint-missing {a vector without the device fails} -body {
     hustl::paint::tinv {tinv_mna 0.42}
 } -returnCodes error -match glob -result {*tinv_mns has no width*}
+
+# ----------------------------------------------------------------
+# Gangs
+# ----------------------------------------------------------------
+
+# Clearance of diffusion from each side of a tile: 0 where it touches.
+proc edges {tile} {
+    set width [dict get $tile width]
+    set left 9
+    set right 9
+    foreach rect [dict get $tile rects] {
+        lassign $rect layer x0 - x1 -
+        if {$layer ni {ndiff pdiff}} continue
+        set left [expr {min($left, $x0)}]
+        set right [expr {min($right, $width - $x1)}]
+    }
+    return [list [format %.3f $left] [format %.3f $right]]
+}
+
+# Diffusion heights of the units of a gang, unit by unit.
+proc unitHeights {tile layer unitWidth count} {
+    set units {}
+    for {set unit 0} {$unit < $count} {incr unit} {
+        set pieces {}
+        foreach rect [dict get $tile rects] {
+            lassign $rect kind x0 y0 x1 y1
+            if {$kind eq $layer && $x0 >= $unit * $unitWidth - 1e-9 && $x1 <= ($unit + 1) * $unitWidth + 1e-9} {
+                lappend pieces [list $x0 [format %.3f [expr {$y1 - $y0}]]]
+            }
+        }
+        lappend units [lmap piece [lsort -real -index 0 $pieces] {lindex $piece 1}]
+    }
+    return $units
+}
+
+test paint-gang-own-widths {every input of a gang is drawn at the gang's own widths (R21)} -body {
+    set vector [vector distinct]
+    set found {}
+    foreach cell {mux3 mux4 tagmux} count {3 4 2} {
+        set tile [hustl::paint::tile hustl_$cell $vector]
+        set want [lmap name {mna mns} {format %.3f [dict get $vector ${cell}_$name]}]
+        set index 0
+        foreach unit [unitHeights $tile ndiff 1.38 [expr {$count - 1}]] {
+            lappend found [expr {([incr index] % 2 ? $want : [lreverse $want]) eq $unit}]
+        }
+    }
+    lsort -unique $found
+} -result 1
+
+test paint-gang-sizes {gangs of 2 to 8 inputs and the library cells are whole tracks} -body {
+    set sizes {}
+    foreach cell {hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux gang2 gang3 gang4 gang5 gang6 gang7 gang8} {
+        set tile [hustl::paint::tile $cell [vector distinct]]
+        set tracks [expr {[dict get $tile width] / 0.46}]
+        lappend sizes [expr {abs($tracks - round($tracks)) < 1e-9 ? round($tracks) : $tracks}]
+    }
+    set sizes
+} -result {12 14 18 8 8 12 14 18 20 24 26}
+
+test paint-gang-count {a gang of one or of nine inputs is refused} -body {
+    list [catch {hustl::paint::tile gang1 [vector distinct]} one] $one \
+         [catch {hustl::paint::tile gang9 [vector distinct]} nine] $nine
+} -result {1 {gang1: a gang has 2 to 8 inputs, not 1} 1 {gang9: a gang has 2 to 8 inputs, not 9}}
+
+# Supply diffusion touches both sides of an odd gang; an even gang ends
+# on the clear side of its output inverter (R22).
+test paint-gang-edges {edge clearance of every tile side} -body {
+    set edges {}
+    foreach cell {hustl_tinv hustl_ginv hustl_latch hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux gang6 gang7} {
+        lappend edges $cell [edges [hustl::paint::tile $cell [vector distinct]]]
+    }
+    set edges
+} -result {hustl_tinv {0.000 0.000} hustl_ginv {0.000 0.135} hustl_latch {0.270 0.000} hustl_mux3 {0.000 0.000} hustl_mux4 {0.000 0.135} hustl_mux5 {0.000 0.000} hustl_tagmux {0.000 0.135} gang6 {0.000 0.135} gang7 {0.000 0.000}}
+
+test paint-gang-end-unit {the end unit of an odd gang stops its diffusion half a spacing short} -body {
+    set clear {}
+    foreach cell {hustl_mux3 hustl_mux5 gang7} count {3 5 7} {
+        set tile [hustl::paint::tile $cell [vector distinct]]
+        set start [expr {($count - 1) * 1.38}]
+        set end [expr {$start + 1.84}]
+        set right 0
+        foreach rect [dict get $tile rects] {
+            lassign $rect layer x0 - x1 -
+            if {$layer in {ndiff pdiff} && $x0 >= $start - 1e-9 && $x1 <= $end + 1e-9} {
+                set right [expr {max($right, $x1)}]
+            }
+        }
+        lappend clear [expr {$end - $right >= 0.135 - 1e-9}]
+    }
+    set clear
+} -result {1 1 1}
+
+# Every pin lies on a met2 track, and the pins of one gang each have a
+# track of their own, so select columns run straight through the tile.
+test paint-gang-pin-tracks {pins sit on met2 tracks of their own} -body {
+    set report {}
+    foreach cell {hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux} {
+        set tile [hustl::paint::tile $cell [vector distinct]]
+        set tracks {}
+        set off 0
+        foreach label [dict get $tile labels] {
+            lassign $label name layer x y
+            if {$name in {VPWR VGND}} continue
+            set track [expr {($x - 0.23) / 0.46}]
+            if {abs($track - round($track)) > 1e-6 || $layer ne "m1"} {
+                incr off
+            }
+            lappend tracks [expr {round($track)}]
+        }
+        lappend report $cell $off [expr {[llength $tracks] == [llength [lsort -unique $tracks]]}]
+    }
+    set report
+} -result {hustl_mux3 0 1 hustl_mux4 0 1 hustl_mux5 0 1 hustl_tagmux 0 1}
+
+test paint-gang-ports {gang ports come in the schematic order} -body {
+    list [dict get [hustl::paint::tile hustl_mux3 [vector distinct]] ports] \
+         [dict get [hustl::paint::tile hustl_tagmux [vector distinct]] ports]
+} -result {{D0 D1 D2 S0 S1 S2 SB0 SB1 SB2 Y VPWR VGND} {D0 D1 T TB Y VPWR VGND}}
+
+test paint-gang-fits {gang n and p at exactly the room of one finger are drawn} -body {
+    set tile [hustl::paint::tile hustl_mux4 [vector gang_fits]]
+    lindex [unitHeights $tile pdiff 1.38 1] 0
+} -result {1.000 1.260}
+
+test paint-gang-crowded {0.005 um more is refused, naming the widths} -body {
+    hustl::paint::tile hustl_mux4 [vector gang_crowded]
+} -returnCodes error -match glob -result {hustl_mux4: widths mux4_mna 0.42, mux4_mns 0.425, mux4_mpa 1.00, mux4_mpsb 1.26 um fit no drawing of up to 1 finger(s)*}
+
+test paint-gang-output-fits {an output inverter just clear of its neighbour's supply rows is drawn} -body {
+    dict get [hustl::paint::tile hustl_mux4 [vector gang_output_fits]] width
+} -result 6.44
+
+test paint-gang-output-crowded {0.005 um more of the output inverter is refused} -body {
+    hustl::paint::tile hustl_mux4 [vector gang_output_crowded]
+} -returnCodes error -match glob -result {hustl_mux4: output inverter of mux4_mno 0.85 and mux4_mpo 0.42 um beside tri-state supply rows of mux4_mna 0.42 and mux4_mpa 1.26 um: *no room for a gate contact}
+
+test paint-row-flag {a row entry with an unknown flag is refused} -body {
+    hustl::paint::row [vector distinct] {hustl_latch hustl_mux3:upside}
+} -returnCodes error -result {row entry hustl_mux3:upside: the only flag is mirrored}
 
 cleanupTests

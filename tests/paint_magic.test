@@ -14,7 +14,6 @@ set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 # returns the painter's last line, or its error.
 proc paint {cell widths} {
     set out [makeDirectory paint_${cell}_$widths]
-    set env(HUSTL_CELL) $cell
     set ::env(HUSTL_CELL) $cell
     set ::env(HUSTL_WIDTHS) [file join $::root tests cases widths_$widths.tcl]
     set ::env(HUSTL_OUT) $out
@@ -40,6 +39,54 @@ foreach {cell widths} {
         lindex [paint $cell $widths] 0
     } -result 0
 }
+
+foreach {cell widths} {
+    hustl_mux3 0420  hustl_mux3 distinct  hustl_mux4 0420  hustl_mux4 distinct
+    hustl_mux5 0420  hustl_mux5 distinct  hustl_tagmux 0420  hustl_tagmux distinct
+    hustl_mux4 gang_fits  hustl_tagmux gang_fits  hustl_mux4 gang_output_fits
+    gang2 distinct  gang6 distinct  gang7 distinct  gang8 distinct
+} {
+    test paint-magic-$cell-$widths "$cell at widths_$widths paints with no DRC error" -body {
+        lindex [paint $cell $widths] 0
+    } -result 0
+}
+
+# ----------------------------------------------------------------
+# Neighbours in the slice
+# ----------------------------------------------------------------
+
+# The tiles of the slice in their order and orientation: e0 to e3 take
+# hustl_mux3, e4 and e7 hustl_mux5, e5 and e6 hustl_mux4 with the tag
+# MUX2 mirrored so that two clear sides meet, and e7 is mirrored whole.
+set slice {}
+foreach mux {hustl_mux3 hustl_mux3 hustl_mux3 hustl_mux3 hustl_mux5} {
+    lappend slice $mux hustl_tagmux hustl_latch
+}
+foreach element {5 6} {
+    lappend slice hustl_mux4 hustl_tagmux:mirrored hustl_latch
+}
+lappend slice hustl_latch:mirrored hustl_tagmux:mirrored hustl_mux5:mirrored
+
+# Paint a row of tiles under one name; returns the painter's status and
+# last line.
+proc paintRow {name row widths} {
+    set ::env(HUSTL_ROW) $row
+    set result [paint $name $widths]
+    unset ::env(HUSTL_ROW)
+    return $result
+}
+
+foreach widths {0420 distinct} {
+    test paint-magic-slice-$widths "every neighbour pair of the slice at widths_$widths paints with no DRC error" -body {
+        paintRow slice_row $slice $widths
+    } -match glob -result {0 {paint: row hustl_mux3 hustl_tagmux hustl_latch * hustl_mux5:mirrored * x 4.080 um}}
+}
+
+# An even gang's clear side against the supply side of an unmirrored
+# tag MUX2 leaves 0.135 um between two diffusions.
+test paint-magic-pair-wrong {an even gang beside an unmirrored tag MUX2 breaks the diffusion spacing} -body {
+    paintRow pair_wrong {hustl_mux4 hustl_tagmux} distinct
+} -result {1 {paint: pair_wrong has 2 kinds of DRC error in Magic's full rules}}
 
 test paint-magic-crowded {a tinv past the room between its rows is refused} -body {
     paint hustl_tinv tinv_crowded
