@@ -31,7 +31,7 @@ KIT_CELLS     := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_CHARS     := $(foreach cell,$(KIT_CELLS),build/char/kit/tt/$(cell)/$(cell).char)
 
-.PHONY: all netlist paint extract characterise views install-views test signoff kit-compare clean tools FORCE
+.PHONY: all netlist paint extract characterise views install-views lvs-distinct test signoff kit-compare clean tools FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -104,6 +104,20 @@ install-views: views
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
+
+# ----------------------------------------------------------------
+# Layout against schematic at the distinct vector
+# ----------------------------------------------------------------
+# Every device of every cell has its own width there, so a painter or a
+# schematic that takes the width of another device fails the match. The
+# build runs in a copy so that it leaves build/ at the vector in use.
+DISTINCT := build/distinct
+
+lvs-distinct: | tools
+	rm -rf $(DISTINCT)
+	mkdir -p $(DISTINCT)
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(DISTINCT)
+	$(MAKE) -C $(DISTINCT) netlist paint extract WIDTHS=tests/cases/widths_distinct.tcl
 
 # ----------------------------------------------------------------
 # Kit comparison

@@ -187,16 +187,35 @@ edge by the distance given.
    * - hustl_latch, one or two Q fingers
      - clear, 0.27 um
      - supply diffusion
+   * - hustl_mux3, hustl_mux5 (odd gangs)
+     - supply diffusion
+     - supply diffusion
+   * - hustl_mux4, hustl_tagmux (even gangs)
+     - supply diffusion
+     - clear, 0.135 um
 
 A second ``hustl_tinv`` mirrored in x shares the output diffusion at the
 common edge, and one mirrored on its left edge shares the supply diffusion.
+Two clear sides may face each other, because each keeps half the 0.27 um
+diffusion spacing, and a supply side may face a supply side or the left side
+of the latch.
 ``hustl_ginv`` may face the supply edge of a ``hustl_tinv``. The left side
 of ``hustl_latch`` keeps a whole diffusion spacing, so it abuts a side of any
 kind, and its right side merges with the supply side of ``hustl_tinv`` or
 of a mirrored latch. Magic's full rules found no error in a probe outside
 CI that painted the latch beside its own mirror image about each edge and
-beside ``hustl_tinv`` and ``hustl_ginv`` on both sides. Signoff does not
-judge these pairs yet, as Section 10 says.
+beside ``hustl_tinv`` and ``hustl_ginv`` on both sides.
+
+In the slice each element is its multiplexer, its tag MUX2 and its latch,
+left to right, and e7 is mirrored whole. The tag MUX2 of e5 and e6, which
+follows an even gang, is mirrored, so that the clear side of ``hustl_mux4``
+meets the clear side of the tag MUX2 and the supply side of the tag MUX2
+meets the clear left side of the latch. The ``paint-magic-slice`` tests of
+``tests/paint_magic.test`` paint the tiles of the slice in this order and
+orientation as one row, which holds every neighbour pair of the slice, at
+the minimum and the distinct width vectors under Magic's full rules, and
+``paint-magic-pair-wrong`` shows that an unmirrored tag MUX2 after
+``hustl_mux4`` breaks the diffusion spacing.
 
 Because the n-well and the implants pass the tile edge, the layout is larger
 than the tile. Signoff's ``area_um2`` figure is the bounding box of the
@@ -215,6 +234,116 @@ node a stack as in the schematic. Those tracks take room between the rows,
 so its widest n and p fingers may take 1.435 um together. Widths that fit
 no drawing of one or two fingers, or that would split below 0.42 um, are
 refused with a message that names them.
+
+A gang of G inputs is drawn by ``paint/gang.tcl`` from G tri-state units
+and one output inverter unit, the units of ``hustl_tinv`` and ``hustl_ginv``
+at the gang's own widths. Every second tri-state unit is mirrored, so that
+neighbours share their output or their supply diffusion. In an even gang
+the last tri-state unit ends on supply diffusion, which the output inverter
+shares. In an odd gang the last tri-state unit is an end unit one track
+wider (1.84 um), whose output diffusion stops 0.485 um short of its right
+edge, and the output inverter follows it mirrored, with its clear side
+towards the end unit. A met1 track 0.21 um below the top of the p row joins
+the output strap of every pair to the output inverter's gate contact, and
+is the shared node ``gang``. The widths of the gang tiles are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gang
+     - Units
+     - Width (um)
+   * - hustl_tagmux, G = 2
+     - 2 tri-state, output inverter
+     - 3.68 (8 tracks)
+   * - hustl_mux3
+     - 2 tri-state, end unit, output inverter
+     - 5.52 (12 tracks)
+   * - hustl_mux4
+     - 4 tri-state, output inverter
+     - 6.44 (14 tracks)
+   * - hustl_mux5
+     - 4 tri-state, end unit, output inverter
+     - 8.28 (18 tracks)
+   * - G = 6, 7, 8 (study only)
+     - as above
+     - 9.20, 11.04, 11.96
+
+Each tri-state unit of a gang is drawn in one finger, so its widest n and p
+devices may take at most 1.68 um together, as in ``hustl_tinv``. In an even
+gang the gate contact of the output inverter also keeps clear of the supply
+rows of the tri-state unit that shares its diffusion. The output
+inverter's n width with that unit's ``_mpa`` width, and its p width with
+that unit's ``_mna`` width, may each take at most 2.105 um together. Widths past these limits are refused with a message that names them,
+and splitting a gang into fingers stays on the pending list as
+``gang:fingers``.
+
+Every input of a gang has three met1 pins, each on a met2 track of its own,
+so that the select columns of the slice run straight through the tile and
+land on their pins with a via1, and a stub from a met3 data lane lands on
+the D pin. The pins of an unmirrored tri-state unit are listed in the
+following table, with x from the left edge of the unit; a mirrored unit
+takes x' = 1.38 - x. y is the centre of the via1 place at the default width
+vector, and moves with the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - met2 track x (um)
+     - y (um)
+     - Pad
+   * - Dk
+     - 0.23
+     - 1.800
+     - beside the A gate contact
+   * - Sk
+     - 0.69
+     - 1.215
+     - below the S gate contact
+   * - SBk
+     - 1.15
+     - 2.060
+     - beside the SB gate contact
+
+The pins of each gang at the default width vector are listed in the
+following table as the x of their track in the tile; y is as in the
+previous table, and Y is at y 1.800.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - D
+     - S
+     - SB
+     - Y
+   * - hustl_mux3
+     - 0.23, 2.53, 2.99
+     - 0.69, 2.07, 3.45
+     - 1.15, 1.61, 3.91
+     - 4.83
+   * - hustl_mux4
+     - 0.23, 2.53, 2.99, 5.29
+     - 0.69, 2.07, 3.45, 4.83
+     - 1.15, 1.61, 3.91, 4.37
+     - 6.21
+   * - hustl_mux5
+     - 0.23, 2.53, 2.99, 5.29, 5.75
+     - 0.69, 2.07, 3.45, 4.83, 6.21
+     - 1.15, 1.61, 3.91, 4.37, 6.67
+     - 7.59
+   * - hustl_tagmux
+     - 0.23 (D0), 2.53 (D1)
+     - 2.07 (T)
+     - 0.69 (TB)
+     - 3.45
+
+In ``hustl_tagmux`` the first input is enabled by TB and the second by T.
+T joins the SB gate of the first unit to the S gate of the second by a poly
+jog through the gap between the rows, and TB joins the S contact of the
+first unit to the SB contact of the second on met1, so each has one pin.
 
 ``hustl_latch`` is drawn as two chains of diffusion, ``en E VGND D C store H
 F VGND K fb`` and ``out Q VGND``, with the gates of C and H split between
