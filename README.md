@@ -2,13 +2,17 @@
 
 HUSTL is a full-custom standard-cell library for SKY130 (sky130A) that sizes and builds one bit slice of a superscalar operand stack. The slice holds eight stack elements, a tidal zone of four 3:1 multiplexers and a hot zone of 5:1, 4:1, 4:1 and 5:1 multiplexers. Each element is a ganged tri-state inverter multiplexer with one-hot selects, a tag MUX2 and an active-low D latch. Every cell is drawn as an xschem schematic, painted in Magic by Tcl from a width vector, checked against its schematic with netgen, extracted, and characterised with ngspice at the tt, ss and ff corners.
 
-The library holds three cells today, listed in the following table. The rest of the slice is on the pending list (`signoff/pending`).
+The library holds seven cells today, listed in the following table. The slice and the rest of the plan are on the pending list (`signoff/pending`).
 
-| Cell        | Function                                               | Size (um)     |
-|-------------|--------------------------------------------------------|---------------|
-| hustl_tinv  | tri-state inverter, Y = !A while S is high             | 1.38 x 4.08   |
-| hustl_ginv  | gang output inverter, Y = !A                           | 0.92 x 4.08   |
-| hustl_latch | active-low D latch, Q follows D while GATE_N is low    | 4.60 x 4.08   |
+| Cell         | Function                                               | Size (um)     |
+|--------------|--------------------------------------------------------|---------------|
+| hustl_tinv   | tri-state inverter, Y = !A while S is high             | 1.38 x 4.08   |
+| hustl_ginv   | gang output inverter, Y = !A                           | 0.92 x 4.08   |
+| hustl_latch  | active-low D latch, Q follows D while GATE_N is low    | 4.60 x 4.08   |
+| hustl_mux3   | 3:1 ganged multiplexer, Y = Dk for the one Sk high     | 5.52 x 4.08   |
+| hustl_mux4   | 4:1 ganged multiplexer                                 | 6.44 x 4.08   |
+| hustl_mux5   | 5:1 ganged multiplexer                                 | 8.28 x 4.08   |
+| hustl_tagmux | tag MUX2, Y = D1 while T is high, else D0              | 3.68 x 4.08   |
 
 ## Set-up and use
 
