@@ -14,11 +14,19 @@ proc vector {name} {
 test widths-devices {every schematic device is listed once} -body {
     lsort [hustl::widths::devices]
 } -result {ginv_mn ginv_mp latch_mnc latch_mnd latch_mne latch_mnf latch_mnh latch_mnk latch_mnq\
-    latch_mpc latch_mpd latch_mpe latch_mpf latch_mph latch_mpk latch_mpq tinv_mna tinv_mns tinv_mpa tinv_mpsb}
+    latch_mpc latch_mpd latch_mpe latch_mpf latch_mph latch_mpk latch_mpq\
+    mux3_mna mux3_mno mux3_mns mux3_mpa mux3_mpo mux3_mpsb mux4_mna mux4_mno mux4_mns mux4_mpa mux4_mpo mux4_mpsb\
+    mux5_mna mux5_mno mux5_mns mux5_mpa mux5_mpo mux5_mpsb\
+    tagmux_mna tagmux_mno tagmux_mns tagmux_mpa tagmux_mpo tagmux_mpsb tinv_mna tinv_mns tinv_mpa tinv_mpsb}
 
 test widths-default {the default vector reads} -body {
     dict size [hustl::widths::read [hustl::path widths default.tcl]]
-} -result 20
+} -result 44
+
+test widths-distinct {every device of the distinct vector has a width of its own} -body {
+    set widths [dict values [vector distinct]]
+    expr {[llength $widths] == [llength [lsort -unique -real $widths]]}
+} -result 1
 
 # ----------------------------------------------------------------
 # Limits
@@ -112,5 +120,94 @@ test netlist-xschem {xschem netlists the tinv with every width substituted} -set
 } -cleanup {
     removeDirectory netlist
 } -result {W=0.45 W=0.60 W=0.70 W=0.95}
+
+# ----------------------------------------------------------------
+# Gang schematics
+# ----------------------------------------------------------------
+
+# Each gang carries its own tri-state and output inverter subcircuits,
+# so the gang's own widths reach its netlist (R21): a gang drawn from
+# the hustl_tinv symbol would carry the tinv widths instead.
+foreach {cell prefix count} {hustl_mux3 mux3 3 hustl_mux4 mux4 4 hustl_mux5 mux5 5 hustl_tagmux tagmux 2} {
+    test netlist-$cell "xschem netlists $cell with its own subcircuits at its own widths" -setup {
+        set folder [makeDirectory netlist]
+    } -body {
+        set vector [vector distinct]
+        set path [hustl::netlist::schematic $cell $vector $folder]
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        set found {}
+        foreach {unit devices} [list tinv {MNA mna MNS mns MPA mpa MPSB mpsb} ginv {MN mno MP mpo}] {
+            regexp "\\.subckt ${cell}_$unit .*?\\.ends" $text body
+            foreach {device entry} $devices {
+                regexp -line "^X$device .* W=(\\S+)" $body - width
+                lappend found [expr {$width == [dict get $vector ${prefix}_$entry]}]
+            }
+        }
+        list [lsort -unique $found] [regexp -all -line "^x\\d+ .* ${cell}_tinv$" $text] \
+            [regexp -all -line "^xo gang Y VPWR VGND ${cell}_ginv$" $text] [regexp {hustl_tinv|hustl_ginv} $text]
+    } -cleanup {
+        removeDirectory netlist
+    } -result [list 1 $count 1 0]
+}
+
+test netlist-gang-ports {gang netlists take the ports in the order of the cell} -setup {
+    set folder [makeDirectory netlist]
+} -body {
+    set lines {}
+    foreach cell {hustl_mux4 hustl_tagmux} {
+        set handle [open [hustl::netlist::schematic $cell [vector distinct] $folder]]
+        regexp -line "^\\.subckt $cell .*$" [read $handle] line
+        close $handle
+        lappend lines $line
+    }
+    set lines
+} -cleanup {
+    removeDirectory netlist
+} -result {{.subckt hustl_mux4 D0 D1 D2 D3 S0 S1 S2 S3 SB0 SB1 SB2 SB3 Y VPWR VGND} {.subckt hustl_tagmux D0 D1 T TB Y VPWR VGND}}
+
+test netlist-tagmux-selects {the tag MUX2 enables D0 by TB and D1 by T} -setup {
+    set folder [makeDirectory netlist]
+} -body {
+    set handle [open [hustl::netlist::schematic hustl_tagmux [vector distinct] $folder]]
+    set text [read $handle]
+    close $handle
+    regexp -all -inline -line {^x[01] .*$} $text
+} -cleanup {
+    removeDirectory netlist
+} -result {{x0 D0 TB T gang VPWR VGND hustl_tagmux_tinv} {x1 D1 T TB gang VPWR VGND hustl_tagmux_tinv}}
+
+test gang-generator {xschem/gang.tcl writes the committed gang schematics again} -setup {
+    set folder [makeDirectory generated]
+} -body {
+    set differ {}
+    foreach {cell prefix count} {hustl_mux3 mux3 3 hustl_mux4 mux4 4 hustl_mux5 mux5 5 hustl_tagmux tagmux 2} {
+        exec tclsh [hustl::path xschem gang.tcl] $folder $cell $prefix $count
+    }
+    foreach path [lsort [glob -directory $folder *]] {
+        set name [file tail $path]
+        set handle [open $path]
+        set made [read $handle]
+        close $handle
+        set handle [open [hustl::path xschem $name]]
+        set committed [read $handle]
+        close $handle
+        if {$made ne $committed} {
+            lappend differ $name
+        }
+    }
+    list [llength [glob -directory $folder *]] $differ
+} -cleanup {
+    removeDirectory generated
+} -result {24 {}}
+
+test gang-generator-count {the generator refuses a gang outside 2 to 8 inputs} -setup {
+    set folder [makeDirectory generated]
+} -body {
+    list [catch {exec tclsh [hustl::path xschem gang.tcl] $folder gang9 mux5 9} message] $message
+} -cleanup {
+    removeDirectory generated
+} -result {1 {gang.tcl: a gang has 2 to 8 inputs, not '9'}}
 
 cleanupTests

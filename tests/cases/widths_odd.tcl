@@ -19,3 +19,27 @@ latch_mpf  0.42
 latch_mnq  0.42
 latch_mpq  0.42
 0.42
+mux3_mna    0.65
+mux3_mns    0.65
+mux3_mpa    1.00
+mux3_mpsb   1.00
+mux3_mno    0.65
+mux3_mpo    1.00
+mux4_mna    0.65
+mux4_mns    0.65
+mux4_mpa    1.00
+mux4_mpsb   1.00
+mux4_mno    0.65
+mux4_mpo    1.00
+mux5_mna    0.65
+mux5_mns    0.65
+mux5_mpa    1.00
+mux5_mpsb   1.00
+mux5_mno    0.65
+mux5_mpo    1.00
+tagmux_mna  0.65
+tagmux_mns  0.65
+tagmux_mpa  1.00
+tagmux_mpsb 1.00
+tagmux_mno  0.65
+tagmux_mpo  1.00
