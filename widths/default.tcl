@@ -39,9 +39,9 @@ mux5_mpa    1.00
 mux5_mpsb   1.00
 mux5_mno    0.65
 mux5_mpo    1.00
-tagmux_mna  0.65
-tagmux_mns  0.65
-tagmux_mpa  1.00
-tagmux_mpsb 1.00
+tagmux_mna  0.55
+tagmux_mns  0.55
+tagmux_mpa  1.13
+tagmux_mpsb 1.13
 tagmux_mno  0.65
 tagmux_mpo  1.00
