@@ -468,6 +468,56 @@ that Q drives in the slice. These are starting widths for the sizing loop.
      - Q and the rails
      - 0.65, 1.00
 
+Each gang cell has its own entries, named after the cell, so that the
+sizing loop can size the tidal and hot multiplexers and the tag MUX2 apart.
+Every input of one gang takes the same widths. The entries of cell ``P``
+(``mux3``, ``mux4``, ``mux5`` or ``tagmux``) are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Gate
+     - Default (um), multiplexers
+     - Default (um), tag MUX2
+   * - P_mna
+     - nfet_01v8
+     - Dk (A)
+     - 0.65
+     - 0.55
+   * - P_mns
+     - nfet_01v8
+     - Sk
+     - 0.65
+     - 0.55
+   * - P_mpa
+     - pfet_01v8
+     - Dk (A)
+     - 1.00
+     - 1.13
+   * - P_mpsb
+     - pfet_01v8
+     - SBk
+     - 1.00
+     - 1.13
+   * - P_mno
+     - nfet_01v8
+     - gang (output inverter)
+     - 0.65
+     - 0.65
+   * - P_mpo
+     - pfet_01v8
+     - gang (output inverter)
+     - 1.00
+     - 1.00
+
+The tag MUX2's p devices are wider than those of the multiplexers because
+a select move with the new select 50 ps early makes the new input's p stack
+fight the old input's n stack, and at 1.00 um against 0.65 um its select to
+Y at ff was 0.6 percent over the kit gang's (select bench, Section 11).
+
 5. Views
 ========
 

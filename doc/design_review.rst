@@ -259,10 +259,13 @@ in the following table.
      - Each gang cell has its own copies of the tri-state and output
        inverter subcircuits with its own width entries. The distinct-width
        vector sizes every gang apart and LVS runs there.
-     - Not built yet, pending rows of the multiplexer cells. The latch
-       entries of ``tests/cases/widths_distinct.tcl`` give each latch device
-       its own width, and the ``netlist-latch`` test of
-       ``tests/widths.test`` reads them back from the latch netlist.
+     - The ``netlist-hustl_mux3`` to ``netlist-hustl_tagmux`` tests of
+       ``tests/widths.test`` netlist each gang at
+       ``tests/cases/widths_distinct.tcl``, where every device of every cell
+       has its own width, and read each gang's own widths back from its own
+       subcircuits. ``make lvs-distinct``, a CI stage, builds every cell at
+       that vector and matches it with ``signoff extract``. LVS of
+       ``hustl_slice`` at that vector is left for the slice.
    * - R22
      - An odd gang leaves shared-node diffusion at one edge, which breaks
        diffusion spacing or shorts the node against a neighbour in the
@@ -271,8 +274,15 @@ in the following table.
      - An end unit closes the odd gang short of the edge. The datasheet
        states each tile's edge kinds and a test paints every neighbour pair
        of the slice order.
-     - Not built yet, pending row ``gang:generator``. The edge kinds of
-       ``hustl_latch`` are stated in the datasheet (Section 3).
+     - ``paint-gang-edges`` and ``paint-gang-end-unit`` in
+       ``tests/paint.test`` measure the edge clearance of every tile and the
+       end unit. ``paint-magic-slice-0420`` and ``paint-magic-slice-distinct``
+       in ``tests/paint_magic.test`` paint the tiles of the slice in its order
+       and orientations as one row under Magic's full rules, and
+       ``paint-magic-pair-wrong`` shows the spacing error of an even gang
+       beside an unmirrored tag MUX2. An even gang ends on a clear side, so
+       the tag MUX2 of e5 and e6 is placed mirrored (datasheet, Section 3).
+       DRC of ``hustl_slice`` is left for the slice.
 
 5. Disable arc cross-check
 ==========================
