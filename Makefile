@@ -130,13 +130,20 @@ $(KIT_EXTRACTED) &: signoff/hustl.toml | $(EXTRACTED)
 
 $(foreach cell,$(KIT_CELLS),$(eval $(call char_rule,tt,$(cell),kit/)))
 
-kit-compare: $(KIT_CHARS) $(foreach cell,$(CELLS),build/char/tt/$(cell)/$(cell).char) $(LEFS) | tools
+# The report reads the .char files of the paired cells only, and the gang
+# figures from the committed benches/gang_compare.csv, which
+# tclsh benches/select.tcl compare writes.
+PAIRED := hustl_tinv hustl_ginv hustl_latch
+
+kit-compare: $(KIT_CHARS) $(foreach cell,$(PAIRED),build/char/tt/$(cell)/$(cell).char) $(LEFS) \
+             benches/gang_compare.csv | tools
 	$(HUSTL) compare
 
 # ----------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------
-test: views | tools
+# The gang comparison test runs a deck of the extracted kit cells.
+test: views $(KIT_EXTRACTED) | tools
 	$(TCLSH) tests/all.tcl
 
 signoff: views

@@ -27,6 +27,14 @@ namespace eval select {
     variable columns {corner cell select_to_y_ps crowbar_fc clean_select_to_y_ps
         early_select_to_y_ps early_crowbar_fc late_select_to_y_ps late_crowbar_fc
         sb_late_select_to_y_ps sb_late_crowbar_fc}
+
+    # gang against kit gang (s, F): D0 transition from 20 to 80 percent
+    variable dataTransition 120e-12
+    variable compareLoad    5e-15
+    variable compareWays    {data clean early late sb_late}
+    variable compareFile    [file join $root benches gang_compare.csv]
+    variable figureNames    {area_um2 d_to_y_rise_ps d_to_y_fall_ps select_to_y_rise_ps
+        select_to_y_fall_ps select_to_y_skewed_ps energy_fj}
 }
 
 # ================================================================
@@ -81,15 +89,19 @@ proc select::offsets {way} {
     }
 }
 
-# Every input pin of one move as {low}, {high}, or {rise OFFSET} and
-# {fall OFFSET}. Input 0 is selected in place of the last input. Where a
-# pin is the select of one input and the complement of another (T and TB
-# of the tag MUX2), it keeps the timing of its select role.
+# Every input pin of one move as {low}, {high}, or {rise OFFSET ?RAMP?}
+# and {fall OFFSET ?RAMP?}. Input 0 is selected in place of the last
+# input. In the data move input 0 stays selected and D0 alone moves, with
+# the ramp of the data transition. Where a pin is the select of one input
+# and the complement of another (T and TB of the tag MUX2), it keeps the
+# timing of its select role.
 proc select::stimulus {cell way sense} {
     set inputs [inputs $cell]
     set new 0
     set old [expr {[llength $inputs] - 1}]
-    set offsets [offsets $way]
+    if {$way ne "data"} {
+        set offsets [offsets $way]
+    }
     switch -- $sense {
         rise    { set levels {high low} }
         fall    { set levels {low high} }
@@ -100,7 +112,15 @@ proc select::stimulus {cell way sense} {
     # selects
     foreach input $inputs k [range [llength $inputs]] {
         lassign $input data select
-        if {$k == $new} {
+        if {$way eq "data"} {
+            if {$k == $new} {
+                dict set pins $select high
+                dict set pins $data [list $sense 0 [dataRamp]]
+            } else {
+                dict set pins $select low
+                dict set pins $data low
+            }
+        } elseif {$k == $new} {
             dict set pins $select [list rise [dict get $offsets snew]]
             dict set pins $data [lindex $levels 0]
         } elseif {$k == $old} {
@@ -115,7 +135,9 @@ proc select::stimulus {cell way sense} {
     # complements
     foreach input $inputs k [range [llength $inputs]] {
         set complement [lindex $input 2]
-        if {$k == $new} {
+        if {$way eq "data"} {
+            set wave [expr {$k == $new ? "low" : "high"}]
+        } elseif {$k == $new} {
             set wave [list fall [dict get $offsets sbnew]]
         } elseif {$k == $old} {
             set wave [list rise [dict get $offsets sbold]]
@@ -129,6 +151,23 @@ proc select::stimulus {cell way sense} {
         }
     }
     return $pins
+}
+
+# Full ramp of the data move, whose 20 to 80 percent time is the data
+# transition.
+proc select::dataRamp {} {
+    variable dataTransition
+    return [expr {$dataTransition / 0.6}]
+}
+
+# Pin whose 50 percent crossing starts the delay of a move, and its
+# direction.
+proc select::trigger {cell way sense} {
+    lassign [lindex [inputs $cell] 0] data select
+    if {$way eq "data"} {
+        return [list $data $sense]
+    }
+    return [list $select rise]
 }
 
 proc select::range {count} {
@@ -335,43 +374,64 @@ proc select::wave {shape vdd} {
         low  { return lo }
         high { return hi }
     }
-    lassign $shape direction offset
+    lassign $shape direction offset length
+    if {$length eq ""} {
+        set length $ramp
+    }
     set begin [number [expr {$start + $offset}]]
-    set end [number [expr {$start + $offset + $ramp}]]
+    set end [number [expr {$start + $offset + $length}]]
     if {$direction eq "rise"} {
         return "pwl(0 0 $begin 0 $end $vdd)"
     }
     return "pwl(0 $vdd $begin $vdd $end 0)"
 }
 
-# Instance of one cell, way and sense, as ngspice names it.
-proc select::instance {cell way sense} {
-    return [string range $cell [string length hustl_] end]_${way}_$sense
+# Instance of one subcircuit, way and sense, as ngspice names it.
+proc select::instance {subcircuit way sense} {
+    regsub {^hustl_} $subcircuit {} name
+    return ${name}_${way}_$sense
+}
+
+# Ways and load of a run: the select bench's own unless options name
+# others.
+proc select::settings {options} {
+    variable ways
+    variable load
+    set settings [dict create ways $ways load $load]
+    dict for {key value} $options {
+        if {![dict exists $settings $key]} {
+            error "unknown run setting $key"
+        }
+        dict set settings $key $value
+    }
+    return $settings
 }
 
 # Deck of every way and sense of each gang, a list of cell and
 # subcircuit pairs. setup holds the model and temperature lines. Y is
 # timed at its last crossing, so that a glitch through 50 percent while
-# both inputs drive does not count as the edge.
-proc select::deck {gangs netlist setup vdd title} {
-    variable ways
+# both inputs drive does not count as the edge. A data move also gives
+# the mean VPWR current before its edge, the leakage of its first state.
+proc select::deck {gangs netlist setup vdd title {options {}}} {
     variable senses
-    variable load
+    variable start
     variable from
     variable to
     variable stop
     variable step
+    set settings [settings $options]
+    set load [dict get $settings load]
     set middle [number [expr {$vdd / 2.0}]]
     set lines [list $title {*}$setup ".include \"[file normalize $netlist]\"" "" \
                    "vhi hi 0 $vdd" "vlo lo 0 0"]
     set control {}
     foreach {cell subcircuit} $gangs {
         set ports [netlistPorts $netlist $subcircuit $cell]
-        set newSelect [lindex [inputs $cell] 0 1]
-        foreach way $ways {
+        foreach way [dict get $settings ways] {
             foreach sense $senses {
-                set name [instance $cell $way $sense]
+                set name [instance $subcircuit $way $sense]
                 set pins [stimulus $cell $way $sense]
+                lassign [trigger $cell $way $sense] triggerPin triggerSense
                 lappend lines "" "* $subcircuit, $way, Y ${sense}s"
                 set nets {}
                 foreach port $ports {
@@ -395,10 +455,15 @@ proc select::deck {gangs netlist setup vdd title} {
                     "vp_$name ${name}_vpwr 0 $vdd" \
                     "c$name ${name}_y 0 [number $load]"
                 lappend control \
-                    "meas tran t_$name trig v(${name}_[string tolower $newSelect]) val=$middle rise=1 targ v(${name}_y) val=$middle $sense=last" \
+                    "meas tran t_$name trig v(${name}_[string tolower $triggerPin]) val=$middle $triggerSense=1 targ v(${name}_y) val=$middle $sense=last" \
                     "meas tran q_$name integ i(vp_$name) from=[number $from] to=[number $to]" \
                     "meas tran y_$name find v(${name}_y) at=[number $to]" \
                     "echo @select $name \$&t_$name \$&q_$name \$&y_$name"
+                if {$way eq "data"} {
+                    lappend control \
+                        "meas tran l_$name avg i(vp_$name) from=0 to=[number $start]" \
+                        "echo @leak $name \$&l_$name"
+                }
             }
         }
     }
@@ -412,36 +477,57 @@ proc select::deck {gangs netlist setup vdd title} {
 # ================================================================
 
 # Delay, charge drawn from VPWR and final Y of every instance of the
-# cells, by cell and instance.
-proc select::results {log cells} {
-    variable ways
+# named subcircuits, by subcircuit and {way sense}, and for a data move
+# the leakage current drawn before its edge.
+proc select::results {log names {options {}}} {
     variable senses
+    set ways [dict get [settings $options] ways]
     foreach line [split $log \n] {
         if {[regexp -nocase {\merror\M|\mfailed\M|\maborted\M|\mfatal\M} $line]} {
             error "ngspice: [string trim $line]"
         }
     }
     set expected [dict create]
-    foreach cell $cells {
+    foreach subcircuit $names {
         foreach way $ways {
             foreach sense $senses {
-                dict set expected [instance $cell $way $sense] [list $cell $way $sense]
+                dict set expected [instance $subcircuit $way $sense] [list $subcircuit $way $sense]
             }
         }
     }
     set values [dict create]
+    set leaks [dict create]
     foreach line [split $log \n] {
-        if {![string match @select* $line]} continue
-        if {![regexp {^@select (\S+) (\S+) (\S+) (\S+)\s*$} $line - name delay charge level]} {
-            error "ngspice line \"$line\" is not understood"
+        if {[string match @select* $line]} {
+            if {![regexp {^@select (\S+) (\S+) (\S+) (\S+)\s*$} $line - name delay charge level]} {
+                error "ngspice line \"$line\" is not understood"
+            }
+            set numbers [list $delay $charge $level]
+        } elseif {[string match @leak* $line]} {
+            if {![regexp {^@leak (\S+) (\S+)\s*$} $line - name current]} {
+                error "ngspice line \"$line\" is not understood"
+            }
+            set numbers [list $current]
+        } else {
+            continue
         }
-        foreach value [list $delay $charge $level] {
+        foreach value $numbers {
             if {![string is double -strict $value]} {
                 error "ngspice line \"$line\" holds \"$value\", which is no number"
             }
         }
         if {![dict exists $expected $name]} {
             error "ngspice gave figures for $name, which the deck does not hold"
+        }
+        if {[string match @leak* $line]} {
+            if {[lindex [dict get $expected $name] 1] ne "data"} {
+                error "ngspice gave a leakage for $name, which is no data move"
+            }
+            if {[dict exists $leaks $name]} {
+                error "ngspice gave the leakage of $name twice"
+            }
+            dict set leaks $name [expr {-$current}]
+            continue
         }
         if {[dict exists $values $name]} {
             error "ngspice gave $name twice"
@@ -453,8 +539,15 @@ proc select::results {log cells} {
         if {![dict exists $values $name]} {
             error "ngspice gave no figures for $name"
         }
-        lassign $where cell way sense
-        dict set results $cell [list $way $sense] [dict get $values $name]
+        lassign $where subcircuit way sense
+        set result [dict get $values $name]
+        if {$way eq "data"} {
+            if {![dict exists $leaks $name]} {
+                error "ngspice gave no leakage for $name"
+            }
+            dict set result leak [dict get $leaks $name]
+        }
+        dict set results $subcircuit [list $way $sense] $result
     }
     return $results
 }
@@ -548,18 +641,59 @@ proc select::figures {results vdd} {
     return $figures
 }
 
-# Figures of the gangs at one corner, by cell.
-proc select::run {gangs netlist setup corner vdd folder name} {
-    set cells [dict keys $gangs]
-    set title "* select bench, [join [dict values $gangs] {, }] at $corner"
-    set text [deck $gangs $netlist $setup $vdd $title]
-    set results [results [simulate $text $folder $name] $cells]
+# D to Y delays in ps and energy in fJ of a data move. The energy of an
+# edge is VDD times the charge drawn from VPWR over the bench window,
+# less the leakage over the window, taken as the mean of the currents
+# drawn before the rising and the falling edge (D0 low and D0 high).
+proc select::dataFigures {results vdd} {
+    variable settled
+    variable from
+    variable to
     set figures [dict create]
-    foreach cell $cells {
-        if {[catch {select::figures [dict get $results $cell] $vdd} cellFigures]} {
-            error "$cell: $cellFigures"
+    set currents {}
+    foreach sense {rise fall} {
+        if {![dict exists $results [list data $sense]]} {
+            error "no data move, Y ${sense}s"
         }
-        dict set figures $cell $cellFigures
+        set result [dict get $results [list data $sense]]
+        set target [expr {$sense eq "rise" ? $vdd : 0.0}]
+        if {abs([dict get $result level] - $target) > $settled * $vdd} {
+            error "data move, Y ${sense}s: Y ends at [dict get $result level] V, not at [number $target] V"
+        }
+        dict set figures d_to_y_${sense}_ps [expr {[dict get $result delay] * 1e12}]
+        lappend currents [dict get $result leak]
+    }
+    set leakage [expr {[tcl::mathop::+ {*}$currents] / 2.0 * $vdd * ($to - $from)}]
+    foreach sense {rise fall} {
+        set charge [dict get $results [list data $sense] charge]
+        dict set figures energy_${sense}_fj [expr {($vdd * $charge - $leakage) * 1e15}]
+    }
+    dict set figures leakage_fj [expr {$leakage * 1e15}]
+    dict set figures energy_fj [expr {([dict get $figures energy_rise_fj] + [dict get $figures energy_fall_fj]) / 2.0}]
+    return $figures
+}
+
+# Figures of the gangs at one corner, by subcircuit. A run with the data
+# move adds its figures to those of the select moves.
+proc select::run {gangs netlist setup corner vdd folder name {options {}}} {
+    set subcircuits [lmap {cell subcircuit} $gangs {set subcircuit}]
+    set title "* select bench, [join $subcircuits {, }] at $corner"
+    set text [deck $gangs $netlist $setup $vdd $title $options]
+    set results [results [simulate $text $folder $name] $subcircuits $options]
+    set data [expr {"data" in [dict get [settings $options] ways]}]
+    set figures [dict create]
+    foreach subcircuit $subcircuits {
+        set status [catch {
+            set own [select::figures [dict get $results $subcircuit] $vdd]
+            if {$data} {
+                set own [dict merge $own [select::dataFigures [dict get $results $subcircuit] $vdd]]
+            }
+            set own
+        } own]
+        if {$status} {
+            error "$subcircuit: $own"
+        }
+        dict set figures $subcircuit $own
     }
     return $figures
 }
@@ -800,7 +934,7 @@ proc select::kit {limits corners netlists folder out} {
         }
         set figures [run $pairs $gangs $setup $corner $vdd [file join $folder $corner] select_kit]
         foreach cell [dict keys $cells] {
-            lappend rows [kitRow $corner $cell [dict get $figures $cell]]
+            lappend rows [kitRow $corner $cell [dict get $figures [kitName $cell]]]
         }
     }
 
@@ -821,6 +955,133 @@ proc select::kit {limits corners netlists folder out} {
     return $out
 }
 
+# Areas (um2) of a gang and of its kit gang, the kit's as the sum of
+# its G einvp_1 and one inv_1.
+proc select::areas {cell lefFolder kitLef} {
+    variable root
+    variable kitTinv
+    variable kitInv
+    if {[info commands ::hustl::lefArea] eq ""} {
+        lappend ::auto_path [file join $root tcl]
+        package require hustl
+    }
+    set count [gang $cell]
+    set hustl [hustl::lefArea [file join $lefFolder $cell.lef] $cell]
+    set kit [expr {$count * [hustl::lefArea $kitLef $kitTinv] + [hustl::lefArea $kitLef $kitInv]}]
+    return [list $hustl $kit]
+}
+
+proc select::kitLef {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+}
+
+# One figure as the compare file writes it.
+proc select::figureText {name value} {
+    if {![string is double -strict $value]} {
+        error "$name: \"$value\" is no number"
+    }
+    switch -glob -- $name {
+        *_um2   { return [format %.4f $value] }
+        *_ps    { return [format %.2f $value] }
+        *_fj    { return [format %.3f $value] }
+        default { error "figure $name has no unit" }
+    }
+}
+
+# The compare figures of one build from its bench figures and its area.
+proc select::compareFigures {figures area} {
+    return [dict create \
+                area_um2              $area \
+                d_to_y_rise_ps        [dict get $figures d_to_y_rise_ps] \
+                d_to_y_fall_ps        [dict get $figures d_to_y_fall_ps] \
+                select_to_y_rise_ps   [dict get $figures clean rise delay] \
+                select_to_y_fall_ps   [dict get $figures clean fall delay] \
+                select_to_y_skewed_ps [dict get $figures select_to_y_ps] \
+                energy_fj             [dict get $figures energy_fj]]
+}
+
+# Every gang and its kit gang on one deck at tt, written to the compare
+# file.
+proc select::compare {limits netlists lefFolder kitLef folder out command} {
+    variable cells
+    variable kitTinv
+    variable kitInv
+    variable ramp
+    variable from
+    variable to
+    variable start
+    variable dataTransition
+    variable compareLoad
+    variable compareWays
+    variable figureNames
+    set known [select::corners $limits]
+    if {![dict exists $known tt]} {
+        error "corner tt is not in $limits"
+    }
+    set conditions [dict get $known tt]
+    set models [models]
+
+    # areas first, so that a missing LEF stops the run before ngspice
+    set areas [dict create]
+    foreach cell [dict keys $cells] {
+        dict set areas $cell [areas $cell $lefFolder $kitLef]
+    }
+
+    set gangs [file join $folder compare_gangs.spice]
+    set text {}
+    set pairs {}
+    foreach cell [dict keys $cells] {
+        set own [file join $netlists $cell.spice]
+        netlistPorts $own $cell $cell
+        append text [readText $own netlist] \n [kitGang $cell $netlists]
+        lappend pairs $cell $cell $cell [kitName $cell]
+    }
+    writeText $gangs $text
+
+    set setup [list ".lib \"$models\" [dict get $conditions process]" ".temp [dict get $conditions temp]"]
+    set vdd [dict get $conditions vdd]
+    set figures [run $pairs $gangs $setup tt $vdd $folder gang_compare \
+                     [dict create ways $compareWays load $compareLoad]]
+
+    set rows {}
+    foreach cell [dict keys $cells] {
+        lassign [dict get $areas $cell] hustlArea kitArea
+        set hustl [compareFigures [dict get $figures $cell] $hustlArea]
+        set kit [compareFigures [dict get $figures [kitName $cell]] $kitArea]
+        foreach name $figureNames {
+            lappend rows [join [list $cell $name [figureText $name [dict get $hustl $name]] \
+                                    [figureText $name [dict get $kit $name]]] ,]
+        }
+    }
+
+    set lines [list \
+        "# ----------------------------------------------------------------" \
+        "# [file tail $out]   gangs against kit gangs on the select bench" \
+        "# ----------------------------------------------------------------" \
+        "# Written by $command; do not edit." \
+        "# One ngspice run at tt (process [dict get $conditions process], [dict get $conditions vdd] V,\
+           [dict get $conditions temp] C, models of sky130A" \
+        "# libs.tech/combined) holds every gang of signoff extract and its kit gang, G $kitTinv" \
+        "# and one $kitInv joined flat. Y carries [format %g [expr {$compareLoad * 1e15}]] fF. D to Y: input 0\
+           selected, the others off with D low," \
+        "# D0 a straight ramp of [ps $dataTransition] ps from 20 to 80 percent, 50 to 50 percent. Select to Y:\
+           the clean move" \
+        "# with [ps $ramp] ps select ramps, and the worst of the early, late and sb_late moves. Energy:\
+           VDD times the" \
+        "# VPWR charge from [ps $from] to [ps $to] ps (D0 starts at [ps $start] ps), less the leakage over\
+           that window," \
+        "# the mean of D0 rising and falling. It includes the load's charge, and the ideal sources\
+           are not counted." \
+        "# Area: SIZE of lef/CELL.lef, and for the kit gang G $kitTinv plus one $kitInv" \
+        "# from the kit LEF." \
+        "cell,figure,hustl,kit" {*}$rows]
+    writeText $out [join $lines \n]\n
+    return $out
+}
+
 # ================================================================
 # Command line
 # ================================================================
@@ -828,6 +1089,7 @@ proc select::kit {limits corners netlists folder out} {
 proc select::usage {} {
     puts stderr "usage: select.tcl bench CELL
        select.tcl kit ?-corners tt,ss,ff? ?-netlists DIR? ?-folder DIR? ?-out FILE?
+       select.tcl compare ?-netlists DIR? ?-lef DIR? ?-kitlef FILE? ?-folder DIR? ?-out FILE?
        select.tcl standin ?-netlists DIR? ?-out DIR?"
     exit 2
 }
@@ -861,6 +1123,15 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 puts [select::kit [file join $select::root signoff hustl.limits.toml] \
                           [split [dict get $options -corners] ,] [dict get $options -netlists] \
                           [dict get $options -folder] [dict get $options -out]]
+            }
+            compare {
+                set options [select::options $arguments [dict create -netlists $extracted \
+                    -lef [file join $select::root lef] -kitlef [select::kitLef] \
+                    -folder [file join $select::root build select compare] -out $select::compareFile]]
+                puts [select::compare [file join $select::root signoff hustl.limits.toml] \
+                          [dict get $options -netlists] [dict get $options -lef] [dict get $options -kitlef] \
+                          [dict get $options -folder] [dict get $options -out] \
+                          [join [concat {tclsh benches/select.tcl compare} $arguments]]]
             }
             standin {
                 set options [select::options $arguments [dict create -netlists $extracted \
