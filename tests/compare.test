@@ -281,4 +281,122 @@ test unpaired {a cell without a kit pair fails} -body {
     hustl::compare::rows nokit_inv
 } -returnCodes error -result {no kit cell is paired with nokit_inv}
 
+# ================================================================
+# Gangs on the select bench
+# ================================================================
+
+proc gangs {path} {
+    hustl::compare::readGangs $path
+}
+
+proc gangMessage {from to} {
+    set path [changed compare_gangs.csv $from $to]
+    catch {gangs $path} message
+    return [string map [list $path FILE] $message]
+}
+
+# Percent column of the gang table, one entry per row of a cell.
+proc gangPercents {path cell} {
+    set lines [split [hustl::compare::gangTable [dict get [gangs $path] figures]] \n]
+    set percents {}
+    foreach line [lrange $lines 2 end] {
+        set cells [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]
+        if {[lindex $cells 0] eq $cell} {
+            lappend percents [lindex $cells 1] [lindex $cells end]
+        }
+    }
+    return $percents
+}
+
+test gangs-good {every cell and figure is read with the command of the header} -body {
+    set gangs [gangs [case compare_gangs.csv]]
+    list [dict get $gangs command] [dict size [dict get $gangs figures]] \
+        [dict get $gangs figures hustl_tagmux d_to_y_fall_ps] [dict keys [dict get $gangs figures hustl_mux5]]
+} -result {{no run, a case of tests/compare.test} 4 {125.00 100.00} {area_um2 d_to_y_rise_ps d_to_y_fall_ps select_to_y_rise_ps select_to_y_fall_ps select_to_y_skewed_ps energy_fj}}
+
+test gangs-missing-file {a missing compare file fails} -body {
+    gangs [file join $folder nothing gang_compare.csv]
+} -returnCodes error -match glob -result {gang figures *nothing/gang_compare.csv can't be read*}
+
+test gangs-garbled {a value that is no number fails} -body {
+    gangMessage {hustl_mux4,energy_fj,30.000} {hustl_mux4,energy_fj,3O.000}
+} -result {FILE line 19: hustl energy_fj of hustl_mux4: '3O.000' is not a number}
+
+test gangs-not-positive {a kit figure of zero fails} -body {
+    gangMessage {hustl_mux3,d_to_y_rise_ps,100.00,125.00} {hustl_mux3,d_to_y_rise_ps,100.00,0}
+} -result {FILE line 7: kit d_to_y_rise_ps of hustl_mux3 is 0, not positive}
+
+test gangs-missing-cell {a compare file without one gang fails} -body {
+    set text [readText [case compare_gangs.csv]]
+    set path [file join $folder gangs_no_tagmux.csv]
+    hustl::writeFile $path [join [lsearch -all -inline -not [split $text \n] hustl_tagmux,*] \n]
+    catch {gangs $path} message
+    string map [list $path FILE] $message
+} -result {FILE has no row for hustl_tagmux}
+
+test gangs-missing-figure {a compare file without one figure of a gang fails} -body {
+    gangMessage "hustl_mux4,energy_fj,30.000,24.000\n" ""
+} -result {FILE has no energy_fj of hustl_mux4}
+
+test gangs-unknown {an unknown cell or figure fails} -body {
+    list [gangMessage hustl_mux5,area_um2 hustl_mux6,area_um2] \
+        [gangMessage hustl_mux5,area_um2 hustl_mux5,area_mm2]
+} -result {{FILE line 20: 'hustl_mux6' is not a gang (hustl_mux3, hustl_mux4, hustl_mux5, hustl_tagmux)} {FILE line 20: 'area_mm2' is not a figure of the bench}}
+
+test gangs-twice {a figure given twice fails} -body {
+    gangMessage "hustl_mux4,energy_fj,30.000,24.000\n" "hustl_mux4,energy_fj,30.000,24.000\nhustl_mux4,energy_fj,31.000,24.000\n"
+} -result {FILE line 20: energy_fj of hustl_mux4 is given twice}
+
+test gangs-short {a row cut short fails} -body {
+    gangMessage {hustl_mux3,energy_fj,30.000,24.000} {hustl_mux3,energy_fj,30.000}
+} -result {FILE line 12: 3 fields for the 4 columns cell,figure,hustl,kit}
+
+test gangs-header {a wrong header and a missing command fail} -body {
+    list [gangMessage cell,figure,hustl,kit cell,figure,kit,hustl] \
+        [gangMessage {# Written by no run, a case of tests/compare.test; do not edit.} {# Made by hand.}]
+} -result {{FILE line 5: header 'cell,figure,kit,hustl' is not 'cell,figure,hustl,kit'} {FILE does not name the command that wrote it}}
+
+# Rise: hustl 100 against kit 125 ps; fall: the same numbers the other way.
+test gangs-percent-orders {hustl faster shows a negative percent, hustl slower a positive one} -body {
+    lrange [gangPercents [case compare_gangs.csv] hustl_mux3] 2 9
+} -result {{D0 to Y, rise} -20.0 {D0 to Y, fall} +25.0 {Select to Y, clean, rise} -50.0 {Select to Y, clean, fall} +25.0}
+
+test gangs-percent-swapped {the same file with hustl and kit swapped turns every sign} -body {
+    set path [changed compare_gangs.csv cell,figure,hustl,kit cell,figure,hustl,kit]
+    set text [readText $path]
+    set swapped {}
+    foreach line [split $text \n] {
+        if {[regexp {^(hustl_\w+,\w+),([^,]+),([^,]+)$} $line - key hustl kit]} {
+            set line "$key,$kit,$hustl"
+        }
+        lappend swapped $line
+    }
+    hustl::writeFile $path [join $swapped \n]
+    lrange [gangPercents $path hustl_mux3] 2 9
+} -result {{D0 to Y, rise} +25.0 {D0 to Y, fall} -20.0 {Select to Y, clean, rise} +100.0 {Select to Y, clean, fall} -20.0}
+
+test gangs-table {the table has a row for every gang and figure, area to three decimals} -body {
+    set lines [split [hustl::compare::gangTable [dict get [gangs [case compare_gangs.csv]] figures]] \n]
+    list [llength $lines] [string map {{ } {}} [lindex $lines 2]] [string map {{ } {}} [lindex $lines end]]
+} -result {30 |hustl_mux3|Area|um2|22.522|22.522|+0.0| |hustl_tagmux|Energypertransition|fJ|30.00|24.00|+25.0|}
+
+test gangs-section-point {a bench whose load is not the stated point fails} -body {
+    hustl::compare::selectBench
+    set saved $select::compareLoad
+    set select::compareLoad 2e-15
+    set status [catch {hustl::compare::gangSection [case compare_gangs.csv] 6} message]
+    set select::compareLoad $saved
+    list $status $message
+} -result {1 {the select bench compares at 0.12 ns and 0.002 pF, not at the stated 0.12 ns and 0.005 pF}}
+
+test gangs-section {the section names the bench and the command of the file} -body {
+    set text [join [hustl::compare::gangSection [case compare_gangs.csv] 6] \n]
+    list [lindex [split $text \n] 0] [regexp {select bench \(benches/select\.tcl\)} $text] \
+        [regexp {made by `no run, a case of tests/compare\.test`} $text]
+} -result {{## 6. hustl gangs against kit gangs} 1 1}
+
+test gangs-committed {the committed compare file holds every gang and figure and names its command} -body {
+    dict get [gangs [hustl::path benches gang_compare.csv]] command
+} -result {tclsh benches/select.tcl compare}
+
 cleanupTests

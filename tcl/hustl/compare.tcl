@@ -79,6 +79,18 @@ namespace eval hustl::compare {
         area        {um2 1}
     }
 
+    # rows of the gang section: label and unit of each figure of the
+    # select bench's compare file
+    variable gangRows {
+        area_um2              {Area                          um2}
+        d_to_y_rise_ps        {"D0 to Y, rise"               ps}
+        d_to_y_fall_ps        {"D0 to Y, fall"               ps}
+        select_to_y_rise_ps   {"Select to Y, clean, rise"    ps}
+        select_to_y_fall_ps   {"Select to Y, clean, fall"    ps}
+        select_to_y_skewed_ps {"Select to Y, worst skewed"   ps}
+        energy_fj             {"Energy per transition"       fJ}
+    }
+
     # units the kit Liberty must be written in
     variable libertyUnits {
         time_unit            1ns
@@ -565,6 +577,162 @@ proc hustl::compare::libertyValue {liberty reference point} {
 }
 
 # ----------------------------------------------------------------
+# Gangs on the select bench
+# ----------------------------------------------------------------
+
+# The select bench is sourced for its cells, figure names and stimulus,
+# so that the report states the bench's own numbers.
+proc hustl::compare::selectBench {} {
+    if {![namespace exists ::select]} {
+        set path [hustl::path benches select.tcl]
+        if {![file exists $path]} {
+            error "select bench $path is missing"
+        }
+        uplevel #0 [list source $path]
+    }
+}
+
+# Figures of the compare file by cell and figure as {hustl kit}, and
+# the command named in its header.
+proc hustl::compare::readGangs {path} {
+    selectBench
+    set header cell,figure,hustl,kit
+    set cells [dict keys $::select::cells]
+    set names $::select::figureNames
+    set text [hustl::readFile $path "gang figures"]
+    set command ""
+    set seen 0
+    set figures [dict create]
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[string index $line 0] eq "#"} {
+            regexp {^# Written by (.+); do not edit\.$} $line - command
+            continue
+        }
+        if {!$seen} {
+            if {$line ne $header} {
+                error "$path line $lineNumber: header '$line' is not '$header'"
+            }
+            set seen 1
+            continue
+        }
+        set fields [lmap field [split $line ,] {string trim $field}]
+        if {[llength $fields] != 4} {
+            error "$path line $lineNumber: [llength $fields] fields for the 4 columns $header"
+        }
+        lassign $fields cell figure hustl kit
+        if {$cell ni $cells} {
+            error "$path line $lineNumber: '$cell' is not a gang ([join $cells {, }])"
+        }
+        if {$figure ni $names} {
+            error "$path line $lineNumber: '$figure' is not a figure of the bench"
+        }
+        foreach value [list $hustl $kit] side {hustl kit} {
+            number $value "$path line $lineNumber: $side $figure of $cell"
+            if {$value <= 0} {
+                error "$path line $lineNumber: $side $figure of $cell is $value, not positive"
+            }
+        }
+        if {[dict exists $figures $cell $figure]} {
+            error "$path line $lineNumber: $figure of $cell is given twice"
+        }
+        dict set figures $cell $figure [list $hustl $kit]
+    }
+    if {!$seen} {
+        error "$path has no header line"
+    }
+    if {$command eq ""} {
+        error "$path does not name the command that wrote it"
+    }
+    foreach cell $cells {
+        if {![dict exists $figures $cell]} {
+            error "$path has no row for $cell"
+        }
+        foreach figure $names {
+            if {![dict exists $figures $cell $figure]} {
+                error "$path has no $figure of $cell"
+            }
+        }
+    }
+    return [dict create command $command figures $figures]
+}
+
+# A path under the project as the project names it.
+proc hustl::compare::relative {path} {
+    set root [file split [hustl::root]]
+    set parts [file split [file normalize $path]]
+    if {[lrange $parts 0 [llength $root]-1] eq $root} {
+        return [file join {*}[lrange $parts [llength $root] end]]
+    }
+    return $path
+}
+
+# Rows in the bench's order of cells and figures.
+proc hustl::compare::gangTable {figures} {
+    variable gangRows
+    selectBench
+    set lines {}
+    foreach cell [dict keys $::select::cells] {
+        foreach figure $::select::figureNames {
+            if {![dict exists $gangRows $figure]} {
+                error "figure $figure has no row label"
+            }
+            lassign [dict get $gangRows $figure] label unit
+            set format [expr {$unit eq "um2" ? "%.3f" : "%.2f"}]
+            lassign [dict get $figures $cell $figure] hustl kit
+            lappend lines [list $cell $label $unit [format $format $hustl] [format $format $kit] \
+                               [percent $hustl $kit]]
+        }
+    }
+    return [table {Cell Figure Unit hustl "kit gang" "hustl against kit (%)"} $lines 2]
+}
+
+# Section of the report on the gangs. The bench's point must be the
+# report's stated point.
+proc hustl::compare::gangSection {path number} {
+    variable transition
+    variable load
+    selectBench
+    set dataTransition [expr {$::select::dataTransition * 1e9}]
+    set dataLoad [expr {$::select::compareLoad * 1e12}]
+    if {abs($dataTransition - $transition) > 1e-9 || abs($dataLoad - $load) > 1e-9} {
+        error "the select bench compares at [format %g $dataTransition] ns and [format %g $dataLoad] pF,\
+               not at the stated $transition ns and $load pF"
+    }
+    set gangs [readGangs $path]
+    set counts [lmap {cell count} $::select::cells {string cat $count " for " $cell}]
+    set lines [list "## $number. hustl gangs against kit gangs" "" \
+        "Each gang cell is set beside its kit gang, G $::select::kitTinv on one node followed by one\
+         $::select::kitInv, as the kit build wires them (G is [join [lrange $counts 0 end-1] {, }]\
+         and [lindex $counts end]). Both come from \`signoff extract\` and run on one deck of the select bench\
+         (benches/select.tcl) at tt with the kit's combined models, in one ngspice process.\
+         The figures were made by \`[dict get $gangs command]\` and are read from [relative $path]." \
+        "" \
+        "The hustl area is the SIZE of the gang's LEF macro, and the kit area is the sum of the SIZE of its\
+         G $::select::kitTinv and one $::select::kitInv in the kit LEF.\
+         D0 to Y is taken with input 0 selected and the other inputs off with D low, D0 a straight ramp of\
+         $transition ns from 20 to 80 percent and [format %g [expr {$load * 1e3}]] fF on Y, from D0 at 50 percent\
+         to Y at 50 percent. Select to Y is the bench's clean move (S and SB of the old and the new input\
+         together, [format %g [expr {$::select::ramp * 1e12}]] ps ramps, old and new data opposite) at the same\
+         load, from the new select at 50 percent to the last crossing of Y. The skewed figure is the worst of the\
+         early, late and SB-late moves over both edges. The kit gang has no SB, so its SB-late move is its clean move,\
+         and so is that of hustl_tagmux, whose T and TB are each the select of one input and the complement of\
+         the other.\
+         Energy per transition is VDD times the charge drawn from VPWR from\
+         [format %g [expr {$::select::from * 1e9}]] to [format %g [expr {$::select::to * 1e9}]] ns\
+         (D0 starts to move at [format %g [expr {$::select::start * 1e9}]] ns), less the leakage over that\
+         window, as the mean of the D0 rise and the D0 fall. It includes the charge into the load.\
+         The data and select sources are ideal and are counted on neither build.\
+         The percent column is (hustl - kit) / |kit|, as in the other sections. The figures are given in the\
+         following table." \
+        "" [gangTable [dict get $gangs figures]]]
+    return $lines
+}
+
+# ----------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------
 
@@ -705,9 +873,9 @@ proc hustl::compare::show {value quantity} {
     return [format %.${decimals}f [expr {$value * $scale}]]
 }
 
-# A Markdown table with every column padded to its widest cell. Columns
-# after the first are aligned right.
-proc hustl::compare::table {header rows} {
+# A Markdown table with every column padded to its widest cell. The
+# first LEFT columns are aligned left and the others right.
+proc hustl::compare::table {header rows {left 1}} {
     set widths [lmap cell $header {string length $cell}]
     foreach row $rows {
         set index 0
@@ -723,14 +891,14 @@ proc hustl::compare::table {header rows} {
     foreach row [concat [list $header] $rows] {
         set cells {}
         foreach cell $row width $widths index [hustl::characterise::range [llength $widths]] {
-            lappend cells [format [expr {$index == 0 ? "%-*s" : "%*s"}] $width $cell]
+            lappend cells [format [expr {$index < $left ? "%-*s" : "%*s"}] $width $cell]
         }
         lappend lines "| [join $cells { | }] |"
         if {$row eq $header} {
             set rule {}
             foreach width $widths index [hustl::characterise::range [llength $widths]] {
                 set dashes [string repeat - [expr {$width - 1}]]
-                lappend rule [expr {$index == 0 ? ":$dashes" : "$dashes:"}]
+                lappend rule [expr {$index < $left ? ":$dashes" : "$dashes:"}]
             }
             lappend lines "| [join $rule { | }] |"
         }
@@ -772,6 +940,7 @@ proc hustl::compare::defaults {} {
                 lef     [hustl::path build lef] \
                 kitlef  [file join $kit lef sky130_fd_sc_hd.lef] \
                 liberty [file join $kit lib sky130_fd_sc_hd__tt_025C_1v80.lib] \
+                gangs   [hustl::path benches gang_compare.csv] \
                 out     [hustl::path reports kit_compare.md]]
 }
 
@@ -869,5 +1038,6 @@ proc hustl::compare::report {options command} {
                 "" [figureTable $result slice]
         }
     }
+    lappend lines "" {*}[gangSection [dict get $options gangs] [incr section]]
     return "[join $lines \n]\n"
 }

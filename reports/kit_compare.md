@@ -110,3 +110,40 @@ In the slice the latch drives the A inputs of 5 hustl_tinv cells, a load of 5 x 
 | D to Q, cell_fall      |   ps |          250.69 |        309.84 |      295.66 |                 -19.1 |
 | GATE_N to Q, cell_rise |   ps |          305.98 |        522.52 |      482.18 |                 -41.4 |
 | GATE_N to Q, cell_fall |   ps |          227.97 |        346.06 |      320.78 |                 -34.1 |
+
+## 6. hustl gangs against kit gangs
+
+Each gang cell is set beside its kit gang, G sky130_fd_sc_hd__einvp_1 on one node followed by one sky130_fd_sc_hd__inv_1, as the kit build wires them (G is 3 for hustl_mux3, 4 for hustl_mux4, 5 for hustl_mux5 and 2 for hustl_tagmux). Both come from `signoff extract` and run on one deck of the select bench (benches/select.tcl) at tt with the kit's combined models, in one ngspice process. The figures were made by `tclsh benches/select.tcl compare` and are read from benches/gang_compare.csv.
+
+The hustl area is the SIZE of the gang's LEF macro, and the kit area is the sum of the SIZE of its G sky130_fd_sc_hd__einvp_1 and one sky130_fd_sc_hd__inv_1 in the kit LEF. D0 to Y is taken with input 0 selected and the other inputs off with D low, D0 a straight ramp of 0.12 ns from 20 to 80 percent and 5 fF on Y, from D0 at 50 percent to Y at 50 percent. Select to Y is the bench's clean move (S and SB of the old and the new input together, 50 ps ramps, old and new data opposite) at the same load, from the new select at 50 percent to the last crossing of Y. The skewed figure is the worst of the early, late and SB-late moves over both edges. The kit gang has no SB, so its SB-late move is its clean move, and so is that of hustl_tagmux, whose T and TB are each the select of one input and the complement of the other. Energy per transition is VDD times the charge drawn from VPWR from 0.2 to 1.5 ns (D0 starts to move at 0.3 ns), less the leakage over that window, as the mean of the D0 rise and the D0 fall. It includes the charge into the load. The data and select sources are ideal and are counted on neither build. The percent column is (hustl - kit) / |kit|, as in the other sections. The figures are given in the following table.
+
+| Cell         | Figure                    | Unit |  hustl | kit gang | hustl against kit (%) |
+| :----------- | :------------------------ | ---: | -----: | -------: | --------------------: |
+| hustl_mux3   | Area                      |  um2 | 22.522 |   22.522 |                  +0.0 |
+| hustl_mux3   | D0 to Y, rise             |   ps | 163.78 |   192.89 |                 -15.1 |
+| hustl_mux3   | D0 to Y, fall             |   ps | 227.41 |   249.99 |                  -9.0 |
+| hustl_mux3   | Select to Y, clean, rise  |   ps | 123.49 |   169.57 |                 -27.2 |
+| hustl_mux3   | Select to Y, clean, fall  |   ps | 170.18 |   273.41 |                 -37.8 |
+| hustl_mux3   | Select to Y, worst skewed |   ps | 220.47 |   273.41 |                 -19.4 |
+| hustl_mux3   | Energy per transition     |   fJ |  27.60 |    27.41 |                  +0.7 |
+| hustl_mux4   | Area                      |  um2 | 26.275 |   28.778 |                  -8.7 |
+| hustl_mux4   | D0 to Y, rise             |   ps | 172.49 |   218.21 |                 -21.0 |
+| hustl_mux4   | D0 to Y, fall             |   ps | 243.32 |   282.27 |                 -13.8 |
+| hustl_mux4   | Select to Y, clean, rise  |   ps | 132.05 |   193.83 |                 -31.9 |
+| hustl_mux4   | Select to Y, clean, fall  |   ps | 186.17 |   305.97 |                 -39.2 |
+| hustl_mux4   | Select to Y, worst skewed |   ps | 236.45 |   305.97 |                 -22.7 |
+| hustl_mux4   | Energy per transition     |   fJ |  29.19 |    31.87 |                  -8.4 |
+| hustl_mux5   | Area                      |  um2 | 33.782 |   35.034 |                  -3.6 |
+| hustl_mux5   | D0 to Y, rise             |   ps | 187.25 |   243.34 |                 -23.1 |
+| hustl_mux5   | D0 to Y, fall             |   ps | 268.08 |   313.09 |                 -14.4 |
+| hustl_mux5   | Select to Y, clean, rise  |   ps | 146.75 |   218.15 |                 -32.7 |
+| hustl_mux5   | Select to Y, clean, fall  |   ps | 210.94 |   336.81 |                 -37.4 |
+| hustl_mux5   | Select to Y, worst skewed |   ps | 261.18 |   336.81 |                 -22.5 |
+| hustl_mux5   | Energy per transition     |   fJ |  32.16 |    36.24 |                 -11.3 |
+| hustl_tagmux | Area                      |  um2 | 15.014 |   16.266 |                  -7.7 |
+| hustl_tagmux | D0 to Y, rise             |   ps | 165.48 |   167.15 |                  -1.0 |
+| hustl_tagmux | D0 to Y, fall             |   ps | 185.05 |   215.46 |                 -14.1 |
+| hustl_tagmux | Select to Y, clean, rise  |   ps | 122.68 |   145.38 |                 -15.6 |
+| hustl_tagmux | Select to Y, clean, fall  |   ps | 130.01 |   238.09 |                 -45.4 |
+| hustl_tagmux | Select to Y, worst skewed |   ps | 191.99 |   238.09 |                 -19.4 |
+| hustl_tagmux | Energy per transition     |   fJ |  24.62 |    22.88 |                  +7.6 |
