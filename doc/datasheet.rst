@@ -831,6 +831,101 @@ extracted kit cells use ``sky130_fd_pr__pfet_01v8_hvt`` and the hustl cells
 delays up to about 25 percent shorter than its extracted cells on the same
 bench (``einvp_1`` A to Z rising), so it is not used for these comparisons.
 
+The gang cells were set beside their kit gangs on the select bench. A kit gang
+is G ``sky130_fd_sc_hd__einvp_1`` on one node followed by one
+``sky130_fd_sc_hd__inv_1``, as the kit build makes a multiplexer, and the
+kit tag MUX2 is two ``einvp_1`` and one ``inv_1``. Both gangs come from
+``signoff extract`` and run on one deck of the select bench at tt, with
+5 fF on Y. D0 to Y is taken with input 0 selected and D0 a straight ramp
+of 0.12 ns from 20 to 80 percent. Select to Y is the bench's clean move
+with 50 ps select ramps, and the skewed figure is the worst of its early,
+late and SB-late moves. The energy is VDD times the charge drawn from VPWR
+from 0.2 to 1.5 ns, with the D0 edge starting at 0.3 ns, less the leakage
+over that window, as the mean of a D0 rise and a D0 fall. It includes the
+charge into the load, and the ideal data and select sources are counted on
+neither build. The kit area is the sum of the SIZE of its cells in the kit
+LEF. The figures were made by ``tclsh benches/select.tcl compare``, which
+writes ``benches/gang_compare.csv``, and are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Build
+     - Area (um2)
+     - D0 to Y, rise and fall (ps)
+     - Select to Y, rise and fall (ps)
+     - Worst skewed select to Y (ps)
+     - Energy per transition (fJ)
+   * - ``hustl_mux3``
+     - hustl
+     - 22.522
+     - 163.8, 227.4
+     - 123.5, 170.2
+     - 220.5
+     - 27.60
+   * - ``hustl_mux3``
+     - kit gang
+     - 22.522
+     - 192.9, 250.0
+     - 169.6, 273.4
+     - 273.4
+     - 27.41
+   * - ``hustl_mux4``
+     - hustl
+     - 26.275
+     - 172.5, 243.3
+     - 132.1, 186.2
+     - 236.4
+     - 29.19
+   * - ``hustl_mux4``
+     - kit gang
+     - 28.778
+     - 218.2, 282.3
+     - 193.8, 306.0
+     - 306.0
+     - 31.87
+   * - ``hustl_mux5``
+     - hustl
+     - 33.782
+     - 187.2, 268.1
+     - 146.8, 210.9
+     - 261.2
+     - 32.16
+   * - ``hustl_mux5``
+     - kit gang
+     - 35.034
+     - 243.3, 313.1
+     - 218.2, 336.8
+     - 336.8
+     - 36.24
+   * - ``hustl_tagmux``
+     - hustl
+     - 15.014
+     - 165.5, 185.1
+     - 122.7, 130.0
+     - 192.0
+     - 24.62
+   * - ``hustl_tagmux``
+     - kit gang
+     - 16.266
+     - 167.2, 215.5
+     - 145.4, 238.1
+     - 238.1
+     - 22.88
+
+Every hustl gang is faster than its kit gang on each of these delays.
+``hustl_mux3`` takes the same area as its kit gang, and the other gangs are
+3.6 to 8.7 percent smaller. The energy of ``hustl_mux4`` and ``hustl_mux5``
+is 8.4 and 11.3 percent below that of their kit gangs, and the energy of
+``hustl_mux3`` and ``hustl_tagmux`` 0.7 and 7.6 percent above it. The worst
+skewed move of each kit gang is its SB-late fall, which for a gang without
+SB is its clean move, so the kit's worst skewed figure equals its clean
+fall. For ``hustl_mux3`` to ``hustl_mux5`` the worst skewed move is also
+the SB-late fall, and for ``hustl_tagmux`` it is the early fall. T and TB
+of the tag MUX2 are each the select of one input and the complement of the
+other, so its SB-late move is its clean move as well.
+
 10. What signoff judges
 =======================
 
