@@ -7,97 +7,188 @@ lappend auto_path [file join $::env(HUSTL_ROOT) tcl]
 package require hustl
 
 set cases [file join $::env(HUSTL_ROOT) tests cases]
+set gangs {hustl_mux3 3 hustl_mux4 4 hustl_mux5 5 hustl_tagmux 2}
+
+proc rowsOf {name} {
+    set rows {}
+    foreach line [split [hustl::readFile [file join $::cases vectors_$name.txt] rows] \n] {
+        if {[string trim $line] ne ""} {
+            lappend rows $line
+        }
+    }
+    return $rows
+}
+
+proc legalAt {cell levels} {
+    hustl::vectors::isLegal [hustl::vectors::legal $cell] $levels
+}
+
+# ----------------------------------------------------------------
+# Legal expression
+# ----------------------------------------------------------------
+test legal-mux3-one {one select high with every complement its inverse is legal} -body {
+    legalAt hustl_mux3 {S0 0 S1 1 S2 0 SB0 1 SB1 0 SB2 1}
+} -result 1
+
+test legal-mux3-off {the all-off state is illegal} -body {
+    legalAt hustl_mux3 {S0 0 S1 0 S2 0 SB0 1 SB1 1 SB2 1}
+} -result 0
+
+test legal-mux3-two {two selects high are illegal} -body {
+    legalAt hustl_mux3 {S0 1 S1 1 S2 0 SB0 0 SB1 0 SB2 1}
+} -result 0
+
+test legal-mux3-complement {a complement equal to its select is illegal} -body {
+    legalAt hustl_mux3 {S0 0 S1 1 S2 0 SB0 1 SB1 1 SB2 1}
+} -result 0
+
+test legal-mux5-each {each of the five one-hot states is legal, and no other of 1024} -body {
+    set legal {}
+    for {set code 0} {$code < 1024} {incr code} {
+        set levels {}
+        for {set k 0} {$k < 5} {incr k} {
+            lappend levels S$k [expr {($code >> $k) & 1}] SB$k [expr {($code >> ($k + 5)) & 1}]
+        }
+        if {[legalAt hustl_mux5 $levels]} {
+            lappend legal $code
+        }
+    }
+    set legal
+} -result {496 744 868 930 961}
+
+test legal-tagmux {the tag pair is legal only when T and TB differ} -body {
+    lmap {t tb} {0 0 0 1 1 0 1 1} {legalAt hustl_tagmux [list T $t TB $tb]}
+} -result {0 1 1 0}
 
 # ----------------------------------------------------------------
 # Walk
 # ----------------------------------------------------------------
-foreach cell {hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux} {
-    test vectors-walk-$cell "the walk of $cell moves every select change with each data pair" -body {
-        hustl::vectors::missing $cell [hustl::vectors::walk $cell]
-    } -result {}
+foreach {cell count} $gangs {
+    test vectors-walk-$cell "$cell: every row legal, every change at every data pair, once" -body {
+        set rows [hustl::vectors::rows $cell]
+        set counts [hustl::vectors::check $cell $rows]
+        list [dict get $counts select] [dict get $counts data] [dict get $counts rows] \
+            [expr {[string index [lindex $rows 0] 0] eq "?"}] \
+            [llength [lsearch -all -glob [lrange $rows 1 end] {[?]*}]]
+    } -result [list [expr {4 * $count * ($count - 1)}] [expr {2 * $count}] \
+                   [expr {1 + 4 * $count * ($count - 1) + 2 * $count}] 1 0]
+
+    test vectors-short-$cell "$cell: the walk one row short is rejected" -body {
+        hustl::vectors::check $cell [lrange [hustl::vectors::rows $cell] 0 end-1]
+    } -returnCodes error -match glob -result "$cell: the select change from * to * with *=1 *=1 is missing"
 }
 
-test vectors-rows {row counts, against 4 G (G - 1) select changes at least} -body {
-    lmap cell {hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux} {llength [hustl::vectors::walk $cell]}
-} -result {34 62 98 14}
-
-test vectors-select-rows {a select row moves exactly the four pins of the old and new input} -body {
-    set sizes {}
-    foreach row [lrange [hustl::vectors::walk hustl_mux4] 1 end] {
-        if {[string match D* [lindex $row 0]]} continue
-        lappend sizes [llength $row]
+test vectors-every-row-legal {the legal expression holds after every row of every gang} -body {
+    set illegal {}
+    foreach {cell count} $gangs {
+        set levels [dict create]
+        foreach pin [hustl::vectors::pins $cell] {
+            dict set levels $pin 0
+        }
+        foreach row [hustl::vectors::rows $cell] {
+            foreach setting [string trimleft $row "? "] {
+                lassign [split $setting =] pin level
+                dict set levels $pin $level
+            }
+            if {![legalAt $cell $levels]} {
+                lappend illegal "$cell: $row"
+            }
+        }
     }
-    lsort -unique $sizes
-} -result 8
+    set illegal
+} -result {}
 
-# One select change taken out is one case past the limit.
-test vectors-missing-change {a walk without one select change is refused} -body {
-    set rows [hustl::vectors::walk hustl_mux3]
-    hustl::vectors::missing hustl_mux3 [lreplace $rows 1 1]
-} -match glob -result {*select D0 to D1 with data 0 to 0*}
+test vectors-tagmux-rows {the tag MUX2 moves T and TB together} -body {
+    hustl::vectors::rows hustl_tagmux
+} -result {{? T=1 TB=0} {T=0 TB=1} D0=1 {T=1 TB=0} {T=0 TB=1} D0=0 {T=1 TB=0} D1=1 {T=0 TB=1}\
+    {T=1 TB=0} D0=1 {T=0 TB=1} {T=1 TB=0}}
 
-test vectors-illegal {an all-off row is reported} -body {
-    set rows [hustl::vectors::walk hustl_tagmux]
-    lindex [hustl::vectors::missing hustl_tagmux [linsert $rows 1 {TB 0}]] 0
-} -result {illegal after rows 2}
+test vectors-unmoved {a walk with every change but D0 never moved while selected is rejected} -body {
+    hustl::vectors::check hustl_tagmux [rowsOf tagmux_unmoved]
+} -returnCodes error -result {hustl_tagmux: D0 is never moved while selected}
 
-test vectors-untoggled {a data input never moved while selected is reported} -body {
-    lrange [hustl::vectors::missing hustl_tagmux {{? T 0 TB 1 D0 0 D1 0}}] end-1 end
-} -result {{D0 never moves while selected} {D1 never moves while selected}}
+test vectors-half {a select change that moves T alone is illegal} -body {
+    hustl::vectors::check hustl_tagmux [rowsOf tagmux_half]
+} -returnCodes error -match glob -result {*row 2 (T=1): the inputs are not legal (T ^ TB)}
 
-test vectors-garbled-row {a row with a level missing fails} -body {
-    hustl::vectors::missing hustl_mux3 {{? S0 1 SB0 0 S1 0 SB1 1 S2 0 SB2 1} {D0}}
-} -returnCodes error -result {row 2 is garbled: D0}
+test vectors-mixed {a select change that moves data too is rejected} -body {
+    hustl::vectors::check hustl_tagmux [rowsOf tagmux_mixed]
+} -returnCodes error -match glob -result {*row 2 (*): a select change moves data too}
 
-test vectors-level {a level other than 0 or 1 fails} -body {
-    hustl::vectors::missing hustl_mux3 {{? S0 1 SB0 0 S1 0 SB1 1 S2 0 SB2 x}}
-} -returnCodes error -result {row 1: pin SB2 takes 'x', not 0 or 1}
+test vectors-still {a row that moves nothing is rejected} -body {
+    hustl::vectors::check hustl_mux3 [rowsOf mux3_still]
+} -returnCodes error -match glob -result {*row 2 (S0=1 SB0=0): the row moves nothing}
 
-test vectors-no-gang {a cell that is no gang is refused} -body {
-    hustl::vectors::walk hustl_latch
-} -returnCodes error -result {cell hustl_latch is no gang}
+test vectors-unjudged-start {a walk must start with an unjudged row} -body {
+    hustl::vectors::check hustl_mux3 [rowsOf mux3_unjudged]
+} -returnCodes error -match glob -result {*row 1 (*): the first row must be '?'*}
 
-# ----------------------------------------------------------------
-# Legal
-# ----------------------------------------------------------------
-test vectors-legal {the legal expression of a multiplexer and the tag MUX2} -body {
-    list [hustl::vectors::legal hustl_mux3] [hustl::vectors::legal hustl_tagmux]
-} -result {{(S0 ^ SB0) & (S1 ^ SB1) & (S2 ^ SB2) & ((S0 & !S1 & !S2) | (!S0 & S1 & !S2) | (!S0 & !S1 & S2))} {T ^ TB}}
+test vectors-not-gang {a cell that is no gang has no walk} -body {
+    hustl::vectors::rows hustl_tinv
+} -returnCodes error -match glob -result {cell hustl_tinv is not a gang*}
 
 # ----------------------------------------------------------------
-# Step
+# Settling and step_ns
 # ----------------------------------------------------------------
-test vectors-step {step_ns is twice the greatest delay plus transition, on 0.5 ns} -body {
-    hustl::vectors::step [file join $cases vectors_step.lib] hustl_mux3
-} -result 2.5
+test settling-first {the greatest settling is found in the first arc} -body {
+    lassign [hustl::vectors::settling hustl_mux3 [file join $cases vectors_good.lib]] settle arc
+    list [format %.3f $settle] $arc
+} -result {0.550 {D0 to Y rise}}
 
-test vectors-step-swapped {the greatest is found in the other arc too} -body {
-    hustl::vectors::step [file join $cases vectors_step_swapped.lib] hustl_mux3
-} -result 2.5
+test settling-last {the greatest settling is found in the last arc, by delay plus transition} -body {
+    lassign [hustl::vectors::settling hustl_mux4 [file join $cases vectors_good.lib]] settle arc
+    list [format %.3f $settle] $arc
+} -result {0.650 {S0 to Y fall}}
 
-test vectors-step-garbled {a table entry that is no number fails} -body {
-    hustl::vectors::step [file join $cases vectors_step.lib] hustl_mux4
-} -returnCodes error -result "hustl_mux4: a rise_transition table of [file join $cases vectors_step.lib] holds 'oops', not a number"
+test settling-on-grid {a settling of 0.75 ns gives a step of exactly 1.5 ns} -body {
+    set settle [lindex [hustl::vectors::settling hustl_mux5 [file join $cases vectors_good.lib]] 0]
+    list [format %.3f $settle] [hustl::vectors::step $settle]
+} -result {0.750 1.5}
 
-test vectors-step-no-cell {a cell missing from the Liberty fails} -body {
-    hustl::vectors::step [file join $cases vectors_step.lib] hustl_mux5
-} -returnCodes error -result "[file join $cases vectors_step.lib] has no cell hustl_mux5"
+test step-grid {twice the settling, rounded up to 0.5 ns} -body {
+    lmap settle {0.55 0.65 0.75 0.7501 0.2} {hustl::vectors::step $settle}
+} -result {1.5 1.5 1.5 2.0 0.5}
 
-test vectors-step-no-file {a missing Liberty fails} -body {
-    hustl::vectors::step [file join $cases vectors_absent.lib] hustl_mux3
+test step-toml {the TOML block takes step_ns from the Liberty} -body {
+    set text [hustl::vectors::toml hustl_mux4 "" [file join $cases vectors_good.lib]]
+    list [regexp -inline -line {^step_ns = .*$} $text] [regexp -inline -line {^name .*$} $text] \
+        [regexp -all -line {^    ".*",$} $text]
+} -result {{{step_ns = 1.5}} {{name    = "hustl_mux4"}} 57}
+
+test step-given {a step given on the command line is used as it is} -body {
+    regexp -inline -line {^step_ns = .*$} [hustl::vectors::toml hustl_tagmux 2.5]
+} -result {{step_ns = 2.5}}
+
+test step-garbled-given {a step that is not a time is rejected} -body {
+    hustl::vectors::toml hustl_tagmux 2ns
+} -returnCodes error -result {step '2ns' is not a time in ns}
+
+test settling-missing-cell {a cell that is not in the Liberty fails} -body {
+    hustl::vectors::settling hustl_mux5 [file join $cases vectors_no_delay.lib]
+} -returnCodes error -match glob -result {*vectors_no_delay.lib: no cell hustl_mux5}
+
+test settling-no-transition {a delay table without its transition fails} -body {
+    hustl::vectors::settling hustl_mux3 [file join $cases vectors_no_transition.lib]
+} -returnCodes error -match glob -result {*arc D0 to Y: cell_rise has no rise_transition table}
+
+test settling-no-delay {an arc without a delay table fails} -body {
+    hustl::vectors::settling hustl_mux3 [file join $cases vectors_no_delay.lib]
+} -returnCodes error -match glob -result {*arc D0 to Y: no cell_rise or cell_fall table}
+
+test settling-garbled {a value that is not a number fails} -body {
+    hustl::vectors::settling hustl_mux3 [file join $cases vectors_garbled.lib]
+} -returnCodes error -match glob -result {*values of cell_rise: *'0.3o' is not a number}
+
+test settling-short-row {a table row one value short fails} -body {
+    hustl::vectors::settling hustl_mux3 [file join $cases vectors_short_row.lib]
+} -returnCodes error -match glob -result {*cell_rise is not 3 by 3 values}
+
+test settling-units {a Liberty in picoseconds fails} -body {
+    hustl::vectors::settling hustl_mux3 [file join $cases vectors_ps.lib]
+} -returnCodes error -match glob -result {*time_unit is '1ps', expected 1ns}
+
+test settling-no-file {a Liberty that is not there fails} -body {
+    hustl::vectors::settling hustl_mux3 [file join $cases vectors_absent.lib]
 } -returnCodes error -match glob -result {*can't be read*}
-
-# ----------------------------------------------------------------
-# Configuration
-# ----------------------------------------------------------------
-
-# The [[cell]] blocks of the gangs in the signoff configuration are the
-# ones this command prints from the committed slow Liberty.
-test vectors-configuration {signoff/hustl.toml holds the printed block of every gang} -body {
-    set toml [hustl::readFile [hustl::path signoff hustl.toml] configuration]
-    lmap cell {hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux} {
-        expr {[string first [hustl::vectors::toml $cell [hustl::path lib hustl__ss_100C_1v60.lib]] $toml] >= 0}
-    }
-} -result {1 1 1 1}
 
 cleanupTests

@@ -28,11 +28,12 @@ proc hustl::netlist::xschem {cell folder} {
     return $text
 }
 
-# Replace each W=<device> by its width; every one must be found.
+# Replace each W=<device> by its width; every one must be found. The
+# path comments of xschem are dropped because they name the checkout.
 proc hustl::netlist::substitute {text vector} {
     set out {}
     foreach line [split $text \n] {
-        if {[string match "\*\* sch_path:*" $line]} continue
+        if {[regexp {^\*\* s(ch|ym)_path:} $line]} continue
         if {[regexp {\sW=([A-Za-z_]\w*)(\s|$)} $line - device]} {
             if {![dict exists $vector $device]} {
                 error "device $device has no width in the width vector"

@@ -2,54 +2,54 @@
 # vectors.tcl   signoff vectors, legal and step_ns of the gangs
 # ----------------------------------------------------------------
 namespace eval hustl::vectors {
-    variable stepMinimumNs 1.0
-    variable stepGrainNs   0.5
+    variable liberty [file join lib hustl__ss_100C_1v60.lib]
+    variable gridNs  0.5
+
+    # cell  input pins in port order, then inputs as {data select complement}
+    variable gangs {
+        hustl_mux3   {{D0 D1 D2 S0 S1 S2 SB0 SB1 SB2}
+                      {{D0 S0 SB0} {D1 S1 SB1} {D2 S2 SB2}}}
+        hustl_mux4   {{D0 D1 D2 D3 S0 S1 S2 S3 SB0 SB1 SB2 SB3}
+                      {{D0 S0 SB0} {D1 S1 SB1} {D2 S2 SB2} {D3 S3 SB3}}}
+        hustl_mux5   {{D0 D1 D2 D3 D4 S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4}
+                      {{D0 S0 SB0} {D1 S1 SB1} {D2 S2 SB2} {D3 S3 SB3} {D4 S4 SB4}}}
+        hustl_tagmux {{D0 D1 T TB}
+                      {{D0 TB T} {D1 T TB}}}
+    }
 }
 
-# ----------------------------------------------------------------
-# Legs of a gang
-# ----------------------------------------------------------------
-
-# One leg an input: its data pin, and the pins that are high and low
-# while it is selected.
-proc hustl::vectors::legs {cell} {
-    if {$cell eq "hustl_tagmux"} {
-        return {{D0 TB T} {D1 T TB}}
+proc hustl::vectors::gang {cell} {
+    variable gangs
+    if {![dict exists $gangs $cell]} {
+        error "cell $cell is not a gang (known: [join [dict keys $gangs] {, }])"
     }
-    if {![regexp {^hustl_mux([2-8])$} $cell - count]} {
-        error "cell $cell is no gang"
-    }
-    set legs {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend legs [list D$index S$index SB$index]
-    }
-    return $legs
+    return [dict get $gangs $cell]
 }
 
-# Pins and levels that select one leg.
-proc hustl::vectors::selecting {legs chosen} {
-    set levels [dict create]
-    foreach leg $legs {
-        lassign $leg - high low
-        if {$leg ne [lindex $legs $chosen]} {
-            lassign [list $low $high] high low
-        }
-        dict set levels $high 1
-        dict set levels $low 0
-    }
-    return $levels
+proc hustl::vectors::inputs {cell} {
+    return [lindex [gang $cell] 1]
 }
 
+proc hustl::vectors::pins {cell} {
+    return [lindex [gang $cell] 0]
+}
+
+# One select pair high with every complement its inverse, in signoff's syntax.
 proc hustl::vectors::legal {cell} {
-    set legs [legs $cell]
     if {$cell eq "hustl_tagmux"} {
+        inputs $cell
         return "T ^ TB"
     }
-    set pairs [lmap leg $legs {format "(%s ^ %s)" [lindex $leg 1] [lindex $leg 2]}]
-    set selects [lmap leg $legs {lindex $leg 1}]
+    set pairs {}
+    set selects {}
+    foreach input [inputs $cell] {
+        lassign $input - select complement
+        lappend pairs "($select ^ $complement)"
+        lappend selects $select
+    }
     set terms {}
-    foreach chosen $selects {
-        lappend terms "([join [lmap pin $selects {expr {$pin eq $chosen ? $pin : "!$pin"}}] { & }])"
+    foreach high $selects {
+        lappend terms "([join [lmap select $selects {expr {$select eq $high ? $select : "!$select"}}] { & }])"
     }
     return "[join $pairs { & }] & ([join $terms { | }])"
 }
@@ -57,308 +57,434 @@ proc hustl::vectors::legal {cell} {
 # ----------------------------------------------------------------
 # Walk
 # ----------------------------------------------------------------
+# An Euler trail over arcs {from to}, from start; every arc is used once.
+proc hustl::vectors::euler {arcs start} {
+    set next [dict create]
+    foreach arc [lsort -integer -index 1 [lsort -integer -index 0 $arcs]] {
+        dict lappend next [lindex $arc 0] [lindex $arc 1]
+    }
+    set stack [list $start]
+    set trail {}
+    while {[llength $stack]} {
+        set node [lindex $stack end]
+        if {[dict exists $next $node] && [llength [dict get $next $node]]} {
+            set rest [lassign [dict get $next $node] to]
+            dict set next $node $rest
+            lappend stack $to
+        } else {
+            set stack [lrange $stack 0 end-1]
+            lappend trail $node
+        }
+    }
+    if {[llength $trail] != [llength $arcs] + 1} {
+        error "no Euler trail from $start over [llength $arcs] arcs"
+    }
+    return [lreverse $trail]
+}
 
-# Rows that move every ordered select change with each pair of old and
-# new data, and move every data input while it is selected. A row is a
-# list of pin and level; the first one sets every pin and is not judged.
-# Data pins of inputs that are not selected move in rows of their own,
-# so that no select change also moves data.
-proc hustl::vectors::walk {cell} {
-    set legs [legs $cell]
-    set count [llength $legs]
-    set wanted [dict create]
-    for {set from 0} {$from < $count} {incr from} {
-        for {set to 0} {$to < $count} {incr to} {
-            if {$from == $to} continue
-            foreach old {0 1} {
-                foreach new {0 1} {
-                    dict set wanted [list $from $to $old $new] 1
-                }
+# Steps of the walk over inputs 0 to count-1, each {move K J} or
+# {data INPUT LEVEL ...}. All data low, then each input alone high in
+# turn, then all high; every ordered select change is made once at each
+# of the four levels of its old and new data:
+#   all low:        every change except the chain 0 to 1 to ... to count-1
+#   input x alone:  x to each other input and back (x high, the other low)
+#   between inputs: x goes low while selected, then the chain step x to x+1
+#   all high:       every change
+# Every data input rises while selected, and every one but the last
+# falls too.
+proc hustl::vectors::walk {count} {
+    set last [expr {$count - 1}]
+    set low {}
+    set every {}
+    for {set k 0} {$k < $count} {incr k} {
+        for {set j 0} {$j < $count} {incr j} {
+            if {$j == $k} continue
+            lappend every [list $k $j]
+            if {$j != $k + 1} {
+                lappend low [list $k $j]
             }
         }
     }
-    set untoggled [range $count]
-    set data [lrepeat $count 0]
-    set selected 0
+    set steps {}
 
-    set first [selecting $legs 0]
-    foreach leg $legs {
-        dict set first [lindex $leg 0] 0
+    # all low
+    set trail [euler $low $last]
+    foreach from [lrange $trail 0 end-1] to [lrange $trail 1 end] {
+        lappend steps [list move $from $to]
     }
-    set rows [list [list ? {*}$first]]
 
-    # each pass makes one row; the bound only stops a walk that stalls
-    for {set pass 0} {$pass < 100 * $count * $count && ([dict size $wanted] > 0 || [llength $untoggled] > 0)} {incr pass} {
-        set next [nextLeg $wanted $selected $data $count]
-        if {$next ne ""} {
-            dict unset wanted [list $selected $next [lindex $data $selected] [lindex $data $next]]
-            set moving [moved $legs $next $selected]
-            set selected $next
-            lappend rows $moving
-            continue
+    # each input alone high
+    for {set x 0} {$x < $count} {incr x} {
+        lappend steps [list data $x 1]
+        for {set m 0} {$m < $count} {incr m} {
+            if {$m != $x} {
+                lappend steps [list move $x $m] [list move $m $x]
+            }
         }
+        if {$x < $last} {
+            lappend steps [list data $x 0] [list move $x [expr {$x + 1}]]
+        }
+    }
 
-        # set the data of the other inputs for moves still wanted from here
-        set changes {}
-        for {set to 0} {$to < $count} {incr to} {
-            if {$to == $selected} continue
-            set old [lindex $data $selected]
-            foreach new [list [lindex $data $to] [expr {1 - [lindex $data $to]}]] {
-                if {[dict exists $wanted [list $selected $to $old $new]]} {
-                    if {$new != [lindex $data $to]} {
-                        lset data $to $new
-                        lappend changes [lindex $legs $to 0] $new
-                    }
-                    break
+    # all high
+    set data {}
+    for {set k 0} {$k < $last} {incr k} {
+        lappend data $k 1
+    }
+    lappend steps [list data {*}$data]
+    set trail [euler $every $last]
+    foreach from [lrange $trail 0 end-1] to [lrange $trail 1 end] {
+        lappend steps [list move $from $to]
+    }
+    return $steps
+}
+
+# Pin settings of a step, in port order.
+proc hustl::vectors::settings {cell levels} {
+    set row {}
+    foreach pin [pins $cell] {
+        if {[dict exists $levels $pin]} {
+            lappend row "$pin=[dict get $levels $pin]"
+        }
+    }
+    return [join $row " "]
+}
+
+proc hustl::vectors::rows {cell} {
+    set inputs [inputs $cell]
+    set last [expr {[llength $inputs] - 1}]
+    set levels [dict create]
+    set k 0
+    foreach input $inputs {
+        lassign $input - select complement
+        dict set levels $select [expr {$k == $last}]
+        dict set levels $complement [expr {$k != $last}]
+        incr k
+    }
+    set rows [list "? [settings $cell $levels]"]
+    foreach step [walk [llength $inputs]] {
+        set levels [dict create]
+        switch -- [lindex $step 0] {
+            move {
+                lassign $step - old new
+                lassign [lindex $inputs $old] - select complement
+                dict set levels $select 0
+                dict set levels $complement 1
+                lassign [lindex $inputs $new] - select complement
+                dict set levels $select 1
+                dict set levels $complement 0
+            }
+            data {
+                foreach {k level} [lrange $step 1 end] {
+                    dict set levels [lindex $inputs $k 0] $level
                 }
             }
         }
-        if {[llength $changes] > 0} {
-            lappend rows $changes
-            continue
-        }
-
-        # move the selected input's data, which Y follows
-        if {$selected in $untoggled || [wantedFrom $wanted $selected [expr {1 - [lindex $data $selected]}]]} {
-            lset data $selected [expr {1 - [lindex $data $selected]}]
-            set untoggled [lsearch -all -inline -not $untoggled $selected]
-            lappend rows [list [lindex $legs $selected 0] [lindex $data $selected]]
-            continue
-        }
-
-        # nothing is left from here: go where a move is wanted
-        set target ""
-        foreach key [dict keys $wanted] {
-            set target [lindex $key 0]
-            break
-        }
-        if {$target eq ""} {
-            set target [lindex $untoggled 0]
-        }
-        dict unset wanted [list $selected $target [lindex $data $selected] [lindex $data $target]]
-        set moving [moved $legs $target $selected]
-        set selected $target
-        lappend rows $moving
-    }
-    if {[dict size $wanted] > 0 || [llength $untoggled] > 0} {
-        error "$cell: the walk stalled with [dict size $wanted] select changes left"
+        lappend rows [settings $cell $levels]
     }
     return $rows
 }
 
-# The select pins that change from one selected leg to another.
-proc hustl::vectors::moved {legs to from} {
-    set before [selecting $legs $from]
-    set row {}
-    dict for {pin level} [selecting $legs $to] {
-        if {[dict get $before $pin] != $level} {
-            lappend row $pin $level
-        }
-    }
-    return $row
-}
-
-proc hustl::vectors::range {count} {
-    set list {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend list $index
-    }
-    return $list
-}
-
-# The first input that a wanted move from the selected one reaches with
-# the data as they stand.
-proc hustl::vectors::nextLeg {wanted selected data count} {
-    for {set to 0} {$to < $count} {incr to} {
-        if {$to != $selected && [dict exists $wanted [list $selected $to [lindex $data $selected] [lindex $data $to]]]} {
-            return $to
-        }
-    }
-    return ""
-}
-
-proc hustl::vectors::wantedFrom {wanted selected old} {
-    foreach key [dict keys $wanted] {
-        lassign $key from - level
-        if {$from == $selected && $level == $old} {
-            return 1
-        }
-    }
-    return 0
-}
-
 # ----------------------------------------------------------------
-# Check
+# Check of a walk
 # ----------------------------------------------------------------
+proc hustl::vectors::isLegal {expression levels} {
+    regsub -all {\m([A-Za-z_][A-Za-z0-9_]*)\M} $expression {$state(\1)} script
+    array set state $levels
+    if {[catch {expr $script} value]} {
+        error "legal '$expression' can't be evaluated: $value"
+    }
+    return [expr {$value ? 1 : 0}]
+}
 
-# Play the rows and return what they miss: every ordered select change
-# with each data pair, every data input moved while selected, and legal
-# states after every row. Empty when the walk is complete.
-proc hustl::vectors::missing {cell rows} {
-    set legs [legs $cell]
-    set count [llength $legs]
+# Replays rows from all inputs low and returns the counts of rows, select
+# changes and data rows. Every row must leave a legal state, a row moves
+# either selects or data, a select row moves exactly the old and the new
+# pair, and the walk must hold every ordered select change at each level
+# of the old and new data and move every data input while it is selected.
+proc hustl::vectors::check {cell rows} {
+    set inputs [inputs $cell]
+    set count [llength $inputs]
+    set pins [pins $cell]
+    set legal [legal $cell]
     set state [dict create]
-    set seen [dict create]
-    set toggled [dict create]
-    set illegal {}
-    set previous ""
-    set index 0
+    foreach pin $pins {
+        dict set state $pin 0
+    }
+    set changes [dict create]
+    set moved [dict create]
+    set selected ""
+    set selectRows 0
+    set dataRows 0
+    set number 0
     foreach row $rows {
-        incr index
-        if {[lindex $row 0] eq "?"} {
-            set row [lrange $row 1 end]
-        }
-        if {[llength $row] % 2 != 0} {
-            error "row $index is garbled: $row"
+        incr number
+        set where "$cell row $number ($row)"
+        set tokens [split [string trim $row]]
+        set free [expr {[lindex $tokens 0] eq "?"}]
+        if {$free} {
+            if {$number != 1} {
+                error "$where: only the first row may be unjudged"
+            }
+            set tokens [lrange $tokens 1 end]
+        } elseif {$number == 1} {
+            error "$where: the first row must be '?' and set a legal state"
         }
         set before $state
-        foreach {pin level} $row {
-            if {$level ni {0 1}} {
-                error "row $index: pin $pin takes '$level', not 0 or 1"
+        set changed {}
+        foreach token $tokens {
+            if {$token eq ""} continue
+            if {![regexp {^([A-Za-z_]\w*)=([01])$} $token - pin level]} {
+                error "$where: '$token' is not PIN=0 or PIN=1"
+            }
+            if {$pin ni $pins} {
+                error "$where: $cell has no input $pin"
+            }
+            if {[dict get $before $pin] != $level} {
+                lappend changed $pin
             }
             dict set state $pin $level
         }
-        set chosen [chosen $legs $state]
-        if {$chosen eq ""} {
-            lappend illegal $index
-            set previous ""
+        if {![isLegal $legal $state]} {
+            error "$where: the inputs are not legal ($legal)"
+        }
+        set now ""
+        for {set k 0} {$k < $count} {incr k} {
+            if {[dict get $state [lindex $inputs $k 1]]} {
+                set now $k
+            }
+        }
+        if {$free} {
+            set selected $now
             continue
         }
-        set data [lindex $legs $chosen 0]
-        if {$previous ne "" && $previous != $chosen} {
-            set oldData [lindex $legs $previous 0]
-            set moved [lmap {pin -} $row {set pin}]
-            if {$data ni $moved && $oldData ni $moved} {
-                dict set seen [list $previous $chosen [dict get $before $oldData] [dict get $before $data]] 1
-            }
-        } elseif {$previous ne "" && [dict exists $before $data] && [dict get $before $data] != [dict get $state $data]} {
-            dict set toggled $chosen 1
+        if {[llength $changed] == 0} {
+            error "$where: the row moves nothing"
         }
-        set previous $chosen
+        set movedData {}
+        foreach pin $changed {
+            if {$pin in [lmap input $inputs {lindex $input 0}]} {
+                lappend movedData $pin
+            }
+        }
+        if {$now == $selected} {
+            if {[llength $movedData] != [llength $changed]} {
+                error "$where: selects move but the selected input stays"
+            }
+            incr dataRows
+            set pin [lindex $inputs $selected 0]
+            if {$pin in $movedData} {
+                dict set moved $pin 1
+            }
+            continue
+        }
+        if {[llength $movedData]} {
+            error "$where: a select change moves data too"
+        }
+        set pair [lsort -unique [concat [lrange [lindex $inputs $selected] 1 2] [lrange [lindex $inputs $now] 1 2]]]
+        if {[lsort $changed] ne $pair} {
+            error "$where: a select change must move [join $pair {, }] together"
+        }
+        incr selectRows
+        set old [dict get $state [lindex $inputs $selected 0]]
+        set new [dict get $state [lindex $inputs $now 0]]
+        dict set changes [list $selected $now $old $new] 1
+        set selected $now
     }
 
-    set missed {}
-    if {[llength $illegal] > 0} {
-        lappend missed "illegal after rows [join $illegal {, }]"
-    }
-    for {set from 0} {$from < $count} {incr from} {
-        for {set to 0} {$to < $count} {incr to} {
-            if {$from == $to} continue
+    for {set k 0} {$k < $count} {incr k} {
+        for {set j 0} {$j < $count} {incr j} {
+            if {$j == $k} continue
             foreach old {0 1} {
                 foreach new {0 1} {
-                    if {![dict exists $seen [list $from $to $old $new]]} {
-                        lappend missed "select [lindex $legs $from 0] to [lindex $legs $to 0] with data $old to $new"
+                    if {![dict exists $changes [list $k $j $old $new]]} {
+                        set from [lindex $inputs $k 0]
+                        set to [lindex $inputs $j 0]
+                        error "$cell: the select change from $from to $to with $from=$old $to=$new is missing"
                     }
                 }
             }
         }
     }
-    for {set leg 0} {$leg < $count} {incr leg} {
-        if {![dict exists $toggled $leg]} {
-            lappend missed "[lindex $legs $leg 0] never moves while selected"
+    foreach input $inputs {
+        if {![dict exists $moved [lindex $input 0]]} {
+            error "$cell: [lindex $input 0] is never moved while selected"
         }
     }
-    return $missed
-}
-
-# The one leg selected by a state, or "" when the state is illegal.
-proc hustl::vectors::chosen {legs state} {
-    set found {}
-    set index 0
-    foreach leg $legs {
-        lassign $leg - high low
-        if {![dict exists $state $high] || ![dict exists $state $low]} {
-            return ""
-        }
-        if {[dict get $state $high] == 1 && [dict get $state $low] == 0} {
-            lappend found $index
-        }
-        incr index
-    }
-    foreach leg $legs {
-        lassign $leg - high low
-        if {[dict get $state $high] == [dict get $state $low]} {
-            return ""
-        }
-    }
-    return [expr {[llength $found] == 1 ? [lindex $found 0] : ""}]
+    return [dict create rows [llength $rows] select $selectRows data $dataRows]
 }
 
 # ----------------------------------------------------------------
-# Step from the slow Liberty
+# Settling time from the Liberty
 # ----------------------------------------------------------------
+# A table's value at the smallest input transition and the largest load.
+proc hustl::vectors::corner {table templates what} {
+    lassign $table - name arguments body
+    set template [lindex $arguments 0]
+    set values [hustl::liberty::select $body complex values]
+    if {[llength $values] != 1} {
+        error "$what: $name has no values"
+    }
+    if {[catch {hustl::liberty::numbers [lindex $values 0]} rows]} {
+        error "$what: values of $name: $rows"
+    }
+    if {$template eq "scalar"} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != 1} {
+            error "$what: scalar $name holds more than one value"
+        }
+        return [lindex $rows 0 0]
+    }
+    if {![dict exists $templates $template]} {
+        error "$what: template '$template' of $name is not in the library"
+    }
+    set position {}
+    foreach number {1 2} {
+        set variable [dict get $templates $template variable_$number]
+        if {$variable eq ""} {
+            set index {0}
+        } else {
+            set index [hustl::liberty::select $body complex index_$number]
+            if {[llength $index] == 0} {
+                set index [dict get $templates $template index_$number]
+            }
+            if {[llength $index] == 0} {
+                error "$what: $name has no index_$number"
+            }
+            if {[catch {lindex [hustl::liberty::numbers [lindex $index 0]] 0} index]} {
+                error "$what: index_$number of $name: $index"
+            }
+        }
+        set length($number) [llength $index]
+        switch -- $variable {
+            "" {
+                lappend position 0
+            }
+            input_net_transition {
+                lappend position [lsearch -exact -real $index [tcl::mathfunc::min {*}$index]]
+            }
+            total_output_net_capacitance {
+                lappend position [lsearch -exact -real $index [tcl::mathfunc::max {*}$index]]
+            }
+            default {
+                error "$what: $name is indexed by $variable"
+            }
+        }
+    }
+    if {$length(2) == 1 && [llength $rows] == 1 && $length(1) > 1} {
+        set rows [lmap value [lindex $rows 0] {list $value}]
+    }
+    if {[llength $rows] != $length(1) || [lsort -unique [lmap row $rows {llength $row}]] != $length(2)} {
+        error "$what: $name is not $length(1) by $length(2) values"
+    }
+    return [lindex $rows {*}$position]
+}
 
-# The longest settling of the cell at ss: the largest delay plus its
-# output transition over the cell's arcs, at the first input transition
-# and the last load, twice over and rounded up to the grain.
-proc hustl::vectors::step {liberty cell} {
-    variable stepMinimumNs
-    variable stepGrainNs
-    set text [hustl::readFile $liberty Liberty]
-    set start [string first "cell (\"$cell\")" $text]
-    if {$start < 0} {
-        error "$liberty has no cell $cell"
+# The slowest settling (delay plus transition) over every arc of a cell,
+# as {ns arc}. A disable arc ends at high impedance, so it has no
+# transition to add, and constraints are no arcs.
+proc hustl::vectors::settling {cell path} {
+    set library [lindex [hustl::liberty::select [hustl::liberty::parse \
+        [hustl::readFile $path Liberty]] group library] 0 3]
+    if {$library eq ""} {
+        error "$path: no library group"
     }
-    set next [string first "\n    cell (" $text [expr {$start + 1}]]
-    set body [string range $text $start [expr {$next < 0 ? "end" : $next}]]
-    set longest 0
-    set tables 0
-    set found [dict create]
-    foreach {- kind values} [regexp -all -inline {(cell_rise|cell_fall|rise_transition|fall_transition) \("[^"]*"\) \{[^\}]*?values \(([^\)]*)\)} $body] {
-        set rows [lmap row [regexp -all -inline {"[^"]*"} $values] {string trim $row \"}]
-        if {[llength $rows] == 0} {
-            error "$cell: a $kind table of $liberty has no values"
+    set unit [string map {" " ""} [hustl::liberty::attribute $library time_unit]]
+    if {$unit ne "1ns"} {
+        error "$path: time_unit is '$unit', expected 1ns"
+    }
+    set templates [dict create]
+    foreach group [hustl::liberty::select $library group lu_table_template] {
+        set body [lindex $group 3]
+        set entry [dict create]
+        foreach number {1 2} {
+            dict set entry variable_$number [hustl::liberty::attribute $body variable_$number]
+            dict set entry index_$number [hustl::liberty::select $body complex index_$number]
         }
-        set value [lindex [::split [lindex $rows 0] ,] end]
-        set value [string trim $value]
-        if {![string is double -strict $value]} {
-            error "$cell: a $kind table of $liberty holds '$value', not a number"
+        dict set templates [lindex $group 2 0] $entry
+    }
+    set cells [hustl::liberty::select $library group cell $cell]
+    if {[llength $cells] == 0} {
+        error "$path: no cell $cell"
+    } elseif {[llength $cells] > 1} {
+        error "$path: cell $cell is given [llength $cells] times"
+    }
+
+    set slowest ""
+    foreach pin [hustl::liberty::select [lindex $cells 0 3] group pin] {
+        set output [lindex $pin 2 0]
+        foreach timing [hustl::liberty::select [lindex $pin 3] group timing] {
+            set body [lindex $timing 3]
+            set related [hustl::liberty::attribute $body related_pin]
+            set type [hustl::liberty::attribute $body timing_type]
+            set what "$path: $cell, arc $related to $output"
+            set edges 0
+            foreach edge {rise fall} {
+                set delays [hustl::liberty::select $body group cell_$edge]
+                set transitions [hustl::liberty::select $body group ${edge}_transition]
+                if {[llength $delays] == 0} continue
+                if {[llength $delays] > 1 || [llength $transitions] > 1} {
+                    error "$what: cell_$edge or ${edge}_transition is given twice"
+                }
+                set settle [corner [lindex $delays 0] $templates $what]
+                if {[llength $transitions]} {
+                    set settle [expr {$settle + [corner [lindex $transitions 0] $templates $what]}]
+                } elseif {$type ne "three_state_disable"} {
+                    error "$what: cell_$edge has no ${edge}_transition table"
+                }
+                if {$slowest eq "" || $settle > [lindex $slowest 0]} {
+                    set slowest [list $settle "$related to $output $edge"]
+                }
+                incr edges
+            }
+            set constraints [concat [hustl::liberty::select $body group rise_constraint] \
+                                 [hustl::liberty::select $body group fall_constraint]]
+            if {$edges == 0 && [llength $constraints] == 0} {
+                error "$what: no cell_rise or cell_fall table"
+            }
         }
-        dict lappend found $kind $value
-        incr tables
     }
-    if {$tables == 0} {
-        error "$cell: $liberty has no delay table"
+    if {$slowest eq ""} {
+        error "$path: $cell has no timing arc"
     }
-    foreach {delay transition} {cell_rise rise_transition cell_fall fall_transition} {
-        if {![dict exists $found $delay] || ![dict exists $found $transition]} continue
-        foreach time [dict get $found $delay] slew [dict get $found $transition] {
-            set longest [expr {max($longest, $time + $slew)}]
-        }
-    }
-    if {$longest <= 0} {
-        error "$cell: $liberty gives no settling time"
-    }
-    set step [expr {ceil(2 * $longest / $stepGrainNs - 1e-9) * $stepGrainNs}]
-    return [expr {max($step, $stepMinimumNs)}]
+    return $slowest
+}
+
+# Twice the slowest settling, rounded up to the grid.
+proc hustl::vectors::step {settle} {
+    variable gridNs
+    set steps [expr {int(ceil(2.0 * $settle / $gridNs - 1e-9))}]
+    return [format %.1f [expr {max(1, $steps) * $gridNs}]]
 }
 
 # ----------------------------------------------------------------
-# TOML
+# TOML block
 # ----------------------------------------------------------------
-proc hustl::vectors::row {row} {
-    set words {}
-    if {[lindex $row 0] eq "?"} {
-        lappend words ?
-        set row [lrange $row 1 end]
+proc hustl::vectors::toml {cell {stepNs ""} {path ""}} {
+    variable liberty
+    if {$path eq ""} {
+        set path $liberty
     }
-    foreach {pin level} $row {
-        lappend words $pin=$level
+    set rows [rows $cell]
+    check $cell $rows
+    if {$stepNs eq ""} {
+        set full [expr {[file pathtype $path] eq "relative" ? [hustl::path $path] : $path}]
+        lassign [settling $cell $full] settle arc
+        set stepNs [step $settle]
+        set source "twice the slowest settling in $path ($arc, [format %.4g $settle] ns)"
+    } else {
+        if {![string is double -strict $stepNs] || $stepNs <= 0} {
+            error "step '$stepNs' is not a time in ns"
+        }
+        set source "a step given on the command line"
     }
-    return [join $words " "]
-}
-
-proc hustl::vectors::toml {cell liberty} {
-    set rows [walk $cell]
-    set missed [missing $cell $rows]
-    if {[llength $missed] > 0} {
-        error "$cell: the walk misses [join $missed {; }]"
-    }
-    set lines [list "\[\[cell\]\]" "name    = \"$cell\"" "legal   = \"[legal $cell]\""]
-    lappend lines "step_ns = [format %g [step $liberty $cell]]"
-    lappend lines "vectors = \["
+    set lines [list "# written by hustl vectors: step_ns is $source" \
+                   {[[cell]]} \
+                   "name    = \"$cell\"" \
+                   "legal   = \"[legal $cell]\"" \
+                   "step_ns = $stepNs" \
+                   "vectors = \["]
     foreach row $rows {
-        lappend lines "    \"[row $row]\","
+        lappend lines "    \"$row\","
     }
     lappend lines "\]"
     return [join $lines \n]
