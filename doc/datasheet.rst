@@ -1006,3 +1006,190 @@ stack, would not show it.
 Signoff does not judge the abutment of these tiles, because they are blocks
 and no cell that abuts them is listed yet. That judgement arrives with the
 multiplexers and ``hustl_slice_x3``, which are on the pending list.
+
+11. Select bench
+================
+
+A select change of a gang moves four pins at once, the S and SB of the old
+input and of the new one, which signoff cannot do, so the project's select
+bench (``benches/select.tcl``) moves them. It is a command bench of the
+signoff configuration, one for each gang, and runs at tt, ss and ff on the
+netlist that ``signoff extract`` writes. Input 0 is selected in place of the
+last input, with the old and new data opposite and the other data inputs
+low. Selects are 50 ps ramps, the data inputs are DC sources and Y carries
+2 fF. Each move is made in four ways, listed in the following table, and
+with Y rising and falling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Way
+     - Timing
+   * - clean
+     - all four pins together
+   * - early
+     - the new S and SB 50 ps before the old ones
+   * - late
+     - the new S and SB 50 ps after the old ones
+   * - SB late
+     - both SB pins 50 ps after both S pins
+
+The select to Y delay runs from the new S at 50 percent of VDD to the last
+crossing of Y at 50 percent, so that a glitch in the overlap does not count
+as the edge. The crowbar charge of a way is the charge drawn from VPWR
+between 200 and 1500 ps, less that of the clean move in the same sense, so
+it holds only what the overlap adds. In the tag MUX2, T and TB are each the
+select of one input and the complement of the other, so its SB-late move is
+its clean move. The same bench runs the kit's gang of each cell, G
+``sky130_fd_sc_hd__einvp_1`` on one node and one ``sky130_fd_sc_hd__inv_1``,
+both from ``signoff extract``, with TE moved as S is; it has no SB, so its
+SB-late move is its clean move too. The kit's figures are committed in
+``benches/select_kit.csv`` by ``tclsh benches/select.tcl kit -corners
+tt,ss,ff``. The bench prints the ratio of the worst hustl figure to the
+worst kit figure at the same corner, and the ``[[spec]]`` rows
+``select_to_y_CELL`` and ``crowbar_CELL`` hold each ratio at 1 or less at
+every corner.
+
+The figures are listed in the following table, from ``signoff sim
+signoff/hustl.toml select_CELL --corner CORNER`` at the default width
+vector. Delays are in ps and charges in fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Clean
+     - Worst
+     - Kit worst
+     - Ratio
+     - Crowbar
+     - Kit crowbar
+     - Ratio
+   * - hustl_mux3
+     - tt
+     - 150.4
+     - 200.7
+     - 248.9
+     - 0.806
+     - 1.889
+     - 2.433
+     - 0.776
+   * - hustl_mux3
+     - ss
+     - 219.6
+     - 269.9
+     - 395.7
+     - 0.682
+     - 0.903
+     - 1.471
+     - 0.614
+   * - hustl_mux3
+     - ff
+     - 113.1
+     - 163.5
+     - 180.3
+     - 0.906
+     - 3.171
+     - 3.338
+     - 0.950
+   * - hustl_mux4
+     - tt
+     - 165.2
+     - 215.5
+     - 277.6
+     - 0.776
+     - 1.760
+     - 2.189
+     - 0.804
+   * - hustl_mux4
+     - ss
+     - 242.7
+     - 292.9
+     - 445.4
+     - 0.658
+     - 0.824
+     - 1.274
+     - 0.647
+   * - hustl_mux4
+     - ff
+     - 123.6
+     - 174.0
+     - 199.7
+     - 0.871
+     - 3.011
+     - 3.149
+     - 0.956
+   * - hustl_mux5
+     - tt
+     - 188.3
+     - 238.6
+     - 305.3
+     - 0.782
+     - 1.612
+     - 1.965
+     - 0.821
+   * - hustl_mux5
+     - ss
+     - 278.0
+     - 328.2
+     - 493.1
+     - 0.666
+     - 0.741
+     - 1.114
+     - 0.665
+   * - hustl_mux5
+     - ff
+     - 140.5
+     - 190.8
+     - 218.6
+     - 0.873
+     - 2.814
+     - 2.926
+     - 0.962
+   * - hustl_tagmux
+     - tt
+     - 113.0
+     - 175.0
+     - 218.6
+     - 0.801
+     - 1.135
+     - 2.618
+     - 0.433
+   * - hustl_tagmux
+     - ss
+     - 162.9
+     - 224.4
+     - 343.2
+     - 0.654
+     - 0.731
+     - 1.679
+     - 0.435
+   * - hustl_tagmux
+     - ff
+     - 85.4
+     - 147.2
+     - 160.0
+     - 0.920
+     - 1.438
+     - 3.418
+     - 0.421
+
+The worst hustl delay of the multiplexers is the SB-late move with Y
+falling, in which the old input's p stack stays on for 50 ps after the new
+input's n stack has turned on. The worst delay of the tag MUX2 is its early
+move with Y falling, and the worst crowbar charge of every gang is its
+early move. The late move draws no crowbar charge in a multiplexer, whose
+shared node floats for 50 ps instead.
+
+``tests/select_bench.test`` compares the crowbar charge with a current
+times a time. With the old and new inputs of the extracted ``hustl_mux3``
+both enabled and driving opposite levels, the supply current is 81.0 uA at
+tt. The bench's early move held for 1 ns draws 77.3 fC beyond the clean
+move, against 81.0 fC from the current, and the test allows 10 percent. At
+the 50 ps of the bench the node never reaches its DC point (1.39 fC against
+4.05 fC), so the comparison is made over 1 ns.
+
+The select arcs of the Liberty are compared with a second simulation,
+written apart from the characteriser, by ``tests/select_arc.test``
+(``benches/select_arc.tcl``), one arc a multiplexer, as Section 10 says.

@@ -391,26 +391,22 @@ test hand-behavioural {crowbar and delay of the behavioural gang by hand} -body 
         [expr {abs([dict get $figures early_select_to_y_ps]) <= 1.0}] [dict get $figures crowbar_at]
 } -result {1 1 1 1 {early rise}}
 
-# A stand-in hustl_mux3 of the extracted hustl_tinv and hustl_ginv at tt,
-# moved early with the old select held 1 ns. For most of that time x2
-# pulls the gang up (D2 low) against x0 pulling it down (D0 high), and
-# the crowbar charge comes within 10 percent of that DC current times
-# 1 ns. At the bench's own 50 ps the gang never settles at the DC point,
-# so this point is the one that a current times a time describes.
-proc standinNetlist {} {
-    set extracted [file join $::root build extracted]
-    foreach cell {hustl_tinv hustl_ginv} {
-        if {![file exists [file join $extracted $cell.spice]]} {
-            error "[file join $extracted $cell.spice] is missing (make extract makes it)"
-        }
+# The extracted hustl_mux3 at tt, moved early with the old select held
+# 1 ns. For most of that time x2 pulls the gang up (D2 low) against x0
+# pulling it down (D0 high), and the crowbar charge comes within 10
+# percent of that DC current times 1 ns. At the bench's own 50 ps the
+# gang never settles at the DC point, so this point is the one that a
+# current times a time describes.
+proc extractedNetlist {} {
+    set netlist [file join $::root build extracted hustl_mux3.spice]
+    if {![file exists $netlist]} {
+        error "$netlist is missing (make extract makes it)"
     }
-    set netlist [file join $::work standin hustl_mux3.spice]
-    select::writeText $netlist [select::standin hustl_mux3 $extracted]
     return $netlist
 }
 
 test hand-fight-current {1 ns crowbar charge against the DC fight current times 1 ns} -body {
-    set netlist [standinNetlist]
+    set netlist [extractedNetlist]
     set models [select::models]
     set setup [list ".lib \"$models\" tt" ".temp 25"]
     set deck [join [list "* fight of x0 and x2" {*}$setup ".include \"$netlist\"" \
@@ -434,6 +430,7 @@ test hand-fight-current {1 ns crowbar charge against the DC fight current times 
     }
     set crowbar [dict get $figures hustl_mux3 early rise crowbar]
     set hand [expr {$current * 1e-9 * 1e15}]
+    puts "hand-fight-current: fight current [format %.1f [expr {$current * 1e6}]] uA, crowbar [format %.1f $crowbar] fC against [format %.1f $hand] fC"
     list [expr {$current > 20e-6}] [expr {abs($crowbar - $hand) <= 0.10 * $hand}]
 } -result {1 1}
 
