@@ -4,7 +4,7 @@
 namespace eval hustl::cells {
     variable cells [dict create]
     variable keys  {ports inputs output function enable legal liberty three_state groups
-        summary verilog kind data clock}
+        summary verilog kind data clock legs}
 }
 
 # Logic is written as Tcl expressions over the input pins ($A); the
@@ -62,6 +62,9 @@ proc hustl::cells::output {cell state} {
 
 # Every legal input state, pins in the order of the inputs list.
 proc hustl::cells::states {cell} {
+    if {[get $cell kind] eq "gang"} {
+        return [gangStates $cell]
+    }
     set inputs [get $cell inputs]
     set count [llength $inputs]
     set states {}
@@ -156,6 +159,100 @@ proc hustl::cells::direction {from to} {
 }
 
 # ----------------------------------------------------------------
+# Gangs
+# ----------------------------------------------------------------
+
+# A gang is described by its legs, one a tri-state inverter on the shared
+# node: {data select complement}. The leg whose select is high drives.
+proc hustl::cells::gang {cell ports legs summary} {
+    set inputs [lrange $ports 0 end-3]
+    set function {}
+    set liberty {}
+    set selects {}
+    set terms {}
+    set pairs [dict create]
+    foreach leg $legs {
+        lassign $leg data select complement
+        lappend function "(\$$select && \$$data)"
+        lappend liberty "($data&$select)"
+        lappend selects $select
+        lappend terms "($data & $select)"
+        dict set pairs [lsort [list $select $complement]] 1
+    }
+
+    # With one pair for all legs (the tag MUX2) one-hot follows from the pair.
+    set legal [lmap pair [dict keys $pairs] {format {($%s != $%s)} {*}$pair}]
+    set legalVerilog [lmap pair [dict keys $pairs] {format {(%s ^ %s)} {*}$pair}]
+    if {[dict size $pairs] > 1} {
+        lappend legal "([join [lmap pin $selects {string cat \$ $pin}] { + }] == 1)"
+        lappend legalVerilog "([join $selects { + }] == 1)"
+    }
+    if {[dict size $pairs] > 1} {
+        set comment "x unless exactly one select is high and every SB is its complement"
+    } else {
+        set comment "x unless [lindex $legs 0 2] is the complement of [lindex $legs 0 1]"
+    }
+    set verilog "
+        // $comment
+        wire legal = [join $legalVerilog { & }];
+        wire selected = [join $terms { | }];
+
+        buf (Y, legal ? selected : 1'bx);
+    "
+    define $cell [list \
+        kind     gang \
+        legs     $legs \
+        ports    $ports \
+        inputs   $inputs \
+        output   Y \
+        function [join $function " || "] \
+        legal    [join $legal " && "] \
+        liberty  [join $liberty |] \
+        groups   [lmap leg $legs {list [lindex $leg 0]}] \
+        summary  $summary \
+        verilog  $verilog]
+}
+
+# Legal states of a gang: each leg selected in turn, with every set of
+# data values, in the order that states gives other cells.
+proc hustl::cells::gangStates {cell} {
+    set inputs [get $cell inputs]
+    set legs [get $cell legs]
+    set data [lmap leg $legs {lindex $leg 0}]
+    set codes {}
+    foreach chosen $legs {
+        for {set values 0} {$values < (1 << [llength $data])} {incr values} {
+            set state [dict create]
+            foreach pin $inputs {
+                dict set state $pin 0
+            }
+            foreach leg $legs {
+                lassign $leg pin select complement
+                dict set state $select [expr {$leg eq $chosen}]
+                dict set state $complement [expr {$leg ne $chosen}]
+            }
+            foreach pin $data bit [range [llength $data]] {
+                dict set state $pin [expr {($values >> ([llength $data] - 1 - $bit)) & 1}]
+            }
+            set code 0
+            foreach pin $inputs {
+                set code [expr {2 * $code + [dict get $state $pin]}]
+            }
+            lappend codes [list $code $state]
+        }
+    }
+    return [lmap entry [lsort -integer -index 0 -unique $codes] {lindex $entry 1}]
+}
+
+proc hustl::cells::range {count} {
+    set list {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend list $index
+    }
+    return $list
+}
+
+# ----------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------
 hustl::cells::define hustl_ginv {
@@ -213,6 +310,17 @@ hustl::cells::define hustl_latch {
         buf (Q, stored);
     }
 }
+
+hustl::cells::gang hustl_mux3 {D0 D1 D2 S0 S1 S2 SB0 SB1 SB2 Y VPWR VGND} \
+    {{D0 S0 SB0} {D1 S1 SB1} {D2 S2 SB2}} {3:1 ganged multiplexer}
+hustl::cells::gang hustl_mux4 {D0 D1 D2 D3 S0 S1 S2 S3 SB0 SB1 SB2 SB3 Y VPWR VGND} \
+    {{D0 S0 SB0} {D1 S1 SB1} {D2 S2 SB2} {D3 S3 SB3}} {4:1 ganged multiplexer}
+hustl::cells::gang hustl_mux5 {D0 D1 D2 D3 D4 S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4 Y VPWR VGND} \
+    {{D0 S0 SB0} {D1 S1 SB1} {D2 S2 SB2} {D3 S3 SB3} {D4 S4 SB4}} {5:1 ganged multiplexer}
+
+# The tag MUX2 is a gang of two on one select pair: TB selects D0 and
+# T selects D1 (CDB).
+hustl::cells::gang hustl_tagmux {D0 D1 T TB Y VPWR VGND} {{D0 TB T} {D1 T TB}} {tag MUX2}
 
 # ----------------------------------------------------------------
 # Kit cells, characterised on the same bench for comparison

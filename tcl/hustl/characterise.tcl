@@ -799,8 +799,9 @@ proc hustl::characterise::cell {cell corner netlist folder} {
     corner $corner
     hustl::cells::get $cell
     checkNetlist $cell $netlist
-    if {[hustl::cells::get $cell kind] eq "latch"} {
-        return [hustl::sequential::cell $cell $corner $netlist $folder]
+    switch -- [hustl::cells::get $cell kind] {
+        latch { return [hustl::sequential::cell $cell $corner $netlist $folder] }
+        gang  { return [hustl::gang::cell $cell $corner $netlist $folder] }
     }
     set plan [plan $cell $corner $netlist]
     if {[catch {simulate [dict get $plan deck] $folder $cell} text]} {

@@ -57,7 +57,7 @@ proc hustl::lefArea {path cell} {
     return [expr {$width * $height}]
 }
 
-foreach part {widths netlist cells session characterise sequential liberty verilog compare} {
+foreach part {widths netlist cells session characterise sequential gang liberty verilog compare} {
     source [file join $hustl::home $part.tcl]
 }
 

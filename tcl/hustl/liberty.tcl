@@ -24,6 +24,9 @@ proc hustl::liberty::expected {cell} {
                     capacitance {D GATE_N} \
                     leakage     [lmap state [hustl::sequential::leakageStates] {hustl::sequential::when {*}$state}]]
     }
+    if {[hustl::cells::get $cell kind] eq "gang"} {
+        return [gangExpected $cell]
+    }
     set timing [dict create]
     set power [dict create]
     set inputPower [dict create]
@@ -63,6 +66,30 @@ proc hustl::liberty::expected {cell} {
     set leakage [lmap state [hustl::cells::states $cell] {hustl::cells::when $state}]
     return [dict create timing $timing power $power input_power $inputPower \
                 capacitance $pins leakage $leakage]
+}
+
+# A gang has an arc from each data pin while its leg is selected and one
+# from each select pin, energy for both, and input energy of each data
+# pin while its leg is off. The all-off state is in no condition.
+proc hustl::liberty::gangExpected {cell} {
+    set tables {cell_fall cell_rise fall_transition rise_transition}
+    set energy {fall_power rise_power}
+    set timing [dict create]
+    set power [dict create]
+    set inputPower [dict create]
+    foreach leg [hustl::cells::get $cell legs] k [hustl::cells::range [llength [hustl::cells::get $cell legs]]] {
+        lassign $leg data select complement
+        dict set timing [list $data combinational] $tables
+        dict set power [list $data [hustl::gang::selectWhen $cell $k]] $energy
+        dict set inputPower [list $data "!$select&$complement"] $energy
+    }
+    foreach leg [hustl::cells::get $cell legs] {
+        dict set timing [list [lindex $leg 1] combinational] $tables
+        dict set power [list [lindex $leg 1] ""] $energy
+    }
+    set leakage [lmap state [hustl::cells::states $cell] {hustl::cells::when $state}]
+    return [dict create timing $timing power $power input_power $inputPower \
+                capacitance [hustl::cells::get $cell inputs] leakage $leakage]
 }
 
 proc hustl::liberty::checkTable {where table rows columns} {
@@ -142,6 +169,12 @@ proc hustl::liberty::readChar {path corner} {
         }
         if {![dict exists $arc sense]} {
             error "$path: arc $pin ($type) has no timing sense"
+        }
+        if {[hustl::cells::get $cell kind] eq "gang"} {
+            set when [hustl::gang::arcWhen $cell $pin]
+            if {![dict exists $arc when] || [dict get $arc when] ne $when} {
+                error "$path: arc $pin ($type) needs the condition '$when'"
+            }
         }
         requireTables $path "arc $pin ($type)" $arc $tables $rows $columns
     }
@@ -241,9 +274,9 @@ proc hustl::liberty::table {indent name template values} {
     return $lines
 }
 
-proc hustl::liberty::header {fileName conditions capacitancePoint netlists} {
+proc hustl::liberty::header {fileName conditions capacitancePoint netlists {pickPoint ""}} {
     lassign $capacitancePoint transition load
-    return [list \
+    set lines [list \
         "/* ----------------------------------------------------------------" \
         "   $fileName   hustl cells at [dict get $conditions name]" \
         "   ---------------------------------------------------------------- */" \
@@ -297,6 +330,23 @@ proc hustl::liberty::header {fileName conditions capacitancePoint netlists} {
         "   writes 0, the larger of the two, by GATE_N transition, and" \
         "   min_pulse_width_low is the largest of that table. */" \
         ""]
+    if {$pickPoint eq ""} {
+        return $lines
+    }
+    lassign $pickPoint pickTransition pickLoad
+    set gang [list \
+        "" \
+        "   A gang's data arc holds while its leg is selected, as its when" \
+        "   states. A select arc is a move of four pins (the select and" \
+        "   complement of the old leg and of the new), all on ramps of index_1" \
+        "   and timed from the new select. cell_rise is Y rising as the leg is" \
+        "   selected with its data high, from an old leg with its data low, and" \
+        "   cell_fall is the move back. Each arc's side state (the old leg, and" \
+        "   the other data inputs all low or all high) is the slowest at" \
+        "   [number $pickTransition] ns and [number $pickLoad] pF and is kept over the grid. The energy of" \
+        "   a data pin alone is its move while its leg is off. No condition" \
+        "   holds the state in which no select is high, which is illegal. */"]
+    return [concat [lrange $lines 0 end-2] [list [string range [lindex $lines end-1] 0 end-3]] $gang [list ""]]
 }
 
 proc hustl::liberty::write {corner charFiles areas outPath} {
@@ -341,7 +391,13 @@ proc hustl::liberty::write {corner charFiles areas outPath} {
     set index2 [row $loads]
 
     # library header
-    set lines [header [file tail $outPath] $conditions $capacitancePoint $netlists]
+    set pickPoint ""
+    foreach figure $figures {
+        if {[dict exists $figure pick_point]} {
+            set pickPoint [dict get $figure pick_point]
+        }
+    }
+    set lines [header [file tail $outPath] $conditions $capacitancePoint $netlists $pickPoint]
     lappend lines "library (\"$library\") \{"
     foreach {key value} [list \
         technology                    (\"cmos\") \
@@ -545,6 +601,9 @@ proc hustl::liberty::cellLines {figure area} {
         lappend lines "                related_pin : \"$pin\";"
         lappend lines "                timing_sense : [dict get $arc sense];"
         lappend lines "                timing_type : $type;"
+        if {[dict exists $arc when] && [dict get $arc when] ne ""} {
+            lappend lines "                when : \"[dict get $arc when]\";"
+        }
         foreach table {cell_rise rise_transition cell_fall fall_transition} {
             if {$table in $tables} {
                 lappend lines {*}[table 16 $table hustl_delay [dict get $arc $table]]
