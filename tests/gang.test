@@ -86,14 +86,19 @@ test data-move {a data arc moves its pin alone with its leg selected} -body {
     list [directions $move] [hustl::gang::selectWhen hustl_mux3 1]
 } -result {{{D1 fall}} !S0&S1&!S2&SB0&!SB1&SB2}
 
-test candidates-count {both directions of every arc, each select to and from every other leg, others all low or high} -body {
+test candidates-count {both directions of every arc, data with others all low or high, selects to and from every other leg} -body {
     lmap cell {hustl_tagmux hustl_mux3 hustl_mux4 hustl_mux5} {llength [hustl::gang::candidates $cell]}
-} -result {12 36 64 100}
+} -result {12 24 40 60}
 
-test candidates-others {a select candidate has its new data high, its old low, the others all high} -body {
-    set move [lindex [hustl::gang::candidates hustl_mux5] 22]
+test candidates-data {a data candidate has the other data pins all high} -body {
+    set move [lindex [hustl::gang::candidates hustl_mux5] 2]
     list [dict get $move name] [lmap pin {D0 D1 D2 D3 D4} {dict get $move from $pin}]
-} -result {{S0 rise from S1, other data high} {1 0 1 1 1}}
+} -result {{D0 rise, other data high} {0 1 1 1 1}}
+
+test candidates-select {a select candidate has its new data high and every other low, as its when} -body {
+    set move [lindex [hustl::gang::candidates hustl_mux5] 22]
+    list [dict get $move name] [lmap pin {D0 D1 D2 D3 D4} {dict get $move from $pin}] [hustl::gang::arcWhen hustl_mux5 S0]
+} -result {{S0 rise from S2} {1 0 0 0 0} D0&!D1&!D2&!D3&!D4}
 
 test quiet-rotation {every data pin moves quiet both ways at every transition} -body {
     set seen {}
@@ -169,9 +174,9 @@ test pick-missing-figures {a candidate without figures at the pick point fails} 
 } -returnCodes error -result {no figures for D0 rise, other data low at the pick point}
 
 test choose-fabricated {a slower select move made up for S1 is picked} -body {
-    lassign [fabricateGang hustl_mux3 tt {{S1 fall to S0, other data low} 0.002}] - - - picks
+    lassign [fabricateGang hustl_mux3 tt {{S1 fall to S0} 0.002}] - - - picks
     dict get $picks S1
-} -result {rise {S1 rise from S2, other data high} fall {S1 fall to S0, other data low}}
+} -result {rise {S1 rise from S2} fall {S1 fall to S0}}
 
 # ================================================================
 # Runs and ngspice values

@@ -69,13 +69,13 @@ proc changedChar {cell script} {
 # ================================================================
 # Liberty
 # ================================================================
-test liberty-arcs {every data arc with its leg's select, and a select arc of each leg} -body {
+test liberty-arcs {every data arc under its leg's select, and each select arc under its data alone high} -body {
     arcs hustl_mux3
-} -result {{D0 positive_unate S0&!S1&!S2&!SB0&SB1&SB2} {D1 positive_unate !S0&S1&!S2&SB0&!SB1&SB2} {D2 positive_unate !S0&!S1&S2&SB0&SB1&!SB2} {S0 positive_unate {}} {S1 positive_unate {}} {S2 positive_unate {}}}
+} -result {{D0 positive_unate S0&!S1&!S2&!SB0&SB1&SB2} {D1 positive_unate !S0&S1&!S2&SB0&!SB1&SB2} {D2 positive_unate !S0&!S1&S2&SB0&SB1&!SB2} {S0 positive_unate D0&!D1&!D2} {S1 positive_unate !D0&D1&!D2} {S2 positive_unate !D0&!D1&D2}}
 
 test liberty-tagmux-arcs {the tag MUX2 has D0 under TB, D1 under T, and both select arcs} -body {
     arcs hustl_tagmux
-} -result {{D0 positive_unate !T&TB} {D1 positive_unate T&!TB} {TB positive_unate {}} {T positive_unate {}}}
+} -result {{D0 positive_unate !T&TB} {D1 positive_unate T&!TB} {TB positive_unate D0&!D1} {T positive_unate !D0&D1}}
 
 test liberty-function {Y is the selected data} -body {
     set output [lindex [hustl::liberty::select [cellBody hustl_tagmux] group pin Y] 0 3]
@@ -113,7 +113,7 @@ test liberty-no-all-off {no condition names every select low} -body {
     set found
 } -result {}
 
-test liberty-energy {data energy under each leg's select, select energy without condition, input energy while off} -body {
+test liberty-energy {data energy under each leg's select, select energy under its data, input energy while off} -body {
     set body [cellBody hustl_tagmux]
     set output [lindex [hustl::liberty::select $body group pin Y] 0 3]
     set groups [lmap group [hustl::liberty::select $output group internal_power] {
@@ -121,7 +121,7 @@ test liberty-energy {data energy under each leg's select, select energy without 
     }]
     set d0 [lindex [hustl::liberty::select $body group pin D0] 0 3]
     list $groups [hustl::liberty::attribute [lindex [hustl::liberty::select $d0 group internal_power] 0 3] when]
-} -result {{{D0 !T&TB} {D1 T&!TB} {TB {}} {T {}}} !TB&T}
+} -result {{{D0 !T&TB} {D1 T&!TB} {TB D0&!D1} {T !D0&D1}} !TB&T}
 
 test liberty-header {the header states the four-pin move and the pick point} -body {
     set text [readText $library]

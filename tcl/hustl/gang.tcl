@@ -122,9 +122,9 @@ proc hustl::gang::name {cell move} {
     return $text
 }
 
-# Candidates of every arc in both directions: each data arc, and each
-# select arc to and from every other leg, with the remaining data pins
-# all low or all high.
+# Candidates of every arc in both directions: each data arc with the
+# other data pins all low or all high, and each select arc to and from
+# every other leg, with the remaining data pins low as its when states.
 proc hustl::gang::candidates {cell} {
     set count [llength [hustl::cells::get $cell legs]]
     set list {}
@@ -139,11 +139,8 @@ proc hustl::gang::candidates {cell} {
     foreach j [hustl::cells::range $count] {
         foreach k [hustl::cells::range $count] {
             if {$k == $j} continue
-            foreach level [expr {$count > 2 ? {low high} : {""}}] {
-                foreach direction {rise fall} {
-                    set move [selectMove $cell $j $k [others $cell [list $j $k] [expr {$level eq "high"}]] $direction]
-                    lappend list [dict set move side $level]
-                }
+            foreach direction {rise fall} {
+                lappend list [selectMove $cell $j $k [others $cell [list $j $k] 0] $direction]
             }
         }
     }
@@ -476,15 +473,31 @@ proc hustl::gang::selectWhen {cell k} {
     return [hustl::cells::when [state $cell $k {}] $pins]
 }
 
-# Condition of the arc from a pin: a data pin's leg selected, none for
-# a select pin.
-proc hustl::gang::arcWhen {cell pin} {
-    foreach leg [hustl::cells::get $cell legs] k [hustl::cells::range [llength [hustl::cells::get $cell legs]]] {
-        if {[lindex $leg 0] eq $pin} {
-            return [selectWhen $cell $k]
+# Liberty condition of a select arc: its leg's data high and every
+# other data pin low, in input order.
+proc hustl::gang::dataWhen {cell k} {
+    set data [others $cell $k 0]
+    dict set data [lindex [leg $cell $k] 0] 1
+    set pins {}
+    foreach pin [hustl::cells::get $cell inputs] {
+        if {[dict exists $data $pin]} {
+            lappend pins $pin
         }
     }
-    return ""
+    return [hustl::cells::when $data $pins]
+}
+
+# Condition of the arc from a pin: a data pin's leg selected, or a
+# select pin's data high and the others low.
+proc hustl::gang::arcWhen {cell pin} {
+    foreach leg [hustl::cells::get $cell legs] k [hustl::cells::range [llength [hustl::cells::get $cell legs]]] {
+        switch -- $pin [lindex $leg 0] {
+            return [selectWhen $cell $k]
+        } [lindex $leg 1] {
+            return [dataWhen $cell $k]
+        }
+    }
+    error "$cell has no arc from $pin"
 }
 
 # Tables over the grid of one figure of a move.

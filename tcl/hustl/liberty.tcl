@@ -69,8 +69,9 @@ proc hustl::liberty::expected {cell} {
 }
 
 # A gang has an arc from each data pin while its leg is selected and one
-# from each select pin, energy for both, and input energy of each data
-# pin while its leg is off. The all-off state is in no condition.
+# from each select pin while its data alone is high, energy for both, and
+# input energy of each data pin while its leg is off. The all-off state
+# is in no condition.
 proc hustl::liberty::gangExpected {cell} {
     set tables {cell_fall cell_rise fall_transition rise_transition}
     set energy {fall_power rise_power}
@@ -83,9 +84,9 @@ proc hustl::liberty::gangExpected {cell} {
         dict set power [list $data [hustl::gang::selectWhen $cell $k]] $energy
         dict set inputPower [list $data "!$select&$complement"] $energy
     }
-    foreach leg [hustl::cells::get $cell legs] {
+    foreach leg [hustl::cells::get $cell legs] k [hustl::cells::range [llength [hustl::cells::get $cell legs]]] {
         dict set timing [list [lindex $leg 1] combinational] $tables
-        dict set power [list [lindex $leg 1] ""] $energy
+        dict set power [list [lindex $leg 1] [hustl::gang::dataWhen $cell $k]] $energy
     }
     set leakage [lmap state [hustl::cells::states $cell] {hustl::cells::when $state}]
     return [dict create timing $timing power $power input_power $inputPower \
@@ -339,13 +340,15 @@ proc hustl::liberty::header {fileName conditions capacitancePoint netlists {pick
         "   A gang's data arc holds while its leg is selected, as its when" \
         "   states. A select arc is a move of four pins (the select and" \
         "   complement of the old leg and of the new), all on ramps of index_1" \
-        "   and timed from the new select. cell_rise is Y rising as the leg is" \
-        "   selected with its data high, from an old leg with its data low, and" \
-        "   cell_fall is the move back. Each arc's side state (the old leg, and" \
-        "   the other data inputs all low or all high) is the slowest at" \
-        "   [number $pickTransition] ns and [number $pickLoad] pF and is kept over the grid. The energy of" \
-        "   a data pin alone is its move while its leg is off. No condition" \
-        "   holds the state in which no select is high, which is illegal. */"]
+        "   and timed from the new select, with the new leg's data high and" \
+        "   every other data input low. cell_rise is Y rising as the leg is" \
+        "   selected, and cell_fall is Y falling as it is left. Every edge" \
+        "   starts from a held state. The side state of each arc (the other" \
+        "   data inputs of a data arc, all low or all high, and the old leg of" \
+        "   a select arc) is the slowest at [number $pickTransition] ns and [number $pickLoad] pF, and is" \
+        "   kept over the grid. The energy of a data pin alone is its move" \
+        "   while its leg is off. No condition holds the state in which no" \
+        "   select is high, which is illegal. */"]
     return [concat [lrange $lines 0 end-2] [list [string range [lindex $lines end-1] 0 end-3]] $gang [list ""]]
 }
 
