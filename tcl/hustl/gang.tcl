@@ -6,13 +6,17 @@ namespace eval hustl::gang {
     variable pickPoint {2 2}
 
     # Runs settle for a third as long as those of the other cells, with
-    # half the steps, because a transient carries up to 22 gang instances.
-    # The output must still settle within 2 percent of VDD. On hustl_mux3
-    # at tt, delays and transitions came within 1 percent or 2 ps of a run
-    # with ten times finer steps, but for fall transitions at 1.5 ns and
-    # 0.05 pF (1.2 percent; the other cells' rule gives 1.4 percent there).
+    # half the steps, to keep the four gangs near a minute a corner. The
+    # output must still settle within 2 percent of VDD. On the extracted
+    # hustl_mux3 at tt, delays and transitions came within 1 percent or
+    # 2 ps of a run with ten times finer steps, save select fall
+    # transitions at 1.5 ns and 0.05 pF (1.04 percent).
     variable settleNsPerPf  100.0
     variable stepsPerWindow 200
+
+    # Instances of a deck. A transient of 16 instances took 1.8 times as
+    # long for each as one of four, so a grid point takes several runs.
+    variable slots 5
 
     variable runs 0
 }
@@ -675,11 +679,11 @@ proc hustl::gang::figures {cell corner netlist power results byArc picks cost} {
 
 proc hustl::gang::cell {cell corner netlist folder} {
     variable runs
+    variable slots
     set legs [hustl::cells::get $cell legs]
     if {[llength $legs] > [llength $hustl::characterise::loads]} {
         error "$cell: [llength $legs] legs, but the quiet moves need a load for each"
     }
-    set slots [expr {4 * [llength $legs] + 2}]
     set started [clock milliseconds]
     set before $runs
     lassign [simulate $cell $corner $netlist $folder $slots] power results byArc picks
