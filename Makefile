@@ -23,9 +23,9 @@ LIBS       := $(foreach corner,$(CORNERS),build/lib/$(lib_$(corner)).lib)
 VERILOG    := $(CELLS:%=build/verilog/%.v)
 BASE       := tcl/hustl/hustl.tcl tcl/hustl/widths.tcl bin/hustl
 NETLIST_TCL:= $(BASE) tcl/hustl/netlist.tcl
-CHAR_TCL   := $(BASE) tcl/hustl/characterise.tcl tcl/hustl/sequential.tcl tcl/hustl/session.tcl tcl/hustl/cells.tcl
-LIB_TCL    := $(BASE) tcl/hustl/liberty.tcl tcl/hustl/cells.tcl
-VERILOG_TCL:= $(BASE) tcl/hustl/verilog.tcl tcl/hustl/cells.tcl
+CHAR_TCL   := $(BASE) tcl/hustl/characterise.tcl tcl/hustl/sequential.tcl tcl/hustl/gang.tcl tcl/hustl/session.tcl tcl/hustl/cells.tcl
+LIB_TCL    := $(BASE) tcl/hustl/liberty.tcl tcl/hustl/gang.tcl tcl/hustl/cells.tcl
+VERILOG_TCL:= $(BASE) tcl/hustl/verilog.tcl tcl/hustl/gang.tcl tcl/hustl/cells.tcl
 
 KIT_CELLS     := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtn_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
