@@ -181,6 +181,19 @@ test choose-fabricated {a slower select move made up for S1 is picked} -body {
 # ================================================================
 # Runs and ngspice values
 # ================================================================
+test timing-window {one edge at 0.1 ns, then its ramp and the settling for its load} -body {
+    set times [hustl::gang::timing 0.12 0.005]
+    lmap key {t1 ramp stop step} {format %.4f [dict get $times $key]}
+} -result {0.1000 0.2000 1.2000 0.0055}
+
+test timing-slow-ramp {a slow ramp into a light load steps by a hundredth of the settling} -body {
+    format %.5f [dict get [hustl::gang::timing 1.5 0.0005] step]
+} -result 0.00450
+
+test timing-heavy-load {a heavy load steps by a two-hundredth of the window} -body {
+    format %.5f [dict get [hustl::gang::timing 0.12 0.05] step]
+} -result 0.02800
+
 proc planFor {cell moves} {
     hustl::gang::runPlan $cell 1.8 {2 0} $moves [llength $moves] 9
 }

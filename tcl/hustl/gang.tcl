@@ -6,13 +6,16 @@ namespace eval hustl::gang {
     variable pickPoint {2 2}
 
     # Runs settle for a third as long as those of the other cells, with
-    # half the steps, to keep the four gangs near a minute a corner. The
-    # output must still settle within 2 percent of VDD. On the extracted
-    # hustl_mux3 at tt, delays and transitions came within 1 percent or
-    # 2 ps of a run with ten times finer steps, save select fall
-    # transitions at 1.5 ns and 0.05 pF (1.04 percent).
+    # half the steps, which halves their cost. The
+    # step is also held to a hundredth of the settling time, because a
+    # slow input ramp would leave too few points on a fast output edge.
+    # The output must still settle within 2 percent of VDD. On the
+    # extracted hustl_mux3 at tt, delays came within 0.2 percent and
+    # transitions within 1.2 percent or 2.6 ps of a run with ten times
+    # finer steps.
     variable settleNsPerPf  100.0
     variable stepsPerWindow 200
+    variable stepsPerSettle 100
 
     # Instances of a deck. A transient of 16 instances took 1.8 times as
     # long for each as one of four, so a grid point takes several runs.
@@ -217,11 +220,14 @@ proc hustl::gang::choose {candidates byArc} {
 proc hustl::gang::timing {transition load} {
     variable settleNsPerPf
     variable stepsPerWindow
+    variable stepsPerSettle
     set ramp [expr {$transition / 0.6}]
     set window [expr {$ramp + $hustl::characterise::settleNs + $settleNsPerPf * $load}]
     set t1 $hustl::characterise::startNs
     set stop [expr {$t1 + $window}]
-    set step [expr {min(max($window / $stepsPerWindow, $hustl::characterise::stepMinNs), $hustl::characterise::stepMaxNs)}]
+    set settle [expr {$hustl::characterise::settleNs + $settleNsPerPf * $load}]
+    set step [expr {min($window / $stepsPerWindow, $settle / $stepsPerSettle)}]
+    set step [expr {min(max($step, $hustl::characterise::stepMinNs), $hustl::characterise::stepMaxNs)}]
     set lead [expr {min($window / 50.0, $t1 / 2.0)}]
     return [dict create ramp $ramp t1 $t1 stop $stop step $step lead $lead]
 }
