@@ -112,11 +112,11 @@ test quiet-rotation {every data pin moves quiet both ways at every transition} -
     llength [lsort -unique $seen]
 } -result 30
 
-test quiet-holds {a quiet move keeps Y while its pin moves} -body {
+test quiet-holds {a quiet move keeps Y high while its pin moves} -body {
     set move [hustl::gang::quietMove hustl_mux3 2 rise]
     list [directions $move] [hustl::cells::output hustl_mux3 [dict get $move from]] \
-        [hustl::cells::output hustl_mux3 [dict get $move to]]
-} -result {{{D2 rise}} 0 0}
+        [hustl::cells::output hustl_mux3 [dict get $move to]] [dict get $move from S0] [dict get $move from D0]
+} -result {{{D2 rise}} 1 1 1 1}
 
 # ================================================================
 # Picks

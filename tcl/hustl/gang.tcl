@@ -91,14 +91,17 @@ proc hustl::gang::selectMove {cell j k side direction} {
     return [dict set result old $k]
 }
 
-# Dk of a deselected leg moves while the next leg holds Y low.
+# Dk of a deselected leg moves while the next leg holds Y high. With the
+# shared node low, the node between Dk's p-channel pair sits low after a
+# hold, and Dk falling draws its charge, which is the larger energy.
 proc hustl::gang::quietMove {cell k direction} {
     set count [llength [hustl::cells::get $cell legs]]
     set pin [lindex [leg $cell $k] 0]
     set chosen [expr {($k + 1) % $count}]
+    set driver [lindex [leg $cell $chosen] 0]
     set high [expr {$direction eq "rise"}]
-    return [move quiet $k $pin [state $cell $chosen [list $pin [expr {1 - $high}]]] \
-                [state $cell $chosen [list $pin $high]] $direction]
+    return [move quiet $k $pin [state $cell $chosen [list $driver 1 $pin [expr {1 - $high}]]] \
+                [state $cell $chosen [list $driver 1 $pin $high]] $direction]
 }
 
 # Pins that a move changes, in input order.
