@@ -14,8 +14,10 @@ HUSTL is a full-custom cell library for one bit slice of a superscalar
 operand stack in sky130A. The slice is built from gangs of tri-state
 inverters on a shared node, each followed by a gang output inverter, and
 every element stores its bit in an active-low D latch. The library holds
-three of these cells, the tri-state inverter ``hustl_tinv``, the gang output
-inverter ``hustl_ginv`` and the latch bit ``hustl_latch``. Every device is
+seven of these cells: the tri-state inverter ``hustl_tinv``, the gang output
+inverter ``hustl_ginv``, the latch bit ``hustl_latch``, the ganged
+multiplexers ``hustl_mux3``, ``hustl_mux4`` and ``hustl_mux5``, and the tag
+MUX2 ``hustl_tagmux``. Every device is
 ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8`` with L = 0.15 um.
 The cells are drawn from xschem schematics, painted in Magic from a width
 vector, and characterised with ngspice on the netlist that ``signoff
@@ -45,6 +47,22 @@ The cells are listed in the following table.
      - Q follows D while GATE_N is low and holds from its rising edge
      - 7 nfet_01v8, 7 pfet_01v8
      - 4.60 x 4.08
+   * - hustl_mux3
+     - Y = Dk for the one k with Sk high
+     - 7 nfet_01v8, 7 pfet_01v8
+     - 5.52 x 4.08
+   * - hustl_mux4
+     - Y = Dk for the one k with Sk high
+     - 9 nfet_01v8, 9 pfet_01v8
+     - 6.44 x 4.08
+   * - hustl_mux5
+     - Y = Dk for the one k with Sk high
+     - 11 nfet_01v8, 11 pfet_01v8
+     - 8.28 x 4.08
+   * - hustl_tagmux
+     - Y = D1 while T is high, else D0
+     - 5 nfet_01v8, 5 pfet_01v8
+     - 3.68 x 4.08
 
 SB must be the complement of S. With S low and SB high both stacks of
 ``hustl_tinv`` are off and Y floats, which is the inactive state of a gang
@@ -130,6 +148,51 @@ the default width vector.
      - met1
      - bottom half rail
      -
+
+A gang of G inputs is G tri-state inverters on one shared node (net
+``gang``) followed by the gang output inverter, so Y is the selected D, not
+inverted. Each gang has its own copies of the tri-state and output inverter
+subcircuits (``hustl_mux3_tinv`` and ``hustl_mux3_ginv`` in ``hustl_mux3``,
+and so on), which carry the gang's own width entries. The selects arrive as
+complementary pairs. Exactly one Sk must be high, with every SBk its
+complement. The state with every select low floats the shared node and is
+illegal, as is any other state, and the Liberty and Verilog views describe
+none of them (the Verilog model drives x). In ``hustl_tagmux``, T selects
+D1 (the common data bus) and TB selects D0, and T and TB must be
+complements. The pins of the gangs are listed in the following table, and
+their places in Section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Function
+   * - D0 .. D(G-1)
+     - input
+     - met1
+     - data of each input
+   * - S0 .. S(G-1)
+     - input
+     - met1
+     - select of each input, active high, one at a time
+   * - SB0 .. SB(G-1)
+     - input
+     - met1
+     - complement of each select
+   * - T, TB (hustl_tagmux)
+     - input
+     - met1
+     - T selects D1, TB selects D0
+   * - Y
+     - output
+     - met1
+     - the selected D
+   * - VPWR, VGND
+     - supply, ground
+     - met1
+     - half rails, as in every tile
 
 3. Physical grid
 ================
@@ -535,9 +598,13 @@ equal to a fresh build. The views are listed in the following table.
    * - schematic netlist
      - xschem from ``xschem/CELL.sch``, widths substituted by ``bin/hustl netlist``
      - no
+   * - schematic (gangs)
+     - ``xschem/gang.tcl`` writes the gang schematics and symbols and their
+       own subcircuit copies, which are committed with it
+     - the .sch and .sym
    * - layout (GDS)
-     - Magic from ``paint/tiles.tcl`` and ``paint/latch.tcl``, with Magic's
-       full DRC at every paint
+     - Magic from ``paint/tiles.tcl``, ``paint/latch.tcl`` and
+       ``paint/gang.tcl``, with Magic's full DRC at every paint
      - no
    * - extracted netlist
      - ``signoff extract``, capacitance only
@@ -628,6 +695,65 @@ shortest that writes a 0, searched from -rG (no pulse) to 1 + rG/2 ns. The
 larger of the two at each GATE_N transition forms the ``min_pulse_width``
 table of GATE_N, and ``min_pulse_width_low`` is the largest entry of that
 table.
+
+The gangs are characterised in one ngspice session for each cell and
+corner, with five gang instances in each transient, because every instance
+of a deck is simulated over the whole transient and a deck of 16 instances
+took 1.8 times as long for each instance as one of four. Every measured edge
+starts from an operating point of a held legal state, because the floating
+stack nodes of an off input keep the charge of an earlier edge and move
+select delays by several percent. A gang run settles for a third as long as
+those of the other cells, with half the steps and a step of at most a
+hundredth of the settling time. On the extracted ``hustl_mux3`` at tt this
+gave delays within 0.2 percent and transitions within 1.2 percent or 2.6 ps
+of a run with ten times finer steps.
+
+Each data arc of a gang has its input selected and the others off (its
+``when``), and its side state is the slower of the other data inputs all
+low and all high. Each select arc is a four-pin move, S and SB of the old
+input and of the new one at the grid transition together, timed from the
+new input's S at 50 percent. Its ``cell_rise`` is Y rising as input j is
+selected with Dj high, from the slowest old input with its data low, and
+its ``cell_fall`` is Y falling as input j is left with Dj high for the
+slowest new input with its data low, so the arc is positive unate in Sj as
+the function is. Its ``when`` is Dj high with every other data input low.
+The side states are ranked once at 0.12 ns and 5 fF and then tabled over
+the grid. On the extracted netlists they differ by 0.4 ps at most. SB pins
+carry no arc, because the function does not name them, and their
+capacitance is listed. Leakage is read for every legal state from operating
+points (160 states of ``hustl_mux5``).
+
+The times of the gang characterisation on one core are listed in the
+following table, as measured while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt (s)
+     - ss (s)
+     - ff (s)
+     - Transients a corner
+   * - hustl_tagmux
+     - 15 to 25
+     - 16 to 19
+     - 20
+     - 51
+   * - hustl_mux3
+     - 30 to 39
+     - 31
+     - 31 to 32
+     - 78
+   * - hustl_mux4
+     - 51 to 65
+     - 50 to 53
+     - 54 to 58
+     - 105
+   * - hustl_mux5
+     - 82 to 129
+     - 85 to 99
+     - 90 to 94
+     - 133
 
 7. Typical figures
 ==================
@@ -766,6 +892,75 @@ that writes 0. ``min_pulse_width_low`` is the largest entry over the three
 transitions, which is the one at 1.5 ns, where a low pulse shorter than its
 own ramps barely leaves the rail. The Verilog model checks
 ``$setuphold`` and ``$width`` with the values at 0.12 ns.
+
+The arcs of the gangs at the same point of ``lib/hustl__tt_025C_1v80.lib``
+are listed in the following table. The data arcs of the inputs of one gang
+differ by 1.3 ps at most and its select arcs by 0.6 ps at most, so the
+table gives input 0 (D0 and S0) and, for the tag MUX2, D0, D1, T and TB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Rise delay (ps)
+     - Fall delay (ps)
+     - Rise transition (ps)
+     - Fall transition (ps)
+   * - hustl_mux3
+     - D0 to Y
+     - 163.8
+     - 227.4
+     - 61.8
+     - 53.3
+   * - hustl_mux3
+     - S0 to Y, select move
+     - 154.7
+     - 200.5
+     - 61.9
+     - 53.3
+   * - hustl_mux4
+     - D0 to Y
+     - 172.5
+     - 243.3
+     - 63.1
+     - 55.9
+   * - hustl_mux4
+     - S0 to Y, select move
+     - 163.6
+     - 216.3
+     - 63.1
+     - 55.9
+   * - hustl_mux5
+     - D0 to Y
+     - 187.3
+     - 268.1
+     - 66.2
+     - 61.1
+   * - hustl_mux5
+     - S0 to Y, select move
+     - 178.4
+     - 241.0
+     - 66.1
+     - 61.1
+   * - hustl_tagmux
+     - D0 to Y, D1 to Y
+     - 165.6, 166.4
+     - 185.1, 186.1
+     - 61.3
+     - 45.1
+   * - hustl_tagmux
+     - TB to Y, T to Y
+     - 153.4, 151.5
+     - 162.4, 160.2
+     - 61.4
+     - 45.2
+
+The data pins of the gangs take 2.48 to 2.64 fF, the S pins 1.45 to
+1.49 fF, the SB pins 0.85 to 1.75 fF, and T and TB of the tag MUX2 3.24 and
+3.39 fF, from the same file. The mean leakage over the legal states is
+0.63 nW for ``hustl_mux3``, 0.76 nW for ``hustl_mux4``, 0.90 nW for
+``hustl_mux5`` and 0.51 nW for ``hustl_tagmux``.
 
 8. Load on Q
 ============

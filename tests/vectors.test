@@ -63,19 +63,37 @@ test legal-tagmux {the tag pair is legal only when T and TB differ} -body {
 # ----------------------------------------------------------------
 # Walk
 # ----------------------------------------------------------------
+# Rows of the committed short list and of the full walk: select rows,
+# data rows. The full walk holds each of the 4 G (G - 1) select changes
+# after the arc steps.
+set counts {
+    hustl_mux3   {10 18 34 24}
+    hustl_mux4   {13 24 61 32}
+    hustl_mux5   {16 30 96 40}
+    hustl_tagmux {6 12 14 16}
+}
 foreach {cell count} $gangs {
-    test vectors-walk-$cell "$cell: every row legal, every change at every data pair, once" -body {
-        set rows [hustl::vectors::rows $cell]
-        set counts [hustl::vectors::check $cell $rows]
-        list [dict get $counts select] [dict get $counts data] [dict get $counts rows] \
+    test vectors-walk-$cell "$cell: the full walk holds every change at every data pair" -body {
+        set rows [hustl::vectors::rows $cell 1]
+        set found [hustl::vectors::check $cell $rows]
+        list [dict get $found select] [dict get $found data] [dict get $found rows] \
             [expr {[string index [lindex $rows 0] 0] eq "?"}] \
             [llength [lsearch -all -glob [lrange $rows 1 end] {[?]*}]]
-    } -result [list [expr {4 * $count * ($count - 1)}] [expr {2 * $count}] \
-                   [expr {1 + 4 * $count * ($count - 1) + 2 * $count}] 1 0]
+    } -result [list [lindex [dict get $counts $cell] 2] [lindex [dict get $counts $cell] 3] \
+                   [expr {1 + [lindex [dict get $counts $cell] 2] + [lindex [dict get $counts $cell] 3]}] 1 0]
 
-    test vectors-short-$cell "$cell: the walk one row short is rejected" -body {
-        hustl::vectors::check $cell [lrange [hustl::vectors::rows $cell] 0 end-1]
+    test vectors-arcs-$cell "$cell: the short list shows every select arc and moves every data input" -body {
+        set found [hustl::vectors::check $cell [hustl::vectors::rows $cell 0] 0]
+        list [dict get $found select] [dict get $found data]
+    } -result [lrange [dict get $counts $cell] 0 1]
+
+    test vectors-short-$cell "$cell: the full walk one row short is rejected" -body {
+        hustl::vectors::check $cell [lrange [hustl::vectors::rows $cell 1] 0 end-1]
     } -returnCodes error -match glob -result "$cell: the select change from * to * with *=1 *=1 is missing"
+
+    test vectors-arc-missing-$cell "$cell: the short list without the last input's fall is rejected" -body {
+        hustl::vectors::check $cell [lrange [hustl::vectors::rows $cell 0] 0 end-3] 0
+    } -returnCodes error -match glob -result "$cell: no select change shows the fall arc of * with only D[expr {$count - 1}] high"
 }
 
 test vectors-every-row-legal {the legal expression holds after every row of every gang} -body {
@@ -99,9 +117,9 @@ test vectors-every-row-legal {the legal expression holds after every row of ever
 } -result {}
 
 test vectors-tagmux-rows {the tag MUX2 moves T and TB together} -body {
-    hustl::vectors::rows hustl_tagmux
-} -result {{? T=1 TB=0} {T=0 TB=1} D0=1 {T=1 TB=0} {T=0 TB=1} D0=0 {T=1 TB=0} D1=1 {T=0 TB=1}\
-    {T=1 TB=0} D0=1 {T=0 TB=1} {T=1 TB=0}}
+    hustl::vectors::rows hustl_tagmux 0
+} -result {{? T=1 TB=0} D0=1 {T=0 TB=1} D0=0 D0=1 D1=1 D1=0 {T=1 TB=0} {T=0 TB=1} D0=0 D1=1 {T=1 TB=0}\
+    D1=0 D1=1 D0=1 D0=0 {T=0 TB=1} D1=0 {T=1 TB=0}}
 
 test vectors-unmoved {a walk with every change but D0 never moved while selected is rejected} -body {
     hustl::vectors::check hustl_tagmux [rowsOf tagmux_unmoved]
@@ -153,7 +171,7 @@ test step-toml {the TOML block takes step_ns from the Liberty} -body {
     set text [hustl::vectors::toml hustl_mux4 "" [file join $cases vectors_good.lib]]
     list [regexp -inline -line {^step_ns = .*$} $text] [regexp -inline -line {^name .*$} $text] \
         [regexp -all -line {^    ".*",$} $text]
-} -result {{{step_ns = 1.5}} {{name    = "hustl_mux4"}} 57}
+} -result {{{step_ns = 1.5}} {{name    = "hustl_mux4"}} 38}
 
 test step-given {a step given on the command line is used as it is} -body {
     regexp -inline -line {^step_ns = .*$} [hustl::vectors::toml hustl_tagmux 2.5]
@@ -190,5 +208,18 @@ test settling-units {a Liberty in picoseconds fails} -body {
 test settling-no-file {a Liberty that is not there fails} -body {
     hustl::vectors::settling hustl_mux3 [file join $cases vectors_absent.lib]
 } -returnCodes error -match glob -result {*can't be read*}
+
+# ----------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------
+
+# The gang blocks of the signoff configuration are the ones that the
+# command prints from the committed slow Liberty.
+test vectors-configuration {signoff/hustl.toml holds the printed block of every gang} -body {
+    set toml [hustl::readFile [hustl::path signoff hustl.toml] configuration]
+    lmap cell {hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux} {
+        expr {[string first [hustl::vectors::toml $cell] $toml] >= 0}
+    }
+} -result {1 1 1 1}
 
 cleanupTests

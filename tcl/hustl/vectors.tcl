@@ -150,7 +150,53 @@ proc hustl::vectors::settings {cell levels} {
     return [join $row " "]
 }
 
-proc hustl::vectors::rows {cell} {
+# Steps that show each select arc and data arc first from the state of
+# the characteriser's tables, with the stack nodes of the new input set by
+# its own data: its data low before it rises, so that the p-channel node
+# is charged, and high before it falls, so that the n-channel node is
+# drained. Without this, signoff's replay from the steps before finds the
+# node charged by an earlier select and a move 5 to 8 percent faster than
+# the table. For input j, with k the next input, the steps are: k
+# selected with all data low, Dj high, k to j (Sj rising, Y rising), Dj
+# low and high again (the data arc), Dk high and low, j to k (Sj falling,
+# Y falling). They start and end with the last input selected and all data
+# low, where the walk starts.
+proc hustl::vectors::arcSteps {count} {
+    set last [expr {$count - 1}]
+    set selected $last
+    set data [lrepeat $count 0]
+    set steps {}
+    for {set j 0} {$j < $count} {incr j} {
+        set k [expr {($j + 1) % $count}]
+        if {$selected != $k} {
+            lappend steps [list move $selected $k]
+            set selected $k
+        }
+        set clear {}
+        for {set index 0} {$index < $count} {incr index} {
+            if {[lindex $data $index]} {
+                lappend clear $index 0
+                lset data $index 0
+            }
+        }
+        if {[llength $clear]} {
+            lappend steps [list data {*}$clear]
+        }
+        lappend steps [list data $j 1] [list move $k $j] [list data $j 0] [list data $j 1] \
+            [list data $k 1] [list data $k 0] [list move $j $k]
+        lset data $j 1
+        set selected $k
+    }
+    lappend steps [list data {*}[concat {*}[lmap index [lsearch -all $data 1] {list $index 0}]]]
+    if {$selected != $last} {
+        lappend steps [list move $selected $last]
+    }
+    return $steps
+}
+
+# Rows of a gang: the arc steps, and with full the walk of every select
+# change after them.
+proc hustl::vectors::rows {cell {full 1}} {
     set inputs [inputs $cell]
     set last [expr {[llength $inputs] - 1}]
     set levels [dict create]
@@ -162,7 +208,11 @@ proc hustl::vectors::rows {cell} {
         incr k
     }
     set rows [list "? [settings $cell $levels]"]
-    foreach step [walk [llength $inputs]] {
+    set steps [arcSteps [llength $inputs]]
+    if {$full} {
+        lappend steps {*}[walk [llength $inputs]]
+    }
+    foreach step $steps {
         set levels [dict create]
         switch -- [lindex $step 0] {
             move {
@@ -202,7 +252,7 @@ proc hustl::vectors::isLegal {expression levels} {
 # either selects or data, a select row moves exactly the old and the new
 # pair, and the walk must hold every ordered select change at each level
 # of the old and new data and move every data input while it is selected.
-proc hustl::vectors::check {cell rows} {
+proc hustl::vectors::check {cell rows {full 1}} {
     set inputs [inputs $cell]
     set count [llength $inputs]
     set pins [pins $cell]
@@ -212,6 +262,7 @@ proc hustl::vectors::check {cell rows} {
         dict set state $pin 0
     }
     set changes [dict create]
+    set arcs [dict create]
     set moved [dict create]
     set selected ""
     set selectRows 0
@@ -289,7 +340,37 @@ proc hustl::vectors::check {cell rows} {
         set old [dict get $state [lindex $inputs $selected 0]]
         set new [dict get $state [lindex $inputs $now 0]]
         dict set changes [list $selected $now $old $new] 1
+        set others 0
+        for {set k 0} {$k < $count} {incr k} {
+            if {$k != $selected && $k != $now} {
+                incr others [dict get $state [lindex $inputs $k 0]]
+            }
+        }
+        if {$others == 0 && $old == 0 && $new == 1} {
+            dict set arcs [list $now rise] 1
+        }
+        if {$others == 0 && $old == 1 && $new == 0} {
+            dict set arcs [list $selected fall] 1
+        }
         set selected $now
+    }
+
+    # a short list shows each select arc under its when, with the other
+    # data low
+    if {!$full} {
+        for {set k 0} {$k < $count} {incr k} {
+            foreach direction {rise fall} {
+                if {![dict exists $arcs [list $k $direction]]} {
+                    error "$cell: no select change shows the $direction arc of [lindex $inputs $k 1] with only [lindex $inputs $k 0] high"
+                }
+            }
+        }
+        foreach input $inputs {
+            if {![dict exists $moved [lindex $input 0]]} {
+                error "$cell: [lindex $input 0] is never moved while selected"
+            }
+        }
+        return [dict create rows [llength $rows] select $selectRows data $dataRows]
     }
 
     for {set k 0} {$k < $count} {incr k} {
@@ -459,13 +540,13 @@ proc hustl::vectors::step {settle} {
 # ----------------------------------------------------------------
 # TOML block
 # ----------------------------------------------------------------
-proc hustl::vectors::toml {cell {stepNs ""} {path ""}} {
+proc hustl::vectors::toml {cell {stepNs ""} {path ""} {full 0}} {
     variable liberty
     if {$path eq ""} {
         set path $liberty
     }
-    set rows [rows $cell]
-    check $cell $rows
+    set rows [rows $cell $full]
+    check $cell $rows $full
     if {$stepNs eq ""} {
         set full [expr {[file pathtype $path] eq "relative" ? [hustl::path $path] : $path}]
         lassign [settling $cell $full] settle arc
