@@ -1176,7 +1176,7 @@ other, so its SB-late move is its clean move as well.
 
 ``signoff run signoff/hustl.toml`` re-simulates every delay and transition
 table, the pin capacitances, the leakage states and the energies of the
-three cells at every corner, except the three_state_disable arcs of
+seven cells at every corner, except the three_state_disable arcs of
 ``hustl_tinv``, which it does not simulate. For ``hustl_latch`` it also
 simulates setup and hold of each D edge and the ``min_pulse_width`` table at
 one grid point of each, requiring the latch to work 5 percent beyond the
@@ -1198,9 +1198,44 @@ makes the painter draw ``tinv_mna`` at the width of its neighbour
 and its LVS check catches it. The default vector, with equal widths in each
 stack, would not show it.
 
+A select change of a gang moves four pins, which signoff does not do by
+itself, so each gang carries a ``vectors`` list and a ``step_ns`` in
+``signoff/hustl.toml``, written by ``tclsh bin/hustl vectors CELL``. With
+them, signoff's logic check runs only those rows, and its arcs check
+re-simulates each select and data arc from the rows before it, at one grid
+point of each corner. The floating stack nodes of an off input keep the
+charge of earlier rows, and a select change made right after another was
+5 to 8 percent faster than the tables, which start from a held state. For
+that reason the list shows each arc first with the stack nodes of the new
+input set by its own data, as the characteriser holds them. For input j,
+with k the next input, the rows select k with all data low, raise Dj, move
+k to j (Sj rising, Y rising), move Dj low and high (the data arc), raise
+and lower Dk, and move j to k (Sj falling, Y falling). The lists have 29,
+38, 47 and 19 rows for ``hustl_mux3``, ``hustl_mux4``, ``hustl_mux5`` and
+``hustl_tagmux``. They do not walk every select change at every pair of
+old and new data. That full walk, 4 G (G - 1) changes after the arc rows,
+is written by ``tclsh bin/hustl vectors CELL -full 1`` and checked by
+``tests/vectors.test``, but signoff's arcs check on it ran for more than 11
+minutes on eight cores without ending, because every arc replays all the
+rows before it, so it stays on the pending list as ``gang:vectors_full``.
+``step_ns`` is twice the longest delay plus transition of the cell in the
+ss Liberty at the smallest input transition and the largest load, rounded
+up to 0.5 ns (2.5 ns for every gang).
+
+Signoff does not judge the timing of a select change with the new select
+early or late, or with SB late, or the charge that such an overlap draws.
+The select bench of Section 11 judges them against the kit's gangs. Energy,
+pin capacitance and leakage of the gangs are compared within a factor of
+1.35 only. The input energy of a deselected data pin is one state's figure
+in the Liberty and differs from signoff's by up to three times (0.5 fJ
+against 1.65 fJ on D0 of ``hustl_mux5``), inside that factor.
+
 Signoff does not judge the abutment of these tiles, because they are blocks
-and no cell that abuts them is listed yet. That judgement arrives with the
-multiplexers and ``hustl_slice_x3``, which are on the pending list.
+and no row cell abuts them. The neighbour pairs of the slice are painted
+under Magic's full rules by ``tests/paint_magic.test`` (Section 3), and the
+abutment inside each gang is judged by signoff's DRC and LVS of the gang
+itself. The bit seams arrive with ``hustl_slice_x3``, which is on the
+pending list.
 
 11. Select bench
 ================

@@ -39,7 +39,7 @@ listed in the following table.
      - high
      - Explicit ``vectors`` on both slice cells.
      - Not built yet, pending rows ``hustl_slice:cell`` and
-       ``hustl_slice_x2:cell``.
+       ``hustl_slice_x3:cell``.
    * - R2
      - Signoff never moves the four pins of a select change, so select
        arcs, the disable arcs of hustl_tinv and the S/SB skew window go
@@ -47,8 +47,12 @@ listed in the following table.
      - high
      - Multiplexer ``vectors``, the select bench and a second simulation of
        one arc per cell.
-     - hustl_tinv: the disable cross-check of Section 4. Multiplexers not
-       built yet, pending rows ``bench:select`` and ``test:select_arc``.
+     - hustl_tinv: the disable cross-check of Section 5. The gangs carry
+       ``vectors`` in ``signoff/hustl.toml``, with which signoff re-simulates
+       their select arcs. The select bench rows ``select_to_y_CELL`` and
+       ``crowbar_CELL`` are judged at tt, ss and ff by ``signoff run``, and
+       ``tests/select_arc.test`` compares the S0 arc of each multiplexer
+       with a second simulation.
    * - R3
      - Ganged einvp_1 outputs fail synthesis in the flow, which always
        repairs the design.
@@ -249,7 +253,7 @@ in the following table.
      - Only ``hustl_slice`` carries the full list. ``hustl_slice_x3`` takes
        the place of ``hustl_slice_x2`` with a short list.
      - Not built yet, pending rows ``hustl_slice:cell`` and
-       ``hustl_slice_x2:cell``. The stage times of this landing are in
+       ``hustl_slice_x3:cell``. The stage times of this landing are in
        ``reports/ci_stage_times.md``.
    * - R21
      - xschem writes one ``hustl_tinv`` subcircuit for every gang, so
