@@ -353,7 +353,7 @@ test gangs-short {a row cut short fails} -body {
 
 test gangs-header {a wrong header and a missing command fail} -body {
     list [gangMessage cell,figure,hustl,kit cell,figure,kit,hustl] \
-        [gangMessage {# Written by no run, a case of tests/compare.test; do not edit.} {# Made by hand.}]
+        [gangMessage {# Written by no run, a case of tests/compare.test; do not edit.} {# A header that names no command.}]
 } -result {{FILE line 5: header 'cell,figure,kit,hustl' is not 'cell,figure,hustl,kit'} {FILE does not name the command that wrote it}}
 
 # Rise: hustl 100 against kit 125 ps; fall: the same numbers the other way.

@@ -106,7 +106,7 @@ test log-leak-select {a leakage given for a select move fails} -body {
 
 # 1.8 V times 16 and 14 fC is 28.8 and 25.2 fJ. The leakage is the mean
 # of 1 and 3 uA times 1.8 V times the 1.3 ns window, 4.68 fJ.
-test data-energy {energy of each edge less the leakage, and their mean, by hand} -body {
+test data-energy {energy of each edge less the leakage, and their mean, against the arithmetic above} -body {
     set figures [select::dataFigures [made {rise {delay 160e-12 charge 16e-15 level 1.8 leak 1e-6}
         fall {delay 220e-12 charge 14e-15 level 0.0 leak 3e-6}}] 1.8]
     lmap name {d_to_y_rise_ps d_to_y_fall_ps leakage_fj energy_rise_fj energy_fall_fj energy_fj} {

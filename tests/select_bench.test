@@ -380,7 +380,7 @@ test bench-prints {figures and ratios print as name = number} -body {
 # product integrates to 50 ps; clean, S0 rises while S2 falls and it
 # integrates to 50 / 6 ps; late it stays zero. The SB-late Y crosses
 # 50 percent exactly 50 ps after S0 does.
-test hand-behavioural {crowbar and delay of the behavioural gang by hand} -body {
+test hand-behavioural {crowbar and delay of the behavioural gang against their closed forms} -body {
     set figures [dict get [select::run {hustl_mux3 hustl_mux3} [case select_fake.spice] {} tt 1.8 \
                                [file join $work fake] fake] hustl_mux3]
     set early [expr {100e-6 * (50e-12 - 50e-12 / 6) * 1e15}]
