@@ -87,8 +87,15 @@ build/char/$(3)$(1)/$(2)/$(2).char: build/extracted/$(2).spice $(CHAR_TCL)
 	@mkdir -p build/char/$(3)$(1)/$(2)
 	$(HUSTL) characterise $(2) $(1) build/extracted/$(2).spice build/char/$(3)$(1)/$(2)
 endef
+# Make starts the characterisations in the order of these prerequisites,
+# so the slowest cells come first and the last jobs on two cores are short.
+CHAR_ORDER := hustl_latch hustl_mux5 hustl_mux4 hustl_mux3 hustl_tagmux hustl_tinv hustl_ginv
+ifneq ($(sort $(CELLS)),$(sort $(CHAR_ORDER)))
+$(error CHAR_ORDER must list exactly the cells of CELLS)
+endif
+
 define lib_rule
-build/lib/$(lib_$(1)).lib: $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).char) $(LEFS) $(LIB_TCL)
+build/lib/$(lib_$(1)).lib: $(foreach cell,$(CHAR_ORDER),build/char/$(1)/$(cell)/$(cell).char) $(LEFS) $(LIB_TCL)
 	@mkdir -p build/lib
 	$(HUSTL) liberty $(1) $$@ $(foreach cell,$(CELLS),build/char/$(1)/$(cell)/$(cell).char)
 endef
@@ -144,7 +151,7 @@ kit-compare: $(KIT_CHARS) $(foreach cell,$(PAIRED),build/char/tt/$(cell)/$(cell)
 # ----------------------------------------------------------------
 # The gang comparison test runs a deck of the extracted kit cells.
 test: views $(KIT_EXTRACTED) | tools
-	$(TCLSH) tests/all.tcl
+	$(TCLSH) tests/all.tcl -jobs 2
 
 signoff: views
 	signoff run signoff/hustl.toml

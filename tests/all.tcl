@@ -29,12 +29,45 @@ if {[llength $suites] == 0} {
     exit 1
 }
 
-# each suite in its own interpreter
+# Each suite runs in its own interpreter, as many at once as -jobs asks;
+# the suites write under folders of their own, so they do not meet.
+set jobs 1
+if {[lindex $argv 0] eq "-jobs"} {
+    set jobs [lindex $argv 1]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts "all.tcl: -jobs takes a count of 1 or more, not '$jobs'"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+}
+
+proc collect {suite handle} {
+    append ::outputs($suite) [read $handle]
+    if {[eof $handle]} {
+        fconfigure $handle -blocking 1
+        catch {close $handle}
+        incr ::running -1
+        set ::done($suite) 1
+    }
+}
+
+set waiting $suites
+set running 0
+while {[llength $waiting] > 0 || $running > 0} {
+    while {$running < $jobs && [llength $waiting] > 0} {
+        set waiting [lassign $waiting suite]
+        set outputs($suite) ""
+        set handle [open |[list [info nameofexecutable] $suite -verbose bpe 2>@1] r]
+        fconfigure $handle -blocking 0
+        fileevent $handle readable [list collect $suite $handle]
+        incr running
+    }
+    vwait running
+}
+
 foreach suite $suites {
     set name [file tail $suite]
-    set status [catch {
-        exec [info nameofexecutable] $suite -verbose bpe 2>@1
-    } output]
+    set output [string trimright $outputs($suite) \n]
     puts $output
     set failedNames {}
     foreach {- test} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
