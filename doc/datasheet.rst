@@ -1226,9 +1226,13 @@ Signoff does not judge the timing of a select change with the new select
 early or late, or with SB late, or the charge that such an overlap draws.
 The select bench of Section 11 judges them against the kit's gangs. Energy,
 pin capacitance and leakage of the gangs are compared within a factor of
-1.35 only. The input energy of a deselected data pin is one state's figure
-in the Liberty and differs from signoff's by up to three times (0.5 fJ
-against 1.65 fJ on D0 of ``hustl_mux5``), inside that factor.
+1.35. The input energy of a deselected data pin is one state's figure in
+the Liberty. For ``hustl_mux5`` at tt the Liberty gives 0.51 to 0.81 fJ
+for the rise plus fall of D0 to D4 while their inputs are off, and
+signoff's simulation 0.45 to 0.49 fJ, up to 1.8 times less. Those items
+passed in ``signoff run signoff/hustl.toml``, so signoff judges these
+sub-femtojoule figures more loosely than the factor says, and the project
+does not bound them either.
 
 Signoff does not judge the abutment of these tiles, because they are blocks
 and no row cell abuts them. The neighbour pairs of the slice are painted
