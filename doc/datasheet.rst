@@ -1412,8 +1412,9 @@ vector. Delays are in ps and charges in fC.
 The worst hustl delay of the multiplexers is the SB-late move with Y
 falling, in which the old input's p stack stays on for 50 ps after the new
 input's n stack has turned on. The worst delay of the tag MUX2 is its early
-move with Y falling, and the worst crowbar charge of every gang is its
-early move. The late move draws no crowbar charge in a multiplexer, whose
+move with Y falling. The worst crowbar charge of every multiplexer is its
+early move, and that of the tag MUX2 its early move at tt and ff and its
+late move at ss. The late move draws no crowbar charge in a multiplexer, whose
 shared node floats for 50 ps instead.
 
 ``tests/select_bench.test`` compares the crowbar charge with a current
