@@ -242,6 +242,7 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
     lappend rects [list m1 $trackLeft [expr {$trackY - $contact / 2.0 - 0.03}] $trackRight [expr {$trackY + $contact / 2.0 + 0.03}]]
 
     set rects [concat [frame $tileWidth] $rects]
+    set firstTaps [dict get [lindex $units 0 0] taps]
     set named [lsort -unique [lmap label $labels {lindex $label 0}]]
     if {[lsort $order] ne $named} {
         error "$cell: pins [join $named {, }] are not the ports [join $order {, }]"
@@ -250,7 +251,7 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
     set ports [concat $order VPWR VGND]
     return [dict create cell $cell width $tileWidth height [set [namespace current]::height] \
                 rects $rects labels [concat $labels [railLabels $tileWidth]] ports $ports \
-                units [llength $units]]
+                units [llength $units] taps $firstTaps]
 }
 
 # ----------------------------------------------------------------
@@ -290,16 +291,13 @@ proc hustl::paint::mux5 {vector} { mux $vector 5 }
 # contact of x1 on met1 over it, so each has one pin.
 proc hustl::paint::tagmux {vector} {
     variable contact
-    variable polyGap
     variable padHeight
     set tile [gangTile hustl_tagmux $vector tagmux 2 {{D0 TB -} {D1 T -}} {D0 D1 T TB Y}]
 
-    set unit [tinvUnit {*}[lmap name {mna mns mpa mpsb} {width $vector tagmux_$name}] \
-                  [expr {$::hustl::paint::nRowBottom + max([width $vector tagmux_mna], [width $vector tagmux_mns])}] \
-                  [expr {$::hustl::paint::pRowTop - max([width $vector tagmux_mpa], [width $vector tagmux_mpsb])}] 0]
-    set unitWidth [dict get $unit width]
-    lassign [dict get $unit taps S] sx sy0 sy1
-    lassign [dict get $unit taps SB] - sby0 sby1
+    # the first unit is unmirrored at x 0, so its taps are tile places
+    set unitWidth 1.38
+    lassign [dict get $tile taps S] sx sy0 sy1
+    lassign [dict get $tile taps SB] - sby0 sby1
     set sPadTop [expr {($sy0 + $sy1) / 2.0 + $padHeight / 2.0}]
     set sbPadBottom [expr {($sby0 + $sby1) / 2.0 - $padHeight / 2.0}]
 
@@ -309,7 +307,7 @@ proc hustl::paint::tagmux {vector} {
     set jog1 [round5 [expr {$unitWidth + 0.075}]]
     set rects [dict get $tile rects]
     lappend rects [list poly $gateRight $sbPadBottom $jog1 [expr {$sbPadBottom + 0.15}]]
-    lappend rects [list poly [expr {$jog0 - 0.0}] [expr {$sPadTop - 0.15}] $jog1 [expr {$sbPadBottom + 0.15}]]
+    lappend rects [list poly $jog0 [expr {$sPadTop - 0.15}] $jog1 [expr {$sbPadBottom + 0.15}]]
     lappend rects [list poly $jog0 [expr {$sPadTop - 0.15}] [expr {2 * $unitWidth - $gateRight}] $sPadTop]
 
     # TB on met1: x0's S contact, up beside the seam, to x1's SB contact
