@@ -201,7 +201,7 @@ proc planFor {cell moves} {
 # Values of a plan with outputs on the levels its moves give.
 proc valuesFor {cell plan moves} {
     set values [dict create]
-    foreach move $moves slot [hustl::cells::range [llength $moves]] {
+    foreach move $moves slot [hustl::characterise::range [llength $moves]] {
         dict for {quantity key} [dict get $plan keys $slot] {
             switch -- $quantity {
                 before  { dict set values $key [expr {[hustl::cells::output $cell [dict get $move from]] * 1.8}] }

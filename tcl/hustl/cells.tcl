@@ -231,7 +231,7 @@ proc hustl::cells::gangStates {cell} {
                 dict set state $select [expr {$leg eq $chosen}]
                 dict set state $complement [expr {$leg ne $chosen}]
             }
-            foreach pin $data bit [range [llength $data]] {
+            foreach pin $data bit [hustl::characterise::range [llength $data]] {
                 dict set state $pin [expr {($values >> ([llength $data] - 1 - $bit)) & 1}]
             }
             set code 0
@@ -242,14 +242,6 @@ proc hustl::cells::gangStates {cell} {
         }
     }
     return [lmap entry [lsort -integer -index 0 -unique $codes] {lindex $entry 1}]
-}
-
-proc hustl::cells::range {count} {
-    set list {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend list $index
-    }
-    return $list
 }
 
 # ----------------------------------------------------------------

@@ -35,7 +35,7 @@ proc hustl::gang::state {cell chosen data} {
     foreach pin [hustl::cells::get $cell inputs] {
         dict set state $pin 0
     }
-    foreach leg [hustl::cells::get $cell legs] index [hustl::cells::range [llength [hustl::cells::get $cell legs]]] {
+    foreach leg [hustl::cells::get $cell legs] index [hustl::characterise::range [llength [hustl::cells::get $cell legs]]] {
         lassign $leg - select complement
         dict set state $select [expr {$index == $chosen}]
         dict set state $complement [expr {$index != $chosen}]
@@ -53,7 +53,7 @@ proc hustl::gang::leg {cell index} {
 # Data pins of the legs other than those given, each at one level.
 proc hustl::gang::others {cell skip level} {
     set data [dict create]
-    foreach leg [hustl::cells::get $cell legs] index [hustl::cells::range [llength [hustl::cells::get $cell legs]]] {
+    foreach leg [hustl::cells::get $cell legs] index [hustl::characterise::range [llength [hustl::cells::get $cell legs]]] {
         if {$index ni $skip} {
             dict set data [lindex $leg 0] $level
         }
@@ -138,7 +138,7 @@ proc hustl::gang::name {cell move} {
 proc hustl::gang::candidates {cell} {
     set count [llength [hustl::cells::get $cell legs]]
     set list {}
-    foreach k [hustl::cells::range $count] {
+    foreach k [hustl::characterise::range $count] {
         foreach level {low high} {
             foreach direction {rise fall} {
                 set move [dataMove $cell $k [others $cell $k [expr {$level eq "high"}]] $direction]
@@ -146,8 +146,8 @@ proc hustl::gang::candidates {cell} {
             }
         }
     }
-    foreach j [hustl::cells::range $count] {
-        foreach k [hustl::cells::range $count] {
+    foreach j [hustl::characterise::range $count] {
+        foreach k [hustl::characterise::range $count] {
             if {$k == $j} continue
             foreach direction {rise fall} {
                 lappend list [selectMove $cell $j $k [others $cell [list $j $k] 0] $direction]
@@ -259,7 +259,7 @@ proc hustl::gang::deck {cell corner netlist slots} {
                    ".temp [dict get $conditions temperature]" \
                    ".option reltol=1e-4" ""]
     set idle [lindex [hustl::cells::states $cell] 0]
-    foreach slot [hustl::cells::range $slots] {
+    foreach slot [hustl::characterise::range $slots] {
         set nodes {}
         foreach port [hustl::cells::get $cell ports] {
             switch -- $port {
@@ -306,7 +306,7 @@ proc hustl::gang::runPlan {cell vdd point moves slots run} {
     set names [dict create]
     set keys [dict create]
     set count 0
-    foreach slot [hustl::cells::range $slots] {
+    foreach slot [hustl::characterise::range $slots] {
         set move [lindex $moves $slot]
         lappend commands "alter cg$slot [hustl::characterise::number [expr {$load * 1e-12}]]"
         set from [expr {$move eq "" ? $idle : [dict get $move from]}]
@@ -384,7 +384,7 @@ proc hustl::gang::runResults {cell vdd plan moves values power context} {
     set span [expr {([dict get $times stop] - [dict get $times t1]) * 1e-9}]
     set load [dict get $plan load]
     set results {}
-    foreach move $moves slot [hustl::cells::range [llength $moves]] {
+    foreach move $moves slot [hustl::characterise::range [llength $moves]] {
         set keys [dict get $plan keys $slot]
         set text "$context, [dict get $move name] [dict get $plan where]"
         set from [dict get $move from]
@@ -447,7 +447,7 @@ proc hustl::gang::leakage {sessionVar cell vdd slots context} {
         set names [dict create]
         set read {}
         set measured {}
-        foreach state [lrange $states $first [expr {$first + $slots - 1}]] slot [hustl::cells::range $slots] {
+        foreach state [lrange $states $first [expr {$first + $slots - 1}]] slot [hustl::characterise::range $slots] {
             if {$state eq ""} continue
             dict for {pin value} $state {
                 lappend commands "alter v[node $slot $pin] dc = [expr {$value * $vdd}]"
@@ -503,7 +503,7 @@ proc hustl::gang::dataWhen {cell k} {
 # Condition of the arc from a pin: a data pin's leg selected, or a
 # select pin's data high and the others low.
 proc hustl::gang::arcWhen {cell pin} {
-    foreach leg [hustl::cells::get $cell legs] k [hustl::cells::range [llength [hustl::cells::get $cell legs]]] {
+    foreach leg [hustl::cells::get $cell legs] k [hustl::characterise::range [llength [hustl::cells::get $cell legs]]] {
         switch -- $pin [lindex $leg 0] {
             return [selectWhen $cell $k]
         } [lindex $leg 1] {
@@ -517,8 +517,8 @@ proc hustl::gang::arcWhen {cell pin} {
 proc hustl::gang::grid {results name key} {
     set count [llength $hustl::characterise::transitions]
     set width [llength $hustl::characterise::loads]
-    return [lmap i [hustl::cells::range $count] {
-        lmap j [hustl::cells::range $width] {
+    return [lmap i [hustl::characterise::range $count] {
+        lmap j [hustl::characterise::range $width] {
             set point [list $i $j]
             if {![dict exists $results $point $name $key]} {
                 error "no $key of $name at grid point $point"
@@ -535,7 +535,7 @@ proc hustl::gang::tables {cell results picks} {
     set legs [hustl::cells::get $cell legs]
     set timing {}
     set power {}
-    foreach leg $legs k [hustl::cells::range [llength $legs]] {
+    foreach leg $legs k [hustl::characterise::range [llength $legs]] {
         foreach pin [lrange $leg 0 1] {
             if {![dict exists $picks $pin]} {
                 error "no pick for the arc from $pin"
@@ -557,12 +557,12 @@ proc hustl::gang::tables {cell results picks} {
 
     # A data pin's quiet moves run at the load index of its leg.
     set inputPower {}
-    foreach leg $legs k [hustl::cells::range [llength $legs]] {
+    foreach leg $legs k [hustl::characterise::range [llength $legs]] {
         lassign $leg data select complement
         set group [dict create pin $data when "!$select&$complement"]
         foreach direction {rise fall} {
             set name [name $cell [quietMove $cell $k $direction]]
-            dict set group ${direction}_power [lmap i [hustl::cells::range [llength $hustl::characterise::transitions]] {
+            dict set group ${direction}_power [lmap i [hustl::characterise::range [llength $hustl::characterise::transitions]] {
                 set point [list $i $k]
                 if {![dict exists $results $point $name energy]} {
                     error "no energy of $name at grid point $point"
@@ -629,8 +629,8 @@ proc hustl::gang::simulate {cell corner netlist folder slots} {
         set byArc [byArc $candidates [dict get $results $pickPoint]]
         lassign [choose $candidates $byArc] picks chosen
 
-        foreach i [hustl::cells::range [llength $hustl::characterise::transitions]] {
-            foreach j [hustl::cells::range [llength $hustl::characterise::loads]] {
+        foreach i [hustl::characterise::range [llength $hustl::characterise::transitions]] {
+            foreach j [hustl::characterise::range [llength $hustl::characterise::loads]] {
                 set point [list $i $j]
                 if {$point eq $pickPoint} continue
                 set moves [concat $chosen [quietAt $cell $point]]

@@ -78,13 +78,13 @@ proc hustl::liberty::gangExpected {cell} {
     set timing [dict create]
     set power [dict create]
     set inputPower [dict create]
-    foreach leg [hustl::cells::get $cell legs] k [hustl::cells::range [llength [hustl::cells::get $cell legs]]] {
+    foreach leg [hustl::cells::get $cell legs] k [hustl::characterise::range [llength [hustl::cells::get $cell legs]]] {
         lassign $leg data select complement
         dict set timing [list $data combinational] $tables
         dict set power [list $data [hustl::gang::selectWhen $cell $k]] $energy
         dict set inputPower [list $data "!$select&$complement"] $energy
     }
-    foreach leg [hustl::cells::get $cell legs] k [hustl::cells::range [llength [hustl::cells::get $cell legs]]] {
+    foreach leg [hustl::cells::get $cell legs] k [hustl::characterise::range [llength [hustl::cells::get $cell legs]]] {
         dict set timing [list [lindex $leg 1] combinational] $tables
         dict set power [list [lindex $leg 1] [hustl::gang::dataWhen $cell $k]] $energy
     }

@@ -4,26 +4,21 @@
 namespace eval hustl::vectors {
     variable liberty [file join lib hustl__ss_100C_1v60.lib]
     variable gridNs  0.5
-
-    # cell  input pins in port order, then inputs as {data select complement}
-    variable gangs {
-        hustl_mux3   {{D0 D1 D2 S0 S1 S2 SB0 SB1 SB2}
-                      {{D0 S0 SB0} {D1 S1 SB1} {D2 S2 SB2}}}
-        hustl_mux4   {{D0 D1 D2 D3 S0 S1 S2 S3 SB0 SB1 SB2 SB3}
-                      {{D0 S0 SB0} {D1 S1 SB1} {D2 S2 SB2} {D3 S3 SB3}}}
-        hustl_mux5   {{D0 D1 D2 D3 D4 S0 S1 S2 S3 S4 SB0 SB1 SB2 SB3 SB4}
-                      {{D0 S0 SB0} {D1 S1 SB1} {D2 S2 SB2} {D3 S3 SB3} {D4 S4 SB4}}}
-        hustl_tagmux {{D0 D1 T TB}
-                      {{D0 TB T} {D1 T TB}}}
-    }
 }
 
+# The input pins and legs {data select complement} of a gang, from its
+# description in cells.tcl.
 proc hustl::vectors::gang {cell} {
-    variable gangs
-    if {![dict exists $gangs $cell]} {
-        error "cell $cell is not a gang (known: [join [dict keys $gangs] {, }])"
+    set gangs {}
+    foreach name [hustl::cells::names] {
+        if {[hustl::cells::get $name kind] eq "gang"} {
+            lappend gangs $name
+        }
     }
-    return [dict get $gangs $cell]
+    if {$cell ni $gangs} {
+        error "cell $cell is not a gang (known: [join $gangs {, }])"
+    }
+    return [list [hustl::cells::get $cell inputs] [hustl::cells::get $cell legs]]
 }
 
 proc hustl::vectors::inputs {cell} {

@@ -41,8 +41,8 @@ proc fabricateGang {cell corner {slower {}}} {
     }
     set byArc [hustl::gang::byArc $candidates [dict get $results $pickPoint]]
     lassign [hustl::gang::choose $candidates $byArc] picks chosen
-    foreach i [hustl::cells::range [llength $hustl::characterise::transitions]] {
-        foreach j [hustl::cells::range [llength $hustl::characterise::loads]] {
+    foreach i [hustl::characterise::range [llength $hustl::characterise::transitions]] {
+        foreach j [hustl::characterise::range [llength $hustl::characterise::loads]] {
             set point [list $i $j]
             if {$point eq $pickPoint} continue
             foreach move [concat $chosen [hustl::gang::quietAt $cell $point]] {
