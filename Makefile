@@ -4,6 +4,8 @@
 SHELL   := /bin/bash
 ROOT    := $(CURDIR)
 CELLS   := hustl_tinv hustl_ginv hustl_latch hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux
+# the slice cells are painted and extracted but not characterised
+SLICE_CELLS := hustl_slice hustl_slice_x3
 CORNERS := tt ss ff
 WIDTHS  ?= widths/default.tcl
 TCLSH   ?= tclsh
@@ -14,14 +16,15 @@ lib_tt := hustl__tt_025C_1v80
 lib_ss := hustl__ss_100C_1v60
 lib_ff := hustl__ff_n40C_1v95
 
-SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
-GDS        := $(CELLS:%=build/gds/%.gds)
+SCHEMATICS := $(CELLS:%=build/schematic/%.spice) $(SLICE_CELLS:%=build/schematic/%.spice)
+GDS        := $(CELLS:%=build/gds/%.gds) $(SLICE_CELLS:%=build/gds/%.gds)
 LEFS       := $(CELLS:%=build/lef/%.lef)
-EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
+SLICE_LEFS := $(SLICE_CELLS:%=build/lef/%.lef)
+EXTRACTED  := $(CELLS:%=build/extracted/%.spice) $(SLICE_CELLS:%=build/extracted/%.spice)
 CHARS      := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/char/$(corner)/$(cell)/$(cell).char))
 LIBS       := $(foreach corner,$(CORNERS),build/lib/$(lib_$(corner)).lib)
 VERILOG    := $(CELLS:%=build/verilog/%.v)
-BASE       := tcl/hustl/hustl.tcl tcl/hustl/widths.tcl bin/hustl
+BASE       := tcl/hustl/hustl.tcl tcl/hustl/widths.tcl tcl/hustl/slice.tcl bin/hustl
 NETLIST_TCL:= $(BASE) tcl/hustl/netlist.tcl
 CHAR_TCL   := $(BASE) tcl/hustl/characterise.tcl tcl/hustl/sequential.tcl tcl/hustl/gang.tcl tcl/hustl/session.tcl tcl/hustl/cells.tcl
 LIB_TCL    := $(BASE) tcl/hustl/liberty.tcl tcl/hustl/gang.tcl tcl/hustl/cells.tcl
@@ -46,10 +49,10 @@ tools:
 	@test -n "$(PDK_ROOT)" && test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
 	  { echo "make: sky130A is not installed under PDK_ROOT ('$(PDK_ROOT)')" >&2; exit 1; }
 
-views: $(LEFS) $(LIBS) $(VERILOG)
+views: $(LEFS) $(SLICE_LEFS) $(LIBS) $(VERILOG)
 
 netlist: $(SCHEMATICS)
-paint: $(GDS) $(LEFS)
+paint: $(GDS) $(LEFS) $(SLICE_LEFS)
 extract: $(EXTRACTED)
 characterise: $(CHARS)
 
@@ -78,7 +81,7 @@ build/lef/%.lef: build/paint/%.lef bin/hustl
 
 # signoff extract runs once for every cell, because parallel runs share its folder.
 $(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/hustl.toml
-	signoff extract signoff/hustl.toml $(CELLS)
+	signoff extract signoff/hustl.toml $(CELLS) $(SLICE_CELLS)
 
 # One characterisation for each cell and corner, in its own folder; the
 # kit cells go under build/char/kit.
@@ -108,7 +111,7 @@ build/verilog/%.v: build/lib/$(lib_tt).lib $(VERILOG_TCL)
 
 # Copy the built views over the committed ones, before a commit.
 install-views: views
-	cp $(LEFS) lef/
+	cp $(LEFS) $(SLICE_LEFS) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 

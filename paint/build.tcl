@@ -7,6 +7,7 @@ package require hustl
 source [file join $root paint tiles.tcl]
 source [file join $root paint latch.tcl]
 source [file join $root paint gang.tcl]
+source [file join $root paint slice.tcl]
 
 # Tcl's exit, not Magic's quit, which always returns status 0.
 proc fail {message} {
@@ -50,13 +51,26 @@ foreach rect [dict get $tile rects] {
     paint $layer
 }
 
+# a port in several pieces labels each with one index
 set index 0
+set indices [dict create]
 foreach label [dict get $tile labels] {
     lassign $label name layer x y
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     select area label
-    port make [incr index]
+    if {![dict exists $indices $name]} {
+        dict set indices $name [incr index]
+    }
+    port make [dict get $indices $name]
+}
+# inner nets named for benches, not ports
+if {[dict exists $tile inner]} {
+    foreach label [dict get $tile inner] {
+        lassign $label name layer x y
+        box values ${x}um ${y}um ${x}um ${y}um
+        label $name c $layer
+    }
 }
 foreach name [dict get $tile ports] {
     switch -regexp -- $name {
@@ -64,7 +78,13 @@ foreach name [dict get $tile ports] {
         {^(Y|Q)$}                                      {set class output; set use signal}
         {^VPWR$}                                       {set class inout;  set use power}
         {^VGND$}                                       {set class inout;  set use ground}
-        default {fail "port $name has no class"}
+        default {
+            if {$cell ni {hustl_slice hustl_slice_x3}} {
+                fail "port $name has no class"
+            }
+            set class [hustl::slice::direction $name]
+            set use signal
+        }
     }
     select clear
     if {[catch {
@@ -95,7 +115,7 @@ if {[llength $errors] > 0} {
     foreach {why boxes} $errors {
         puts stderr "DRC: $why ([llength $boxes] places, first [lindex $boxes 0])"
     }
-    fail "$cell has [llength $errors] kinds of DRC error in Magic's full rules"
+    fail "$cell has [expr {[llength $errors] / 2}] kinds of DRC error in Magic's full rules"
 }
 
 # ----------------------------------------------------------------
@@ -109,6 +129,11 @@ if {[info exists ::env(HUSTL_ROW)]} {
 file mkdir [file join $out gds] [file join $out paint]
 save $cell
 gds write [file join $out gds $cell.gds]
-lef write [file join $out paint $cell.lef]
+# the slice cells give each pin on the metal that the level above reaches
+if {$cell in {hustl_slice hustl_slice_x3}} {
+    lef write [file join $out paint $cell.lef] -toplayer
+} else {
+    lef write [file join $out paint $cell.lef]
+}
 puts "paint: $cell [format %.3f $width] x [format %.3f $height] um"
 quit -noprompt

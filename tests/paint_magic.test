@@ -55,18 +55,6 @@ foreach {cell widths} {
 # Neighbours in the slice
 # ----------------------------------------------------------------
 
-# The tiles of the slice in their order and orientation: e0 to e3 take
-# hustl_mux3, e4 and e7 hustl_mux5, e5 and e6 hustl_mux4 with the tag
-# MUX2 mirrored so that two clear sides meet, and e7 is mirrored whole.
-set slice {}
-foreach mux {hustl_mux3 hustl_mux3 hustl_mux3 hustl_mux3 hustl_mux5} {
-    lappend slice $mux hustl_tagmux hustl_latch
-}
-foreach element {5 6} {
-    lappend slice hustl_mux4 hustl_tagmux:mirrored hustl_latch
-}
-lappend slice hustl_latch:mirrored hustl_tagmux:mirrored hustl_mux5:mirrored
-
 # Paint a row of tiles under one name; returns the painter's status and
 # last line.
 proc paintRow {name row widths} {
@@ -76,17 +64,27 @@ proc paintRow {name row widths} {
     return $result
 }
 
-foreach widths {0420 distinct} {
-    test paint-magic-slice-$widths "every neighbour pair of the slice at widths_$widths paints with no DRC error" -body {
-        paintRow slice_row $slice $widths
-    } -match glob -result {0 {paint: row hustl_mux3 hustl_tagmux hustl_latch * hustl_mux5:mirrored * x 4.080 um}}
+# The slice itself is the test of every neighbour pair in its order.
+foreach {cell widths} {
+    hustl_slice 0420  hustl_slice distinct  hustl_slice latch_two  hustl_slice gang_fits
+    hustl_slice tinv_two  hustl_slice_x3 distinct
+} {
+    test paint-magic-$cell-$widths "$cell at widths_$widths paints with no DRC error" -body {
+        paint $cell $widths
+    } -match glob -result "0 {paint: $cell * x * um}"
 }
+
+# A tall tag MUX2 p row reaches the gate contact of an odd gang's output
+# inverter, which sits 0.155 um inside the gang's supply side.
+test paint-magic-hustl_slice-gang_output_fits {hustl_slice at widths_gang_output_fits paints with no DRC error} -body {
+    paint hustl_slice gang_output_fits
+} -match glob -result {0 {paint: hustl_slice * x * um}}
 
 # An even gang's clear side against the supply side of an unmirrored
 # tag MUX2 leaves 0.135 um between two diffusions.
 test paint-magic-pair-wrong {an even gang beside an unmirrored tag MUX2 breaks the diffusion spacing} -body {
     paintRow pair_wrong {hustl_mux4 hustl_tagmux} distinct
-} -result {1 {paint: pair_wrong has 2 kinds of DRC error in Magic's full rules}}
+} -result {1 {paint: pair_wrong has 1 kinds of DRC error in Magic's full rules}}
 
 test paint-magic-crowded {a tinv past the room between its rows is refused} -body {
     paint hustl_tinv tinv_crowded

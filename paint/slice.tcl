@@ -1,0 +1,389 @@
+# ----------------------------------------------------------------
+# slice.tcl   the bit slice and the three-bit word cell
+# ----------------------------------------------------------------
+namespace eval hustl::paint {
+    # met3 data lanes (um): six tracks of 0.68 um
+    variable lanePitch    0.68
+    variable laneCount    6
+    variable laneWidth    0.34
+    variable laneLeast    0.92
+
+    # Magic's drawn vias (um): via1 with its met2 extension, via2 with
+    # its met2 extension and met3 cover
+    variable via1Size     0.26
+    variable via1Extend   0.03
+    variable via2Size     0.28
+    variable via2Extend   0.045
+    variable via3Cover    0.025
+    variable wire2        0.14
+
+    # lanes of two nets on one track keep two met2 tracks between their ends
+    variable laneGap      0.92
+}
+
+# ----------------------------------------------------------------
+# Latch pins in the slice
+# ----------------------------------------------------------------
+# hustl_latch brings D and Q out on li and GATE_N on a met1 bar, so the
+# slice adds a met1 pad and a via place to each, on the latch's own met2
+# tracks (latch x 1.15 and 2.07, and Q on the track nearest its strap).
+proc hustl::paint::latchVias {tile} {
+    variable contact
+    foreach label [dict get $tile labels] {
+        lassign $label name - x y
+        set at($name) [list $x $y]
+    }
+    foreach name {D Q} {
+        if {![info exists at($name)]} {
+            error "hustl_latch has no $name label"
+        }
+    }
+
+    # D: mcon on its gate pad, pad between the GATE_N and store wires
+    set rects {}
+    set dy 1.74
+    lappend rects [list mcon 1.005 [expr {$dy - $contact / 2.0}] 1.175 [expr {$dy + $contact / 2.0}]]
+    lappend rects [list m1 0.945 [expr {$dy - 0.13}] 1.31 [expr {$dy + 0.13}]]
+
+    # Q: mcon on the output strap, via on the latch track nearest to it
+    variable trackPitch
+    variable trackFirst
+    set qy 1.97
+    set qx [lindex $at(Q) 0]
+    set qTrack [round5 [expr {$trackFirst + round(($qx - $trackFirst) / $trackPitch) * $trackPitch}]]
+    lappend rects [list mcon [expr {$qx - $contact / 2.0}] [expr {$qy - $contact / 2.0}] \
+                       [expr {$qx + $contact / 2.0}] [expr {$qy + $contact / 2.0}]]
+    lappend rects [list m1 [round5 [expr {min($qTrack - 0.13, $qx - $contact / 2.0 - 0.03)}]] [expr {$qy - 0.16}] \
+                       [round5 [expr {max($qTrack + 0.13, $qx + $contact / 2.0 + 0.03)}]] [expr {$qy + 0.16}]]
+
+    # GATE_N: a wider piece of its met1 bar
+    set gy 1.26
+    lappend rects [list m1 1.94 [expr {$gy - 0.16}] 2.20 [expr {$gy + 0.16}]]
+
+    return [dict create rects $rects pins [dict create D [list 1.15 $dy] Q [list $qTrack $qy] GATE_N [list 2.07 $gy]]]
+}
+
+# ----------------------------------------------------------------
+# Pieces of routing
+# ----------------------------------------------------------------
+proc hustl::paint::via1At {x y} {
+    variable via1Size
+    variable via1Extend
+    set half [expr {$via1Size / 2.0}]
+    return [list \
+        [list via1 [round5 [expr {$x - $half}]] [round5 [expr {$y - $half}]] [round5 [expr {$x + $half}]] [round5 [expr {$y + $half}]]] \
+        [list m2 [round5 [expr {$x - $half}]] [round5 [expr {$y - $half - $via1Extend}]] \
+             [round5 [expr {$x + $half}]] [round5 [expr {$y + $half + $via1Extend}]]]]
+}
+
+proc hustl::paint::via2At {x y} {
+    variable via2Size
+    variable via2Extend
+    variable via3Cover
+    set half [expr {$via2Size / 2.0}]
+    set cover [expr {$half + $via3Cover}]
+    return [list \
+        [list via2 [round5 [expr {$x - $half}]] [round5 [expr {$y - $half}]] [round5 [expr {$x + $half}]] [round5 [expr {$y + $half}]]] \
+        [list m2 [round5 [expr {$x - $half}]] [round5 [expr {$y - $half - $via2Extend}]] \
+             [round5 [expr {$x + $half}]] [round5 [expr {$y + $half + $via2Extend}]]] \
+        [list m3 [round5 [expr {$x - $cover}]] [round5 [expr {$y - $cover}]] [round5 [expr {$x + $cover}]] [round5 [expr {$y + $cover}]]]]
+}
+
+# A vertical met2 wire on a track between two heights, by default of
+# the least width.
+proc hustl::paint::wire2 {x y0 y1 {width ""}} {
+    variable wire2
+    if {$width eq ""} {
+        set width $wire2
+    }
+    set half [expr {$width / 2.0}]
+    return [list [list m2 [round5 [expr {$x - $half}]] [round5 [expr {min($y0, $y1) - $half}]] \
+                      [round5 [expr {$x + $half}]] [round5 [expr {max($y0, $y1) + $half}]]]]
+}
+
+# A met2 jog from one via place to another: across at the first one's
+# height, then along the second one's track as wide as its via, so that
+# no notch is left beside the via.
+proc hustl::paint::jog {from to} {
+    variable wire2
+    variable via1Size
+    lassign $from x0 y0
+    lassign $to x1 y1
+    set half [expr {$wire2 / 2.0}]
+    set rects [concat [via1At $x0 $y0] [via1At $x1 $y1]]
+    lappend rects [list m2 [round5 [expr {min($x0, $x1) - $half}]] [round5 [expr {$y0 - $half}]] \
+                       [round5 [expr {max($x0, $x1) + $half}]] [round5 [expr {$y0 + $half}]]]
+    lappend rects {*}[wire2 $x1 $y0 $y1 $via1Size]
+    return $rects
+}
+
+# ----------------------------------------------------------------
+# Lanes
+# ----------------------------------------------------------------
+# Each net spans from its leftmost to its rightmost point. Nets are given
+# tracks by the left edge rule, in the order of their left ends; a net
+# whose span meets no earlier one on a track takes the lowest such track.
+proc hustl::paint::laneTracks {spans} {
+    variable laneCount
+    variable laneGap
+    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0] [lindex $span 1]}]]
+    set ends [lrepeat $laneCount -1e9]
+    set tracks [dict create]
+    foreach entry $order {
+        lassign $entry net left right
+        set chosen -1
+        for {set track 0} {$track < $laneCount} {incr track} {
+            if {[lindex $ends $track] + $laneGap <= $left + 1e-9} {
+                set chosen $track
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set crossing [lmap {other span} $spans {
+                expr {[lindex $span 0] < $left + 1e-9 && [lindex $span 1] > $left - 1e-9 ? $other : [continue]}
+            }]
+            error "more than $laneCount lanes cross x [format %.2f $left] um: [join $crossing {, }]"
+        }
+        lset ends $chosen $right
+        dict set tracks $net $chosen
+    }
+    return $tracks
+}
+
+proc hustl::paint::laneY {track} {
+    variable lanePitch
+    return [round5 [expr {($track + 0.5) * $lanePitch}]]
+}
+
+# ----------------------------------------------------------------
+# Elements
+# ----------------------------------------------------------------
+# The parts of an element left to right, each as a tile and whether it is
+# mirrored. An even gang ends on its clear side, so a spacer of one met2
+# track keeps its output diffusion from the tag MUX2's supply diffusion.
+proc hustl::paint::elementParts {vector element} {
+    variable trackPitch
+    set cell [hustl::slice::mux $element]
+    set parts [list [list [tile $cell $vector] 0]]
+    if {[llength [hustl::slice::inputs $element]] % 2 == 0} {
+        lappend parts [list [spacer $trackPitch] 0]
+    }
+    lappend parts [list [tile hustl_tagmux $vector] 0] [list [tile hustl_latch $vector] 0]
+    return $parts
+}
+
+proc hustl::paint::spacer {tileWidth} {
+    return [dict create cell spacer width $tileWidth rects [frame $tileWidth] labels {}]
+}
+
+# ----------------------------------------------------------------
+# hustl_slice
+# ----------------------------------------------------------------
+proc hustl::paint::slice {vector} {
+    variable height
+    variable laneWidth
+    variable laneLeast
+    variable wire2
+    variable via2Size
+
+    set rects {}
+    set points [dict create]
+    set columns {}
+    set jogs {}
+    set offset 0
+    set elementOffsets {}
+    foreach element [hustl::slice::elementList] {
+        set parts [elementParts $vector $element]
+        set elementWidth [round5 [tcl::mathop::+ {*}[lmap part $parts {dict get [lindex $part 0] width}]]]
+        set mirrored [expr {$element == 7}]
+        lappend elementOffsets $offset
+
+        # places of each part's pins, in slice coordinates
+        set partOffset 0
+        foreach part $parts {
+            lassign $part tile -
+            set cell [dict get $tile cell]
+            set partWidth [dict get $tile width]
+            set x0 [expr {$mirrored ? $elementWidth - $partOffset - $partWidth : $partOffset}]
+            lappend rects {*}[place [dict get $tile rects] [expr {$offset + $x0}] $partWidth $mirrored]
+            set pins [dict create]
+            if {$cell eq "hustl_latch"} {
+                set extra [latchVias $tile]
+                lappend rects {*}[place [dict get $extra rects] [expr {$offset + $x0}] $partWidth $mirrored]
+                dict for {name point} [dict get $extra pins] {
+                    dict set pins $name $point
+                }
+            } else {
+                foreach label [dict get $tile labels] {
+                    lassign $label name layer x y
+                    if {$layer eq "m1" && $name ni {VPWR VGND}} {
+                        dict set pins $name [list $x $y]
+                    }
+                }
+            }
+            dict for {name point} $pins {
+                lassign $point x y
+                set x [placeX $x [expr {$offset + $x0}] $partWidth $mirrored]
+                set key [switch -- $cell {
+                    hustl_latch  {string cat latch. $name}
+                    hustl_tagmux {string cat tag. $name}
+                    default      {string cat mux. $name}
+                }]
+                set pin($element,$key) [list $x $y]
+            }
+            set partOffset [round5 [expr {$partOffset + $partWidth}]]
+        }
+
+        # columns and stubs of the element
+        set inputs [hustl::slice::inputs $element]
+        for {set index 0} {$index < [llength $inputs]} {incr index} {
+            lappend columns [list [hustl::slice::select $element $index] $pin($element,mux.S$index)]
+            lappend columns [list [hustl::slice::selectBar $element $index] $pin($element,mux.SB$index)]
+            dict lappend points [lindex $inputs $index] $pin($element,mux.D$index)
+        }
+        lappend columns [list T$element $pin($element,tag.T)] [list TB$element $pin($element,tag.TB)] \
+            [list GATE_N$element $pin($element,latch.GATE_N)]
+        dict lappend points CDB $pin($element,tag.D1)
+        dict lappend points Q$element $pin($element,latch.Q)
+        lappend jogs [list $pin($element,mux.Y) $pin($element,tag.D0)] \
+            [list $pin($element,tag.Y) $pin($element,latch.D)]
+
+        set offset [round5 [expr {$offset + $elementWidth}]]
+    }
+    set sliceWidth $offset
+
+    # ------------------------------------------------------------
+    # Control columns through the whole height
+    # ------------------------------------------------------------
+    set labels {}
+    set half [expr {$wire2 / 2.0}]
+    foreach column $columns {
+        lassign $column port point
+        lassign $point x y
+        lappend rects {*}[via1At $x $y]
+        lappend rects [list m2 [round5 [expr {$x - $half}]] 0 [round5 [expr {$x + $half}]] $height]
+        set pinLabel($port) [list $port m2 $x [round5 [expr {$height - 0.1}]]]
+    }
+    foreach pair $jogs {
+        lappend rects {*}[jog {*}$pair]
+    }
+
+    # ------------------------------------------------------------
+    # Data lanes
+    # ------------------------------------------------------------
+    set sides {MF left CDB left Q0 left DN right Q6 right Q7 right}
+    set spans {}
+    dict for {net list} $points {
+        set xs [lmap point $list {lindex $point 0}]
+        if {[dict exists $sides $net]} {
+            lappend xs [expr {[dict get $sides $net] eq "left" ? 0 : $sliceWidth}]
+        }
+        lappend spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set tracks [laneTracks $spans]
+    set laneHalf [expr {$laneWidth / 2.0}]
+    foreach {net span} $spans {
+        set y [laneY [dict get $tracks $net]]
+        lassign $span left right
+        set x0 [expr {$left == 0 ? 0 : $left - $laneHalf}]
+        set x1 [expr {$right == $sliceWidth ? $sliceWidth : $right + $laneHalf}]
+
+        # a short lane at an edge runs inward to met3's least area
+        if {$x1 - $x0 < $laneLeast} {
+            if {$x0 == 0} {
+                set x1 $laneLeast
+            } else {
+                set x0 [expr {$x1 - $laneLeast}]
+            }
+        }
+        lappend rects [list m3 [round5 $x0] [round5 [expr {$y - $laneHalf}]] [round5 $x1] [round5 [expr {$y + $laneHalf}]]]
+        foreach point [dict get $points $net] {
+            lassign $point x pinY
+            # a stub as wide as its via2 leaves no notch between the vias
+            lappend rects {*}[via1At $x $pinY] {*}[wire2 $x $pinY $y $via2Size] {*}[via2At $x $y]
+        }
+        if {[dict exists $sides $net]} {
+            set edgeX [expr {[dict get $sides $net] eq "left" ? 0.04 : $sliceWidth - 0.04}]
+            set pinLabel($net) [list $net m3 [round5 $edgeX] $y]
+        } else {
+            # inner latch outputs are named for benches
+            set pinLabel($net) [list $net m3 [round5 [expr {($left + $right) / 2.0}]] $y]
+        }
+    }
+
+    set ports [hustl::slice::ports]
+    foreach port $ports {
+        if {$port in {VPWR VGND}} continue
+        if {![info exists pinLabel($port)]} {
+            error "hustl_slice: port $port has no pin"
+        }
+        lappend labels $pinLabel($port)
+    }
+    set inner {}
+    foreach net {Q1 Q2 Q3 Q4 Q5} {
+        lappend inner $pinLabel($net)
+    }
+    return [dict create cell hustl_slice width $sliceWidth height $height rects $rects \
+                labels [concat $labels [railLabels $sliceWidth]] inner $inner ports $ports \
+                tracks $tracks spans $spans elements $elementOffsets]
+}
+
+# ----------------------------------------------------------------
+# hustl_slice_x3
+# ----------------------------------------------------------------
+# Three slices, the middle one mirrored about its horizontal axis, so the
+# word holds a VPWR seam (bits 0 and 1) and a VGND seam (bits 1 and 2).
+# The control columns run on through every bit; each bit keeps its own
+# data ports. VPWR and VGND are each in two pieces, which the level above
+# joins.
+proc hustl::paint::word {vector} {
+    variable height
+    set slice [slice $vector]
+    set bits $hustl::slice::bits
+    set rects {}
+    set labels {}
+    set data [concat $hustl::slice::dataInputs $hustl::slice::dataOutputs]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set flipped [expr {$bit % 2 == 1}]
+        set base [expr {$bit * $height}]
+        foreach rect [dict get $slice rects] {
+            lassign $rect layer x0 y0 x1 y1
+            if {$flipped} {
+                lassign [list [expr {$height - $y1}] [expr {$height - $y0}]] y0 y1
+            }
+            lappend rects [list $layer $x0 [round5 [expr {$y0 + $base}]] $x1 [round5 [expr {$y1 + $base}]]]
+        }
+        foreach label [dict get $slice labels] {
+            lassign $label name layer x y
+            if {$flipped} {
+                set y [expr {$height - $y}]
+            }
+            set y [round5 [expr {$y + $base}]]
+            if {$name in $data} {
+                set pinLabel([hustl::slice::bitPort $bit $name]) [list [hustl::slice::bitPort $bit $name] $layer $x $y]
+            } elseif {$bit == 0 && $name ni {VPWR VGND}} {
+                set pinLabel($name) [list $name $layer $x $y]
+            }
+        }
+    }
+
+    # rails: the outer ones and the seams
+    set width [dict get $slice width]
+    set rails [list [list VGND m1 0.46 0.12] [list VPWR m1 0.46 $height] \
+                   [list VGND m1 0.46 [expr {2 * $height}]] [list VPWR m1 0.46 [round5 [expr {3 * $height - 0.12}]]]]
+    set ports [hustl::slice::wordPorts]
+    foreach port $ports {
+        if {$port in {VPWR VGND}} continue
+        if {![info exists pinLabel($port)]} {
+            error "hustl_slice_x3: port $port has no pin"
+        }
+        lappend labels $pinLabel($port)
+    }
+    return [dict create cell hustl_slice_x3 width $width height [round5 [expr {$bits * $height}]] \
+                rects $rects labels [concat $labels $rails] inner {} ports $ports]
+}
+
+namespace eval hustl::paint {
+    dict set painters hustl_slice slice
+    dict set painters hustl_slice_x3 word
+}
