@@ -369,8 +369,8 @@ proc hustl::paint::word {vector} {
 
     # rails: the outer ones and the seams
     set width [dict get $slice width]
-    set rails [list [list VGND m1 0.46 0.12] [list VPWR m1 0.46 $height] \
-                   [list VGND m1 0.46 [expr {2 * $height}]] [list VPWR m1 0.46 [round5 [expr {3 * $height - 0.12}]]]]
+    set rails [list [list VPWR m1 0.46 $height] [list VPWR m1 0.46 [round5 [expr {3 * $height - 0.12}]]] \
+                   [list VGND m1 0.46 0.12] [list VGND m1 0.46 [expr {2 * $height}]]]
     set ports [hustl::slice::wordPorts]
     foreach port $ports {
         if {$port in {VPWR VGND}} continue

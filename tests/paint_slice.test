@@ -163,11 +163,11 @@ test word-size {the word is three slices high} -body {
 test word-ports {the word labels its ports in the order of its schematic, supplies in two pieces} -body {
     set names [lmap label [dict get $word labels] {lindex $label 0}]
     list [expr {[lrange $names 0 end-4] eq [lrange [hustl::slice::wordPorts] 0 end-2]}] [lrange $names end-3 end]
-} -result {1 {VGND VPWR VGND VPWR}}
+} -result {1 {VPWR VPWR VGND VGND}}
 
 test word-seams {the middle bit is mirrored: VPWR at 4.08 and VGND at 8.16 um} -body {
     lmap label [lrange [dict get $word labels] end-3 end] {lindex $label 3}
-} -result {0.12 4.08 8.16 12.12}
+} -result {4.08 12.12 0.12 8.16}
 
 test word-bits {each bit's Q6 lies on the same track, mirrored in the middle bit} -body {
     set ys {}
