@@ -20,12 +20,14 @@ LEFS       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
 CHARS      := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),build/char/$(corner)/$(cell)/$(cell).char))
 LIBS       := $(foreach corner,$(CORNERS),build/lib/$(lib_$(corner)).lib)
-VERILOG    := $(CELLS:%=build/verilog/%.v)
+SLICE_VERILOG := build/verilog/hustl_slice.v build/verilog/hustl_slice_x3.v
+VERILOG    := $(CELLS:%=build/verilog/%.v) $(SLICE_VERILOG)
 BASE       := tcl/hustl/hustl.tcl tcl/hustl/widths.tcl bin/hustl
 NETLIST_TCL:= $(BASE) tcl/hustl/netlist.tcl
 CHAR_TCL   := $(BASE) tcl/hustl/characterise.tcl tcl/hustl/sequential.tcl tcl/hustl/gang.tcl tcl/hustl/session.tcl tcl/hustl/cells.tcl
 LIB_TCL    := $(BASE) tcl/hustl/liberty.tcl tcl/hustl/gang.tcl tcl/hustl/cells.tcl
 VERILOG_TCL:= $(BASE) tcl/hustl/verilog.tcl tcl/hustl/gang.tcl tcl/hustl/cells.tcl
+SLICE_TCL  := $(BASE) tcl/hustl/slice.tcl tcl/hustl/slicemodel.tcl tcl/hustl/cells.tcl
 
 KIT_CELLS     := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtn_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
@@ -105,6 +107,11 @@ $(foreach corner,$(CORNERS),$(eval $(call lib_rule,$(corner))))
 build/verilog/%.v: build/lib/$(lib_tt).lib $(VERILOG_TCL)
 	@mkdir -p build/verilog
 	$(HUSTL) verilog $* $< $@
+
+# The slice models come from the slice description, not from Liberty.
+$(SLICE_VERILOG): build/verilog/%.v: $(SLICE_TCL)
+	@mkdir -p build/verilog
+	$(HUSTL) slicemodel $* $@
 
 # Copy the built views over the committed ones, before a commit.
 install-views: views

@@ -27,6 +27,8 @@ The sizing loop (`hustl sweep`) is not built yet. Once it is, `make` runs it on 
 
 `make WIDTHS=FILE` builds the cells at another width vector, and `make install-views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`. `make signoff` runs the project's sign-off, and `bash .ci/run` runs the whole of CI with an empty HOME.
 
+The Verilog models of hustl_slice and hustl_slice_x3 are written by `tclsh bin/hustl slicemodel CELL OUTPATH` from the slice description, and `make views` builds them with the other views. They include the cell models by name, so `verilog/` must be on the simulator's include path (`iverilog -I verilog`). Each latch output of the slice model carries a transport delay, the parameter `LATCH_DELAY`, which must be longer than the longest GATE_N pulse.
+
 `make lvs-distinct` builds every cell in a copy under `build/distinct/` at `tests/cases/widths_distinct.tcl`, where every device of every cell has its own width, and matches each layout with its schematic through `signoff extract`; CI runs it. The gang schematics are written by `tclsh xschem/gang.tcl`, and the `vectors` blocks of the gangs in `signoff/hustl.toml` by `tclsh bin/hustl vectors CELL`.
 
 The select bench (`benches/select.tcl`) runs inside `signoff run` as one command bench a gang. Its kit figures, `benches/select_kit.csv`, are written by `tclsh benches/select.tcl kit -corners tt,ss,ff` (about two minutes) after `signoff extract signoff/hustl.toml sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1`.
