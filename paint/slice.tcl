@@ -19,6 +19,10 @@ namespace eval hustl::paint {
 
     # lanes of two nets on one track keep two met2 tracks between their ends
     variable laneGap      0.92
+
+    # poly contact to diffusion of a neighbouring tile (um)
+    variable contactToPdiff 0.235
+    variable contactToNdiff 0.19
 }
 
 # ----------------------------------------------------------------
@@ -172,6 +176,48 @@ proc hustl::paint::elementParts {vector element} {
     return $parts
 }
 
+# Two tiles whose supply sides meet are legal beside each other as long
+# as their rows are, but a poly contact near one tile's edge between its
+# rows can face a taller row of the other. Such a junction is crowded
+# when a poly contact comes closer to the other tile's diffusion than
+# licon.9 with psdm.5a (p) or licon.14 (n) allow; the slice then puts a
+# spacer track between the two.
+proc hustl::paint::crowded {left right edge} {
+    variable contactToPdiff
+    variable contactToNdiff
+    set reach [expr {max($contactToPdiff, $contactToNdiff)}]
+    set near {}
+    foreach {mine theirs} [list $left $right $right $left] {
+        set contacts {}
+        set diffusions {}
+        foreach rect $mine {
+            lassign $rect layer x0 y0 x1 y1
+            if {$layer eq "pc" && $x1 > $edge - $reach && $x0 < $edge + $reach} {
+                lappend contacts [lrange $rect 1 end]
+            }
+        }
+        foreach rect $theirs {
+            lassign $rect layer x0 y0 x1 y1
+            if {$layer in {ndiff pdiff} && $x1 > $edge - $reach && $x0 < $edge + $reach} {
+                lappend diffusions $rect
+            }
+        }
+        foreach contact $contacts {
+            lassign $contact cx0 cy0 cx1 cy1
+            foreach diffusion $diffusions {
+                lassign $diffusion layer dx0 dy0 dx1 dy1
+                set limit [expr {$layer eq "pdiff" ? $contactToPdiff : $contactToNdiff}]
+                set gapX [expr {max($dx0 - $cx1, $cx0 - $dx1, 0)}]
+                set gapY [expr {max($dy0 - $cy1, $cy0 - $dy1, 0)}]
+                if {$gapX < $limit - 1e-9 && $gapY < $limit - 1e-9} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
+}
+
 proc hustl::paint::spacer {tileWidth} {
     return [dict create cell spacer width $tileWidth rects [frame $tileWidth] labels {}]
 }
@@ -180,6 +226,7 @@ proc hustl::paint::spacer {tileWidth} {
 # hustl_slice
 # ----------------------------------------------------------------
 proc hustl::paint::slice {vector} {
+    variable trackPitch
     variable height
     variable laneWidth
     variable laneLeast
@@ -192,24 +239,37 @@ proc hustl::paint::slice {vector} {
     set jogs {}
     set offset 0
     set elementOffsets {}
+    set previous {}
     foreach element [hustl::slice::elementList] {
+        # e7 is mirrored whole, so its parts run right to left
         set parts [elementParts $vector $element]
-        set elementWidth [round5 [tcl::mathop::+ {*}[lmap part $parts {dict get [lindex $part 0] width}]]]
         set mirrored [expr {$element == 7}]
-        lappend elementOffsets $offset
+        if {$mirrored} {
+            set parts [lreverse $parts]
+        }
 
         # places of each part's pins, in slice coordinates
-        set partOffset 0
+        set first 1
         foreach part $parts {
             lassign $part tile -
             set cell [dict get $tile cell]
             set partWidth [dict get $tile width]
-            set x0 [expr {$mirrored ? $elementWidth - $partOffset - $partWidth : $partOffset}]
-            lappend rects {*}[place [dict get $tile rects] [expr {$offset + $x0}] $partWidth $mirrored]
+            set placed [place [dict get $tile rects] $offset $partWidth $mirrored]
+            if {[crowded $previous $placed $offset]} {
+                lappend rects {*}[place [frame $trackPitch] $offset $trackPitch 0]
+                set offset [round5 [expr {$offset + $trackPitch}]]
+                set placed [place [dict get $tile rects] $offset $partWidth $mirrored]
+            }
+            if {$first} {
+                lappend elementOffsets $offset
+                set first 0
+            }
+            lappend rects {*}$placed
+            set previous $placed
             set pins [dict create]
             if {$cell eq "hustl_latch"} {
                 set extra [latchVias $tile]
-                lappend rects {*}[place [dict get $extra rects] [expr {$offset + $x0}] $partWidth $mirrored]
+                lappend rects {*}[place [dict get $extra rects] $offset $partWidth $mirrored]
                 dict for {name point} [dict get $extra pins] {
                     dict set pins $name $point
                 }
@@ -223,7 +283,7 @@ proc hustl::paint::slice {vector} {
             }
             dict for {name point} $pins {
                 lassign $point x y
-                set x [placeX $x [expr {$offset + $x0}] $partWidth $mirrored]
+                set x [placeX $x $offset $partWidth $mirrored]
                 set key [switch -- $cell {
                     hustl_latch  {string cat latch. $name}
                     hustl_tagmux {string cat tag. $name}
@@ -231,7 +291,7 @@ proc hustl::paint::slice {vector} {
                 }]
                 set pin($element,$key) [list $x $y]
             }
-            set partOffset [round5 [expr {$partOffset + $partWidth}]]
+            set offset [round5 [expr {$offset + $partWidth}]]
         }
 
         # columns and stubs of the element
@@ -247,8 +307,6 @@ proc hustl::paint::slice {vector} {
         dict lappend points Q$element $pin($element,latch.Q)
         lappend jogs [list $pin($element,mux.Y) $pin($element,tag.D0)] \
             [list $pin($element,tag.Y) $pin($element,latch.D)]
-
-        set offset [round5 [expr {$offset + $elementWidth}]]
     }
     set sliceWidth $offset
 

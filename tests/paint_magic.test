@@ -75,10 +75,11 @@ foreach {cell widths} {
 }
 
 # A tall tag MUX2 p row reaches the gate contact of an odd gang's output
-# inverter, which sits 0.155 um inside the gang's supply side.
+# inverter, which sits 0.155 um inside the gang's supply side, so the
+# slice puts a spacer track at those six junctions.
 test paint-magic-hustl_slice-gang_output_fits {hustl_slice at widths_gang_output_fits paints with no DRC error} -body {
     paint hustl_slice gang_output_fits
-} -match glob -result {0 {paint: hustl_slice * x * um}}
+} -result {0 {paint: hustl_slice 121.440 x 4.080 um}}
 
 # An even gang's clear side against the supply side of an unmirrored
 # tag MUX2 leaves 0.135 um between two diffusions.

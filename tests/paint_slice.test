@@ -64,6 +64,44 @@ test lane-seven {a seventh net across one cut is refused with the nets that cros
 } -returnCodes error -result {more than 6 lanes cross x 6.00 um: a, b, c, d, e, f, g}
 
 # ----------------------------------------------------------------
+# Crowded junctions
+# ----------------------------------------------------------------
+# a poly contact 0.1 um left of the junction at x 1, and diffusion of the
+# right tile starting at 1 + gap
+proc junction {gap layer {swap 0}} {
+    set contact {{pc 0.73 2.0 0.9 2.17}}
+    set diffusion [list [list $layer [expr {1.0 + $gap - 0.1}] 1.0 2.0 3.0]]
+    if {$swap} {
+        set contact {{pc 1.1 2.0 1.27 2.17}}
+        set diffusion [list [list $layer 0.0 1.0 [expr {1.0 - $gap + 0.1}] 3.0]]
+        return [hustl::paint::crowded $diffusion $contact 1.0]
+    }
+    hustl::paint::crowded $contact $diffusion 1.0
+}
+
+test crowded-pdiff {p diffusion just under 0.235 um from a poly contact crowds the junction} -body {
+    list [junction 0.234 pdiff] [junction 0.235 pdiff]
+} -result {1 0}
+
+test crowded-ndiff {n diffusion just under 0.19 um from a poly contact crowds the junction} -body {
+    list [junction 0.189 ndiff] [junction 0.19 ndiff] [junction 0.2 ndiff]
+} -result {1 0 0}
+
+test crowded-sides {a contact in the right tile and diffusion in the left one crowd it too} -body {
+    list [junction 0.234 pdiff 1] [junction 0.235 pdiff 1]
+} -result {1 0}
+
+test crowded-rows {diffusion above the contact's height by the limit leaves room} -body {
+    list [hustl::paint::crowded {{pc 0.73 2.0 0.9 2.17}} {{pdiff 1.0 2.405 2.0 3.0}} 1.0] \
+         [hustl::paint::crowded {{pc 0.73 2.0 0.9 2.17}} {{pdiff 1.0 2.40 2.0 3.0}} 1.0]
+} -result {0 1}
+
+test crowded-slice {a tall tag MUX2 p row beside each odd gang's output inverter adds six spacer tracks} -body {
+    set tile [hustl::paint::slice [vector gang_output_fits]]
+    list [dict get $tile width] [dict get $tile elements]
+} -result {121.44 {0 14.26 28.52 42.78 57.04 74.06 89.24 104.42}}
+
+# ----------------------------------------------------------------
 # hustl_slice
 # ----------------------------------------------------------------
 set slice [hustl::paint::slice $default]
