@@ -11,12 +11,13 @@ proc hustl::netlist::xschem {cell folder} {
     }
     file mkdir $folder [file join $::env(HOME) .xschem]
     set raw [file join $folder $cell.xschem.spice]
-    file delete $raw
+    set log [file join $folder $cell.xschem.log]
+    file delete $raw $log
     set command [list xschem -n -s -q -x --rcfile [hustl::path xschem xschemrc] \
                      --tcl {set undo_type memory; set lvs_netlist 1; set top_subckt 1} \
-                     -o $folder -N [file tail $raw] $schematic]
+                     -o $folder -N [file tail $raw] -l $log $schematic]
     if {[catch {exec {*}$command 2>@1} output]} {
-        error "xschem failed on $cell: $output"
+        error "xschem failed on $cell: [string trim "$output\n[complaints $log]"]"
     }
     if {![file exists $raw]} {
         error "xschem wrote no netlist for $cell: $output"
@@ -26,6 +27,22 @@ proc hustl::netlist::xschem {cell folder} {
         error "xschem netlist of $cell is cut off"
     }
     return $text
+}
+
+# With -q xschem prints nothing, and its reasons for a failure (a
+# missing symbol, a symbol pin with no schematic pin) are in its log.
+proc hustl::netlist::complaints {log} {
+    if {[catch {open $log} handle]} {
+        return "(no xschem log)"
+    }
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(Error|Warning):|not found} $line] && [llength $lines] < 6} {
+            lappend lines $line
+        }
+    }
+    close $handle
+    return [join $lines \n]
 }
 
 # Replace each W=<device> by its width; every one must be found. The
