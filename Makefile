@@ -4,6 +4,8 @@
 SHELL   := /bin/bash
 ROOT    := $(CURDIR)
 CELLS   := hustl_tinv hustl_ginv hustl_latch hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux
+# The slice cells are netlisted only, until their layout lands.
+SLICE_CELLS := hustl_slice hustl_slice_x3
 CORNERS := tt ss ff
 WIDTHS  ?= widths/default.tcl
 TCLSH   ?= tclsh
@@ -15,6 +17,7 @@ lib_ss := hustl__ss_100C_1v60
 lib_ff := hustl__ff_n40C_1v95
 
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
+SLICE_SCHEMATICS := $(SLICE_CELLS:%=build/schematic/%.spice)
 GDS        := $(CELLS:%=build/gds/%.gds)
 LEFS       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED  := $(CELLS:%=build/extracted/%.spice)
@@ -48,7 +51,7 @@ tools:
 
 views: $(LEFS) $(LIBS) $(VERILOG)
 
-netlist: $(SCHEMATICS)
+netlist: $(SCHEMATICS) $(SLICE_SCHEMATICS)
 paint: $(GDS) $(LEFS)
 extract: $(EXTRACTED)
 characterise: $(CHARS)
@@ -62,7 +65,8 @@ $(VECTOR): FORCE
 FORCE:
 
 # A gang's schematic holds its own tri-state and output inverter copies,
-# so every netlist depends on every schematic and symbol.
+# and the slices hold the gangs, so every netlist depends on every
+# schematic and symbol.
 build/schematic/%.spice: $(wildcard xschem/*.sch xschem/*.sym) $(VECTOR) $(NETLIST_TCL) | tools
 	$(HUSTL) netlist -widths $(VECTOR) -out build/schematic $*
 
