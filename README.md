@@ -29,6 +29,8 @@ The sizing loop (`hustl sweep`) is not built yet. Once it is, `make` runs it on 
 
 `make lvs-distinct` builds every cell in a copy under `build/distinct/` at `tests/cases/widths_distinct.tcl`, where every device of every cell has its own width, and matches each layout with its schematic through `signoff extract`; CI runs it. The gang schematics are written by `tclsh xschem/gang.tcl`, and the `vectors` blocks of the gangs in `signoff/hustl.toml` by `tclsh bin/hustl vectors CELL`.
 
+The schematics and symbols of the slice (hustl_slice) and of the three-bit word cell (hustl_slice_x3) are written by `tclsh xschem/slice.tcl` from the element table and port order of `tcl/hustl/slice.tcl`. `make netlist` netlists both cells into `build/schematic/`. They are not yet in the paint, extraction and characterisation steps, because their layout is still being written.
+
 The select bench (`benches/select.tcl`) runs inside `signoff run` as one command bench a gang. Its kit figures, `benches/select_kit.csv`, are written by `tclsh benches/select.tcl kit -corners tt,ss,ff` (about two minutes) after `signoff extract signoff/hustl.toml sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1`.
 
 `make kit-compare` extracts sky130_fd_sc_hd__einvp_1, inv_1 and dlxtn_1 with `signoff extract`, characterises them at tt on the same bench as the hustl cells, and writes `reports/kit_compare.md`. It is left out of `make` and `make test` because the kit latch alone takes minutes. The report's gang section reads `benches/gang_compare.csv`, which `tclsh benches/select.tcl compare` writes once `make extract` and `signoff extract signoff/hustl.toml sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1` have run (about 80 s, one ngspice process for the four gangs and their kit gangs).
