@@ -67,7 +67,8 @@ $(VECTOR): FORCE
 FORCE:
 
 # A gang's schematic holds its own tri-state and output inverter copies,
-# so every netlist depends on every schematic and symbol.
+# and the slices hold the gangs, so every netlist depends on every
+# schematic and symbol.
 build/schematic/%.spice: $(wildcard xschem/*.sch xschem/*.sym) $(VECTOR) $(NETLIST_TCL) | tools
 	$(HUSTL) netlist -widths $(VECTOR) -out build/schematic $*
 
