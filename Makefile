@@ -46,7 +46,7 @@ KIT_CHARS     := $(foreach cell,$(KIT_CELLS),build/char/kit/tt/$(cell)/$(cell).c
 all: views
 
 tools:
-	@for tool in $(TCLSH) xschem magic netgen ngspice signoff; do \
+	@for tool in $(TCLSH) xschem magic netgen ngspice iverilog vvp signoff; do \
 	  command -v $$tool > /dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; done
 	@test -n "$(PDK_ROOT)" && test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
 	  { echo "make: sky130A is not installed under PDK_ROOT ('$(PDK_ROOT)')" >&2; exit 1; }

@@ -2,7 +2,7 @@
 
 HUSTL is a full-custom standard-cell library for SKY130 (sky130A) that sizes and builds one bit slice of a superscalar operand stack. The slice holds eight stack elements, a tidal zone of four 3:1 multiplexers and a hot zone of 5:1, 4:1, 4:1 and 5:1 multiplexers. Each element is a ganged tri-state inverter multiplexer with one-hot selects, a tag MUX2 and an active-low D latch. Every cell is drawn as an xschem schematic, painted in Magic by Tcl from a width vector, checked against its schematic with netgen, extracted, and characterised with ngspice at the tt, ss and ff corners.
 
-The library holds seven cells today, listed in the following table. The slice and the rest of the plan are on the pending list (`signoff/pending`).
+The library holds nine cells today, listed in the following table: seven leaf cells, the eight-element slice built from them, and a word cell of three slices that holds both kinds of bit seam. The kit build, the sizing loop and the benches of the slice are on the pending list (`signoff/pending`).
 
 | Cell         | Function                                               | Size (um)     |
 |--------------|--------------------------------------------------------|---------------|
@@ -13,6 +13,8 @@ The library holds seven cells today, listed in the following table. The slice an
 | hustl_mux4   | 4:1 ganged multiplexer                                 | 6.44 x 4.08   |
 | hustl_mux5   | 5:1 ganged multiplexer                                 | 8.28 x 4.08   |
 | hustl_tagmux | tag MUX2, Y = D1 while T is high, else D0              | 3.68 x 4.08   |
+| hustl_slice  | the eight-element bit slice (328 devices)              | 118.68 x 4.08 |
+| hustl_slice_x3 | three slices, the middle one mirrored (984 devices)  | 118.68 x 12.24 |
 
 ## Set-up and use
 
@@ -31,7 +33,7 @@ The Verilog models of hustl_slice and hustl_slice_x3 are written by `tclsh bin/h
 
 `make lvs-distinct` builds every cell in a copy under `build/distinct/` at `tests/cases/widths_distinct.tcl`, where every device of every cell has its own width, and matches each layout with its schematic through `signoff extract`; CI runs it. The gang schematics are written by `tclsh xschem/gang.tcl`, and the `vectors` blocks of the gangs in `signoff/hustl.toml` by `tclsh bin/hustl vectors CELL`.
 
-The schematics and symbols of the slice (hustl_slice) and of the three-bit word cell (hustl_slice_x3) are written by `tclsh xschem/slice.tcl` from the element table and port order of `tcl/hustl/slice.tcl`. `make netlist` netlists both cells into `build/schematic/`. They are not yet in the paint, extraction and characterisation steps, because their layout is still being written.
+The schematics and symbols of the slice (hustl_slice) and of the three-bit word cell (hustl_slice_x3) are written by `tclsh xschem/slice.tcl` from the element table and port order of `tcl/hustl/slice.tcl`. `make` netlists, paints and extracts both cells with the others, from the same width vector, and writes their LEF views; they have no Liberty. Their `vectors` blocks in `signoff/hustl.toml` are written by `tclsh bin/hustl vectors hustl_slice` and `tclsh bin/hustl vectors hustl_slice_x3`.
 
 The select bench (`benches/select.tcl`) runs inside `signoff run` as one command bench a gang. Its kit figures, `benches/select_kit.csv`, are written by `tclsh benches/select.tcl kit -corners tt,ss,ff` (about two minutes) after `signoff extract signoff/hustl.toml sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1`.
 
@@ -49,6 +51,7 @@ The build needs these tools on PATH, and the sky130A PDK under `$PDK_ROOT`:
 | magic   | painting, DRC while painting, GDS and LEF                   |
 | netgen  | layout against schematic, inside `signoff extract`          |
 | ngspice | characterisation                                            |
+| iverilog, vvp | the slice model tests                                 |
 | signoff | extraction and the project's sign-off                       |
 
 `signoff` is the project's sign-off command. `signoff run signoff/hustl.toml` judges the library, and only a run whose last line is `SIGNOFF PASS` is signed off.
