@@ -14,10 +14,12 @@ HUSTL is a full-custom cell library for one bit slice of a superscalar
 operand stack in sky130A. The slice is built from gangs of tri-state
 inverters on a shared node, each followed by a gang output inverter, and
 every element stores its bit in an active-low D latch. The library holds
-seven of these cells: the tri-state inverter ``hustl_tinv``, the gang output
+seven leaf cells: the tri-state inverter ``hustl_tinv``, the gang output
 inverter ``hustl_ginv``, the latch bit ``hustl_latch``, the ganged
 multiplexers ``hustl_mux3``, ``hustl_mux4`` and ``hustl_mux5``, and the tag
-MUX2 ``hustl_tagmux``. Every device is
+MUX2 ``hustl_tagmux``. The eight-element slice ``hustl_slice`` is built
+from them, and the word cell ``hustl_slice_x3`` stacks three slices
+(Section 12). Every device is
 ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8`` with L = 0.15 um.
 The cells are drawn from xschem schematics, painted in Magic from a width
 vector, and characterised with ngspice on the netlist that ``signoff
@@ -63,6 +65,14 @@ The cells are listed in the following table.
      - Y = D1 while T is high, else D0
      - 5 nfet_01v8, 5 pfet_01v8
      - 3.68 x 4.08
+   * - hustl_slice
+     - the eight-element bit slice (Section 12)
+     - 164 nfet_01v8, 164 pfet_01v8
+     - 118.68 x 4.08
+   * - hustl_slice_x3
+     - three slices, the middle one mirrored (Section 12)
+     - 492 nfet_01v8, 492 pfet_01v8
+     - 118.68 x 12.24
 
 SB must be the complement of S. With S low and SB high both stacks of
 ``hustl_tinv`` are off and Y floats, which is the inactive state of a gang
@@ -270,15 +280,14 @@ CI that painted the latch beside its own mirror image about each edge and
 beside ``hustl_tinv`` and ``hustl_ginv`` on both sides.
 
 In the slice each element is its multiplexer, its tag MUX2 and its latch,
-left to right, and e7 is mirrored whole. The tag MUX2 of e5 and e6, which
-follows an even gang, is mirrored, so that the clear side of ``hustl_mux4``
-meets the clear side of the tag MUX2 and the supply side of the tag MUX2
-meets the clear left side of the latch. The ``paint-magic-slice`` tests of
-``tests/paint_magic.test`` paint the tiles of the slice in this order and
-orientation as one row, which holds every neighbour pair of the slice, at
-the minimum and the distinct width vectors under Magic's full rules, and
-``paint-magic-pair-wrong`` shows that an unmirrored tag MUX2 after
-``hustl_mux4`` breaks the diffusion spacing.
+left to right, and e7 is mirrored whole. An even gang (``hustl_mux4``)
+ends on its clear side, and a spacer track keeps it from the supply side of
+its tag MUX2 (Section 12.2). Signoff's DRC of ``hustl_slice`` judges every
+neighbour pair of the slice, and the ``paint-magic-hustl_slice`` tests of
+``tests/paint_magic.test`` paint it under Magic's full rules at the
+minimum, distinct and other limit vectors. ``paint-magic-pair-wrong``
+shows that ``hustl_mux4`` beside an unmirrored tag MUX2 breaks the
+diffusion spacing.
 
 Because the n-well and the implants pass the tile edge, the layout is larger
 than the tile. Signoff's ``area_um2`` figure is the bounding box of the
@@ -602,21 +611,28 @@ equal to a fresh build. The views are listed in the following table.
      - ``xschem/gang.tcl`` writes the gang schematics and symbols and their
        own subcircuit copies, which are committed with it
      - the .sch and .sym
+   * - schematic (slices)
+     - ``xschem/slice.tcl`` writes the slice and word schematics and
+       symbols from ``tcl/hustl/slice.tcl``, and they are committed with it
+     - the .sch and .sym
    * - layout (GDS)
-     - Magic from ``paint/tiles.tcl``, ``paint/latch.tcl`` and
-       ``paint/gang.tcl``, with Magic's full DRC at every paint
+     - Magic from ``paint/tiles.tcl``, ``paint/latch.tcl``,
+       ``paint/gang.tcl`` and ``paint/slice.tcl``, with Magic's full DRC at
+       every paint
      - no
    * - extracted netlist
      - ``signoff extract``, capacitance only
      - no
    * - LEF
-     - Magic ``lef write``
+     - Magic ``lef write``; for the slice cells with pins on their top
+       metal only (``-toplayer``)
      - ``lef/CELL.lef``
    * - Liberty
      - the characteriser, ``bin/hustl characterise`` and ``bin/hustl liberty``
      - ``lib/hustl__CORNER.lib``
    * - Verilog
-     - ``bin/hustl verilog`` from the typical Liberty
+     - ``bin/hustl verilog`` from the typical Liberty; for the slice cells
+       ``bin/hustl slicemodel`` from the slice description
      - ``verilog/CELL.v``
 
 6. Characterisation
@@ -1235,11 +1251,10 @@ sub-femtojoule figures more loosely than the factor says, and the project
 does not bound them either.
 
 Signoff does not judge the abutment of these tiles, because they are blocks
-and no row cell abuts them. The neighbour pairs of the slice are painted
-under Magic's full rules by ``tests/paint_magic.test`` (Section 3), and the
-abutment inside each gang is judged by signoff's DRC and LVS of the gang
-itself. The bit seams arrive with ``hustl_slice_x3``, which is on the
-pending list.
+and no row cell abuts them. The neighbour pairs of the slice are judged by
+signoff's DRC and LVS of ``hustl_slice``, the abutment inside each gang by
+those of the gang itself, and the VPWR and VGND seams between bits by those
+of ``hustl_slice_x3``.
 
 11. Select bench
 ================
@@ -1428,3 +1443,260 @@ the 50 ps of the bench the node never reaches its DC point (1.39 fC against
 The select arcs of the Liberty are compared with a second simulation,
 written apart from the characteriser, by ``tests/select_arc.test``
 (``benches/select_arc.tcl``), one arc a multiplexer, as Section 10 says.
+
+12. Slice
+=========
+
+``hustl_slice`` is the eight-element bit slice. Each element is its
+multiplexer, its tag MUX2 and its latch, placed left to right, and e7 is
+mirrored whole so that its multiplexer sits at the right edge beside DN.
+The multiplexer inputs of each element, in select order, are listed in the
+following table with the width of the element's tiles at the default
+vector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Zone
+     - Multiplexer
+     - Inputs
+     - Tiles, left to right
+     - Width (um)
+   * - e0
+     - tidal
+     - hustl_mux3
+     - MF, Q0, Q1
+     - mux3, tag MUX2, latch
+     - 13.80
+   * - e1
+     - tidal
+     - hustl_mux3
+     - Q0, Q1, Q2
+     - mux3, tag MUX2, latch
+     - 13.80
+   * - e2
+     - tidal
+     - hustl_mux3
+     - Q1, Q2, Q3
+     - mux3, tag MUX2, latch
+     - 13.80
+   * - e3
+     - tidal
+     - hustl_mux3
+     - Q2, Q3, Q4
+     - mux3, tag MUX2, latch
+     - 13.80
+   * - e4
+     - hot
+     - hustl_mux5
+     - Q3, Q4, Q5, Q6, Q7
+     - mux5, tag MUX2, latch
+     - 16.56
+   * - e5
+     - hot
+     - hustl_mux4
+     - Q4, Q5, Q6, Q7
+     - mux4, spacer, tag MUX2, latch
+     - 15.18
+   * - e6
+     - hot
+     - hustl_mux4
+     - Q4, Q5, Q6, Q7
+     - mux4, spacer, tag MUX2, latch
+     - 15.18
+   * - e7
+     - hot
+     - hustl_mux5
+     - Q4, Q5, Q6, Q7, DN
+     - latch, tag MUX2, mux5, all mirrored
+     - 16.56
+
+The tag MUX2 of every element takes the multiplexer output on D0 and CDB
+on D1, and drives the latch's D. The latch output of element e is Q<e>.
+Q4 drives the five inputs of e3 to e7.
+
+12.1 Ports
+----------
+
+The ports of ``hustl_slice`` are listed in the following table, in the
+order of the schematic and the Magic port indices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Count
+     - Layer and place
+   * - S<e>_<k>, SB<e>_<k>
+     - input
+     - 60
+     - met2 column through the whole height
+   * - T<e>, TB<e>
+     - input
+     - 16
+     - met2 column through the whole height
+   * - GATE_N<e>
+     - input
+     - 8
+     - met2 column through the whole height
+   * - CDB, DN, MF
+     - input
+     - 3
+     - met3 lane; CDB and MF at the left edge, DN at the right
+   * - Q0, Q6, Q7
+     - output
+     - 3
+     - met3 lane; Q0 at the left edge, Q6 and Q7 at the right
+   * - VPWR, VGND
+     - inout
+     - 2
+     - met1 half rails
+
+Q1 to Q5 are labelled on their met3 lanes in the top cell, and benches
+probe them by those names. The legal inputs are one select of each element
+high with every SB its complement, T against TB, and at most one GATE_N
+low (``hustl::slice::legal``). The slice is written with pulsed GATE_N, and
+two elements that exchange data in one operation are open together only in
+the race bench of the next issue and in the model test of Section 12.5.
+
+12.2 Layout
+-----------
+
+The composition procedure ``hustl::paint::slice`` (``paint/slice.tcl``)
+paints the slice from the width vector that paints its cells. It places
+the tiles of Section 3, adds the routing, and checks Magic's full rules at
+every paint. Every tile keeps its own rails and taps, so the half rails
+run unbroken along the slice. The routing uses the layers as follows.
+
+- Every S, SB, T, TB and GATE_N pin is reached by a via1 on its own met2
+  track, and a met2 column runs from that via through the whole height of
+  the slice, so that the columns of stacked bits join.
+- Every data input of a multiplexer, the D1 input of every tag MUX2 and
+  every latch output is reached by a met2 stub on its own track from its
+  via1 to a via2 on the net's met3 lane.
+- The multiplexer output goes to the tag MUX2's D0, and the tag MUX2's
+  output to the latch's D, by a met2 jog across tracks that carry no
+  column.
+- ``hustl_latch`` brings D and Q out on li and GATE_N on a met1 bar, so
+  the slice adds a met1 pad over each, with its via1 on the latch tracks at
+  1.15 um (D), 2.07 um (GATE_N) and the track nearest the Q strap (3.91 um
+  with one Q finger).
+
+The data lanes run on six met3 tracks of 0.68 um, 0.34 um wide. Each net
+spans one lane from its leftmost to its rightmost point, and the lanes are
+given tracks by the left edge rule. At the default vector the most lanes at
+any cut are five (CDB, Q4, Q5, Q6 and Q7 in e4 to e7), so one track is
+spare, and the lanes take tracks 0 to 4. In the tidal zone at most three
+lanes cross any cut. A net that would need a seventh track stops the paint
+with the names of the nets at that cut.
+
+The use of the met2 tracks by element at the default vector is listed in
+the following table. A column runs through the whole height; the other
+tracks in use carry a stub or the end of a jog.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Tracks
+     - Columns
+     - Tracks in use
+   * - e0 to e3
+     - 30
+     - 9
+     - 18
+   * - e4, e7
+     - 36
+     - 13
+     - 24
+   * - e5, e6
+     - 33
+     - 11
+     - 21
+
+An even gang ends on its clear side, whose diffusion stops 0.135 um short
+of the edge, while the tag MUX2 begins with supply diffusion at its edge.
+Mirroring the tag MUX2 instead, as an earlier plan had it, would turn its
+signal flow round, so that the multiplexer output and the tag MUX2 output
+both cross the tag MUX2 on met3, and seven lanes would cross e5 and e6.
+The slice puts a spacer of one track (0.46 um, rails and taps only) between
+``hustl_mux4`` and its tag MUX2 instead, which costs 3.75 um2 in all.
+
+The output inverter of an odd gang has its gate contact between the rows,
+0.155 um inside the gang's supply side. Where the neighbouring tile's row
+is taller than the gang's own, that row comes closer to the contact than
+licon.9 with psdm.5a (0.235 um) or licon.14 (0.19 um) allow. The slice
+therefore checks every junction and puts a spacer track where a poly
+contact of one tile faces the other tile's diffusion too closely. No
+junction needs one at the default, minimum or distinct vector. At
+``tests/cases/widths_gang_output_fits.tcl``, whose tag MUX2 p row is
+1.26 um tall, the six junctions of an odd gang and its tag MUX2 take one
+each, and the slice is 121.44 um wide (``tests/paint_slice.test``,
+``tests/paint_magic.test``).
+
+12.3 Size
+---------
+
+The size and area of the slice and the word cell at the default vector
+are listed in the following table. The tile is the LEF size. The bounding
+box is signoff's ``area_um2`` figure, which holds the n-well and implants
+that pass the tile edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tile (um)
+     - Tile area (um2)
+     - Bounding box area (um2)
+   * - hustl_slice
+     - 118.68 x 4.08
+     - 484.21
+     - 500.56
+   * - hustl_slice_x3
+     - 118.68 x 12.24
+     - 1452.64
+     - 1471.90
+
+The same slice built from kit cells uses 30 ``sky130_fd_sc_hd__einvp_1``
+gang inputs, 16 einvp_1 tag inputs, 16 ``sky130_fd_sc_hd__inv_1`` and 8
+``sky130_fd_sc_hd__dlxtn_1``, whose LEF sizes add up to 467.95 um2
+(46 x 6.256, 16 x 3.754 and 8 x 15.014 um2). The hustl tile area is 3.5
+percent larger than that sum. The sum counts no routing, while the kit
+build's core area of the next issue counts its routing and its
+utilisation. The eight latches are 30.0 um2 larger than eight dlxtn_1
+(Section 9) and the two spacers add 3.75 um2, while the gangs and tag
+MUX2s are 17.6 um2 smaller than their kit cells.
+
+12.4 Word cell
+--------------
+
+``hustl_slice_x3`` stacks three slices, the middle one mirrored about its
+horizontal axis, so the word holds the VPWR seam of bits 0 and 1 and the
+VGND seam of bits 1 and 2. The control columns run on through the three
+bits, so the word has one set of control ports, in the order of the slice,
+and the data ports of bit b are B<b>_CDB, B<b>_DN, B<b>_MF, B<b>_Q0,
+B<b>_Q6 and B<b>_Q7. VPWR and VGND are each in two pieces, an outer rail
+and a seam, which the level above joins (``joined`` in the signoff
+configuration). Signoff's DRC and LVS of the word judge both seams.
+
+12.5 Model
+----------
+
+``verilog/hustl_slice.v`` is written by ``tclsh bin/hustl slicemodel`` from
+the slice description and instantiates the cell models, which it includes,
+because signoff compiles each cell's file alone. Each latch output reaches
+Q<e> through a transport delay, ``LATCH_DELAY`` (0.4 ns), outside any
+specify block. With specify blocks off, a push or a hot-zone swap with both
+GATE_N pulses at once would otherwise pass data through two elements or
+close a loop of open latches. The 0.4 ns lies above the longest pulse of
+the plan's estimate of the window, about 180 to 250 ps, and above the
+300 ps pulse that moved data two places at ff in an early stand-in. The race
+bench of the next issue measures the window, and the delay will be set
+from it. ``tests/slice_model.test`` runs a push (e1 takes Q0 while e0
+takes MF) and a swap (e6 takes Q7 while e7 takes Q6) with both pulses of
+0.25 ns at once in iverilog, for both data values, and checks that a delay
+of 0.1 ns lets the push move MF two places. The word model instantiates
+three slices.
