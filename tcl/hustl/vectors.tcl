@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------
-# vectors.tcl   signoff vectors, legal and step_ns of the gangs
+# vectors.tcl   signoff vectors, legal and step_ns of the cells
 # ----------------------------------------------------------------
 namespace eval hustl::vectors {
     variable liberty [file join lib hustl__ss_100C_1v60.lib]
@@ -557,6 +557,857 @@ proc hustl::vectors::toml {cell {stepNs ""} {path ""} {full 0}} {
                    {[[cell]]} \
                    "name    = \"$cell\"" \
                    "legal   = \"[legal $cell]\"" \
+                   "step_ns = $stepNs" \
+                   "vectors = \["]
+    foreach row $rows {
+        lappend lines "    \"$row\","
+    }
+    lappend lines "\]"
+    return [join $lines \n]
+}
+
+# ================================================================
+# Slice cells
+# ================================================================
+namespace eval hustl::vectors {
+    variable settleFile   [file join benches slice_settle.txt]
+    variable settleMargin 1.25
+    variable settleGridNs 0.1
+    variable sliceCells   {hustl_slice hustl_slice_x3}
+}
+
+proc hustl::vectors::sliceCell {cell} {
+    variable sliceCells
+    if {$cell ni $sliceCells} {
+        error "cell $cell is not a slice cell (known: [join $sliceCells {, }])"
+    }
+}
+
+# Bits of a cell and the name of a data port in one of them.
+proc hustl::vectors::bits {cell} {
+    sliceCell $cell
+    if {$cell eq "hustl_slice"} {
+        return {0}
+    }
+    set bits {}
+    for {set bit 0} {$bit < $hustl::slice::bits} {incr bit} {
+        lappend bits $bit
+    }
+    return $bits
+}
+
+proc hustl::vectors::dataPin {cell bit port} {
+    if {$cell eq "hustl_slice"} {
+        return $port
+    }
+    return [hustl::slice::bitPort $bit $port]
+}
+
+proc hustl::vectors::sliceInputs {cell} {
+    sliceCell $cell
+    set ports [expr {$cell eq "hustl_slice" ? [hustl::slice::ports] : [hustl::slice::wordPorts]}]
+    return [lmap port $ports {
+        if {[hustl::slice::direction $port] ne "input"} continue
+        set port
+    }]
+}
+
+# The select or tag-select levels that make an element read a source: an
+# input of its multiplexer, or CDB through its tag MUX2.
+proc hustl::vectors::sourceLevels {element source} {
+    set inputs [hustl::slice::inputs $element]
+    if {$source eq "CDB"} {
+        return [dict create T$element 1 TB$element 0]
+    }
+    set index [lsearch -exact $inputs $source]
+    if {$index < 0} {
+        error "element $element has no input $source (inputs: [join $inputs {, }])"
+    }
+    set levels [dict create T$element 0 TB$element 1]
+    for {set k 0} {$k < [llength $inputs]} {incr k} {
+        dict set levels [hustl::slice::select $element $k] [expr {$k == $index}]
+        dict set levels [hustl::slice::selectBar $element $k] [expr {$k != $index}]
+    }
+    return $levels
+}
+
+# The source an element reads at the given levels.
+proc hustl::vectors::sourceOf {element levels} {
+    if {[dict get $levels T$element]} {
+        return CDB
+    }
+    set inputs [hustl::slice::inputs $element]
+    for {set k 0} {$k < [llength $inputs]} {incr k} {
+        if {[dict get $levels [hustl::slice::select $element $k]]} {
+            return [lindex $inputs $k]
+        }
+    }
+    error "element $element has no select high"
+}
+
+# ----------------------------------------------------------------
+# Plans
+# ----------------------------------------------------------------
+# A plan is a list of writes {FLAG ELEMENT SOURCE VALUE MOVES}. FLAG is
+# ? for an unjudged write, VALUE the level of the data port that the
+# write reads (one level a bit), and MOVES holds {ELEMENT SOURCE} select
+# changes of closed elements, made in the row where the write opens. A
+# first step {= {} {} {} MOVES} sets the start of row 1.
+
+# hustl_slice. The unjudged writes leave 0 1 0 1 0 1 0 1 in e0 to e7,
+# so that every step of the push and the pop changes its element. Two
+# steps of one operation cannot share a row, because the latch that
+# closes reads the one that opens. Each pair is therefore split by
+# another write, which is an unused select of e0 or e7, half of the swap
+# of e6 and e7 through CDB, or a read that carries a popped level out to
+# a port. Writes of one element are kept three writes apart where the
+# order allows, so that the second one's select needs no row of its own.
+proc hustl::vectors::slicePlan {} {
+    return {
+        {? 1 CDB 1 {}}
+        {? 3 CDB 1 {}}
+        {? 0 MF  0 {}}
+        {? 7 DN  1 {}}
+        {? 2 CDB 0 {}}
+        {? 4 CDB 0 {}}
+        {? 5 Q7  {} {}}
+        {? 6 Q4  {} {}}
+
+        {"" 7 Q6  {} {}}
+        {"" 0 Q0  {} {}}
+        {"" 6 Q5  {} {}}
+        {"" 7 Q7  {} {}}
+        {"" 5 Q4  {} {}}
+        {"" 6 Q7  {} {}}
+        {"" 4 Q3  {} {}}
+        {"" 7 CDB 1 {}}
+        {"" 3 Q2  {} {}}
+        {"" 6 Q4  {} {}}
+        {"" 2 Q1  {} {}}
+        {"" 7 Q5  {} {}}
+        {"" 1 Q0  {} {}}
+        {"" 0 MF  1 {}}
+
+        {"" 0 Q1  {} {}}
+        {"" 1 Q2  {} {}}
+        {"" 0 Q1  {} {}}
+        {"" 2 Q3  {} {}}
+        {"" 1 Q2  {} {}}
+        {"" 3 Q4  {} {}}
+        {"" 0 Q1  {} {}}
+        {"" 4 Q5  {} {}}
+        {"" 2 Q3  {} {}}
+        {"" 5 Q6  {} {}}
+        {"" 1 Q2  {} {}}
+        {"" 6 Q7  {} {}}
+        {"" 0 Q1  {} {}}
+        {"" 7 DN  1 {}}
+        {"" 6 Q5  {} {}}
+        {"" 7 Q4  {} {}}
+    }
+}
+
+# hustl_slice_x3. Every element walks through all of its selects in
+# rows where its latch is neither open nor closing, so that every control
+# column moves. The bits take different levels at CDB, DN and MF. CDB
+# enters e1 and is copied up to e6, so that all eight writes of each bit
+# show at its ports in the last row. That row is the only judged one,
+# because Q6 or Q7 is unknown before it.
+proc hustl::vectors::wordPlan {} {
+    return {
+        {= {} {} {} {{0 MF} {1 Q0} {2 Q2} {2 CDB} {3 Q3} {3 CDB} {4 Q4} {4 CDB}
+                     {5 Q5} {5 CDB} {6 Q4} {6 CDB} {7 Q4} {7 CDB}}}
+        {? 0 MF  {0 1 1} {{2 Q3} {3 Q4} {4 Q5} {5 Q6} {6 Q6} {7 Q5}}}
+        {? 1 CDB {1 0 1} {{4 Q6} {5 Q7} {6 Q7} {7 Q6}}}
+        {? 2 Q1  {}      {{4 Q7} {7 Q7} {0 Q0}}}
+        {? 3 Q2  {}      {{0 Q1} {1 Q1}}}
+        {? 4 Q3  {}      {{0 CDB} {1 Q2}}}
+        {? 5 Q4  {}      {}}
+        {? 6 Q5  {}      {}}
+        {"" 7 DN {1 1 0} {}}
+    }
+}
+
+# ----------------------------------------------------------------
+# Rows of a plan
+# ----------------------------------------------------------------
+proc hustl::vectors::planStep {step} {
+    if {[llength $step] != 5} {
+        error "plan step '$step' is not {FLAG ELEMENT SOURCE VALUE MOVES}"
+    }
+    return $step
+}
+
+# Row 1 sets every input. Each element starts on the first source that
+# the plan gives it, every GATE_N is high and every data port takes its
+# first level. A write's selects move in the row before its latch opens,
+# or in a row of their own when that latch is open or closing there, so
+# that every latch opens on settled data and no row is slowed by a
+# select. A latch that opens on moving selects also passes the old input
+# for a moment, which a latch reading its own output would then hold.
+# Data moves a row ahead too when no latch that reads it is open or
+# closing there. The previous latch closes in the row where the next one
+# opens, unless it reads that latch or a data port that moves, and then
+# it closes alone.
+proc hustl::vectors::pack {cell plan} {
+    set inputs [sliceInputs $cell]
+    set bits [bits $cell]
+    set levels [dict create]
+    foreach pin $inputs {
+        dict set levels $pin 0
+    }
+
+    # row 1
+    set first [dict create]
+    set firstSelect [dict create]
+    set start {}
+    if {[lindex $plan 0 0] eq "="} {
+        set start [lindex $plan 0 4]
+        set plan [lrange $plan 1 end]
+    }
+    foreach step $plan {
+        lassign [planStep $step] - element source value moves
+        foreach {moved movedSource} [concat [list $element $source] {*}$moves] {
+            if {![dict exists $first $moved]} {
+                dict set first $moved $movedSource
+            }
+            if {$movedSource ne "CDB" && ![dict exists $firstSelect $moved]} {
+                dict set firstSelect $moved $movedSource
+            }
+        }
+        if {$source in {CDB DN MF}} {
+            foreach bit $bits level $value {
+                set pin [dataPin $cell $bit $source]
+                if {![dict exists $first $pin]} {
+                    dict set first $pin $level
+                }
+            }
+        }
+    }
+    foreach element [hustl::slice::elementList] {
+        set select [lindex [hustl::slice::inputs $element] 0]
+        if {[dict exists $firstSelect $element]} {
+            set select [dict get $firstSelect $element]
+        }
+        set levels [dict merge $levels [sourceLevels $element $select]]
+        if {[dict exists $first $element] && [dict get $first $element] eq "CDB"} {
+            set levels [dict merge $levels [sourceLevels $element CDB]]
+        }
+        dict set levels GATE_N$element 1
+    }
+    foreach {element source} [concat {*}$start] {
+        set levels [dict merge $levels [sourceLevels $element $source]]
+    }
+    foreach bit $bits {
+        foreach port {CDB DN MF} {
+            set pin [dataPin $cell $bit $port]
+            if {[dict exists $first $pin]} {
+                dict set levels $pin [dict get $first $pin]
+            }
+        }
+    }
+
+    # each row is {FLAG CHANGES OPEN CLOSING}: the latch open after the
+    # row and the one it closes, each as {ELEMENT SOURCE} or empty
+    set rows [list [list ? $levels {} {}]]
+    set open {}
+    foreach step $plan {
+        lassign $step flag element source value moves
+        set selects [changed $levels [sourceLevels $element $source]]
+        set walk [dict create]
+        foreach {moved movedSource} [concat {*}$moves] {
+            set walk [dict merge $walk [sourceLevels $moved $movedSource]]
+        }
+        set data {}
+        if {$source in {CDB DN MF}} {
+            if {[llength $value] != [llength $bits]} {
+                error "plan step '$step' needs one level for each of [llength $bits] bits"
+            }
+            foreach bit $bits level $value {
+                lappend data {*}[changed $levels [dict create [dataPin $cell $bit $source] $level]]
+            }
+        }
+        lassign $open openElement openSource
+
+        # the open latch closes first when it reads this one or its port
+        set ports [lsort -unique [lmap {pin level} $data {regsub {^B\d+_} $pin {}}]]
+        if {$openElement ne "" && ($openElement == $element || $openSource eq "Q$element"
+                                   || $openSource in $ports)} {
+            lappend rows [list $openFlag [dict create GATE_N$openElement 1] {} $open]
+            dict set levels GATE_N$openElement 1
+            set open {}
+            lassign {} openElement openSource
+        }
+
+        # selects and data one row ahead; row 1 stays as the plan starts
+        lassign [lindex $rows end] - lastChanges lastOpen lastClosing
+        if {[llength $rows] == 1} {
+            set busy [hustl::slice::elementList]
+            set reading {CDB DN MF}
+        } else {
+            set busy [concat [lindex $lastOpen 0] [lindex $lastClosing 0]]
+            set reading [concat [lindex $lastOpen 1] [lindex $lastClosing 1]]
+        }
+        set ahead {}
+        set later {}
+        foreach {pin level} $selects {
+            if {[pinElement $pin] in $busy} {
+                lappend later $pin $level
+            } else {
+                lappend ahead $pin $level
+            }
+        }
+        foreach {pin level} $data {
+            if {[regsub {^B\d+_} $pin {}] in $reading} {
+                lappend later $pin $level
+            } else {
+                lappend ahead $pin $level
+            }
+        }
+        if {[llength $ahead]} {
+            lset rows end 1 [dict merge $lastChanges $ahead]
+            set levels [dict merge $levels $ahead]
+        }
+        set alone [dict create]
+        foreach {pin level} $later {
+            if {[pinElement $pin] eq $element} {
+                dict set alone $pin $level
+            }
+        }
+        if {[dict size $alone]} {
+            lappend rows [list $flag $alone $open {}]
+            set levels [dict merge $levels $alone]
+            set later [dict remove $later {*}[dict keys $alone]]
+        }
+
+        set changes [dict merge [dict create {*}[changed $levels $walk]] [dict create {*}$later GATE_N$element 0]]
+        if {$openElement ne ""} {
+            dict set changes GATE_N$openElement 1
+        }
+        lappend rows [list $flag $changes [list $element $source] $open]
+        set levels [dict merge $levels $changes]
+        set open [list $element $source]
+        set openFlag $flag
+    }
+    return [lmap row $rows {rowText $inputs [lindex $row 1] [lindex $row 0]}]
+}
+
+# Pins of a wanted set of levels that differ from the present ones.
+proc hustl::vectors::changed {levels wanted} {
+    set pins {}
+    dict for {pin level} $wanted {
+        if {[dict get $levels $pin] != $level} {
+            lappend pins $pin $level
+        }
+    }
+    return $pins
+}
+
+proc hustl::vectors::pinElement {pin} {
+    if {[regexp {^(?:S|SB)(\d+)_\d+$} $pin - element] || [regexp {^(?:T|TB)(\d+)$} $pin - element]} {
+        return $element
+    }
+    return ""
+}
+
+proc hustl::vectors::rowText {inputs changes flag} {
+    set settings {}
+    foreach pin $inputs {
+        if {[dict exists $changes $pin]} {
+            lappend settings "$pin=[dict get $changes $pin]"
+        }
+    }
+    return [string trim "$flag [join $settings]"]
+}
+
+# ----------------------------------------------------------------
+# Check of a slice list
+# ----------------------------------------------------------------
+# Replays rows on the element table, apart from the plan that wrote them.
+# Inputs start at 0 and every latch is unknown (x). A write is the level
+# that an open latch takes in a row where it opens or its data moves.
+# Each write carries the writes that its level came through, so that a
+# write is seen when a later port level holds it. Returns a dict of the
+# replay: rows, judged rows, writes (each a dict) and the outputs of every
+# judged row.
+proc hustl::vectors::replay {cell rows} {
+    set inputs [sliceInputs $cell]
+    set bits [bits $cell]
+    set legal [hustl::slice::legal]
+    set elements [hustl::slice::elementList]
+    set levels [dict create]
+    foreach pin $inputs {
+        dict set levels $pin 0
+    }
+    foreach bit $bits {
+        foreach element $elements {
+            set value($bit,$element) x
+            set origin($bit,$element) ""
+            set carried($bit,$element) {}
+        }
+    }
+    set writes {}
+    set outputs {}
+    set prefix {}
+    set seen [dict create]
+    set judged 0
+    set number 0
+    foreach row $rows {
+        incr number
+        set where "$cell row $number"
+        set tokens [lsearch -all -inline -not [split [string trim $row]] ""]
+        set free [expr {[lindex $tokens 0] eq "?"}]
+        if {$free} {
+            set tokens [lrange $tokens 1 end]
+            if {$judged} {
+                error "$where: an unjudged row after a judged one"
+            }
+        } elseif {$number == 1} {
+            error "$where: the first row must be '?' and set every input"
+        } else {
+            incr judged
+        }
+
+        set before $levels
+        set named {}
+        foreach token $tokens {
+            if {![regexp {^([A-Za-z_]\w*)=([01])$} $token - pin level]} {
+                error "$where: '$token' is not PIN=0 or PIN=1"
+            }
+            if {$pin ni $inputs} {
+                error "$where: $cell has no input $pin"
+            }
+            if {$pin in $named} {
+                error "$where: $pin is set twice"
+            }
+            lappend named $pin
+            dict set levels $pin $level
+        }
+        set changed [lmap pin $inputs {
+            if {[dict get $before $pin] == [dict get $levels $pin]} continue
+            set pin
+        }]
+        if {[llength $changed] == 0} {
+            error "$where: the row moves nothing"
+        }
+
+        # latch enables
+        set opening {}
+        set closing {}
+        set open {}
+        foreach element $elements {
+            set gate GATE_N$element
+            if {[dict get $levels $gate] == 0} {
+                lappend open $element
+            }
+            if {$gate in $changed} {
+                if {[dict get $levels $gate]} {
+                    lappend closing $element
+                } else {
+                    lappend opening $element
+                }
+            }
+        }
+        if {[llength $opening] > 1} {
+            error "$where: opens [join [lmap element $opening {string cat GATE_N $element}] { and }] in one row"
+        }
+        if {[llength $open] > 1} {
+            error "$where: leaves [join [lmap element $open {string cat GATE_N $element}] { and }] low together"
+        }
+        if {![isLegal $legal $levels]} {
+            error "$where: the inputs are not legal"
+        }
+        if {$number == 1 && [llength $open]} {
+            error "$where: the first row must leave every GATE_N high"
+        }
+
+        # a closing latch must see its data stand still; row 1 closes
+        # latches that hold nothing yet
+        foreach element [expr {$number == 1 ? {} : $closing}] {
+            foreach pin [concat [hustl::slice::controls $element] T$element TB$element] {
+                if {$pin in $changed} {
+                    error "$where: e$element closes while $pin moves"
+                }
+            }
+            set source [sourceOf $element $levels]
+            if {$source in {CDB DN MF}} {
+                foreach bit $bits {
+                    set pin [dataPin $cell $bit $source]
+                    if {$pin in $changed} {
+                        error "$where: e$element closes while $pin, which it reads, moves"
+                    }
+                }
+            } elseif {[string range $source 1 end] in $opening} {
+                error "$where: e$element closes while e[string range $source 1 end], which it reads, opens"
+            }
+        }
+
+        # the open latch takes its data
+        if {[llength $open]} {
+            set element [lindex $open 0]
+            set source [sourceOf $element $levels]
+            set fresh [expr {$element in $opening}]
+            foreach pin [concat [hustl::slice::controls $element] T$element TB$element] {
+                if {$pin in $changed} {
+                    set fresh 1
+                }
+            }
+            if {$source in {CDB DN MF}} {
+                foreach bit $bits {
+                    if {[dataPin $cell $bit $source] in $changed} {
+                        set fresh 1
+                    }
+                }
+            }
+            if {$fresh && $element ni $opening && $source eq "Q$element"} {
+                error "$where: e$element is open on its own output while its select moves"
+            }
+            if {$fresh && $source eq "Q$element"} {
+                foreach pin [concat [hustl::slice::controls $element] T$element TB$element] {
+                    if {$pin in $changed} {
+                        error "$where: e$element opens on its own output while $pin moves"
+                    }
+                }
+            }
+            if {$fresh} {
+                foreach bit $bits {
+                    set id [llength $writes]
+                    set others {}
+                    foreach input [hustl::slice::inputs $element] {
+                        if {$input ne $source} {
+                            lappend others [sourceValue $cell $bit $input $levels value]
+                        }
+                    }
+                    set snapshot [dict create]
+                    foreach other $elements {
+                        dict set snapshot $other [list $value($bit,$other) $origin($bit,$other)]
+                    }
+                    set level [sourceValue $cell $bit $source $levels value]
+                    set write [dict create id $id row $number bit $bit element $element source $source \
+                                   value $level old $value($bit,$element) judged [expr {!$free}] \
+                                   others $others before $snapshot]
+                    if {[string index $source 0] eq "Q"} {
+                        set from [string range $source 1 end]
+                        set origin($bit,$element) $origin($bit,$from)
+                        set carried($bit,$element) [lsort -unique -integer [concat $id $carried($bit,$from)]]
+                    } else {
+                        set origin($bit,$element) $id
+                        set carried($bit,$element) [list $id]
+                    }
+                    set value($bit,$element) $level
+                    lappend writes $write
+                }
+            }
+        }
+
+        # ports of a judged row
+        if {!$free} {
+            set levelsOut {}
+            foreach bit $bits {
+                foreach element {0 6 7} {
+                    if {$value($bit,$element) eq "x"} {
+                        error "$where: [dataPin $cell $bit Q$element] is unknown in a judged row"
+                    }
+                    lappend levelsOut $value($bit,$element)
+                    foreach id $carried($bit,$element) {
+                        dict set seen $id 1
+                    }
+                }
+            }
+            lappend outputs [list $number $levelsOut]
+        } else {
+            set prefix [lmap bit $bits {lmap element $elements {set value($bit,$element)}}]
+        }
+    }
+    return [dict create rows [llength $rows] judged $judged writes $writes seen $seen outputs $outputs \
+                prefix $prefix]
+}
+
+proc hustl::vectors::sourceValue {cell bit source levels valueVar} {
+    upvar 1 $valueVar value
+    if {$source in {CDB DN MF}} {
+        return [dict get $levels [dataPin $cell $bit $source]]
+    }
+    return $value($bit,[string range $source 1 end])
+}
+
+# ----------------------------------------------------------------
+# Rules of the slice lists
+# ----------------------------------------------------------------
+# hustl_slice. The unjudged rows give every element a known level. Every
+# judged write changes its element and is seen at a port, and a write of
+# an element's own output must differ from another of its inputs instead.
+# The list holds a push, a pop and a swap, and writes every select of one
+# element of each zone.
+proc hustl::vectors::checkSlice {rows} {
+    set cell hustl_slice
+    set replay [replay $cell $rows]
+    set prefix [lindex [dict get $replay prefix] 0]
+    if {[llength $prefix] == 0 || "x" in $prefix} {
+        error "$cell: the unjudged rows leave an element unknown ([join $prefix { }])"
+    }
+    set writes [lmap write [dict get $replay writes] {
+        if {![dict get $write judged]} continue
+        set write
+    }]
+    if {[llength $writes] == 0} {
+        error "$cell: no judged write"
+    }
+    foreach write $writes {
+        dict with write {}
+        set what "$cell row $row: e$element from $source"
+        if {![dict exists [dict get $replay seen] $id]} {
+            error "$what is never seen at Q0, Q6 or Q7"
+        }
+        if {$source eq "Q$element"} {
+            if {[llength [lsearch -all -exact -not $others $value]] == 0} {
+                error "$what holds its level while every other input has it too"
+            }
+        } elseif {$old eq $value} {
+            error "$what leaves the element at $value"
+        }
+    }
+
+    set push [operation $writes {{7 Q6} {6 Q5} {5 Q4} {4 Q3} {3 Q2} {2 Q1} {1 Q0} {0 MF}}]
+    if {[llength $push] == 0} {
+        error "$cell: no push from e7 down to e0"
+    }
+    set pop [operation $writes {{0 Q1} {1 Q2} {2 Q3} {3 Q4} {4 Q5} {5 Q6} {6 Q7} {7 DN}}]
+    if {[llength $pop] == 0} {
+        error "$cell: no pop from e0 up to e7"
+    }
+    set swap [swap $writes 6 7]
+    if {[llength $swap] == 0} {
+        error "$cell: no swap of e6 and e7 through CDB"
+    }
+
+    set full [fullElements $writes]
+    foreach zone {tidal hot} {
+        if {[llength [lmap element $full {expr {[hustl::slice::zone $element] eq $zone ? $element : [continue]}}]] == 0} {
+            error "$cell: no $zone element has every select written"
+        }
+    }
+    return [dict create rows [dict get $replay rows] judged [dict get $replay judged] writes [llength $writes] \
+                push $push pop $pop swap $swap full $full]
+}
+
+# Elements written from every input of their multiplexer.
+proc hustl::vectors::fullElements {writes} {
+    set used [dict create]
+    foreach write $writes {
+        dict set used [dict get $write element] [dict get $write source] 1
+    }
+    set full {}
+    foreach element [hustl::slice::elementList] {
+        set missing [lmap input [hustl::slice::inputs $element] {
+            if {[dict exists $used $element $input]} continue
+            set input
+        }]
+        if {[llength $missing] == 0} {
+            lappend full $element
+        }
+    }
+    return $full
+}
+
+# Rows of the writes that make an operation: each step {ELEMENT SOURCE}
+# in order, each writing the level that its source held when the first
+# step was made (the last step reads a data port). Empty if there is none.
+proc hustl::vectors::operation {writes steps} {
+    lassign [lindex $steps 0] firstElement firstSource
+    set count [llength $writes]
+    for {set start 0} {$start < $count} {incr start} {
+        set write [lindex $writes $start]
+        if {[dict get $write element] != $firstElement || [dict get $write source] ne $firstSource} continue
+        set snapshot [dict get $write before]
+        set found {}
+        set next $start
+        foreach step $steps {
+            lassign $step element source
+            set match ""
+            for {} {$next < $count} {incr next} {
+                set candidate [lindex $writes $next]
+                if {[dict get $candidate element] == $element && [dict get $candidate source] eq $source} {
+                    set match $candidate
+                    incr next
+                    break
+                }
+            }
+            if {$match eq ""} break
+            if {[string index $source 0] eq "Q"} {
+                set from [dict get $snapshot [string range $source 1 end]]
+                set now [dict get $match before [string range $source 1 end]]
+                if {$now ne $from} break
+            }
+            lappend found [dict get $match row]
+        }
+        if {[llength $found] == [llength $steps]} {
+            return $found
+        }
+    }
+    return {}
+}
+
+# Rows of a swap of two elements that hold different levels: one takes
+# the other's output, and the other then takes the first one's old level
+# from CDB, with no write to either between.
+proc hustl::vectors::swap {writes one other} {
+    set count [llength $writes]
+    for {set index 0} {$index < $count - 1} {incr index} {
+        set first [lindex $writes $index]
+        foreach {taker giver} [list $one $other $other $one] {
+            if {[dict get $first element] != $taker || [dict get $first source] ne "Q$giver"} continue
+            lassign [dict get $first before $taker] takerLevel
+            lassign [dict get $first before $giver] giverLevel
+            if {$takerLevel eq $giverLevel} continue
+            for {set next [expr {$index + 1}]} {$next < $count} {incr next} {
+                set second [lindex $writes $next]
+                if {[dict get $second element] ni [list $one $other]} continue
+                if {[dict get $second element] == $giver && [dict get $second source] eq "CDB"
+                    && [dict get $second value] eq $takerLevel} {
+                    return [list [dict get $first row] [dict get $second row]]
+                }
+                break
+            }
+        }
+    }
+    return {}
+}
+
+# hustl_slice_x3. Every control column moves after row 1, every write is
+# seen at a port of its bit, every bit reads CDB, DN and MF, and every two
+# bits differ at some judged row.
+proc hustl::vectors::checkWord {rows} {
+    set cell hustl_slice_x3
+    set replay [replay $cell $rows]
+    set reads [dict create]
+    foreach write [dict get $replay writes] {
+        dict with write {}
+        if {![dict exists [dict get $replay seen] $id]} {
+            error "$cell row $row: e$element of bit $bit from $source is never seen at a port"
+        }
+        dict set reads $bit $source 1
+    }
+    foreach bit [bits $cell] {
+        foreach port {CDB DN MF} {
+            if {![dict exists $reads $bit $port]} {
+                error "$cell: bit $bit never reads [dataPin $cell $bit $port]"
+            }
+        }
+    }
+    set moved [dict create]
+    set levels [dict create]
+    foreach pin [sliceInputs $cell] {
+        dict set levels $pin 0
+    }
+    foreach row [lrange $rows 0 end] index [lsearch -all [lrange $rows 0 end] *] {
+        foreach token [split [string trimleft $row "? "]] {
+            if {$token eq ""} continue
+            lassign [split $token =] pin level
+            if {$index > 0 && [dict get $levels $pin] != $level} {
+                dict set moved $pin 1
+            }
+            dict set levels $pin $level
+        }
+    }
+    foreach pin [hustl::slice::controlPorts] {
+        if {![dict exists $moved $pin]} {
+            error "$cell: $pin never moves after row 1"
+        }
+    }
+    set bits [bits $cell]
+    foreach one $bits {
+        foreach other [lrange $bits [expr {$one + 1}] end] {
+            set differ 0
+            foreach output [dict get $replay outputs] {
+                set levelsOut [lindex $output 1]
+                if {[lrange $levelsOut [expr {3 * $one}] [expr {3 * $one + 2}]]
+                    ne [lrange $levelsOut [expr {3 * $other}] [expr {3 * $other + 2}]]} {
+                    set differ 1
+                }
+            }
+            if {!$differ} {
+                error "$cell: bits $one and $other show the same levels at every judged row"
+            }
+        }
+    }
+    return [dict create rows [dict get $replay rows] judged [dict get $replay judged] \
+                writes [llength [dict get $replay writes]]]
+}
+
+# ----------------------------------------------------------------
+# Step of the slice cells
+# ----------------------------------------------------------------
+# The figures that benches/slice_settle.tcl writes, as a dict.
+proc hustl::vectors::readSettle {path} {
+    set figures [dict create]
+    set number 0
+    foreach line [split [hustl::readFile $path "settling file"] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set rest [string trim [regsub {^\S+} $line {}]]
+        dict set figures [lindex [split $line] 0] $rest
+    }
+    foreach key {netlist corner settle_ns node row} {
+        if {![dict exists $figures $key] || [dict get $figures $key] eq ""} {
+            error "$path: no $key"
+        }
+    }
+    set settle [dict get $figures settle_ns]
+    if {![string is double -strict $settle] || $settle <= 0} {
+        error "$path: settle_ns '$settle' is not a time"
+    }
+    return $figures
+}
+
+# The settling times the margin, rounded up to the grid.
+proc hustl::vectors::sliceStep {settle} {
+    variable settleMargin
+    variable settleGridNs
+    set steps [expr {int(ceil($settleMargin * $settle / $settleGridNs - 1e-9))}]
+    return [format %.1f [expr {max(1, $steps) * $settleGridNs}]]
+}
+
+proc hustl::vectors::sliceRows {cell} {
+    sliceCell $cell
+    if {$cell eq "hustl_slice"} {
+        set rows [pack $cell [slicePlan]]
+        checkSlice $rows
+    } else {
+        set rows [pack $cell [wordPlan]]
+        checkWord $rows
+    }
+    return $rows
+}
+
+proc hustl::vectors::sliceToml {cell {stepNs ""} {path ""}} {
+    variable settleFile
+    variable settleMargin
+    set rows [sliceRows $cell]
+    if {$stepNs eq ""} {
+        if {$path eq ""} {
+            set path $settleFile
+        }
+        set full [expr {[file pathtype $path] eq "relative" ? [hustl::path $path] : $path}]
+        if {![file exists $full]} {
+            error "no measured settling in $path: run tclsh benches/slice_settle.tcl NETLIST FOLDER -out $path"
+        }
+        set figures [readSettle $full]
+        set stepNs [sliceStep [dict get $figures settle_ns]]
+        set source [format "%s times the slowest settling in %s (%.3f ns, %s after %s row %s, %s on %s)" \
+                        $settleMargin $path [dict get $figures settle_ns] [dict get $figures node] \
+                        {*}[dict get $figures row] [dict get $figures corner] [dict get $figures netlist]]
+    } else {
+        if {![string is double -strict $stepNs] || $stepNs <= 0} {
+            error "step '$stepNs' is not a time in ns"
+        }
+        set source "a step given on the command line"
+    }
+    set lines [list "# written by hustl vectors: step_ns is $source" \
+                   {[[cell]]} \
+                   "name    = \"$cell\"" \
+                   "legal   = \"[hustl::slice::legal]\"" \
                    "step_ns = $stepNs" \
                    "vectors = \["]
     foreach row $rows {
