@@ -569,6 +569,8 @@ proc hustl::vectors::toml {cell {stepNs ""} {path ""} {full 0}} {
 # ================================================================
 # Slice cells
 # ================================================================
+# The margin covers signoff's own input edges, which its help does not
+# state, up to twice as slow as the bench's ramps.
 namespace eval hustl::vectors {
     variable settleFile   [file join benches slice_settle.txt]
     variable settleMargin 1.25

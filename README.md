@@ -29,6 +29,8 @@ The sizing loop (`hustl sweep`) is not built yet. Once it is, `make` runs it on 
 
 `make lvs-distinct` builds every cell in a copy under `build/distinct/` at `tests/cases/widths_distinct.tcl`, where every device of every cell has its own width, and matches each layout with its schematic through `signoff extract`; CI runs it. The gang schematics are written by `tclsh xschem/gang.tcl`, and the `vectors` blocks of the gangs in `signoff/hustl.toml` by `tclsh bin/hustl vectors CELL`.
 
+The `vectors` blocks of the slice cells are printed by `tclsh bin/hustl vectors hustl_slice` and `tclsh bin/hustl vectors hustl_slice_x3`. Their `step_ns` is 1.25 times the slowest settling in `benches/slice_settle.txt`, which `tclsh benches/slice_settle.tcl -out benches/slice_settle.txt NETLIST FOLDER` writes after running every row of both lists on the given slice netlist at ss (about two minutes on a schematic netlist). The file is committed only from a run on the slice's own netlist, so until then the command needs `-settle PATH` or `-step NS`.
+
 The select bench (`benches/select.tcl`) runs inside `signoff run` as one command bench a gang. Its kit figures, `benches/select_kit.csv`, are written by `tclsh benches/select.tcl kit -corners tt,ss,ff` (about two minutes) after `signoff extract signoff/hustl.toml sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1`.
 
 `make kit-compare` extracts sky130_fd_sc_hd__einvp_1, inv_1 and dlxtn_1 with `signoff extract`, characterises them at tt on the same bench as the hustl cells, and writes `reports/kit_compare.md`. It is left out of `make` and `make test` because the kit latch alone takes minutes. The report's gang section reads `benches/gang_compare.csv`, which `tclsh benches/select.tcl compare` writes once `make extract` and `signoff extract signoff/hustl.toml sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1` have run (about 80 s, one ngspice process for the four gangs and their kit gangs).
