@@ -80,7 +80,7 @@ test settle-rows {the bench runs every row of both lists, the word rows with bit
     set rows [settle::rows]
     list [llength [lsearch -all -index 0 $rows slice]] [llength [lsearch -all -index 0 $rows word]] \
         [regexp {(^| )B[0-9]+_} [join [lmap row $rows {lindex $row 2}]]]
-} -result {44 9 0}
+} -result {44 14 0}
 
 test settle-sources {each input moves over one ramp at the start of its row} -body {
     set lines [settle::sources {{slice 1 "? GATE_N0=1"} {slice 2 "GATE_N0=0 CDB=1"}} 1.6]

@@ -141,7 +141,7 @@ test rows-count {rows of the two lists and their judged rows} -body {
     set slice [hustl::vectors::checkSlice $sliceRows]
     set word [hustl::vectors::checkWord $wordRows]
     list [dict get $slice rows] [dict get $slice judged] [dict get $word rows] [dict get $word judged]
-} -result {44 35 9 1}
+} -result {44 35 14 6}
 
 # ----------------------------------------------------------------
 # Operations of hustl_slice
@@ -353,7 +353,7 @@ test word-columns {every control column of the word cell moves after row 1} -bod
 
 test word-bits-differ {the three bits end with different levels at Q0, Q6 and Q7} -body {
     lindex [dict get [hustl::vectors::replay hustl_slice_x3 $wordRows] outputs] end 1
-} -result {0 1 1 1 0 1 1 1 0}
+} -result {1 1 0 0 0 0 0 1 1}
 
 test word-unmoved {a word list in which a column never moves is refused} -body {
     set plan [hustl::vectors::wordPlan]
@@ -362,15 +362,22 @@ test word-unmoved {a word list in which a column never moves is refused} -body {
 
 test word-same-bits {a word list whose bits carry the same data is refused} -body {
     set plan [hustl::vectors::wordPlan]
-    set plan [changedPlan $plan 1 {set value {1 1 1}}]
-    set plan [changedPlan $plan 2 {set value {1 1 1}}]
-    set plan [changedPlan $plan 8 {set value {1 1 1}}]
+    for {set index 1} {$index < [llength $plan]} {incr index} {
+        if {[lindex $plan $index 2] in {CDB DN MF}} {
+            set plan [changedPlan $plan $index {set value {1 1 1}}]
+        }
+    }
     hustl::vectors::checkWord [hustl::vectors::pack hustl_slice_x3 $plan]
 } -returnCodes error -result {hustl_slice_x3: bits 0 and 1 show the same levels at every judged row}
 
 test word-unread {a word list in which e7 never reads DN is refused} -body {
     set plan [hustl::vectors::wordPlan]
-    hustl::vectors::checkWord [hustl::vectors::pack hustl_slice_x3 [changedPlan $plan 8 {set source Q4}]]
+    for {set index 1} {$index < [llength $plan]} {incr index} {
+        if {[lindex $plan $index 2] eq "DN"} {
+            set plan [changedPlan $plan $index {set source Q4}]
+        }
+    }
+    hustl::vectors::checkWord [hustl::vectors::pack hustl_slice_x3 $plan]
 } -returnCodes error -result {hustl_slice_x3: bit 0 never reads B0_DN}
 
 # ----------------------------------------------------------------
@@ -386,10 +393,19 @@ test slice-toml {the block takes step_ns from the settling file and holds every 
         [regexp -line {^# written by hustl vectors: step_ns is 1.25 times the slowest settling in .* \(0.810 ns, Q4 after slice row 17, ss on build/schematic/hustl_slice.spice\)$} $text]
 } -result {{{step_ns = 1.1}} 44 1}
 
-test slice-toml-word {the word cell's block holds its rows and the slice's legal expression} -body {
+test slice-toml-word {the word cell's block holds its rows and the latch part of the legal expression} -body {
     set text [hustl::vectors::sliceToml hustl_slice_x3 1.1]
-    list [regexp -all -line {^    ".*",$} $text] [string first "legal   = \"[hustl::slice::legal]\"" $text]
-} -match glob -result {9 [1-9]*}
+    list [regexp -all -line {^    ".*",$} $text] [string first "legal   = \"[hustl::slice::latchLegal]\"" $text]
+} -match glob -result {14 [1-9]*}
+
+# The slice blocks of the signoff configuration are the ones that the
+# command prints from the committed settling figure.
+test slice-configuration {signoff/hustl.toml holds the printed block of both slice cells} -body {
+    set toml [hustl::readFile [hustl::path signoff hustl.toml] configuration]
+    lmap cell {hustl_slice hustl_slice_x3} {
+        expr {[string first [hustl::vectors::sliceToml $cell ""] $toml] >= 0}
+    }
+} -result {1 1}
 
 test slice-toml-no-settle {a missing settling file fails} -body {
     hustl::vectors::sliceToml hustl_slice "" [file join $cases settle_absent.txt]

@@ -156,11 +156,19 @@ proc hustl::slice::legal {} {
     foreach element [elementList] {
         lappend terms "(T$element ^ TB$element)"
     }
+    lappend terms [latchLegal]
+    return [join $terms " & "]
+}
+
+# At most one latch open, the part of the legal inputs that signoff is
+# given: its logic check looks for a legal start among random inputs
+# before it reads the vectors, and one-hot selects of eight elements
+# leave it none.
+proc hustl::slice::latchLegal {} {
     set closed [lmap element [elementList] {string cat GATE_N $element}]
     set open [list [join $closed " & "]]
     foreach element [elementList] {
         lappend open [join [lmap port $closed {expr {$port eq "GATE_N$element" ? "!$port" : $port}}] " & "]
     }
-    lappend terms "(([join $open {) | (}]))"
-    return [join $terms " & "]
+    return "(([join $open {) | (}]))"
 }

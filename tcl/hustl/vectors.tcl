@@ -727,6 +727,10 @@ proc hustl::vectors::wordPlan {} {
         {? 5 Q4  {}      {}}
         {? 6 Q5  {}      {}}
         {"" 7 DN {1 1 0} {}}
+        {"" 0 MF {1 0 0} {}}
+        {"" 6 CDB {0 1 0} {}}
+        {"" 6 CDB {1 0 1} {}}
+        {"" 7 DN {0 0 1} {}}
     }
 }
 
@@ -1407,11 +1411,15 @@ proc hustl::vectors::sliceToml {cell {stepNs ""} {path ""}} {
         set source "a step given on the command line"
     }
     set lines [list "# written by hustl vectors: step_ns is $source" \
+                   "# legal is the latch part of hustl::slice::legal, and every row meets the whole of it" \
                    {[[cell]]} \
-                   "name    = \"$cell\"" \
-                   "legal   = \"[hustl::slice::legal]\"" \
+                   "name    = \"$cell\""]
+    if {$cell eq "hustl_slice_x3"} {
+        lappend lines {joined  = ["VPWR", "VGND"]}
+    }
+    lappend lines "legal   = \"[hustl::slice::latchLegal]\"" \
                    "step_ns = $stepNs" \
-                   "vectors = \["]
+                   "vectors = \["
     foreach row $rows {
         lappend lines "    \"$row\","
     }
