@@ -1700,3 +1700,59 @@ takes MF) and a swap (e6 takes Q7 while e7 takes Q6) with both pulses of
 0.25 ns at once in iverilog, for both data values, and checks that a delay
 of 0.1 ns lets the push move MF two places. The word model instantiates
 three slices.
+
+12.6 What signoff judges
+------------------------
+
+Signoff's DRC, LVS, LEF and extraction checks judge both slice cells, and
+its logic check runs their ``vectors`` lists against the models at tt, ss
+and ff. The lists are written by ``tclsh bin/hustl vectors hustl_slice``
+and ``tclsh bin/hustl vectors hustl_slice_x3``. A row lasts ``step_ns``,
+far longer than a write pulse, so no row opens more than one GATE_N. A
+push is written element by element from the top down, a pop from the
+bottom up, and a swap of e6 and e7 through CDB. The lists are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rows
+     - Judged rows
+     - Content
+   * - hustl_slice
+     - 44
+     - 35
+     - every element written once to a known value, then every select of
+       e0 (tidal) and e7 (hot), a push from e7 down to e0, a pop from e0
+       up, and the swap of e6 and e7 through CDB, each write carried out
+       to Q0, Q6 or Q7
+   * - hustl_slice_x3
+     - 14
+     - 6
+     - every control column moved, and the three bits written with
+       different data from MF, CDB and DN, so that each bit's Q0, Q6 and
+       Q7 take both levels
+
+``hustl vectors`` refuses a list in which a row opens two GATE_N, leaves
+an input illegal, closes a latch while its select or the latch it reads
+moves, or opens a latch on its own output while its select moves. That
+last case passes the old input through for a moment, and the latch then
+holds it. Each select moves in the row before its latch opens.
+
+``step_ns`` is 1.3 ns for both cells, 1.25 times the slowest settling of
+any row at ss on the extracted slice, 0.994 ns (Q6 after row 13 of the word
+list), which ``tclsh benches/slice_settle.tcl -out benches/slice_settle.txt
+build/extracted/hustl_slice.spice build/settle`` measured. The margin
+covers signoff's own input edges, which are not known here.
+
+Signoff's logic check looks for a legal start among random inputs before
+it reads the rows, and with one-hot selects on eight elements it finds
+none. The slice cells therefore give it only the latch part of the legal
+inputs (at most one GATE_N low), and ``hustl vectors`` holds every row to
+the whole of ``hustl::slice::legal`` (pending row ``slice:legal``).
+
+Signoff does not judge a write with two latches open at once, the GATE_N
+pulse window, or the timing of the slice. The race bench and the slice
+bench of the next issue will, and until then the model test of Section
+12.5 runs the push and the swap with both pulses at once.

@@ -12,8 +12,9 @@ HUSTL design review
 
 HUSTL builds one bit slice of a superscalar operand stack in sky130A, with
 eight elements that are each a ganged tri-state inverter multiplexer, a tag
-MUX2 and an active-low D latch. Only hustl_tinv, hustl_ginv and hustl_latch
-are built so far. This document keeps the review findings on "HUSTL
+MUX2 and an active-low D latch. The seven leaf cells, the slice and the word
+cell of three slices are built; the kit build, the sizing loop and the
+benches of the slice are not. This document keeps the review findings on "HUSTL
 architecture" with the fix adopted and the test or run that covers each one.
 A part not built yet has a row in ``signoff/pending`` under the key given
 here.
@@ -38,8 +39,12 @@ listed in the following table.
        random vector is legal and the logic check stops.
      - high
      - Explicit ``vectors`` on both slice cells.
-     - Not built yet, pending rows ``hustl_slice:cell`` and
-       ``hustl_slice_x3:cell``.
+     - Both slice cells carry ``vectors`` written by ``hustl vectors``, and
+       signoff's logic check runs only those rows. It still looks for a
+       legal start among random inputs first and finds none under the
+       one-hot selects, so signoff is given only the latch part of the
+       legal inputs and ``hustl vectors`` holds every row to the whole
+       (pending row ``slice:legal``, ``tests/slice_vectors.test``).
    * - R2
      - Signoff never moves the four pins of a select change, so select
        arcs, the disable arcs of hustl_tinv and the S/SB skew window go
@@ -76,8 +81,10 @@ listed in the following table.
      - Mirrored bits merge their control columns, so per-bit control ports
        fail LVS.
      - medium
-     - One set of control ports in the two-bit cell.
-     - Not built yet, pending row ``hustl_slice_x2:cell``.
+     - One set of control ports in the word cell.
+     - ``hustl_slice_x3`` has one set of control ports and data ports for
+       each bit. Signoff's LVS of it passes at the default vector, and
+       ``make lvs-distinct`` matches it at the distinct vector.
    * - R7
      - One ngspice process per point spends about seven core-hours loading
        models.
@@ -96,7 +103,10 @@ listed in the following table.
        met3 track is spare.
      - medium
      - Only Q0, Q6 and Q7 are ports, and e7 is mirrored.
-     - Not built yet, pending row ``hustl_slice:cell``.
+     - At most five lanes cross any cut of ``hustl_slice`` at the default
+       vector (``slice-lanes`` in ``tests/paint_slice.test``), and a net
+       that would need a seventh track stops the paint. Signoff's DRC and
+       LVS of the slice pass.
    * - R10
      - Open latches in a push or swap move data two places with a long
        pulse or miss the write with a short one.
@@ -182,11 +192,13 @@ table.
      - Every shape near the VGND and VPWR edges keeps at least half of each
        spacing rule from the edge, so a tile mirrored about either edge is
        legal. This holds for the tiles drawn now.
-     - No check of the rule runs in CI. A probe outside CI painted each
-       tile beside its own mirror image about each of its four edges and
-       ran Magic's full rules, with no error; the KLayout deck was not run
-       on those pairs. The signed-off VGND seam arrives with
-       hustl_slice_x2, pending row ``review2:case3``.
+     - Built. ``hustl_slice_x3`` stacks three slices with the middle one
+       mirrored, so it holds the VPWR seam of bits 0 and 1 and the VGND
+       seam of bits 1 and 2. Signoff's DRC (the KLayout deck and Magic's
+       full rules), LVS and logic check judge it in ``signoff run
+       signoff/hustl.toml``, and ``paint-magic-hustl_slice_x3-distinct``
+       paints it at the distinct vector. The seams of the leaf cells are
+       judged only as they meet in the slice.
    * - 4
      - With specify blocks off, the zero-delay slice model passes MF through
        two elements in a push and oscillates in a swap.
@@ -194,7 +206,13 @@ table.
      - Each latch output gets a procedural transport delay longer than the
        longest pulse, outside any specify block. Push and swap are tested
        with specify off.
-     - Not built yet, pending row ``review2:case4``.
+     - Built. Each latch output of ``verilog/hustl_slice.v`` reaches Q<e>
+       through ``LATCH_DELAY`` (0.4 ns), outside any specify block.
+       ``tests/slice_model.test`` runs a push and a hot-zone swap with both
+       0.25 ns pulses at once in iverilog with specify blocks off, for both
+       data values, and shows that a delay of 0.1 ns lets the push move MF
+       two places. The delay waits for the window of the race bench
+       (pending row ``slice:model_delay``).
    * - 5
      - The latch Liberty has no minimum GATE_N pulse width, so a pulse too
        short to write passes STA.
@@ -231,8 +249,14 @@ in the following table.
      - Every row opens at most one GATE_N. A push is written from the top
        down, a pop from the bottom up and a swap through CDB. Simultaneous
        writes are judged by the race bench and the slice model test.
-     - Not built yet, pending rows ``hustl_slice:cell``, ``bench:race`` and
-       ``review2:case4``.
+     - The ``vectors`` of both slice cells open at most one GATE_N a row,
+       which ``hustl vectors`` checks and the latch part of ``legal``
+       states to signoff. The slice list writes every select of e0 and e7,
+       a push from e7 down, a pop from e0 up and a swap of e6 and e7
+       through CDB (44 rows), and signoff's logic check passes on it at tt,
+       ss and ff. The model test runs the push and the swap with both
+       pulses at once (``tests/slice_model.test``). The race bench is
+       pending with ``bench:race``.
    * - R19
      - A latch fed back from Q puts Q's load inside the storage loop, so
        setup and pulse width grow with the load while Liberty and signoff
@@ -252,8 +276,10 @@ in the following table.
      - high
      - Only ``hustl_slice`` carries the full list. ``hustl_slice_x3`` takes
        the place of ``hustl_slice_x2`` with a short list.
-     - Not built yet, pending rows ``hustl_slice:cell`` and
-       ``hustl_slice_x3:cell``. The stage times of this landing are in
+     - ``hustl_slice`` carries 44 rows and ``hustl_slice_x3`` 14, each
+       1.3 ns at 1.25 times the slowest settling measured at ss on the
+       extracted slice (``benches/slice_settle.tcl``). The stage times of
+       this landing, with the logic check's share, are in
        ``reports/ci_stage_times.md``.
    * - R21
      - xschem writes one ``hustl_tinv`` subcircuit for every gang, so
@@ -268,8 +294,8 @@ in the following table.
        ``tests/cases/widths_distinct.tcl``, where every device of every cell
        has its own width, and read each gang's own widths back from its own
        subcircuits. ``make lvs-distinct``, a CI stage, builds every cell at
-       that vector and matches it with ``signoff extract``. LVS of
-       ``hustl_slice`` at that vector is left for the slice.
+       that vector and matches it with ``signoff extract``, the two slice
+       cells included.
    * - R22
      - An odd gang leaves shared-node diffusion at one edge, which breaks
        diffusion spacing or shorts the node against a neighbour in the
@@ -280,13 +306,16 @@ in the following table.
        of the slice order.
      - ``paint-gang-edges`` and ``paint-gang-end-unit`` in
        ``tests/paint.test`` measure the edge clearance of every tile and the
-       end unit. ``paint-magic-slice-0420`` and ``paint-magic-slice-distinct``
-       in ``tests/paint_magic.test`` paint the tiles of the slice in its order
-       and orientations as one row under Magic's full rules, and
-       ``paint-magic-pair-wrong`` shows the spacing error of an even gang
-       beside an unmirrored tag MUX2. An even gang ends on a clear side, so
-       the tag MUX2 of e5 and e6 is placed mirrored (datasheet, Section 3).
-       DRC of ``hustl_slice`` is left for the slice.
+       end unit. Signoff's DRC of ``hustl_slice`` judges every neighbour
+       pair of the slice, and the ``paint-magic-hustl_slice`` tests of
+       ``tests/paint_magic.test`` paint it under Magic's full rules at five
+       limit vectors. ``paint-magic-pair-wrong`` shows the spacing error of
+       an even gang beside an unmirrored tag MUX2, so the slice puts a
+       spacer track there. The slice also puts one where a poly contact
+       near one tile's supply side faces a taller row of its neighbour,
+       which happens at ``tests/cases/widths_gang_output_fits.tcl``
+       (``crowded-slice`` in ``tests/paint_slice.test``; datasheet,
+       Section 12.2).
 
 5. Disable arc cross-check
 ==========================
