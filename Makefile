@@ -82,6 +82,11 @@ build/lef/%.lef: build/paint/%.lef bin/hustl
 	@mkdir -p build/lef
 	$(HUSTL) lef $< $@
 
+# the slice cells keep an abstract of their Magic LEF
+$(SLICE_LEFS): build/lef/%.lef: build/paint/%.lef bin/hustl tcl/hustl/lef.tcl
+	@mkdir -p build/lef
+	$(HUSTL) lef -abstract $* $< $@
+
 # signoff extract runs once for every cell, because parallel runs share its folder.
 $(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/hustl.toml
 	signoff extract signoff/hustl.toml $(CELLS) $(SLICE_CELLS)
