@@ -625,7 +625,9 @@ equal to a fresh build. The views are listed in the following table.
      - no
    * - LEF
      - Magic ``lef write``; for the slice cells with pins on their top
-       metal only (``-toplayer``)
+       metal only (``-toplayer``), reduced by ``bin/hustl lef -abstract``
+       to full-width rail pins, one li1 obstruction and met1 bands between
+       the rails
      - ``lef/CELL.lef``
    * - Liberty
      - the characteriser, ``bin/hustl characterise`` and ``bin/hustl liberty``
