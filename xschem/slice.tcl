@@ -9,20 +9,6 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] tcl]
 package require hustl
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {path text} {
-    set handle [open $path w]
-    fconfigure $handle -translation lf
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc stamp {cell} {
     return "T {$cell   written by xschem/slice.tcl} -400 -340 0 0 0.3 0.3 {}\n"
 }
@@ -53,7 +39,7 @@ proc cellPins {cell} {
     if {![file exists $path]} {
         error "symbol $path is missing"
     }
-    return [symbolPins [slurp $path] $path]
+    return [symbolPins [hustl::readFile $path symbol] $path]
 }
 
 # ----------------------------------------------------------------
@@ -221,5 +207,5 @@ if {[catch {
 }
 file mkdir $folder
 dict for {name text} $files {
-    spill [file join $folder $name] $text
+    hustl::writeFile [file join $folder $name] $text
 }
