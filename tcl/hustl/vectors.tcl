@@ -713,8 +713,10 @@ proc hustl::vectors::slicePlan {} {
 # rows where its latch is neither open nor closing, so that every control
 # column moves. The bits take different levels at CDB, DN and MF. CDB
 # enters e1 and is copied up to e6, so that all eight writes of each bit
-# show at its ports in the last row. That row is the only judged one,
-# because Q6 or Q7 is unknown before it.
+# show at its ports once e7 takes DN, the first judged write, because Q6
+# or Q7 is unknown before it. Signoff wants two known levels at every
+# output, so the writes after it give each bit's Q0, Q6 and Q7 the other
+# level.
 proc hustl::vectors::wordPlan {} {
     return {
         {= {} {} {} {{0 MF} {1 Q0} {2 Q2} {2 CDB} {3 Q3} {3 CDB} {4 Q4} {4 CDB}
