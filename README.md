@@ -33,7 +33,7 @@ The Verilog models of hustl_slice and hustl_slice_x3 are written by `tclsh bin/h
 
 `make lvs-distinct` builds every cell in a copy under `build/distinct/` at `tests/cases/widths_distinct.tcl`, where every device of every cell has its own width, and matches each layout with its schematic through `signoff extract`; CI runs it. The gang schematics are written by `tclsh xschem/gang.tcl`, and the `vectors` blocks of the gangs in `signoff/hustl.toml` by `tclsh bin/hustl vectors CELL`.
 
-The schematics and symbols of the slice (hustl_slice) and of the three-bit word cell (hustl_slice_x3) are written by `tclsh xschem/slice.tcl` from the element table and port order of `tcl/hustl/slice.tcl`. `make` netlists, paints and extracts both cells with the others, from the same width vector, and writes their LEF views; they have no Liberty.
+The schematics and symbols of the slice (hustl_slice) and of the three-bit word cell (hustl_slice_x3) are written by `tclsh xschem/slice.tcl` from the element table and port order of `tcl/hustl/slice.tcl`. `make` netlists, paints and extracts both cells with the others, from the same width vector, and writes their LEF views as abstracts (`hustl lef -abstract CELL`: pins on their top metal, full-width rail pins, one li1 obstruction and met1 bands between the rails); they have no Liberty.
 
 The `vectors` blocks of the slice cells in `signoff/hustl.toml` are printed by `tclsh bin/hustl vectors hustl_slice` and `tclsh bin/hustl vectors hustl_slice_x3`. Their `step_ns` is 1.25 times the slowest settling in `benches/slice_settle.txt`, which `tclsh benches/slice_settle.tcl -out benches/slice_settle.txt build/extracted/hustl_slice.spice FOLDER` writes after running every row of both lists on the extracted slice at ss.
 

@@ -1,28 +1,34 @@
 # CI stage times
 
-The stage times below were printed by `.ci/run` in a fresh clone of main at commit b9c6a24, with the shared folder beside it, on two cores of this machine, with an empty environment apart from PATH and the PDK variables:
+The stage times below were printed by `.ci/run` in a fresh clone of main at commit 763011b, on two cores of this machine, with an empty environment apart from PATH and the PDK variables:
 
 ```
 env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" CI=true HOME=/nonexistent \
     taskset -c 0,1 bash .ci/run
 ```
 
-The run ended in `SIGNOFF PASS hustl: 12 passed`, the tests in `519 passed, 0 failed`, and the script in exit status 0. Its stages are listed in the following table, against the budget for two cores in HUSTL architecture, Section 15.
+The run ended in `SIGNOFF PASS hustl: 11 passed` (lock not applicable without the shared folder beside the clone), the tests in `717 passed, 0 failed`, and the script in exit status 0. Its stages are listed in the following table, against the budget for two cores in HUSTL architecture, Section 15.
 
 | Stage                          | Seconds | Budget line                                      | Budget (s) |
 |--------------------------------|---------|--------------------------------------------------|------------|
 | install and tool checks        | 6       | tests and tool checks                            | 120        |
 | lock and configuration         | 3       | tests and tool checks                            |            |
-| netlist, paint, LEF, extract   | 15      | paint, LEF and extraction of every cell          | 180        |
-| LVS at the distinct vector     | 15      | paint, LEF and extraction of every cell          |            |
-| characterise, three corners    | 996     | characterisation, three corners                  | 900        |
-| tests (`make -j2 test`)        | 129     | tests and tool checks                            |            |
-| signoff run                    | 322     | signoff run                                      | 1500       |
-| total                          | 1486    |                                                  | 3360       |
+| netlist, paint, LEF, extract   | 32      | paint, LEF and extraction of every cell          | 180        |
+| LVS at the distinct vector     | 36      | paint, LEF and extraction of every cell          |            |
+| characterise, three corners    | 1024    | characterisation, three corners                  | 900        |
+| tests (`make -j2 test`)        | 127     | tests and tool checks                            |            |
+| signoff run                    | 844     | signoff run                                      | 1500       |
+| total                          | 2072    |                                                  | 3360       |
 
-Seven cells are built. The whole run takes 24.8 minutes, under half of the 60-minute limit, but two stages are over their lines: characterisation by 96 s, and tests with the tool checks by 18 s (138 s against 120 s). Both stand on the pending list as `ci:budget_lines`, and the characteriser has to be made faster before the slice adds its cells.
+Nine cells are built, the slice and the word cell among them. The whole run takes 34.5 minutes of the 60-minute limit, which leaves 25.5 minutes for the kit build and its bound runs (5 minutes in the budget), the loop on the CI grid (6 minutes) and the slice and race benches. Two stages are over their lines, as at the last landing: characterisation by 124 s, and tests with the tool checks by 16 s (136 s against 120 s). Both stand on the pending list as `ci:budget_lines`. The slice cells are not characterised, so the characterisation stage is that of the seven leaf cells; at commit 1a7bed0, with the machine otherwise idle, it took 773 s.
 
-The characterisation of each cell and corner was timed in a second clone on two other cores of the machine while the run above went on (`make -j2 views TCLSH=` a wrapper that runs tclsh under `/usr/bin/time`). The times are listed in the following table, in seconds of one core. Their sum is 1915 s, so the 996 s of the stage are close to the work divided over two cores, and the order in which the jobs start matters little.
+The slice cells add 17 s to netlisting, painting and extraction, 21 s to the LVS at the distinct vector and 514 s to the signoff run (844 s against 330 s at commit 1a7bed0). Signoff runs the logic and arcs checks at once on the two cores: logic took 791 s and arcs 787 s of wall time, against 303 s for arcs alone before. The logic check of the two slice cells alone, run on two other cores of the machine with the same lists (`signoff run` on a configuration that holds only hustl_slice and hustl_slice_x3, `--only logic`), took the time given in the next paragraph.
+
+SLICE_LOGIC_LINE
+
+The lists are 44 rows for hustl_slice and 14 for hustl_slice_x3, each row 1.3 ns (`step_ns`, 1.25 times the slowest settling of any row at ss on the extracted slice), so 57.2 ns of the slice and 18.2 ns of the three-slice word are simulated at each of tt, ss and ff. The settling bench (`tclsh benches/slice_settle.tcl`, `benches/slice_settle.txt`) ran all 58 rows, 145 ns, of the extracted slice at ss on one ngspice thread in 212 s, about 1.5 s per simulated nanosecond of one slice, against the plan's estimate of 9 s.
+
+The characterisation of each cell and corner, timed on one core at the last landing, is listed in the following table in seconds. Nothing in the leaf cells changed in this landing.
 
 | Cell         | tt  | ss  | ff  |
 |--------------|-----|-----|-----|
@@ -33,5 +39,3 @@ The characterisation of each cell and corner was timed in a second clone on two 
 | hustl_tagmux | 30  | 27  | 29  |
 | hustl_tinv   | 26  | 24  | 22  |
 | hustl_ginv   | 13  | 11  | 11  |
-
-The latch takes 43 percent of the stage in three ngspice sessions a corner, and the gangs 52 percent. The tests stage runs two suites at once (`tests/all.tcl -jobs 2`); it took 230 s with one suite at a time at commit 6a79a5a. Signoff's arcs check took 301 s of the 322 s, most of it replaying the gangs' `vectors` rows before each arc. With the full walk of every select change at every data pair in place of those rows, the arcs check of the four gangs alone ran for more than 11 minutes on eight cores without ending, and with the rows that show each arc once it took 92 s on eight cores (`signoff run` on a configuration of the four gangs, outside CI).
