@@ -22,9 +22,7 @@ The run ended in `SIGNOFF PASS hustl: 11 passed` (lock not applicable without th
 
 Nine cells are built, the slice and the word cell among them. The whole run takes 34.5 minutes of the 60-minute limit, which leaves 25.5 minutes for the kit build and its bound runs (5 minutes in the budget), the loop on the CI grid (6 minutes) and the slice and race benches. Two stages are over their lines, as at the last landing: characterisation by 124 s, and tests with the tool checks by 16 s (136 s against 120 s). Both stand on the pending list as `ci:budget_lines`. The slice cells are not characterised, so the characterisation stage is that of the seven leaf cells; at commit 1a7bed0, with the machine otherwise idle, it took 773 s.
 
-The slice cells add 17 s to netlisting, painting and extraction, 21 s to the LVS at the distinct vector and 514 s to the signoff run (844 s against 330 s at commit 1a7bed0). Signoff runs the logic and arcs checks at once on the two cores: logic took 791 s and arcs 787 s of wall time, against 303 s for arcs alone before. The logic check of the two slice cells alone, run on two other cores of the machine with the same lists (`signoff run` on a configuration that holds only hustl_slice and hustl_slice_x3, `--only logic`), took the time given in the next paragraph.
-
-SLICE_LOGIC_LINE
+The slice cells add 17 s to netlisting, painting and extraction, 21 s to the LVS at the distinct vector and 514 s to the signoff run (844 s against 330 s at commit 1a7bed0). Signoff runs the logic and arcs checks at once on the two cores: logic took 791 s and arcs 787 s of wall time, against 303 s for arcs alone before. The logic check of the two slice cells alone, run on two other cores of the machine with the same lists (`taskset -c 2,3 signoff run` on a configuration that holds only hustl_slice and hustl_slice_x3, `--only logic`, in the clone of the run above), passed 37 of 37 items in 461 s of wall time and 751 s of processor time. That is 7.7 minutes against the 12 minutes that the slice issue allows this check, so the lists were not shortened.
 
 The lists are 44 rows for hustl_slice and 14 for hustl_slice_x3, each row 1.3 ns (`step_ns`, 1.25 times the slowest settling of any row at ss on the extracted slice), so 57.2 ns of the slice and 18.2 ns of the three-slice word are simulated at each of tt, ss and ff. The settling bench (`tclsh benches/slice_settle.tcl`, `benches/slice_settle.txt`) ran all 58 rows, 145 ns, of the extracted slice at ss on one ngspice thread in 212 s, about 1.5 s per simulated nanosecond of one slice, against the plan's estimate of 9 s.
 
