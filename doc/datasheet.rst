@@ -1584,7 +1584,8 @@ run unbroken along the slice. The routing uses the layers as follows.
 - ``hustl_latch`` brings D and Q out on li and GATE_N on a met1 bar, so
   the slice adds a met1 pad over each, with its via1 on the latch tracks at
   1.15 um (D), 2.07 um (GATE_N) and the track nearest the Q strap (3.91 um
-  with one Q finger).
+  with one Q finger). The D pad sits on the latch's middle level and the
+  GATE_N pad on its low level, which move with the latch's widths.
 
 The data lanes run on six met3 tracks of 0.68 um, 0.34 um wide. Each net
 spans one lane from its leftmost to its rightmost point, and the lanes are

@@ -385,5 +385,5 @@ proc hustl::paint::latch {vector} {
     }]]
     return [dict create cell hustl_latch width $tileWidth height $height rects $rects \
                 labels [concat $labels [railLabels $tileWidth]] fingers $count \
-                ports {D GATE_N Q VPWR VGND}]
+                ports {D GATE_N Q VPWR VGND} levels [list $low $middle $high]]
 }

@@ -31,6 +31,8 @@ namespace eval hustl::paint {
 # hustl_latch brings D and Q out on li and GATE_N on a met1 bar, so the
 # slice adds a met1 pad and a via place to each, on the latch's own met2
 # tracks (latch x 1.15 and 2.07, and Q on the track nearest its strap).
+# The D pad sits on the latch's middle level and the GATE_N bar on its
+# low level, which move with the widths of the latch.
 proc hustl::paint::latchVias {tile} {
     variable contact
     foreach label [dict get $tile labels] {
@@ -43,9 +45,11 @@ proc hustl::paint::latchVias {tile} {
         }
     }
 
+    lassign [dict get $tile levels] low middle
+
     # D: mcon on its gate pad, pad between the GATE_N and store wires
     set rects {}
-    set dy 1.74
+    set dy $middle
     lappend rects [list mcon 1.005 [expr {$dy - $contact / 2.0}] 1.175 [expr {$dy + $contact / 2.0}]]
     lappend rects [list m1 0.945 [expr {$dy - 0.13}] 1.31 [expr {$dy + 0.13}]]
 
@@ -61,7 +65,7 @@ proc hustl::paint::latchVias {tile} {
                        [round5 [expr {max($qTrack + 0.13, $qx + $contact / 2.0 + 0.03)}]] [expr {$qy + 0.16}]]
 
     # GATE_N: a wider piece of its met1 bar
-    set gy 1.26
+    set gy $low
     lappend rects [list m1 1.94 [expr {$gy - 0.16}] 2.20 [expr {$gy + 0.16}]]
 
     return [dict create rects $rects pins [dict create D [list 1.15 $dy] Q [list $qTrack $qy] GATE_N [list 2.07 $gy]]]

@@ -101,6 +101,54 @@ test crowded-slice {a tall tag MUX2 p row beside each odd gang's output inverter
     list [dict get $tile width] [dict get $tile elements]
 } -result {121.44 {0 14.26 28.52 42.78 57.04 74.06 89.24 104.42}}
 
+
+# ----------------------------------------------------------------
+# Latch pads
+# ----------------------------------------------------------------
+proc inside {rect rects} {
+    lassign $rect x0 y0 x1 y1
+    foreach other $rects {
+        lassign $other ox0 oy0 ox1 oy1
+        if {$x0 >= $ox0 - 1e-9 && $y0 >= $oy0 - 1e-9 && $x1 <= $ox1 + 1e-9 && $y1 <= $oy1 + 1e-9} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc overlaps {rect rects} {
+    lassign $rect x0 y0 x1 y1
+    foreach other $rects {
+        lassign $other ox0 oy0 ox1 oy1
+        if {$x0 < $ox1 && $ox0 < $x1 && $y0 < $oy1 && $oy0 < $y1} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The D and Q contacts land on the latch's li and the GATE_N pad on its
+# met1 bar at every latch drawing, whose levels move with its widths.
+foreach widths {0420 distinct latch_keeper latch_one latch_two} {
+    test slice-latch-pads-$widths "the latch pads of the slice meet the latch at widths_$widths" -body {
+        set tile [hustl::paint::tile hustl_latch [vector $widths]]
+        set extra [hustl::paint::latchVias $tile]
+        lassign [dict get $tile levels] low middle
+        lassign [layer $extra mcon] dContact qContact
+        set gatePad [lindex [layer $extra m1] end]
+        list [inside $dContact [layer $tile li]] [inside $qContact [layer $tile li]] \
+             [overlaps $gatePad [layer $tile m1]] \
+             [expr {[lindex [dict get $extra pins] 1 1] == $middle}] \
+             [expr {[lindex [dict get $extra pins] 5 1] == $low}]
+    } -result {1 1 1 1 1}
+}
+
+test slice-latch-pads-moved {the levels of the latch differ between these vectors} -body {
+    llength [lsort -unique [lmap widths {0420 distinct latch_keeper} {
+        dict get [hustl::paint::tile hustl_latch [vector $widths]] levels
+    }]]
+} -result 3
+
 # ----------------------------------------------------------------
 # hustl_slice
 # ----------------------------------------------------------------
