@@ -35,7 +35,9 @@ proc copies {folder cell prefix} {
         set text [string map $map [slurp [file join $here hustl_$unit.sch]]]
         regsub {T \{hustl_\w+ } $text "T \{${cell}_$unit " text
         spill [file join $folder ${cell}_$unit.sch] "$text[stamp ${cell}_$unit]"
-        spill [file join $folder ${cell}_$unit.sym] [slurp [file join $here hustl_$unit.sym]]
+        set symbol [slurp [file join $here hustl_$unit.sym]]
+        regsub {^v \{([^\n]*)\}} $symbol "v \{\\1\n* ${cell}_$unit.sym   copied by xschem/gang.tcl from hustl_$unit.sym\n\}" symbol
+        spill [file join $folder ${cell}_$unit.sym] $symbol
     }
 }
 
@@ -106,7 +108,7 @@ proc gang {folder cell prefix count} {
     lappend lines "C {iopin.sym} 500 -240 0 0 {name=p[incr pin] lab=VPWR}"
     lappend lines "C {iopin.sym} 500 -220 0 0 {name=p[incr pin] lab=VGND}"
     spill [file join $folder $cell.sch] "[join $lines \n]\n[stamp $cell]"
-    spill [file join $folder $cell.sym] [symbol [concat [ports $cell $count] Y VPWR VGND]]
+    spill [file join $folder $cell.sym] [symbol $cell [concat [ports $cell $count] Y VPWR VGND]]
 }
 
 proc symbolPin {pin direction y} {
@@ -119,11 +121,11 @@ proc symbolPin {pin direction y} {
 }
 
 # A box with the inputs on the left and Y on the right.
-proc symbol {pins} {
+proc symbol {cell pins} {
     set inputs [lrange $pins 0 end-3]
     set height [expr {20 * ([llength $inputs] + 2) + 20}]
     set top [expr {-$height / 2}]
-    set lines [list "v {xschem version=3.4.5 file_version=1.2}" "G {}" \
+    set lines [list "v {xschem version=3.4.5 file_version=1.2\n* $cell.sym   written by xschem/gang.tcl\n}" "G {}" \
                    "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \
                    "V {}" "S {}" "E {}"]
     lappend lines "L 4 -60 $top 60 $top {}" "L 4 -60 [expr {-$top}] 60 [expr {-$top}] {}" \

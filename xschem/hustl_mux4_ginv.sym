@@ -1,4 +1,6 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+* hustl_mux4_ginv.sym   copied by xschem/gang.tcl from hustl_ginv.sym
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"

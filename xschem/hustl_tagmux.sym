@@ -1,4 +1,6 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+* hustl_tagmux.sym   written by xschem/gang.tcl
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
