@@ -208,6 +208,10 @@ test slice-mux-unknown {element 8 is not in the slice} -body {
     hustl::slice::mux 8
 } -returnCodes error -result {the slice has no element 8}
 
+test slice-mux-not-integer {an element given as 4.0 is not element 4} -body {
+    hustl::slice::mux 4.0
+} -returnCodes error -result {the slice has no element 4.0}
+
 test slice-inputs-unknown {element 8 has no inputs} -body {
     hustl::slice::inputs 8
 } -returnCodes error -result {the slice has no element 8}

@@ -30,7 +30,7 @@ proc hustl::slice::elementList {} {
 proc hustl::slice::mux {element} {
     variable elements
     foreach {index cell -} $elements {
-        if {$index == $element} {
+        if {$index eq $element} {
             return $cell
         }
     }
@@ -40,7 +40,7 @@ proc hustl::slice::mux {element} {
 proc hustl::slice::inputs {element} {
     variable elements
     foreach {index - inputs} $elements {
-        if {$index == $element} {
+        if {$index eq $element} {
             return $inputs
         }
     }
