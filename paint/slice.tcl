@@ -229,6 +229,19 @@ proc hustl::paint::spacer {tileWidth} {
 # ----------------------------------------------------------------
 # hustl_slice
 # ----------------------------------------------------------------
+# Labels of the signal ports in port order; the rails are labelled apart.
+proc hustl::paint::portLabels {cell ports pins} {
+    set labels {}
+    foreach port $ports {
+        if {$port in {VPWR VGND}} continue
+        if {![dict exists $pins $port]} {
+            error "$cell: port $port has no pin"
+        }
+        lappend labels [dict get $pins $port]
+    }
+    return $labels
+}
+
 proc hustl::paint::slice {vector} {
     variable trackPitch
     variable height
@@ -317,7 +330,6 @@ proc hustl::paint::slice {vector} {
     # ------------------------------------------------------------
     # Control columns through the whole height
     # ------------------------------------------------------------
-    set labels {}
     set half [expr {$wire2 / 2.0}]
     foreach column $columns {
         lassign $column port point
@@ -374,13 +386,7 @@ proc hustl::paint::slice {vector} {
     }
 
     set ports [hustl::slice::ports]
-    foreach port $ports {
-        if {$port in {VPWR VGND}} continue
-        if {![info exists pinLabel($port)]} {
-            error "hustl_slice: port $port has no pin"
-        }
-        lappend labels $pinLabel($port)
-    }
+    set labels [portLabels hustl_slice $ports [array get pinLabel]]
     set inner {}
     foreach net {Q1 Q2 Q3 Q4 Q5} {
         lappend inner $pinLabel($net)
@@ -403,7 +409,6 @@ proc hustl::paint::word {vector} {
     set slice [slice $vector]
     set bits $hustl::slice::bits
     set rects {}
-    set labels {}
     set data [concat $hustl::slice::dataInputs $hustl::slice::dataOutputs]
     for {set bit 0} {$bit < $bits} {incr bit} {
         set flipped [expr {$bit % 2 == 1}]
@@ -434,13 +439,7 @@ proc hustl::paint::word {vector} {
     set rails [list [list VPWR m1 0.46 $height] [list VPWR m1 0.46 [round5 [expr {3 * $height - 0.12}]]] \
                    [list VGND m1 0.46 0.12] [list VGND m1 0.46 [expr {2 * $height}]]]
     set ports [hustl::slice::wordPorts]
-    foreach port $ports {
-        if {$port in {VPWR VGND}} continue
-        if {![info exists pinLabel($port)]} {
-            error "hustl_slice_x3: port $port has no pin"
-        }
-        lappend labels $pinLabel($port)
-    }
+    set labels [portLabels hustl_slice_x3 $ports [array get pinLabel]]
     return [dict create cell hustl_slice_x3 width $width height [round5 [expr {$bits * $height}]] \
                 rects $rects labels [concat $labels $rails] inner {} ports $ports]
 }
