@@ -48,7 +48,7 @@ proc compile {bench cell {delay ""}} {
     if {[file exists $output]} {
         return $output
     }
-    set command [list [tool iverilog] -g2012 -I $folder -I [hustl::path verilog] \
+    set command [list [tool iverilog] -g2012 -I $folder -I $cases -I [hustl::path verilog] \
                      -s [file rootname $bench] -o $output]
     if {$delay ne ""} {
         lappend command -DLATCH_DELAY=$delay

@@ -9,11 +9,7 @@
 
 `timescale 1ns/1ps
 
-`define PAIR(e, k) .S``e``_``k(S[e][k]), .SB``e``_``k(SB[e][k])
-`define PAIRS3(e) `PAIR(e, 0), `PAIR(e, 1), `PAIR(e, 2)
-`define PAIRS4(e) `PAIRS3(e), `PAIR(e, 3)
-`define PAIRS5(e) `PAIRS4(e), `PAIR(e, 4)
-`define ELEMENT(e) .T``e(T[e]), .TB``e(TB[e]), .GATE_N``e(GATE_N[e])
+`include "slice_model_pins.vh"
 `define BIT(b) .B``b``_CDB(CDB[b]), .B``b``_DN(DN[b]), .B``b``_MF(MF[b]), \
     .B``b``_Q0(Q0[b]), .B``b``_Q6(Q6[b]), .B``b``_Q7(Q7[b])
 
