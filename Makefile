@@ -46,8 +46,9 @@ KIT_CHARS     := $(foreach cell,$(KIT_CELLS),build/char/kit/tt/$(cell)/$(cell).c
 all: views
 
 tools:
-	@for tool in $(TCLSH) xschem magic netgen ngspice iverilog vvp signoff; do \
+	@for tool in $(TCLSH) xschem magic netgen ngspice iverilog vvp python3 signoff; do \
 	  command -v $$tool > /dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; done
+	@python3 -c 'import klayout.db' 2> /dev/null || { echo "make: python3 has no klayout module" >&2; exit 1; }
 	@test -n "$(PDK_ROOT)" && test -f "$(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc" || \
 	  { echo "make: sky130A is not installed under PDK_ROOT ('$(PDK_ROOT)')" >&2; exit 1; }
 
@@ -118,7 +119,7 @@ build/verilog/%.v: build/lib/$(lib_tt).lib $(VERILOG_TCL)
 	$(HUSTL) verilog $* $< $@
 
 # The slice models come from the slice description, not from Liberty.
-$(SLICE_VERILOG): build/verilog/%.v: $(SLICE_TCL)
+$(SLICE_VERILOG): build/verilog/%.v: $(SLICE_TCL) benches/race_window.txt
 	@mkdir -p build/verilog
 	$(HUSTL) slicemodel $* $@
 
@@ -166,7 +167,7 @@ kit-compare: $(KIT_CHARS) $(foreach cell,$(PAIRED),build/char/tt/$(cell)/$(cell)
 # Tests and sign-off
 # ----------------------------------------------------------------
 # The gang comparison test runs a deck of the extracted kit cells.
-test: views $(KIT_EXTRACTED) | tools
+test: views $(EXTRACTED) $(KIT_EXTRACTED) | tools
 	$(TCLSH) tests/all.tcl -jobs 2
 
 signoff: views

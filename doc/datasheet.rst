@@ -1691,18 +1691,18 @@ configuration). Signoff's DRC and LVS of the word judge both seams.
 ``verilog/hustl_slice.v`` is written by ``tclsh bin/hustl slicemodel`` from
 the slice description and instantiates the cell models, which it includes,
 because signoff compiles each cell's file alone. Each latch output reaches
-Q<e> through a transport delay, ``LATCH_DELAY`` (0.4 ns), outside any
-specify block. With specify blocks off, a push or a hot-zone swap with both
-GATE_N pulses at once would otherwise pass data through two elements or
-close a loop of open latches. The 0.4 ns lies above the longest pulse of
-the plan's estimate of the window, about 180 to 250 ps, and above the
-300 ps pulse that moved data two places at ff in an early stand-in. The race
-bench of the next issue measures the window, and the delay will be set
-from it. ``tests/slice_model.test`` runs a push (e1 takes Q0 while e0
-takes MF) and a swap (e6 takes Q7 while e7 takes Q6) with both pulses of
-0.25 ns at once in iverilog, for both data values, and checks that a delay
-of 0.1 ns lets the push move MF two places. The word model instantiates
-three slices.
+Q<e> through a transport delay, ``LATCH_DELAY``, outside any specify block.
+With specify blocks off, a push or a hot-zone swap with both GATE_N pulses
+at once would otherwise pass data through two elements or close a loop of
+open latches. The writer sets the delay to the least tenth of a nanosecond
+above the longest pulse plus the skew of the window in Section 14
+(0.5 ns). ``tests/slice_model.test`` runs a push (e1 takes Q0 while
+e0 takes MF) and a swap (e6 takes Q7 while e7 takes Q6) in iverilog with
+both pulses at once at the window's shortest pulse, and again at its
+longest with the receiving element late by the skew (e1 for the push, e6
+and then e7 for the swap), for both data values. It also checks that a
+delay of 0.1 ns lets the push move MF two places. The word model
+instantiates three slices.
 
 12.6 What signoff judges
 ------------------------
@@ -1755,7 +1755,245 @@ none. The slice cells therefore give it only the latch part of the legal
 inputs (at most one GATE_N low), and ``hustl vectors`` holds every row to
 the whole of ``hustl::slice::legal`` (pending row ``slice:legal``).
 
-Signoff does not judge a write with two latches open at once, the GATE_N
-pulse window, or the timing of the slice. The race bench and the slice
-bench of the next issue will, and until then the model test of Section
-12.5 runs the push and the swap with both pulses at once.
+Signoff's logic check does not write with two latches open at once, and
+it does not time the slice. The race bench of Section 14 writes with two
+latches open at every corner, and the slice bench of Section 13 gives the
+slice's delay and energy.
+
+13. Slice bench
+===============
+
+The slice bench (``benches/slice.tcl``, signoff bench ``slice``) measures
+the three figures that the sizing loop trades, on the netlist that
+``signoff extract`` writes. The slice sits behind a wrapper subcircuit,
+``slice_wrap``, with the port list of Section 12.1, so that the kit build
+can be measured later by the same deck with only its own wrapper and
+netlist changed. Every data input and GATE_N that switches is driven from
+an ideal step through two ``sky130_fd_sc_hd__inv_1`` (from ``signoff
+extract``) on a supply of their own, every select and tag select that moves
+is a 50 ps ramp, every static input is a DC source, and Q0, Q6 and Q7 each
+carry 2 fF. The deck uses Gear integration, because the trapezoidal rule
+rang in the supply current for nanoseconds after each GATE_N edge.
+
+Each case sets its state through the ports. At the operating point every
+latch is open on its source (CDB, MF, DN or another element's output,
+with no loop), every latch that must hold closes at 0.1 ns, tags and
+selects move to their final settings at 0.4 ns, and the measured event
+comes at 1.2 ns. The figures are defined in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Definition
+   * - ``fo5_cascade_ps``
+     - Q4 holds the level opposite to Q3 (Q3 comes from MF through the open
+       tidal zone), e4 selects Q3 through its tag MUX2, and e7 is open on
+       Q4. The figure is the time from GATE_N4 falling through 50 percent
+       at its pin to Q7 crossing 50 percent, the worse of Q7 rising and
+       falling. The path is latch e4, the fan-out-5 net Q4, the
+       ``hustl_mux5`` and tag MUX2 of e7, and latch e7.
+   * - ``energy_select_fj``
+     - e7 holds Q4, its tag MUX2 passes its multiplexer, and its select
+       moves from Q4 to Q5, which hold opposite levels. The energy is VDD
+       times the charge drawn from VPWR over 2 ns from the select edge,
+       plus VDD times the charge that each rising select pin takes (a
+       falling pin returns charge to its driver's ground and draws
+       nothing), less VDD times the mean VPWR current of the 0.2 ns before
+       the edge over 2 ns. It is the mean of the multiplexer output rising
+       and falling. The select drivers serve the whole word and are
+       counted on neither build.
+   * - ``area_um2``
+     - the bounding box of ``hustl_slice`` in its GDS, read by KLayout
+       (``benches/gds_bbox.py``), which equals signoff's ``area_um2``
+
+The figures at each corner, from ``signoff sim signoff/hustl.toml slice``
+on the extracted slice, are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fo5_cascade_ps
+     - Q7 rise (ps)
+     - Q7 fall (ps)
+     - energy_select_fj
+     - area_um2
+   * - tt
+     - 1036.1
+     - 1036.1
+     - 988.1
+     - 65.67
+     - 500.56
+   * - ss
+     - 1602.6
+     - 1602.6
+     - 1450.5
+     - 52.83
+     - 500.56
+   * - ff
+     - 779.9
+     - 779.9
+     - 733.9
+     - 75.83
+     - 500.56
+
+Q4 takes 391 ps (rising) and 281 ps (falling) of the tt figure, because
+its net carries about 32 fF: five multiplexer inputs, 22 fF of wiring
+across the hot zone, and 6.6 fF of it coupling to the CDB lane. The energy
+is lower at ss because VDD is 1.6 V there. The leakage term is 0.71 to
+0.84 fJ at tt, mostly the settling tail of the GATE_N edges at 0.1 ns (0.2
+uA), against a static leakage of about 7 nA at the operating point.
+
+No limit holds these figures yet. The limit of ``fo5_cascade_ps`` at each
+corner is the kit build's value on this bench (``kit/bound.csv``), and
+energy and area are compared with the kit build's, which is not built
+(pending rows ``bench:slice`` and its figures). CI prints the figures at
+tt, ss and ff with ``signoff sim``.
+
+13.1 Second calculations
+------------------------
+
+``tests/slice_bench.test`` runs the bench at tt and compares its figures
+with two calculations written apart from it (``benches/slice_cross.tcl``).
+
+The energy is set against C times VDD squared of the nets that move,
+from the extracted slice and the first bin of the tt model cards of
+``sky130_fd_pr__nfet_01v8`` and ``__pfet_01v8``. A net's capacitance is its
+extracted capacitors to any other net, the gates on it (W times L times
+the oxide capacitance from ``toxe``, plus both overlaps), and the
+diffusions on it at zero bias (bottom, sidewall and gate edge). The
+rising select pins S7_1 and SB7_0 take C times VDD squared in both
+senses, and each data net (the shared node of e7's multiplexer, m7, the
+tag MUX2's shared node and d7) draws half of that on average, because it
+rises in one sense of the two. Short-circuit current and the stack nodes
+are left out. At tt the calculation gives 60.92 fJ against the bench's
+65.67 fJ (S7_1 2.41 fF, SB7_0 2.66 fF, shared node 11.80 fF, m7 4.83 fF,
+tag node 6.36 fF, d7 4.49 fF), and the test allows 25 percent, so a factor
+of 2 in either direction fails it.
+
+``fo5_cascade_ps`` is set against the sum of its four stages read from
+the tt Liberty (``hustl_latch`` GATE_N to Q, ``hustl_mux5`` D0 to Y with S0
+selected, ``hustl_tagmux`` D0 to Y, ``hustl_latch`` D to Q), each at the
+transition of the stage before and at its load in the slice: the
+receivers' Liberty capacitance, the slice's wiring less what the cells'
+own netlists already hold, and 2 fF on Q7. GATE_N4 enters at the bench's
+own transition (33 ps, 80 to 20 percent). The sum gives 1005.1 ps (rise)
+and 964.6 ps (fall) against the bench's 1036.1 ps and 988.1 ps, and the
+arrival at Q4 382.6 ps and 276.6 ps against 391.4 ps and 281.4 ps. The test
+holds each within 10 percent. The two edges of Q4 differ by about 38
+percent, so a bench with its edges swapped fails at Q4; the totals differ
+by only 5 percent and could not show it alone.
+
+14. GATE_N pulse window
+=======================
+
+A push or a swap writes two elements with both GATE_N pulses at once, so
+both latches are open together. A pulse that is too short fails to write,
+and one that is too long lets the new data of one element run on into the
+other. The slice is written within the window in the following table,
+with every width and skew at the slice's GATE_N pins between 50 percent
+crossings, from ``benches/race_window.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - shortest GATE_N low pulse
+     - 290 ps
+   * - longest GATE_N low pulse
+     - 380 ps
+   * - greatest skew between the GATE_N pulses of one operation
+     - 50 ps
+
+The window was found on the extracted slice by ``tclsh benches/race.tcl
+window -skew 50 -margin 30 -short "150 400" -long "600 300" -out
+benches/race_window.txt build/extracted/hustl_slice.spice FOLDER``, with
+the stimulus of the slice bench (Section 13): each GATE_N from an ideal
+step through two ``sky130_fd_sc_hd__inv_1``, and 2 fF on Q0, Q6 and Q7.
+It bisects, in six steps each, the shortest pulse with which a push and a
+swap both write at ss, and the longest with which both move data one
+place only at ff while the receiving element is late by the skew (e1 in
+the push, e6 and then e7 in the swap). Each bisection runs both of its
+bounds first. The shortest pulse that wrote at ss was 255.5 ps (251.6 ps
+failed), and the longest that moved data one place at ff was 412.5 ps
+(417.2 ps moved it two places), in both cases the push. Each stated end
+keeps at least 30 ps inside its limit, rounded to 10 ps, so that the
+bench's guard (below) stays inside the window. The skew is a choice that
+leaves both margins, and the greater the skew, the shorter the longest
+pulse.
+
+A case writes correctly when every latch output that it reads (Q0 and Q1
+in the push, Q6 and Q7 in the swap) ends within 10 percent of VDD of its
+right level, 1.5 ns after the later pulse ends. Near the shortest pulse an
+output settles slowly, and 0.8 ns after the pulse a 275 ps pulse had
+reached only 87 percent, so the bench reads later. The drivers' own skew
+is taken out by their measured delays. Each pulse is set 12 ps and the
+skew 5 ps beyond the end that a case tests, because at the pin they still
+differ from their sources with the case's data moving beside them (up to
+8 ps in width at ss and 2 ps in skew at tt). A bench run whose pulses or
+skew at the pins are not at least as far out as the stated ends fails.
+
+The window is set against the latch's Liberty by ``tests/race_bench.test``.
+The latch's ``min_pulse_width`` at ss is 267.3 ps, against the 255.5 ps
+that wrote in the slice. In the push at ff, d1 reaches latch e1 through
+latch e0, e1's ``hustl_mux3`` and its tag MUX2, at their loads in the
+slice, 451.1 ps after GATE_N0 falls when the data rises, including e1's
+setup time. Less the 50 ps skew, data moves two places from 401.1 ps,
+against the search's 412.5 to 417.2 ps. The test allows 15 percent for
+each.
+
+14.1 Race bench
+---------------
+
+The race bench (``benches/race.tcl``, signoff bench ``race``) runs at tt,
+ss and ff on the netlist that ``signoff extract`` writes. It writes a push
+(e1 takes Q0 while e0 takes MF) and a hot-zone swap (e6 takes Q7 while e7
+takes Q6), each for both data levels, with the shortest pulse on both
+elements at once, and with the longest pulse and the receiving element
+late by the skew, both ways for the swap: ten cases in one deck. Before
+the write, Q0 and Q1 (and Q6 and Q7) hold opposite levels and MF differs
+from Q0, so a missed write and a two-place move both leave a wrong level.
+Each figure is the least share of VDD by which a read output ends toward
+its right level, over the cases of its row. The ``[[spec]]`` rows of
+``signoff/hustl.toml`` are listed in the following table, and each holds
+at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Cases
+     - Limit
+   * - race_push_write
+     - ``race.push_write``
+     - push, shortest pulse
+     - at least 0.9
+   * - race_swap_write
+     - ``race.swap_write``
+     - swap, shortest pulse
+     - at least 0.9
+   * - race_push_single_move
+     - ``race.push_single_move``
+     - push, longest pulse, e1 late by the skew
+     - at least 0.9
+   * - race_swap_single_move
+     - ``race.swap_single_move``
+     - swap, longest pulse, e6 or e7 late by the skew
+     - at least 0.9
+
+The writes at ss with the shortest pulse and the single moves at ff with
+the longest are the ends that the window was found at, and the other
+corners are held as well. In a full ``signoff run signoff/hustl.toml``
+before this landing, every row's figure was at least 0.9997 at every
+corner (the least was the swap at ss). The short pulses were 271.6 to
+286.1 ps wide at the pins, the long ones 386.2 to 395.3 ps, and the skews
+51.4 to 57.1 ps.
+
+Signoff does not move two GATE_N at once, so this bench and the model test
+of Section 12.5 are what judge simultaneous writes. The slice has no
+Liberty, and the window is stated here rather than as a timing check of a
+model.

@@ -112,7 +112,12 @@ listed in the following table.
        pulse or miss the write with a short one.
      - high
      - A stated pulse window and a race bench at both ends of it.
-     - Not built yet, pending row ``bench:race``.
+     - Built. ``tclsh benches/race.tcl window`` found the window on the
+       extracted slice (datasheet Section 14, ``benches/race_window.txt``),
+       and the race bench runs a push and a hot-zone swap at both of its
+       ends at tt, ss and ff in ``signoff run``, held by the rows
+       ``race_push_write``, ``race_swap_write``, ``race_push_single_move``
+       and ``race_swap_single_move``.
    * - R11
      - A tool error was recorded as a rejected point and never retried.
      - medium
@@ -177,7 +182,10 @@ table.
      - The datasheet states a maximum GATE_N skew. The race bench runs the
        longest pulse with the receiving GATE_N late by it, both ways for the
        swap.
-     - Not built yet, pending row ``review2:case1``.
+     - Built. The datasheet states a skew of 50 ps (Section 14). The race
+       bench runs the longest pulse with e1 late by it in the push, and
+       with e6 and then e7 late by it in the swap, at every corner, and
+       fails when a pin's pulse or skew falls short of the stated one.
    * - 2
      - The loop confirms only delay, so a point that races, fails to write
        or fails DRC can be chosen.
@@ -207,12 +215,13 @@ table.
        longest pulse, outside any specify block. Push and swap are tested
        with specify off.
      - Built. Each latch output of ``verilog/hustl_slice.v`` reaches Q<e>
-       through ``LATCH_DELAY`` (0.4 ns), outside any specify block.
+       through ``LATCH_DELAY``, outside any specify block, which the model
+       writer sets above the window's longest pulse plus its skew.
        ``tests/slice_model.test`` runs a push and a hot-zone swap with both
-       0.25 ns pulses at once in iverilog with specify blocks off, for both
-       data values, and shows that a delay of 0.1 ns lets the push move MF
-       two places. The delay waits for the window of the race bench
-       (pending row ``slice:model_delay``).
+       pulses at once in iverilog with specify blocks off, at the shortest
+       pulse and at the longest with each receiver late by the skew, for
+       both data values, and shows that a delay of 0.1 ns lets the push
+       move MF two places.
    * - 5
      - The latch Liberty has no minimum GATE_N pulse width, so a pulse too
        short to write passes STA.
@@ -255,8 +264,9 @@ in the following table.
        a push from e7 down, a pop from e0 up and a swap of e6 and e7
        through CDB (44 rows), and signoff's logic check passes on it at tt,
        ss and ff. The model test runs the push and the swap with both
-       pulses at once (``tests/slice_model.test``). The race bench is
-       pending with ``bench:race``.
+       pulses at once (``tests/slice_model.test``), and the race bench
+       writes both with the pulses of the stated window on the extracted
+       slice at every corner.
    * - R19
      - A latch fed back from Q puts Q's load inside the storage loop, so
        setup and pulse width grow with the load while Liberty and signoff
@@ -268,8 +278,8 @@ in the following table.
      - Built. Signoff's arcs check simulates setup, hold and pulse width of
        ``hustl_latch`` at every corner. The characteriser also runs setup
        and pulse width at tt with 16 fF on Q, and the datasheet (Section 8)
-       gives both loads side by side. The race bench at the Q4 load is
-       pending with ``bench:race``.
+       gives both loads side by side. The race bench writes e0, e1, e6
+       and e7 at their loads in the extracted slice.
    * - R20
      - Three slice-level cells with full ``vectors`` lists cost about 64
        minutes of CI.

@@ -11,10 +11,15 @@ set folder [hustl::path build tests slice_model]
 file delete -force $folder
 file mkdir $folder
 
-# Every write pulse here is shorter than the model's delay, and the race
-# runs override the delay to less than the pulse.
-set pulse      0.25
-set raceDelay  0.1
+# Writes use the window's shortest pulse, and pushes and swaps also its
+# longest with the receiving element late by the skew. The race runs
+# override the delay to less than the pulse.
+set window    [hustl::slice::readWindow [hustl::path benches race_window.txt]]
+set shortest  [expr {[dict get $window shortest_ps] / 1000.0}]
+set longest   [expr {[dict get $window longest_ps] / 1000.0}]
+set skew      [expr {[dict get $window skew_ps] / 1000.0}]
+set pulse     $shortest
+set raceDelay 0.1
 
 # ----------------------------------------------------------------
 # Simulation
@@ -81,9 +86,15 @@ proc levels {output label} {
 # dict of the data ports; writes is a list of {element select}, the
 # pulses all at once; tag makes the first write take CDB. Returns the
 # levels after the preload and after the write, each Q0 first.
-proc write {preload data writes {delay ""} {tag 0}} {
-    global pulse
-    set arguments [list +preload=[join [lreverse $preload] ""] +pulse=$pulse]
+proc write {preload data writes {delay ""} {tag 0} {width ""} {late ""}} {
+    global pulse skew
+    if {$width eq ""} {
+        set width $pulse
+    }
+    set arguments [list +preload=[join [lreverse $preload] ""] +pulse=$width]
+    if {$late ne ""} {
+        lappend arguments +late=$late +skew=$skew
+    }
     dict for {port level} $data {
         lappend arguments +[string tolower $port]=$level
     }
@@ -139,22 +150,22 @@ proc single {element select level} {
 
 # Push: e0 takes MF while e1 takes Q0. Q0 starts at the other level and
 # Q1 at this one, so a two-place move leaves Q1 unchanged.
-proc push {level {delay ""}} {
+proc push {level {delay ""} {width ""} {late ""}} {
     set other [expr {1 - $level}]
     set preload [every $other]
     lset preload 1 $level
     set writes [list [list 0 [selectOf 0 MF]] [list 1 [selectOf 1 Q0]]]
-    lassign [write $preload [list MF $level] $writes $delay] loaded written
+    lassign [write $preload [list MF $level] $writes $delay 0 $width $late] loaded written
     return [list $loaded $written]
 }
 
 # Hot-zone swap: e6 takes Q7 while e7 takes Q6.
-proc swap {level} {
+proc swap {level {width ""} {late ""}} {
     set other [expr {1 - $level}]
     set preload [every $other]
     lset preload 6 $level
     set writes [list [list 6 [selectOf 6 Q7]] [list 7 [selectOf 7 Q6]]]
-    return [write $preload {} $writes]
+    return [write $preload {} $writes "" 0 $width $late]
 }
 
 proc changed {preload changes} {
@@ -164,9 +175,20 @@ proc changed {preload changes} {
     return [pattern $preload]
 }
 
-test pulse-shorter {the write pulse is shorter than the model's delay and longer than the race delay} -body {
-    list [expr {$pulse < $hustl::slicemodel::latchDelay}] [expr {$raceDelay < $pulse}]
+test pulse-shorter {the longest pulse plus the skew is shorter than the model's delay, the race delay shorter than the pulse} -body {
+    list [expr {$longest + $skew < [hustl::slicemodel::latchDelay]}] [expr {$raceDelay < $pulse}]
 } -result {1 1}
+
+test delay-window {the model's delay is the least tenth of a nanosecond above the longest pulse plus the skew} -body {
+    hustl::slicemodel::latchDelay [file join $cases race_window_good.txt]
+} -result 0.5
+
+test delay-window-edge {a longest pulse plus skew of exactly 0.5 ns gives 0.6 ns} -setup {
+    set path [file join $folder window_edge.txt]
+    hustl::writeFile $path "shortest_ps 270\nlongest_ps 450\nskew_ps 50\n"
+} -body {
+    hustl::slicemodel::latchDelay $path
+} -result 0.6
 
 test push-one {a push with both pulses at once moves MF into e0 and Q0 into e1, MF high} -body {
     push 1
@@ -183,6 +205,18 @@ test swap-one {a hot-zone swap with both pulses at once exchanges Q6 and Q7, Q6 
 test swap-zero {a hot-zone swap with both pulses at once exchanges Q6 and Q7, Q6 low} -body {
     swap 0
 } -result [list [changed [every 1] {6 0}] [changed [every 1] {6 1 7 0}]]
+
+foreach level {0 1} {
+    set other [expr {1 - $level}]
+    test push-long-$level "a push at the longest pulse with e1 late by the skew moves data one place, MF at $level" -body {
+        push $level "" $longest 1
+    } -result [list [changed [every $other] [list 1 $level]] [changed [every $other] [list 0 $level]]]
+    foreach late {6 7} {
+        test swap-long-$level-late$late "a swap at the longest pulse with e$late late by the skew exchanges Q6 and Q7, Q6 at $level" -body {
+            swap $level $longest $late
+        } -result [list [changed [every $other] [list 6 $level]] [changed [every $other] [list 6 $other 7 $level]]]
+    }
+}
 
 test race-push-one {with the delay below the pulse a push moves MF two places, MF high} -body {
     push 1 $raceDelay

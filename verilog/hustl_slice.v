@@ -6,12 +6,10 @@
 // The cell models are included by name, so verilog/ must be on the
 // include path (iverilog -I verilog).
 // Each latch drives its Q net through LATCH_DELAY, a transport delay
-// outside any specify block that must be longer than the longest
-// GATE_N pulse. A push or a hot-zone swap written with both pulses at
-// once then moves data one place with specify blocks off. The pulse
-// window estimated before layout is about 180 to 250 ps, and a 300 ps
-// pulse moved data two places at ff, so the delay is 0.4 ns until the
-// race bench sets it from the measured window.
+// outside any specify block, set above the longest GATE_N pulse plus
+// the skew of benches/race_window.txt (290 to 380 ps, skew 50 ps).
+// A push or a hot-zone swap written with both pulses at once then
+// moves data one place with specify blocks off.
 
 `ifndef HUSTL_SLICE_V
 `define HUSTL_SLICE_V
@@ -126,7 +124,7 @@ module hustl_slice (S0_0, S0_1, S0_2, SB0_0, SB0_1, SB0_2, S1_0, S1_1, S1_2,
     inout  VPWR;
     inout  VGND;
 
-    parameter real LATCH_DELAY = 0.4;
+    parameter real LATCH_DELAY = 0.5;
 
     reg Q0, Q1, Q2, Q3, Q4, Q5, Q6, Q7;
     wire m0, m1, m2, m3, m4, m5, m6, m7;

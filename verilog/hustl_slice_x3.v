@@ -129,7 +129,7 @@ module hustl_slice_x3 (S0_0, S0_1, S0_2, SB0_0, SB0_1, SB0_2, S1_0, S1_1,
     inout  VPWR;
     inout  VGND;
 
-    parameter real LATCH_DELAY = 0.4;
+    parameter real LATCH_DELAY = 0.5;
 
     // bit 0
     hustl_slice #(.LATCH_DELAY(LATCH_DELAY)) xb0 (.S0_0(S0_0), .S0_1(S0_1),

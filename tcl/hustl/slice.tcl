@@ -172,3 +172,38 @@ proc hustl::slice::latchLegal {} {
     }
     return "(([join $open {) | (}]))"
 }
+
+# ----------------------------------------------------------------
+# GATE_N pulse window
+# ----------------------------------------------------------------
+# The window that the race bench found and holds, as a dict of its
+# keys; shortest_ps, longest_ps and skew_ps are required.
+proc hustl::slice::readWindow {path} {
+    set text [hustl::readFile $path "race window"]
+    set window {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} continue
+        if {![regexp {^(\w+)\s+(\S+)\s*$} $line - key value]} {
+            error "$path line $number: unreadable '$line'"
+        }
+        if {[dict exists $window $key]} {
+            error "$path line $number: $key is given twice"
+        }
+        dict set window $key $value
+    }
+    foreach key {shortest_ps longest_ps skew_ps} {
+        if {![dict exists $window $key]} {
+            error "$path gives no $key"
+        }
+        set value [dict get $window $key]
+        if {![string is double -strict $value] || $value < 0} {
+            error "$path: $key '$value' is not a time"
+        }
+    }
+    if {[dict get $window shortest_ps] <= 0 || [dict get $window shortest_ps] >= [dict get $window longest_ps]} {
+        error "$path: the window from [dict get $window shortest_ps] to [dict get $window longest_ps] ps is closed"
+    }
+    return $window
+}

@@ -3,9 +3,10 @@
 // ----------------------------------------------------------------
 // Plusargs: +preload=BITS (element 7 first), +mf, +dn, +cdb, +first=E
 // +firstselect=K, +second=E +secondselect=K (both GATE_N pulses at once),
-// +tag (the first element takes CDB), +pulse=NS. Q0 to Q7 are printed in
-// that order after the preload and after the write. Define LATCH_DELAY
-// to override the model's delay.
+// +tag (the first element takes CDB), +pulse=NS, +late=E +skew=NS (the
+// pulse of element E starts and ends that much later). Q0 to Q7 are
+// printed in that order after the preload and after the write. Define
+// LATCH_DELAY to override the model's delay.
 
 `timescale 1ns/1ps
 
@@ -21,8 +22,8 @@ module slice_model_bench;
     wire VGND = 1'b0;
 
     reg [7:0] preload;
-    integer first, firstSelect, second, secondSelect, element, value;
-    real pulse;
+    integer first, firstSelect, second, secondSelect, late, element, value;
+    real pulse, skew;
 
     hustl_slice dut (`PAIRS3(0), `PAIRS3(1), `PAIRS3(2), `PAIRS3(3),
         `PAIRS5(4), `PAIRS4(5), `PAIRS4(6), `PAIRS5(7),
@@ -57,6 +58,8 @@ module slice_model_bench;
         end
         if (!$value$plusargs("second=%d", second)) second = -1;
         if (!$value$plusargs("secondselect=%d", secondSelect)) secondSelect = 0;
+        if (!$value$plusargs("late=%d", late)) late = -1;
+        if (!$value$plusargs("skew=%f", skew)) skew = 0.0;
 
         // idle: input 0 of every element, latches closed
         for (element = 0; element < 8; element = element + 1)
@@ -94,11 +97,18 @@ module slice_model_bench;
         if (second >= 0)
             choose(second, secondSelect);
         #2;
-        GATE_N[first] = 1'b0;
-        if (second >= 0)
-            GATE_N[second] = 1'b0;
-        #(pulse);
-        GATE_N = 8'hff;
+        fork
+            begin
+                if (late == first) #(skew);
+                GATE_N[first] = 1'b0;
+                #(pulse) GATE_N[first] = 1'b1;
+            end
+            if (second >= 0) begin
+                if (late == second) #(skew);
+                GATE_N[second] = 1'b0;
+                #(pulse) GATE_N[second] = 1'b1;
+            end
+        join
         #3 show("WRITTEN");
         $finish;
     end

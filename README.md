@@ -2,7 +2,7 @@
 
 HUSTL is a full-custom standard-cell library for SKY130 (sky130A) that sizes and builds one bit slice of a superscalar operand stack. The slice holds eight stack elements, a tidal zone of four 3:1 multiplexers and a hot zone of 5:1, 4:1, 4:1 and 5:1 multiplexers. Each element is a ganged tri-state inverter multiplexer with one-hot selects, a tag MUX2 and an active-low D latch. Every cell is drawn as an xschem schematic, painted in Magic by Tcl from a width vector, checked against its schematic with netgen, extracted, and characterised with ngspice at the tt, ss and ff corners.
 
-The library holds nine cells today, listed in the following table: seven leaf cells, the eight-element slice built from them, and a word cell of three slices that holds both kinds of bit seam. The kit build, the sizing loop and the benches of the slice are on the pending list (`signoff/pending`).
+The library holds nine cells today, listed in the following table: seven leaf cells, the eight-element slice built from them, and a word cell of three slices that holds both kinds of bit seam. The slice has its bench (fan-out-5 delay, select energy and area) and its race bench (the GATE_N pulse window); the kit build and the sizing loop are on the pending list (`signoff/pending`).
 
 | Cell         | Function                                               | Size (um)     |
 |--------------|--------------------------------------------------------|---------------|
@@ -29,7 +29,7 @@ The sizing loop (`hustl sweep`) is not built yet. Once it is, `make` runs it on 
 
 `make WIDTHS=FILE` builds the cells at another width vector, and `make install-views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`. `make signoff` runs the project's sign-off, and `bash .ci/run` runs the whole of CI with an empty HOME.
 
-The Verilog models of hustl_slice and hustl_slice_x3 are written by `tclsh bin/hustl slicemodel CELL OUTPATH` from the slice description, and `make views` builds them with the other views. They include the cell models by name, so `verilog/` must be on the simulator's include path (`iverilog -I verilog`). Each latch output of the slice model carries a transport delay, the parameter `LATCH_DELAY`, which must be longer than the longest GATE_N pulse.
+The Verilog models of hustl_slice and hustl_slice_x3 are written by `tclsh bin/hustl slicemodel CELL OUTPATH` from the slice description, and `make views` builds them with the other views. They include the cell models by name, so `verilog/` must be on the simulator's include path (`iverilog -I verilog`). Each latch output of the slice model carries a transport delay, the parameter `LATCH_DELAY`, which the writer sets above the longest GATE_N pulse plus the skew of `benches/race_window.txt`.
 
 `make lvs-distinct` builds every cell in a copy under `build/distinct/` at `tests/cases/widths_distinct.tcl`, where every device of every cell has its own width, and matches each layout with its schematic through `signoff extract`; CI runs it. The gang schematics are written by `tclsh xschem/gang.tcl`, and the `vectors` blocks of the gangs in `signoff/hustl.toml` by `tclsh bin/hustl vectors CELL`.
 
@@ -38,6 +38,8 @@ The schematics and symbols of the slice (hustl_slice) and of the three-bit word 
 The `vectors` blocks of the slice cells in `signoff/hustl.toml` are printed by `tclsh bin/hustl vectors hustl_slice` and `tclsh bin/hustl vectors hustl_slice_x3`. Their `step_ns` is 1.25 times the slowest settling in `benches/slice_settle.txt`, which `tclsh benches/slice_settle.tcl -out benches/slice_settle.txt build/extracted/hustl_slice.spice FOLDER` writes after running every row of both lists on the extracted slice at ss.
 
 The select bench (`benches/select.tcl`) runs inside `signoff run` as one command bench a gang. Its kit figures, `benches/select_kit.csv`, are written by `tclsh benches/select.tcl kit -corners tt,ss,ff` (about two minutes) after `signoff extract signoff/hustl.toml sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1`.
+
+The slice bench (`benches/slice.tcl`, signoff bench `slice`) prints fo5_cascade_ps, energy_select_fj and area_um2 of the slice behind a wrapper with the slice's port list; `signoff sim signoff/hustl.toml slice` runs it at tt, ss and ff (about two minutes a corner), and `tclsh benches/slice.tcl local CORNER NETLIST FOLDER` runs it outside signoff. The race bench (`benches/race.tcl`, signoff bench `race`) writes a push and a hot-zone swap with both GATE_N pulses at once at the ends of the pulse window in `benches/race_window.txt`. That file is written by `tclsh benches/race.tcl window -skew 50 -margin 20 -short "150 400" -long "600 300" -out benches/race_window.txt build/extracted/hustl_slice.spice build/race_window`, which bisects the shortest pulse that writes at ss and the longest that moves data one place at ff in two processes (about 20 minutes). Both benches need `build/extracted/sky130_fd_sc_hd__inv_1.spice` for their input drivers (`make test` makes it).
 
 `make kit-compare` extracts sky130_fd_sc_hd__einvp_1, inv_1 and dlxtn_1 with `signoff extract`, characterises them at tt on the same bench as the hustl cells, and writes `reports/kit_compare.md`. It is left out of `make` and `make test` because the kit latch alone takes minutes. The report's gang section reads `benches/gang_compare.csv`, which `tclsh benches/select.tcl compare` writes once `make extract` and `signoff extract signoff/hustl.toml sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1` have run (about 80 s, one ngspice process for the four gangs and their kit gangs).
 
@@ -52,7 +54,8 @@ The build needs these tools on PATH, and the sky130A PDK under `$PDK_ROOT`:
 | xschem  | schematic netlists                                          |
 | magic   | painting, DRC while painting, GDS and LEF                   |
 | netgen  | layout against schematic, inside `signoff extract`          |
-| ngspice | characterisation                                            |
+| ngspice | characterisation and the benches                            |
+| python3 with klayout | the slice's bounding box in the slice bench    |
 | iverilog, vvp | the slice model tests                                 |
 | signoff | extraction and the project's sign-off                       |
 
