@@ -130,7 +130,7 @@ proc slicecross::netCapacitance {netlist net} {
 }
 
 # ================================================================
-# Select energy by hand
+# Select energy from C times VDD squared
 # ================================================================
 # Energy (J) of the e7 select move averaged over both senses: each
 # rising select pin takes C * VDD^2 from its driver in both, and each

@@ -1809,7 +1809,8 @@ comes at 1.2 ns. The figures are defined in the following table.
        (``benches/gds_bbox.py``), which equals signoff's ``area_um2``
 
 The figures at each corner, from ``signoff sim signoff/hustl.toml slice``
-on the extracted slice, are listed in the following table.
+on the extracted slice in the CI run at commit 6f25767, are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -1868,7 +1869,8 @@ rising select pins S7_1 and SB7_0 take C times VDD squared in both
 senses, and each data net (the shared node of e7's multiplexer, m7, the
 tag MUX2's shared node and d7) draws half of that on average, because it
 rises in one sense of the two. Short-circuit current and the stack nodes
-are left out. At tt the calculation gives 60.92 fJ against the bench's
+are left out. In the CI run at commit 6f25767 the calculation gave
+60.92 fJ at tt against the bench's
 65.67 fJ (S7_1 2.41 fF, SB7_0 2.66 fF, shared node 11.80 fF, m7 4.83 fF,
 tag node 6.36 fF, d7 4.49 fF), and the test allows 25 percent, so a factor
 of 2 in either direction fails it.
@@ -1879,7 +1881,8 @@ selected, ``hustl_tagmux`` D0 to Y, ``hustl_latch`` D to Q), each at the
 transition of the stage before and at its load in the slice: the
 receivers' Liberty capacitance, the slice's wiring less what the cells'
 own netlists already hold, and 2 fF on Q7. GATE_N4 enters at the bench's
-own transition (33 ps, 80 to 20 percent). The sum gives 1005.1 ps (rise)
+own transition (33 ps, 80 to 20 percent). In the same run the sum gave
+1005.1 ps (rise)
 and 964.6 ps (fall) against the bench's 1036.1 ps and 988.1 ps, and the
 arrival at Q4 382.6 ps and 276.6 ps against 391.4 ps and 281.4 ps. The test
 holds each within 10 percent. The two edges of Q4 differ by about 38
@@ -1987,8 +1990,8 @@ at tt, ss and ff.
 
 The writes at ss with the shortest pulse and the single moves at ff with
 the longest are the ends that the window was found at, and the other
-corners are held as well. In a full ``signoff run signoff/hustl.toml``
-before this landing, every row's figure was at least 0.9997 at every
+corners are held as well. In the ``signoff run signoff/hustl.toml`` of the
+CI run at commit 6f25767, every row's figure was at least 0.9997 at every
 corner (the least was the swap at ss). The short pulses were 271.6 to
 286.1 ps wide at the pins, the long ones 386.2 to 395.3 ps, and the skews
 51.4 to 57.1 ps.

@@ -186,6 +186,10 @@ test area-missing {a missing layout fails} -body {
     slicebench::area [case no_such.gds] hustl_slice
 } -returnCodes error -match glob -result {layout * is missing}
 
+test area-garbled {a file that is no GDS fails} -body {
+    slicebench::area [case race_window_good.txt] hustl_slice
+} -returnCodes error -match glob -result {bounding box of hustl_slice in *race_window_good.txt: *}
+
 test area-slice {the bounding box of the painted slice} -body {
     format %.4f [slicebench::area [file join $root build gds hustl_slice.gds] hustl_slice]
 } -result {500.5632}

@@ -1,32 +1,33 @@
 # CI stage times
 
-The stage times below were printed by `.ci/run` in a fresh clone of main at commit f993f29, on two cores of this machine, with an empty environment apart from PATH and the PDK variables:
+The stage times below were printed by `.ci/run` in a fresh clone of main at commit 6f25767, on two cores of this machine, with an empty environment apart from PATH and the PDK variables:
 
 ```
 env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" CI=true HOME=/nonexistent \
     taskset -c 0,1 bash .ci/run
 ```
 
-The run ended in `SIGNOFF PASS hustl: 11 passed` (lock not applicable without the shared folder beside the clone), the tests in `737 passed, 0 failed`, and the script in exit status 0. Its stages are listed in the following table, against the budget for two cores in HUSTL architecture, Section 15, beside an earlier run of this landing at commit 763011b, made while other work ran on the other cores of the machine.
+The run ended in `SIGNOFF PASS hustl: 11 passed` (lock not applicable without the shared folder beside the clone), the tests in `824 passed, 0 failed`, and the script in exit status 0. Its stages are listed in the following table against the budget for two cores in HUSTL architecture, Section 15, beside the run of the slice landing at commit f993f29.
 
-| Stage                          | f993f29 (s) | 763011b (s) | Budget line                                 | Budget (s) |
-|--------------------------------|-------------|-------------|---------------------------------------------|------------|
-| install and tool checks        | 6           | 6           | tests and tool checks                       | 120        |
-| lock and configuration         | 2           | 3           | tests and tool checks                       |            |
-| netlist, paint, LEF, extract   | 32          | 32          | paint, LEF and extraction of every cell     | 180        |
-| LVS at the distinct vector     | 33          | 36          | paint, LEF and extraction of every cell     |            |
-| characterise, three corners    | 768         | 1024        | characterisation, three corners             | 900        |
-| tests (`make -j2 test`)        | 112         | 127         | tests and tool checks                       |            |
-| signoff run                    | 807         | 844         | signoff run                                 | 1500       |
-| total                          | 1760        | 2072        |                                             | 3360       |
+| Stage                          | 6f25767 (s) | f993f29 (s) | Budget line                                  | Budget (s) |
+|--------------------------------|-------------|-------------|----------------------------------------------|------------|
+| install and tool checks        | 6           | 6           | install, tool checks, lock                   | 60         |
+| lock and configuration         | 3           | 2           | install, tool checks, lock                   |            |
+| netlist, paint, LEF, extract   | 24          | 32          | paint, LEF, extraction, LVS                  | 120        |
+| LVS at the distinct vector     | 28          | 33          | paint, LEF, extraction, LVS                  |            |
+| characterise, three corners    | 693         | 768         | characterisation, three corners              | 780        |
+| tests (`make -j2 test`)        | 174         | 112         | tests                                        | 120        |
+| signoff run                    | 894         | 807         | signoff run (logic, arcs, select bench)      | 840        |
+| slice bench, three corners     | 81          | -           | signoff run (slice and race benches)         | 240        |
+| total                          | 1903        | 1760        |                                              | 2940       |
 
-Nine cells are built, the slice and the word cell among them. The run at f993f29 takes 29.3 minutes of the 60-minute limit, which leaves 30.7 minutes for the kit build and its bound runs (5 minutes in the budget), the loop on the CI grid (6 minutes) and the slice and race benches. In it every stage meets its line, the tests with the tool checks exactly (120 s). At 763011b characterisation took 1024 s and the tests with the tool checks 136 s, both over their lines, so the stages swing by a quarter with the load on the machine, and `ci:budget_lines` stays on the pending list. The slice cells are not characterised, so the characterisation stage is that of the seven leaf cells, which did not change in this landing.
+The run takes 31.7 minutes of the 60-minute limit. The kit build with its bound runs (5 minutes in the budget) and the loop on the CI grid (8 minutes) are not built yet; at their lines the total would be about 45 minutes.
 
-The slice cells add 17 s to netlisting, painting and extraction, 19 s to the LVS at the distinct vector and 477 s to the signoff run (807 s at f993f29 against 330 s at commit 1a7bed0, both on an otherwise idle machine). Signoff runs the logic and arcs checks at once on the two cores: logic took 684 s and arcs 754 s of wall time at f993f29, against 303 s for arcs alone before. The logic check of the two slice cells alone, run on two other cores of the machine with the same lists (`taskset -c 2,3 signoff run` on a configuration that holds only hustl_slice and hustl_slice_x3, `--only logic`, in the clone of the run at 763011b), passed 37 of 37 items in 461 s of wall time and 751 s of processor time. That is 7.7 minutes against the 12 minutes that the slice issue allows this check, so the lists were not shortened.
+The tests take 174 s against their 2-minute line, because `tests/slice_bench.test` runs the slice bench at tt for its two comparisons (about 70 s on one core), so `ci:budget_lines` stays on the pending list. Inside the signoff run, the spec check (the four select benches and the race bench at three corners) took 447 s of wall time and ran beside the logic check (802 s) and the arcs check (862 s). The signoff run grew by 87 s against f993f29, and the signoff run with the slice bench stage, 975 s, stays under its two lines together (1080 s). `signoff run` does not run the slice bench, because no row uses it ("not run, as no row uses them: slice"), so CI prints its figures with `signoff sim signoff/hustl.toml slice`, which ran the three corners in 81 s.
 
-The lists are 44 rows for hustl_slice and 14 for hustl_slice_x3, each row 1.3 ns (`step_ns`, 1.25 times the slowest settling of any row at ss on the extracted slice), so 57.2 ns of the slice and 18.2 ns of the three-slice word are simulated at each of tt, ss and ff. The settling bench (`tclsh benches/slice_settle.tcl`, `benches/slice_settle.txt`) ran all 58 rows, 145 ns, of the extracted slice at ss on one ngspice thread in 212 s, about 1.5 s per simulated nanosecond of one slice, against the plan's estimate of 9 s.
+The race bench at one corner simulates ten slices for 3.2 ns, and took between 4 and 6 minutes on one core of the loaded machine while this landing was made (`tclsh benches/race.tcl local CORNER build/extracted/hustl_slice.spice FOLDER`). The window search (`tclsh benches/race.tcl window`, two processes) took about 20 minutes and runs outside CI.
 
-The characterisation of each cell and corner, timed on one core at the last landing, is listed in the following table in seconds. Nothing in the leaf cells changed in this landing.
+The characterisation of each cell and corner, timed on one core at an earlier landing, is listed in the following table in seconds. Nothing in the leaf cells changed in this landing.
 
 | Cell         | tt  | ss  | ff  |
 |--------------|-----|-----|-----|
