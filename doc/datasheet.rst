@@ -1561,7 +1561,7 @@ probe them by those names. The legal inputs are one select of each element
 high with every SB its complement, T against TB, and at most one GATE_N
 low (``hustl::slice::legal``). The slice is written with pulsed GATE_N, and
 two elements that exchange data in one operation are open together only in
-the race bench of the next issue and in the model test of Section 12.5.
+the race bench of Section 14 and in the model test of Section 12.5.
 
 12.2 Layout
 -----------
@@ -1668,7 +1668,7 @@ gang inputs, 16 einvp_1 tag inputs, 16 ``sky130_fd_sc_hd__inv_1`` and 8
 ``sky130_fd_sc_hd__dlxtn_1``, whose LEF sizes add up to 467.95 um2
 (46 x 6.256, 16 x 3.754 and 8 x 15.014 um2). The hustl tile area is 3.5
 percent larger than that sum. The sum counts no routing, while the kit
-build's core area of the next issue counts its routing and its
+build's core area, which is not built yet, will count its routing and its
 utilisation. The eight latches are 30.0 um2 larger than eight dlxtn_1
 (Section 9) and the two spacers add 3.75 um2, while the gangs and tag
 MUX2s are 17.6 um2 smaller than their kit cells.
@@ -1841,8 +1841,9 @@ following table.
      - 500.56
 
 Q4 takes 391 ps (rising) and 281 ps (falling) of the tt figure, because
-its net carries about 32 fF: five multiplexer inputs, 22 fF of wiring
-across the hot zone, and 6.6 fF of it coupling to the CDB lane. The energy
+its net carries about 32 fF (the load found in Section 13.1): five
+multiplexer inputs and the wiring across the hot zone, which couples
+6.6 fF to the CDB lane. The energy
 is lower at ss because VDD is 1.6 V there. The leakage term is 0.71 to
 0.84 fJ at tt, mostly the settling tail of the GATE_N edges at 0.1 ns (0.2
 uA), against a static leakage of about 7 nA at the operating point.

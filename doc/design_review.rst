@@ -134,8 +134,12 @@ listed in the following table.
        hustl build.
      - low
      - Drivers counted on neither build.
-     - Not built yet, pending rows ``bench:slice:energy_select_fj`` and
-       ``test:energy_hand``.
+     - Built for the hustl slice. The slice bench counts the charge that
+       the rising select pins take and VPWR's, not the drivers' own supply
+       (datasheet Section 13), and ``hand-energy`` in
+       ``tests/slice_bench.test`` holds it within 25 percent of C times
+       VDD squared at tt. The kit build's figure is pending with
+       ``bench:slice:energy_select_fj``.
    * - R14
      - The floorplan step removed 61 of 70 kit-build instances.
      - high
