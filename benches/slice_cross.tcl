@@ -95,13 +95,7 @@ proc slicecross::readNetlist {path} {
 # diffusions on it (bottom, sidewall and gate edge at zero bias).
 proc slicecross::netCapacitance {netlist net} {
     variable devices
-    set wire 0.0
-    foreach capacitor [dict get $netlist capacitors] {
-        lassign $capacitor a b value
-        if {[string equal -nocase $a $net] || [string equal -nocase $b $net]} {
-            set wire [expr {$wire + $value}]
-        }
-    }
+    set wire [wiring $netlist $net]
     set gate 0.0
     set junction 0.0
     set seen 0
@@ -159,13 +153,14 @@ proc slicecross::handEnergy {netlistPath vdd} {
 # ================================================================
 # fo5 from the Liberty
 # ================================================================
-# Capacitance of a pin net inside a cell's own extracted netlist: the
-# part of the slice's net that the cell's Liberty already holds.
-proc slicecross::ownWire {netlist pin} {
+# Extracted capacitors (F) on a net, to any other net. On a cell's pin
+# net in the cell's own netlist, it is the part of the slice's net that
+# the cell's Liberty already holds.
+proc slicecross::wiring {netlist net} {
     set wire 0.0
     foreach capacitor [dict get $netlist capacitors] {
         lassign $capacitor a b value
-        if {[string equal -nocase $a $pin] || [string equal -nocase $b $pin]} {
+        if {[string equal -nocase $a $net] || [string equal -nocase $b $net]} {
             set wire [expr {$wire + $value}]
         }
     }
@@ -196,13 +191,13 @@ proc slicecross::receivers {net} {
 # capacitance, and the bench's port load on Q0, Q6 and Q7.
 proc slicecross::load {slice cells liberties net driver} {
     variable portLoad
-    set wire [ownWire $slice $net]
+    set wire [wiring $slice $net]
     lassign $driver cell pin
-    set wire [expr {$wire - [ownWire [dict get $cells $cell] $pin]}]
+    set wire [expr {$wire - [wiring [dict get $cells $cell] $pin]}]
     set pins 0.0
     foreach receiver [receivers $net] {
         lassign $receiver cell pin
-        set wire [expr {$wire - [ownWire [dict get $cells $cell] $pin]}]
+        set wire [expr {$wire - [wiring [dict get $cells $cell] $pin]}]
         set library [dict get $liberties $cell]
         set capacitance [hustl::compare::libertyNumber [hustl::compare::libertyPin $library $pin] capacitance \
                              "$cell pin $pin"]

@@ -83,25 +83,7 @@ proc settle::sources {rows vdd} {
 
 # The instance line, connecting the subcircuit's ports by name.
 proc settle::instance {netlist} {
-    set text [string map {"\r" ""} [hustl::readFile $netlist netlist]]
-    regsub -all {\n\+} $text { } text
-    if {![regexp -nocase -line {^\s*\.subckt\s+hustl_slice\s+(.*)$} $text - ports]} {
-        error "$netlist has no subcircuit hustl_slice"
-    }
-    set nodes {}
-    set expected [hustl::slice::ports]
-    foreach port $ports {
-        if {[string match *=* $port]} break
-        if {$port ni $expected} {
-            error "$netlist: hustl_slice has a port $port that the slice description lacks"
-        }
-        lappend nodes [string map {VPWR vpwr VGND 0} $port]
-    }
-    foreach port $expected {
-        if {$port ni $ports} {
-            error "$netlist: hustl_slice lacks the port $port"
-        }
-    }
+    set nodes [lmap port [hustl::slice::netlistPorts $netlist] {string map {VPWR vpwr VGND 0} $port}]
     return "xs [join $nodes] hustl_slice"
 }
 

@@ -56,7 +56,7 @@ proc slicedeck::outputs {} {
 # build will give the same wrapper ports with its SB ports left open.
 proc slicedeck::hustlBuild {netlist} {
     variable wrapper
-    set ports [netlistPorts $netlist hustl_slice]
+    set ports [hustl::slice::netlistPorts $netlist]
     set lines [list "* hustl_slice behind the bench wrapper" \
                    ".subckt $wrapper [join [ports]]" \
                    "xs [join $ports] hustl_slice" \
@@ -67,25 +67,6 @@ proc slicedeck::hustlBuild {netlist} {
         dict set nodes m$element xs.m$element
     }
     return [dict create name hustl text [join $lines \n]\n nodes $nodes netlist $netlist]
-}
-
-# Ports of the hustl_slice subcircuit in a netlist, which must be the
-# slice's ports.
-proc slicedeck::netlistPorts {netlist cell} {
-    set text [string map {"\r" ""} [hustl::readFile $netlist netlist]]
-    regsub -all {\n\+} $text { } text
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $text - ports]} {
-        error "$netlist has no subcircuit $cell"
-    }
-    set found {}
-    foreach port $ports {
-        if {[string match *=* $port]} break
-        lappend found $port
-    }
-    if {[lsort $found] ne [lsort [ports]]} {
-        error "$netlist: $cell has ports $found, not those of the slice"
-    }
-    return $found
 }
 
 proc slicedeck::driverNetlist {folder} {
@@ -432,7 +413,7 @@ proc slicedeck::signoffRun {} {
 # models from libs.tech/combined.
 proc slicedeck::localRun {corner} {
     set conditions [hustl::characterise::corner $corner]
-    set models [file join [environment PDK_ROOT] sky130A libs.tech combined sky130.lib.spice]
+    set models [file join [hustl::characterise::pdk] sky130A libs.tech combined sky130.lib.spice]
     return [dict create vdd [dict get $conditions voltage] \
                 setup [list ".lib \"$models\" [dict get $conditions process]" ".temp [dict get $conditions temperature]"]]
 }

@@ -112,7 +112,7 @@ test chained {data and GATE_N inputs go through the inverters, selects do not} -
 
 test build-ports {a netlist whose hustl_slice lacks a port is refused} -body {
     slicedeck::hustlBuild [case slice_wrong_ports.spice]
-} -returnCodes error -match glob -result {*hustl_slice has ports * not those of the slice}
+} -returnCodes error -match glob -result {*slice_wrong_ports.spice: hustl_slice lacks the port GATE_N7}
 
 test build-missing {a missing netlist is refused} -body {
     slicedeck::hustlBuild [case no_such_slice.spice]

@@ -12,10 +12,17 @@ namespace eval hustl::slicemodel {
 # Transport delay of every latch output (ns): the least multiple of
 # 0.1 ns above the window's longest pulse plus its skew.
 proc hustl::slicemodel::latchDelay {{path ""}} {
+    return [delayOf [window $path]]
+}
+
+proc hustl::slicemodel::window {{path ""}} {
     if {$path eq ""} {
         set path [hustl::path benches race_window.txt]
     }
-    set window [hustl::slice::readWindow $path]
+    return [hustl::slice::readWindow $path]
+}
+
+proc hustl::slicemodel::delayOf {window} {
     set longest [expr {([dict get $window longest_ps] + [dict get $window skew_ps]) / 100.0}]
     return [format %.1f [expr {(floor($longest + 1e-9) + 1) / 10.0}]]
 }
@@ -152,8 +159,8 @@ proc hustl::slicemodel::sliceText {path} {
     variable tagCell
     variable latchCell
 
-    set delay [latchDelay]
-    set found [hustl::slice::readWindow [hustl::path benches race_window.txt]]
+    set found [window]
+    set delay [delayOf $found]
     set window "[dict get $found shortest_ps] to [dict get $found longest_ps] ps, skew [dict get $found skew_ps] ps"
     set lines [banner $path "functional model of the eight-element bit slice"]
     lappend lines \
