@@ -164,6 +164,64 @@ kit-compare: $(KIT_CHARS) $(foreach cell,$(PAIRED),build/char/tt/$(cell)/$(cell)
 	$(HUSTL) compare
 
 # ----------------------------------------------------------------
+# Kit build
+# ----------------------------------------------------------------
+# The slice from sky130_fd_sc_hd cells, placed and routed by the flow in
+# $(FLOW_HOME) at the utilisation that kit/utilisation.csv chose, each
+# utilisation in its own variant folder.
+KIT          := build/kit
+KIT_TABLE    := kit/utilisation.csv
+KIT_CORES    ?= 2
+KIT_STEPS    := 40 45 50 55 60 65 70 75 80
+KIT_UTIL     := $(shell $(TCLSH) bin/hustl kit chosen $(KIT_TABLE) 2> /dev/null || echo none)
+KIT_RUN      := $(KIT)/results/sky130hd/hustl_kit_slice/u$(KIT_UTIL)
+KIT_NETLIST  := $(KIT)/extracted/hustl_kit_slice.spice
+KIT_BENCHES  := $(CORNERS:%=$(KIT)/bench_%.txt)
+KIT_TCL      := $(BASE) tcl/hustl/kit.tcl
+KIT_GDS      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+KIT_SPICE    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+SLICE_BENCH  := benches/slice.tcl benches/slicedeck.tcl $(KIT_TCL)
+
+.PHONY: kit kit-search kit-bound kit-drift kit-chosen
+
+$(KIT)/hustl_kit_slice.v: $(KIT_TCL) | tools
+	$(HUSTL) kit verilog $@
+
+$(KIT)/hustl_kit_slice.spice: $(KIT_TCL) | tools
+	$(HUSTL) kit spice $@
+
+kit-chosen:
+	@$(HUSTL) kit chosen $(KIT_TABLE) > /dev/null
+
+# A failed run still writes its outcome, which the search tabulates.
+$(KIT)/u%.outcome: $(KIT)/hustl_kit_slice.v kit/config.mk kit/constraint.sdc kit/pdn.tcl $(KIT_TCL)
+	$(HUSTL) kit flow $(KIT) $* $(KIT_CORES) || test -n "$(KIT_SEARCH)"
+
+kit-search: | tools
+	rm -f $(KIT_STEPS:%=$(KIT)/u%.outcome)
+	$(MAKE) KIT_SEARCH=1 $(KIT_STEPS:%=$(KIT)/u%.outcome)
+	$(HUSTL) kit table $(KIT_TABLE) $(KIT_STEPS:%=$(KIT)/u%.outcome)
+	$(HUSTL) kit chosen $(KIT_TABLE)
+
+# Flat extraction of the routed block with the kit's cell GDS, named
+# nets, and its match against the structural netlist.
+$(KIT_NETLIST): $(KIT)/u$(KIT_UTIL).outcome $(KIT)/hustl_kit_slice.spice kit/label_nets.py kit/extract.tcl | kit-chosen
+	python3 kit/label_nets.py $(KIT_RUN)/6_final.gds $(KIT_RUN)/6_final.def hustl_kit_slice $(KIT)/labelled.gds
+	HUSTL_GDS=$(KIT)/labelled.gds HUSTL_TOP=hustl_kit_slice HUSTL_KIT_GDS=$(KIT_GDS) HUSTL_OUT=$(ROOT)/$@ \
+	  $(MAGIC) kit/extract.tcl > $(KIT)/extract.log 2>&1 || { tail -20 $(KIT)/extract.log; exit 1; }
+	cat $(KIT_SPICE) $(KIT)/hustl_kit_slice.spice > $(KIT)/reference.spice
+	netgen -batch lvs "$(KIT)/extracted/hustl_kit_slice.lvs.spice hustl_kit_slice" \
+	  "$(KIT)/reference.spice hustl_kit_slice" $(NETGEN_SETUP) $(KIT)/lvs.rpt > $(KIT)/lvs.log 2>&1
+	$(HUSTL) kit lvs $(KIT)/lvs.log
+
+$(KIT)/bench_%.txt: $(KIT_NETLIST) $(SLICE_BENCH) $(KIT_EXTRACTED)
+	$(TCLSH) benches/slice.tcl kit $* $(KIT_NETLIST) $(KIT_RUN)/6_final.def $(KIT)/bench_$* > $@.part
+	mv $@.part $@
+
+kit: $(KIT_BENCHES)
+
+# ----------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------
 # The gang comparison test runs a deck of the extracted kit cells.

@@ -260,6 +260,16 @@ proc slicebench::local {corner netlist folder} {
     return [measure $netlist [dict get $run setup] [dict get $run vdd] $folder]
 }
 
+# The kit build at one corner outside signoff: its flat extraction, and
+# the core area of its routed DEF in place of a bounding box.
+proc slicebench::kit {corner netlist def folder} {
+    set run [slicedeck::localRun $corner]
+    set area [hustl::kit::coreArea $def]
+    set figures [run [slicedeck::kitBuild $netlist] [slicedeck::projectDriver] \
+                     [dict get $run setup] [dict get $run vdd] $folder]
+    return [list $figures $area]
+}
+
 proc slicebench::measure {netlist setup vdd folder} {
     variable root
     variable cell
@@ -269,7 +279,7 @@ proc slicebench::measure {netlist setup vdd folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: slice.tcl bench | slice.tcl local CORNER NETLIST FOLDER"
+    set usage "usage: slice.tcl bench | slice.tcl local CORNER NETLIST FOLDER | slice.tcl kit CORNER NETLIST DEF FOLDER"
     if {[catch {
         switch -- [lindex $argv 0] {
             bench {
@@ -283,6 +293,12 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                     error $usage
                 }
                 puts [slicebench::report {*}[slicebench::local {*}[lrange $argv 1 end]]]
+            }
+            kit {
+                if {[llength $argv] != 5} {
+                    error $usage
+                }
+                puts [slicebench::report {*}[slicebench::kit {*}[lrange $argv 1 end]]]
             }
             default {
                 error $usage

@@ -52,8 +52,7 @@ proc slicedeck::outputs {} {
 # Builds behind the wrapper
 # ================================================================
 # A build is a dict: the wrapper's text, and the node of each latch
-# output and multiplexer output inside the wrapper instance. The kit
-# build will give the same wrapper ports with its SB ports left open.
+# output and multiplexer output inside the wrapper instance.
 proc slicedeck::hustlBuild {netlist} {
     variable wrapper
     set ports [hustl::slice::netlistPorts $netlist]
@@ -67,6 +66,24 @@ proc slicedeck::hustlBuild {netlist} {
         dict set nodes m$element xs.m$element
     }
     return [dict create name hustl text [join $lines \n]\n nodes $nodes netlist $netlist]
+}
+
+# The kit build's flat extraction behind the same wrapper: its ports by
+# name, the SB ports of the wrapper left open. Its internal nets carry
+# the structural netlist's names (Q<e>, m<e>), as the hustl slice's do.
+proc slicedeck::kitBuild {netlist} {
+    variable wrapper
+    set ports [hustl::kit::netlistPorts $netlist]
+    set lines [list "* hustl_kit_slice behind the bench wrapper, SB ports open" \
+                   ".subckt $wrapper [join [ports]]" \
+                   "xs [join $ports] $hustl::kit::module" \
+                   ".ends $wrapper"]
+    set nodes {}
+    foreach element [hustl::slice::elementList] {
+        dict set nodes Q$element xs.q$element
+        dict set nodes m$element xs.m$element
+    }
+    return [dict create name kit text [join $lines \n]\n nodes $nodes netlist $netlist]
 }
 
 proc slicedeck::driverNetlist {folder} {

@@ -57,7 +57,7 @@ proc hustl::lefArea {path cell} {
     return [expr {$width * $height}]
 }
 
-foreach part {widths netlist cells session characterise sequential gang liberty verilog compare vectors slice slicemodel lef} {
+foreach part {widths netlist cells session characterise sequential gang liberty verilog compare vectors slice slicemodel lef kit} {
     source [file join $hustl::home $part.tcl]
 }
 
