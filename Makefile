@@ -221,6 +221,14 @@ $(KIT)/bench_%.txt: $(KIT_NETLIST) $(SLICE_BENCH) $(KIT_EXTRACTED)
 
 kit: $(KIT_BENCHES)
 
+# The bound is written outside CI from a clean work tree, and CI holds
+# the rebuilt kit build to it.
+kit-bound: $(KIT_BENCHES)
+	$(HUSTL) kit bound kit/bound.csv $(KIT_UTIL) $(KIT_BENCHES)
+
+kit-drift: $(KIT_BENCHES)
+	$(HUSTL) kit drift kit/bound.csv $(KIT_BENCHES)
+
 # ----------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------

@@ -7,6 +7,7 @@ source [file join [file dirname [file normalize [info script]]] slicedeck.tcl]
 namespace eval slicebench {
     variable root       $slicedeck::root
     variable windowNs   2.0
+    variable settleNs   3.5
     variable leakNs     0.2
     variable tailNs     0.1
     variable senses     {rise fall}
@@ -56,9 +57,12 @@ proc slicebench::cases {} {
 # ================================================================
 # Measures
 # ================================================================
+# The energy window is 2 ns, and Q7 is read 3.5 ns after the event,
+# because the kit build's cascade takes over 2 ns at ss.
 proc slicebench::control {build vdd} {
     variable senses
     variable windowNs
+    variable settleNs
     variable leakNs
     variable energyPins
     set middle [slicedeck::number [expr {$vdd / 2.0}]]
@@ -68,6 +72,7 @@ proc slicebench::control {build vdd} {
     set from [slicedeck::number [expr {$event - 0.1e-9}]]
     set begin [slicedeck::number $event]
     set end [slicedeck::number [expr {$event + $windowNs * 1e-9}]]
+    set settled [slicedeck::number [expr {$event + $settleNs * 1e-9}]]
     set leakFrom [slicedeck::number [expr {$event - $leakNs * 1e-9}]]
     set lines {}
     foreach sense $senses {
@@ -80,7 +85,7 @@ proc slicebench::control {build vdd} {
             "trig $gate val=$middle fall=1 td=$from targ $q4 val=$middle $sense=1 td=$from"]
         lappend lines {*}[slicedeck::measure gate_fall_$sense \
             "trig $gate val=$high fall=1 td=$from targ $gate val=$low fall=1 td=$from"]
-        lappend lines {*}[slicedeck::measure q7_end_$sense "find $q7 at=$end"]
+        lappend lines {*}[slicedeck::measure q7_end_$sense "find $q7 at=$settled"]
 
         set instance energy_$sense
         set supply v[slicedeck::net $instance vpwr]
@@ -221,8 +226,9 @@ proc slicebench::area {gds cell} {
 # ================================================================
 proc slicebench::run {build driverPath setup vdd folder} {
     variable windowNs
+    variable settleNs
     variable tailNs
-    set stop [expr {$slicedeck::eventNs + $windowNs + $tailNs}]
+    set stop [expr {$slicedeck::eventNs + max($windowNs, $settleNs) + $tailNs}]
     set text [slicedeck::deck "* slice bench: fo5 cascade and select energy" $setup $build $driverPath \
                   [cases] [control $build $vdd] $stop $vdd]
     set log [slicedeck::simulate $text $folder slice]
@@ -248,10 +254,21 @@ proc slicebench::report {figures area} {
     return [join $lines \n]
 }
 
+# The slice against the kit build's bound at the same corner.
+proc slicebench::againstKit {figures area corner} {
+    variable root
+    set row [dict get [hustl::kit::readBound [file join $root kit bound.csv]] $corner]
+    return [list \
+        [format "fo5_over_kit = %.4f" [expr {[dict get $figures fo5_cascade_ps] / [dict get $row fo5_cascade_ps]}]] \
+        [format "energy_over_kit = %.4f" [expr {[dict get $figures energy_select_fj] / [dict get $row energy_select_fj]}]] \
+        [format "area_saved_pct = %.3f" [hustl::kit::areaSaved $area [dict get $row area_um2]]]]
+}
+
 # One corner under signoff, on the netlist that signoff gives.
 proc slicebench::bench {} {
     set run [slicedeck::signoffRun]
-    return [report {*}[measure [dict get $run netlist] [dict get $run setup] [dict get $run vdd] [dict get $run folder]]]
+    lassign [measure [dict get $run netlist] [dict get $run setup] [dict get $run vdd] [dict get $run folder]] figures area
+    return [join [list [report $figures $area] {*}[againstKit $figures $area [slicedeck::environment SIGNOFF_CORNER]]] \n]
 }
 
 # One corner outside signoff, on a given netlist.
@@ -292,7 +309,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 if {[llength $argv] != 4} {
                     error $usage
                 }
-                puts [slicebench::report {*}[slicebench::local {*}[lrange $argv 1 end]]]
+                lassign [slicebench::local {*}[lrange $argv 1 end]] figures area
+                puts [slicebench::report $figures $area]
+                puts [join [slicebench::againstKit $figures $area [lindex $argv 1]] \n]
             }
             kit {
                 if {[llength $argv] != 5} {

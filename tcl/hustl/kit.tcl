@@ -353,7 +353,9 @@ proc hustl::kit::flow {build utilisation cores} {
 # ----------------------------------------------------------------
 # Utilisation table
 # ----------------------------------------------------------------
-variable tableHeader {utilisation_pct outcome core_area_um2 reason}
+namespace eval hustl::kit {
+    variable tableHeader {utilisation_pct outcome core_area_um2 reason}
+}
 
 proc hustl::kit::csvField {value} {
     if {[regexp {[",\n]} $value]} {
@@ -456,4 +458,158 @@ proc hustl::kit::lvsResult {log} {
         error "$log: netgen's final result is '$verdict'"
     }
     return $verdict
+}
+
+# ----------------------------------------------------------------
+# Bound
+# ----------------------------------------------------------------
+namespace eval hustl::kit {
+    variable boundHeader   {corner fo5_cascade_ps energy_select_fj area_um2 utilisation_pct commit command}
+    variable boundFigures  {fo5_cascade_ps energy_select_fj area_um2}
+    variable driftLimitPct 2.0
+}
+
+# Figures printed by the slice bench as "name = number".
+proc hustl::kit::benchFigures {path} {
+    variable boundFigures
+    set figures {}
+    foreach line [split [hustl::readFile $path "slice bench output"] \n] {
+        if {![regexp {^(\w+) = (\S+)$} [string trim $line] - name value]} continue
+        if {$name ni $boundFigures} continue
+        if {[dict exists $figures $name]} {
+            error "$path gives $name twice"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$path: $name '$value' is not a positive number"
+        }
+        dict set figures $name $value
+    }
+    foreach name $boundFigures {
+        if {![dict exists $figures $name]} {
+            error "$path gives no $name"
+        }
+    }
+    return $figures
+}
+
+# The corner of a bench output named bench_<corner>.txt.
+proc hustl::kit::benchCorner {path} {
+    if {![regexp {^bench_(\w+)\.txt$} [file tail $path] - corner]} {
+        error "$path is not named bench_<corner>.txt"
+    }
+    hustl::characterise::corner $corner
+    return $corner
+}
+
+# Rows of the bound file as a dict of corner to row.
+proc hustl::kit::readBound {path} {
+    variable boundHeader
+    variable boundFigures
+    set bound {}
+    foreach row [readCsv $path "kit bound" $boundHeader] {
+        set corner [dict get $row corner]
+        if {[dict exists $bound $corner]} {
+            error "$path gives the corner $corner twice"
+        }
+        foreach name $boundFigures {
+            set value [dict get $row $name]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$path: $name '$value' at $corner is not a positive number"
+            }
+        }
+        checkUtilisation [dict get $row utilisation_pct]
+        dict set bound $corner $row
+    }
+    foreach corner {tt ss ff} {
+        if {![dict exists $bound $corner]} {
+            error "$path has no row for the corner $corner"
+        }
+    }
+    return $bound
+}
+
+# The commit that a measurement ran on; a tree with changes to tracked
+# files names no commit, so it is refused.
+proc hustl::kit::commit {} {
+    set here [pwd]
+    cd [hustl::root]
+    set status [catch {
+        set changes [exec git status --porcelain --untracked-files=no]
+        set hash [exec git rev-parse --short=7 HEAD]
+    } message]
+    cd $here
+    if {$status} {
+        error "the commit can't be read: $message"
+    }
+    if {$changes ne ""} {
+        error "the work tree has changes to tracked files, so no commit made this bound:\n$changes"
+    }
+    return $hash
+}
+
+proc hustl::kit::writeBound {path utilisation commit benches command} {
+    variable boundHeader
+    checkUtilisation $utilisation
+    set lines [list "# written by make kit-bound (tclsh bin/hustl kit bound); one slice bench run a corner" \
+                   [join $boundHeader ,]]
+    foreach bench $benches {
+        set corner [benchCorner $bench]
+        set figures [benchFigures $bench]
+        set row [list $corner {*}[lmap name {fo5_cascade_ps energy_select_fj area_um2} {dict get $figures $name}] \
+                     $utilisation $commit [string map [list %CORNER% $corner] $command]]
+        lappend lines [join [lmap field $row {csvField $field}] ,]
+    }
+    return [hustl::writeFile $path [join $lines \n]\n]
+}
+
+# Each remeasured figure within the drift limit of its bound; returns
+# the report lines, or fails with the moves past the limit.
+proc hustl::kit::drift {boundPath benches} {
+    variable boundFigures
+    variable driftLimitPct
+    set bound [readBound $boundPath]
+    set lines {}
+    set faults {}
+    set seen {}
+    foreach bench $benches {
+        set corner [benchCorner $bench]
+        if {$corner in $seen} {
+            error "two bench outputs for the corner $corner"
+        }
+        lappend seen $corner
+        if {![dict exists $bound $corner]} {
+            error "$boundPath has no row for the corner $corner"
+        }
+        set figures [benchFigures $bench]
+        foreach name $boundFigures {
+            set was [dict get $bound $corner $name]
+            set now [dict get $figures $name]
+            set move [expr {100.0 * ($now - $was) / $was}]
+            set line [format "%-3s %-17s bound %10.3f  now %10.3f  move %+6.2f %%" $corner $name $was $now $move]
+            if {abs($move) > $driftLimitPct} {
+                lappend faults $line
+                append line "  past $driftLimitPct %"
+            }
+            lappend lines $line
+        }
+    }
+    foreach corner [dict keys $bound] {
+        if {$corner ni $seen} {
+            error "no bench output for the corner $corner of $boundPath"
+        }
+    }
+    if {[llength $faults]} {
+        error "the kit build moved from $boundPath by more than $driftLimitPct percent:\n[join $faults \n]"
+    }
+    return $lines
+}
+
+# Area saved against the kit build's core (percent).
+proc hustl::kit::areaSaved {area kitArea} {
+    foreach value [list $area $kitArea] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "area '$value' is not a positive number"
+        }
+    }
+    return [expr {100.0 * (1.0 - $area / $kitArea)}]
 }
