@@ -183,7 +183,7 @@ KIT_SPICE    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 SLICE_BENCH  := benches/slice.tcl benches/slicedeck.tcl $(KIT_TCL)
 
-.PHONY: kit kit-search kit-bound kit-drift kit-chosen
+.PHONY: kit kit-search kit-bound kit-drift kit-chosen kit-agreement
 
 $(KIT)/hustl_kit_slice.v: $(KIT_TCL) | tools
 	$(HUSTL) kit verilog $@
@@ -218,6 +218,25 @@ $(KIT_NETLIST): $(KIT)/u$(KIT_UTIL).outcome $(KIT)/hustl_kit_slice.spice kit/lab
 $(KIT)/bench_%.txt: $(KIT_NETLIST) $(SLICE_BENCH) $(KIT_EXTRACTED)
 	$(TCLSH) benches/slice.tcl kit $* $(KIT_NETLIST) $(KIT_RUN)/6_final.def $(KIT)/bench_$* > $@.part
 	mv $@.part $@
+
+# The hustl slice through the same extraction script, against signoff
+# extract on the fo5 part of the slice bench at tt.
+AGREE := $(KIT)/agreement
+
+$(AGREE)/hustl_slice.spice: build/gds/hustl_slice.gds kit/extract.tcl $(BASE)
+	HUSTL_GDS=build/gds/hustl_slice.gds HUSTL_TOP=hustl_slice HUSTL_OUT=$(ROOT)/$@ \
+	  HUSTL_PORTS="$$($(HUSTL) kit ports)" $(MAGIC) kit/extract.tcl > $(AGREE).log 2>&1 || { tail -20 $(AGREE).log; exit 1; }
+
+$(AGREE)/own.txt: $(AGREE)/hustl_slice.spice $(SLICE_BENCH) $(KIT_EXTRACTED)
+	$(TCLSH) benches/slice.tcl fo5 tt $< $(AGREE)/own > $@.part
+	mv $@.part $@
+
+$(AGREE)/signoff.txt: build/extracted/hustl_slice.spice $(SLICE_BENCH) $(KIT_EXTRACTED)
+	$(TCLSH) benches/slice.tcl fo5 tt $< $(AGREE)/signoff > $@.part
+	mv $@.part $@
+
+kit-agreement: $(AGREE)/own.txt $(AGREE)/signoff.txt
+	$(HUSTL) kit agreement $^
 
 kit: $(KIT_BENCHES)
 

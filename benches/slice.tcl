@@ -42,14 +42,15 @@ proc slicebench::energyCase {sense} {
     return [slicedeck::selectMove $waves 7 0 1 $slicedeck::eventNs]
 }
 
-proc slicebench::cases {} {
+# The parts of the bench: fo5 and energy; the extraction agreement
+# check runs the fo5 part alone.
+proc slicebench::cases {{parts {fo5 energy}}} {
     variable senses
     set cases {}
-    foreach sense $senses {
-        lappend cases fo5_$sense [fo5Case $sense]
-    }
-    foreach sense $senses {
-        lappend cases energy_$sense [energyCase $sense]
+    foreach part $parts {
+        foreach sense $senses {
+            lappend cases ${part}_$sense [${part}Case $sense]
+        }
     }
     return $cases
 }
@@ -59,7 +60,7 @@ proc slicebench::cases {} {
 # ================================================================
 # The energy window is 2 ns, and Q7 is read 3.5 ns after the event,
 # because the kit build's cascade takes over 2 ns at ss.
-proc slicebench::control {build vdd} {
+proc slicebench::control {build vdd {parts {fo5 energy}}} {
     variable senses
     variable windowNs
     variable settleNs
@@ -86,6 +87,7 @@ proc slicebench::control {build vdd} {
         lappend lines {*}[slicedeck::measure gate_fall_$sense \
             "trig $gate val=$high fall=1 td=$from targ $gate val=$low fall=1 td=$from"]
         lappend lines {*}[slicedeck::measure q7_end_$sense "find $q7 at=$settled"]
+        if {"energy" ni $parts} continue
 
         set instance energy_$sense
         set supply v[slicedeck::net $instance vpwr]
@@ -103,13 +105,14 @@ proc slicebench::control {build vdd} {
     return $lines
 }
 
-proc slicebench::valueNames {} {
+proc slicebench::valueNames {{parts {fo5 energy}}} {
     variable senses
     variable energyPins
     set names {}
     foreach sense $senses {
-        lappend names fo5_$sense q4_$sense gate_fall_$sense q7_end_$sense supply_$sense leak_$sense \
-            m7_start_$sense m7_end_$sense
+        lappend names fo5_$sense q4_$sense gate_fall_$sense q7_end_$sense
+        if {"energy" ni $parts} continue
+        lappend names supply_$sense leak_$sense m7_start_$sense m7_end_$sense
         foreach pin $energyPins {
             lappend names pin_${pin}_$sense
         }
@@ -160,13 +163,14 @@ proc slicebench::worse {pairs} {
 
 # Every case must end where it should, so that a delay or an energy is
 # never read off a move that did not happen.
-proc slicebench::checkEnds {values vdd} {
+proc slicebench::checkEnds {values vdd {parts {fo5 energy}}} {
     foreach sense {rise fall} {
         set want [expr {$sense eq "rise" ? $vdd : 0.0}]
         set q7 [dict get $values q7_end_$sense]
         if {abs($q7 - $want) > 0.1 * $vdd} {
             error "fo5 $sense: Q7 ends at [format %.3f $q7] V, not at [format %.2f $want] V"
         }
+        if {"energy" ni $parts} continue
         set start [dict get $values m7_start_$sense]
         set end [dict get $values m7_end_$sense]
         if {abs($end - $want) > 0.1 * $vdd || abs($start - ($vdd - $want)) > 0.1 * $vdd} {
@@ -175,9 +179,9 @@ proc slicebench::checkEnds {values vdd} {
     }
 }
 
-proc slicebench::figures {values vdd} {
+proc slicebench::figures {values vdd {parts {fo5 energy}}} {
     variable senses
-    checkEnds $values $vdd
+    checkEnds $values $vdd $parts
     set figures {}
     set pairs {}
     foreach sense $senses {
@@ -190,6 +194,9 @@ proc slicebench::figures {values vdd} {
     lassign [worse $pairs] edge delay
     dict set figures fo5_cascade_ps $delay
     dict set figures fo5_edge $edge
+    if {"energy" ni $parts} {
+        return $figures
+    }
     set total 0.0
     foreach sense $senses {
         set parts [energy $values $sense $vdd]
@@ -224,15 +231,15 @@ proc slicebench::area {gds cell} {
 # ================================================================
 # Run
 # ================================================================
-proc slicebench::run {build driverPath setup vdd folder} {
+proc slicebench::run {build driverPath setup vdd folder {parts {fo5 energy}}} {
     variable windowNs
     variable settleNs
     variable tailNs
     set stop [expr {$slicedeck::eventNs + max($windowNs, $settleNs) + $tailNs}]
     set text [slicedeck::deck "* slice bench: fo5 cascade and select energy" $setup $build $driverPath \
-                  [cases] [control $build $vdd] $stop $vdd]
+                  [cases $parts] [control $build $vdd $parts] $stop $vdd]
     set log [slicedeck::simulate $text $folder slice]
-    return [figures [slicedeck::values $log [valueNames]] $vdd]
+    return [figures [slicedeck::values $log [valueNames $parts]] $vdd $parts]
 }
 
 proc slicebench::report {figures area} {
@@ -287,6 +294,14 @@ proc slicebench::kit {corner netlist def folder} {
     return [list $figures $area]
 }
 
+# The fo5 part alone on a hustl_slice netlist at one corner: the
+# extraction agreement check, whose netlist names no multiplexer output.
+proc slicebench::fo5 {corner netlist folder} {
+    set run [slicedeck::localRun $corner]
+    return [run [slicedeck::hustlBuild $netlist] [slicedeck::projectDriver] \
+                [dict get $run setup] [dict get $run vdd] $folder fo5]
+}
+
 proc slicebench::measure {netlist setup vdd folder} {
     variable root
     variable cell
@@ -296,7 +311,7 @@ proc slicebench::measure {netlist setup vdd folder} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: slice.tcl bench | slice.tcl local CORNER NETLIST FOLDER | slice.tcl kit CORNER NETLIST DEF FOLDER"
+    set usage "usage: slice.tcl bench | slice.tcl local|fo5 CORNER NETLIST FOLDER | slice.tcl kit CORNER NETLIST DEF FOLDER"
     if {[catch {
         switch -- [lindex $argv 0] {
             bench {
@@ -312,6 +327,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 lassign [slicebench::local {*}[lrange $argv 1 end]] figures area
                 puts [slicebench::report $figures $area]
                 puts [join [slicebench::againstKit $figures $area [lindex $argv 1]] \n]
+            }
+            fo5 {
+                if {[llength $argv] != 4} {
+                    error $usage
+                }
+                set figures [slicebench::fo5 {*}[lrange $argv 1 end]]
+                foreach name {q4_rise_ps q4_fall_ps fo5_rise_ps fo5_fall_ps fo5_cascade_ps} {
+                    puts [format "%s = %.3f" $name [dict get $figures $name]]
+                }
             }
             kit {
                 if {[llength $argv] != 5} {

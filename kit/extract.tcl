@@ -42,6 +42,30 @@ cellname rename $flat $top
 load $top
 select top cell
 
+# A layout that Magic wrote to GDS brings its labels back without their
+# port marks, so HUSTL_PORTS can name the ports.
+if {[info exists env(HUSTL_PORTS)] && $env(HUSTL_PORTS) ne ""} {
+    port makeall
+    set index [port first]
+    set drop {}
+    while {$index >= 0} {
+        set name [port $index name]
+        if {$name ni $env(HUSTL_PORTS)} {
+            lappend drop $name
+        }
+        set index [port $index next]
+    }
+    foreach name $drop {
+        port $name remove
+    }
+    foreach name $env(HUSTL_PORTS) {
+        if {![port $name exists]} {
+            puts "extract: $top has no label $name to make a port"
+            exit 1
+        }
+    }
+}
+
 extract style ngspice()
 extract do capacitance
 extract no resistance

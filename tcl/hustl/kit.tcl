@@ -470,12 +470,15 @@ namespace eval hustl::kit {
 }
 
 # Figures printed by the slice bench as "name = number".
-proc hustl::kit::benchFigures {path} {
+proc hustl::kit::benchFigures {path {names ""}} {
     variable boundFigures
+    if {$names eq ""} {
+        set names $boundFigures
+    }
     set figures {}
     foreach line [split [hustl::readFile $path "slice bench output"] \n] {
         if {![regexp {^(\w+) = (\S+)$} [string trim $line] - name value]} continue
-        if {$name ni $boundFigures} continue
+        if {$name ni $names} continue
         if {[dict exists $figures $name]} {
             error "$path gives $name twice"
         }
@@ -484,7 +487,7 @@ proc hustl::kit::benchFigures {path} {
         }
         dict set figures $name $value
     }
-    foreach name $boundFigures {
+    foreach name $names {
         if {![dict exists $figures $name]} {
             error "$path gives no $name"
         }
@@ -612,4 +615,25 @@ proc hustl::kit::areaSaved {area kitArea} {
         }
     }
     return [expr {100.0 * (1.0 - $area / $kitArea)}]
+}
+
+# ----------------------------------------------------------------
+# Extraction agreement
+# ----------------------------------------------------------------
+namespace eval hustl::kit {
+    variable agreementLimitPct 2.0
+}
+
+# fo5_cascade_ps of the hustl slice from this project's extraction
+# script against that from signoff extract, within the limit.
+proc hustl::kit::agreement {own signoff} {
+    variable agreementLimitPct
+    set mine [dict get [benchFigures $own fo5_cascade_ps] fo5_cascade_ps]
+    set theirs [dict get [benchFigures $signoff fo5_cascade_ps] fo5_cascade_ps]
+    set move [expr {100.0 * ($mine - $theirs) / $theirs}]
+    set line [format "fo5_cascade_ps: own extraction %.3f ps, signoff extract %.3f ps, %+.2f %%" $mine $theirs $move]
+    if {abs($move) > $agreementLimitPct} {
+        error "$line, past $agreementLimitPct %"
+    }
+    return $line
 }
