@@ -40,7 +40,7 @@ namespace eval kitpath {
 # A SPICE value with an optional scale factor (F).
 proc kitpath::farads {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^(\+?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$} $text - number scale]} {
+    if {![regexp -nocase {^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$} $text - number scale]} {
         error "'$text' is not a capacitance"
     }
     set factor [expr {$scale eq "" ? 1.0 : [dict get $scales [string tolower $scale]]}]
@@ -50,8 +50,10 @@ proc kitpath::farads {text} {
 # Sum of every capacitor of the kit module on each net (F). A capacitor
 # between two nets counts on both, to ground. Node names are compared
 # without case, as SPICE does.
-proc kitpath::capacitance {netlist nets} {
-    set module $hustl::kit::module
+proc kitpath::capacitance {netlist nets {module ""}} {
+    if {$module eq ""} {
+        set module $hustl::kit::module
+    }
     set text [string map {"\r" ""} [hustl::readFile $netlist netlist]]
     regsub -all {\n\+} $text { } text
     set sums {}
@@ -313,10 +315,44 @@ proc kitpath::run {corner netlist cellFolder folder} {
     set vdd [dict get $conditions vdd]
     set names [lsort -unique [concat [lmap {- cell -} [instances] {set cell}] $slicedeck::driver]]
     set cells [cells $cellFolder $names]
-    set loads [capacitance $netlist $loadedNets]
+    set loads [wiring [capacitance $netlist $loadedNets] $cells]
     set log [slicedeck::simulate [deck [dict get $conditions setup] $cells $loads $vdd] $folder kit_path]
     set figures [figures [slicedeck::values $log [valueNames]] $vdd]
     return [dict create figures $figures loads $loads]
+}
+
+# The flat extraction holds each cell's own capacitance on its pins,
+# and so do the cell netlists in the deck, so each cell's share is
+# taken off its net to leave the wiring alone.
+proc kitpath::ownCapacitance {cells cell pin} {
+    set path [dict get $cells $cell path]
+    set total 0.0
+    set text [string map {"\r" ""} [hustl::readFile $path "cell netlist"]]
+    if {![regexp -nocase "\\.subckt\\s+$cell\\s" $text]} {
+        error "$path has no subcircuit $cell"
+    }
+    if {[catch {capacitance $path [list $pin] $cell} found]} {
+        if {[string match "*puts no capacitor*" $found]} {
+            return 0.0
+        }
+        error $found
+    }
+    return [dict get $found $pin]
+}
+
+proc kitpath::wiring {loads cells} {
+    foreach {name cell pins} [instances] {
+        dict for {pin net} $pins {
+            if {![dict exists $loads $net]} continue
+            dict set loads $net [expr {[dict get $loads $net] - [ownCapacitance $cells $cell $pin]}]
+        }
+    }
+    dict for {net value} $loads {
+        if {$value < 0} {
+            error "net $net: the cells' own capacitance exceeds the extracted [format %.3g $value] F"
+        }
+    }
+    return $loads
 }
 
 proc kitpath::local {corner netlist folder} {
@@ -387,7 +423,7 @@ proc kitpath::compare {figures bench} {
 proc kitpath::report {result bench} {
     set figures [dict get $result figures]
     set lines {}
-    lappend lines "extracted net capacitance (fF):"
+    lappend lines "wiring capacitance of each net, the cells' own taken off (fF):"
     dict for {net value} [dict get $result loads] {
         lappend lines [format "  %-8s %8.4f" $net [expr {$value * 1e15}]]
     }

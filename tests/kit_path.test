@@ -69,9 +69,34 @@ test farads-scales {scale factors, meg before milli} -body {
     lmap text {1.5f 2e-16 0.001p 3A 2meg 4m 0} {format %.4g [kitpath::farads $text]}
 } -result {1.5e-15 2e-16 1e-15 3e-18 2e+06 0.004 0}
 
-test farads-negative {a negative value is no capacitance} -body {
-    kitpath::farads -1f
-} -returnCodes error -result {'-1f' is not a capacitance}
+test farads-signed {Magic writes a rounded negative value as -0, which reads as a number} -body {
+    lmap text {-0 -1f +2f} {format %.4g [kitpath::farads $text]}
+} -result {0 -1e-15 2e-15}
+
+test farads-garbled {a value with a stray sign or unit fails} -body {
+    kitpath::farads --1f
+} -returnCodes error -result {'--1f' is not a capacitance}
+
+# Q4 carries l4's Q (0.75 + 0.25 fF) and five einvp_1 A pins (0.5 fF
+# each): 10 - 1 - 2.5 = 6.5 fF of wiring. d7 carries ti7's Y (0.125 fF)
+# and l7's D (0.2 fF): 1 - 0.325 = 0.675 fF.
+proc pathCells {} {
+    set cells {}
+    foreach cell {sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtn_1} {
+        set order [dict get [hustl::kit::pinOrder [case kit_path_cells.spice] [list $cell]] $cell]
+        dict set cells $cell [dict create path [case kit_path_cells.spice] pins $order]
+    }
+    return $cells
+}
+
+test wiring-hand {the cells' own pin capacitance is taken off each net} -body {
+    set loads [kitpath::wiring {Q4 10e-15 d7 1e-15} [pathCells]]
+    lmap net {Q4 d7} {format %.4f [femto [dict get $loads $net]]}
+} -result {6.5000 0.6750}
+
+test wiring-excess {a net with less capacitance than its cells' own fails} -body {
+    kitpath::wiring {Q4 3e-15} [pathCells]
+} -returnCodes error -match glob -result {net Q4: the cells' own capacitance exceeds the extracted *}
 
 # ================================================================
 # Instances and nodes
