@@ -1766,14 +1766,16 @@ slice's delay and energy.
 The slice bench (``benches/slice.tcl``, signoff bench ``slice``) measures
 the three figures that the sizing loop trades, on the netlist that
 ``signoff extract`` writes. The slice sits behind a wrapper subcircuit,
-``slice_wrap``, with the port list of Section 12.1, so that the kit build
-can be measured later by the same deck with only its own wrapper and
-netlist changed. Every data input and GATE_N that switches is driven from
+``slice_wrap``, with the port list of Section 12.1, and the kit build of
+Section 15 is measured by the same deck with only its wrapper and netlist
+changed. Every data input and GATE_N that switches is driven from
 an ideal step through two ``sky130_fd_sc_hd__inv_1`` (from ``signoff
 extract``) on a supply of their own, every select and tag select that moves
 is a 50 ps ramp, every static input is a DC source, and Q0, Q6 and Q7 each
 carry 2 fF. The deck uses Gear integration, because the trapezoidal rule
-rang in the supply current for nanoseconds after each GATE_N edge.
+rang in the supply current for nanoseconds after each GATE_N edge. Q7 is
+read 3.5 ns after the event and the energy over the first 2 ns, because
+the kit build's cascade takes 2.3 ns at ss.
 
 Each case sets its state through the ports. At the operating point every
 latch is open on its source (CDB, MF, DN or another element's output,
@@ -1848,11 +1850,11 @@ is lower at ss because VDD is 1.6 V there. The leakage term is 0.71 to
 0.84 fJ at tt, mostly the settling tail of the GATE_N edges at 0.1 ns (0.2
 uA), against a static leakage of about 7 nA at the operating point.
 
-No limit holds these figures yet. The limit of ``fo5_cascade_ps`` at each
-corner is the kit build's value on this bench (``kit/bound.csv``), and
-energy and area are compared with the kit build's, which is not built
-(pending rows ``bench:slice`` and its figures). CI prints the figures at
-tt, ss and ff with ``signoff sim``.
+The bench also prints the slice against the kit build's bound at the
+same corner (Section 15.3): ``fo5_over_kit``, ``energy_over_kit`` and
+``area_saved_pct``. Three ``[[spec]]`` rows, one a corner, hold
+``fo5_cascade_ps`` to the kit build's value. Energy and area have no limit
+and are printed by every CI run with ``signoff sim``.
 
 13.1 Second calculations
 ------------------------
@@ -2001,3 +2003,232 @@ Signoff does not move two GATE_N at once, so this bench and the model test
 of Section 12.5 are what judge simultaneous writes. The slice has no
 Liberty, and the window is stated here rather than as a timing check of a
 model.
+
+15. Kit build
+=============
+
+The kit build is the slice of Section 12 made of ``sky130_fd_sc_hd``
+cells. ``tclsh bin/hustl kit verilog`` writes its structural Verilog
+(``build/kit/hustl_kit_slice.v``) from the slice description, so both
+builds share one element table. It holds 70 instances: 46
+``sky130_fd_sc_hd__einvp_1``, 16 ``sky130_fd_sc_hd__inv_1`` and 8
+``sky130_fd_sc_hd__dlxtn_1``. The einvp_1 makes its own enable
+complement, so the build has no SB ports, and the bench's wrapper leaves
+them open. Its instances and nets are listed in the following table, for
+element e and gang input k.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Instance
+     - Cell
+     - Pins
+   * - ``g<e>_<k>``
+     - ``einvp_1``
+     - A on the k-th input of the element, TE on S<e>_<k>, Z on the shared node n<e>
+   * - ``o<e>``
+     - ``inv_1``
+     - A on n<e>, Y on m<e>
+   * - ``tm<e>``
+     - ``einvp_1``
+     - A on m<e>, TE on TB<e>, Z on tn<e>
+   * - ``tc<e>``
+     - ``einvp_1``
+     - A on CDB, TE on T<e>, Z on tn<e>
+   * - ``ti<e>``
+     - ``inv_1``
+     - A on tn<e>, Y on d<e>
+   * - ``l<e>``
+     - ``dlxtn_1``
+     - D on d<e>, GATE_N on GATE_N<e>, Q on Q<e>
+
+The tag node is tn<e> rather than t<e>, because SPICE does not tell t<e>
+from the port T<e>, and netgen would merge the two.
+
+OpenROAD-flow-scripts in ``$FLOW_HOME`` places and routes the build on
+sky130hd (``kit/config.mk``). Synthesis is skipped
+(``SYNTH_NETLIST_FILES``), and port buffering and timing repair are off
+(``DONT_BUFFER_PORTS``, ``SKIP_INCREMENTAL_REPAIR``,
+``SKIP_CTS_REPAIR_TIMING``, ``SKIP_LAST_GASP``). The slice has only three
+outputs, so the floorplan step would remove most of it as dead logic, and
+``kit/constraint.sdc`` marks every instance ``set_dont_touch``. The
+platform's met4 straps of 27.14 um pitch do not fit the core, so
+``kit/pdn.tcl`` lays met4 and met5 straps 10.88 um apart on the supplies
+VPWR and VGND. The flow's global connections pass over instances marked
+dont_touch, so the PDN script lifts the mark while it connects them. Each
+utilisation runs in its own variant folder (``u<N>``) with two cores and
+the flow's seed at 1, and two runs at 75 percent gave byte-equal DEF.
+
+15.1 Utilisation
+----------------
+
+``make kit-search`` runs the flow at every utilisation from 40 to 80
+percent in steps of 5 and writes ``kit/utilisation.csv``. A run counts as
+routed when the flow ends, the detailed router's last violation count and
+both antenna counts of the route log are zero, the route DRC report is
+empty, and the instance check of Section 15.2 passes. CI builds at the
+highest utilisation that routed, and fails with a clear message when none
+did. The table, from the search at commit 27916a4, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Utilisation (%)
+     - Outcome
+     - Core area (um2)
+   * - 40
+     - routed
+     - 1004.71
+   * - 45
+     - routed
+     - 949.66
+   * - 50
+     - routed
+     - 813.28
+   * - 55
+     - routed
+     - 775.74
+   * - 60
+     - routed
+     - 664.39
+   * - 65
+     - routed
+     - 641.87
+   * - 70
+     - routed
+     - 550.53
+   * - 75
+     - routed
+     - 530.51
+   * - 80
+     - failed (DPL-0036, detailed placement failed)
+     -
+
+The kit cells take 474.2 um2 with the taps, so the core at 75 percent is
+89 percent full.
+
+15.2 Checks of the routed block
+-------------------------------
+
+The flow's ``repair_design`` can't be turned off, so the routed netlist
+(``6_final.v``) must hold exactly the instances of the structural netlist,
+by name, cell and the net on every pin, apart from taps and fill. Any
+other difference fails the stage and names the instance.
+
+The flat extraction starts from a copy of the routed GDS that
+``kit/label_nets.py`` (KLayout) gives a text label on the first routing
+point of every internal net of the DEF, so that the extracted nets carry
+the structural names (n<e>, m<e>, tn<e>, d<e>, Q1 to Q5). Magic reads the
+kit's cell GDS from the PDK first and then the routed GDS without
+replacing those cells, flattens the block keeping only its top labels,
+and extracts it with capacitance and no resistance in the ``ngspice()``
+style (``kit/extract.tcl``). That style writes widths in microns, as the
+kit's models expect; the ``ngspice(si)`` style writes SI units, and the
+models then find no bin. A second netlist without capacitors goes to
+netgen, which must find that it matches the structural netlist with the
+kit's SPICE library uniquely (``tclsh bin/hustl kit lvs``). The kit area is
+the core area, the rows of the routed DEF (530.5088 um2, equal to the
+flow's own figure).
+
+The same extraction script, run on the hustl slice's GDS with the slice's
+ports named, is held within 2 percent of ``signoff extract`` on
+``fo5_cascade_ps`` at tt (``make kit-agreement``, the fo5 part of the slice
+bench alone). Both gave 1036.130 ps at commit 1d0c161, with equal total
+capacitance (258.0 fF).
+
+15.3 Bound
+----------
+
+The slice bench of Section 13 runs on the flat extraction behind a wrapper
+with the slice's ports (``tclsh benches/slice.tcl kit``). Its internal
+probes Q4 and m7 are found by their labelled names. ``make kit-bound``
+writes ``kit/bound.csv`` from a work tree without changes, with the
+command and the commit of each row. The bound and the slice's figures are
+listed in the following table. The kit figures are from the bound
+(commit 929faa2); the slice's are from ``signoff sim signoff/hustl.toml
+slice`` at commit 1d0c161.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kit fo5 (ps)
+     - Slice fo5 (ps)
+     - Ratio
+     - Kit energy (fJ)
+     - Slice energy (fJ)
+     - Ratio
+   * - tt
+     - 1457.27
+     - 1036.1
+     - 0.711
+     - 101.87
+     - 65.67
+     - 0.645
+   * - ss
+     - 2332.34
+     - 1602.6
+     - 0.687
+     - 81.29
+     - 52.83
+     - 0.650
+   * - ff
+     - 1051.83
+     - 779.9
+     - 0.742
+     - 117.82
+     - 75.83
+     - 0.644
+
+The slice's 500.56 um2 against the kit core of 530.51 um2 saves
+5.65 percent of the area. Each ``[[spec]]`` row ``fo5_cascade_tt``,
+``_ss`` and ``_ff`` holds the slice's ``fo5_cascade_ps`` to the bound at its
+corner, and ``tests/kit_build.test`` holds the rows equal to the file.
+
+CI rebuilds the kit build, measures it again at every corner and fails
+when ``fo5_cascade_ps``, ``energy_select_fj`` or ``area_um2`` moves by more
+than 2 percent from ``kit/bound.csv`` (``make kit-drift``).
+
+15.4 Second measurement
+-----------------------
+
+``benches/kit_path.tcl`` measures the kit build's fo5 path at tt without
+the flat netlist's devices. It chains the path's cells from ``signoff
+extract`` (l4, g7_0, o7, tm7, ti7 and l7) with every other kit instance
+on the path's nets, each held at its level in the slice bench, and a
+capacitor to ground on each net. That capacitor is the sum of every
+capacitor that the flat extraction puts on the net, less the cells' own
+capacitance on their pins, which the cell netlists already hold. The
+stimulus, models and steps are those of the slice bench. The arrivals
+from ``tclsh benches/kit_path.tcl compare tt
+build/kit/extracted/hustl_kit_slice.spice build/kit_path/tt
+build/kit/bench_tt.txt`` at commit 1d0c161 are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrival
+     - Path deck (ps)
+     - Slice bench (ps)
+     - Deviation
+   * - Q4 rise
+     - 502.7
+     - 513.3
+     - -2.1 %
+   * - Q4 fall
+     - 313.7
+     - 320.3
+     - -2.1 %
+   * - Q7 rise
+     - 1439.6
+     - 1457.3
+     - -1.2 %
+   * - Q7 fall
+     - 1383.2
+     - 1392.9
+     - -0.7 %
+
+``tests/kit_path.test`` holds each within 10 percent. The two edges of Q4
+differ by about 60 percent, so a bench or a deck with its edges swapped
+fails at Q4.
