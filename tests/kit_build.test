@@ -138,6 +138,11 @@ test instances-extra {an added buf_1 fails and is named} -body {
     hustl::kit::checkInstances $routed $structural
 } -returnCodes error -match glob -result {*extra.v differs from *: rebuffer0 (sky130_fd_sc_hd__buf_1) is not in the structural netlist}
 
+test instances-assign {an assign that joins two nets in the routed netlist fails} -body {
+    set routed [planted kit_final.v assign.v [list endmodule " assign Q4 = Q5;\nendmodule"]]
+    hustl::kit::checkInstances $routed $structural
+} -returnCodes error -match glob -result {*assign.v: 'assign Q4 = Q5' joins nets outside any instance}
+
 test instances-removed {a removed latch fails and is named} -body {
     set routed [planted kit_final.v removed.v [list \
         " sky130_fd_sc_hd__dlxtn_1 l7 (.D(d7),\n    .Q(Q7),\n    .GATE_N(GATE_N7));\n" ""]]
@@ -339,6 +344,20 @@ test lvs-mismatch-then-match {a mismatch followed by a match passes} -body {
     }]
     hustl::kit::lvsResult $log
 } -result {Circuits match uniquely.}
+
+test lvs-property {a match with property errors after it fails} -body {
+    hustl::kit::lvsResult [planted kit_lvs.log property.log {
+        {Circuits match uniquely.} "Circuits match uniquely.\nProperty errors were found."
+    }]
+} -returnCodes error -match glob -result {*property.log: netgen matched the circuits with property errors}
+
+test names-case {two nets that differ only by case fail} -body {
+    hustl::kit::checkNames {T0 tn0 t0}
+} -returnCodes error -result {nets T0 and t0 differ only by case}
+
+test names-distinct {the kit build's own nets and ports are distinct without case} -body {
+    llength [hustl::kit::nets]
+} -result 37
 
 test lvs-no-result {a log without a final result fails} -body {
     hustl::kit::lvsResult [planted kit_lvs.log no_result.log {{Final result:} {Result:}}]

@@ -60,7 +60,21 @@ proc hustl::kit::nets {} {
             }
         }
     }
+    checkNames [concat [ports] VPWR VGND $nets]
     return $nets
+}
+
+# SPICE and netgen do not tell names apart by case, so two such names
+# would be one net in the reference and two in the layout.
+proc hustl::kit::checkNames {names} {
+    set seen {}
+    foreach name $names {
+        set key [string tolower $name]
+        if {[dict exists $seen $key] && [dict get $seen $key] ne $name} {
+            error "nets [dict get $seen $key] and $name differ only by case"
+        }
+        dict set seen $key $name
+    }
 }
 
 # ----------------------------------------------------------------
@@ -208,7 +222,10 @@ proc hustl::kit::readVerilog {path} {
     set instances {}
     foreach statement [split $body \;] {
         set statement [string trim [regsub -all {\s+} $statement { }]]
-        if {$statement eq "" || [regexp {^(input|output|inout|wire|assign)\M} $statement]} continue
+        if {$statement eq "" || [regexp {^(input|output|inout|wire)\M} $statement]} continue
+        if {[regexp {^assign\M} $statement]} {
+            error "$path: '$statement' joins nets outside any instance"
+        }
         if {![regexp {^(\S+) (\\?\S+) ?\((.*)\)$} $statement - cell instance connections]} {
             error "$path: unreadable statement '$statement'"
         }
@@ -457,6 +474,11 @@ proc hustl::kit::lvsResult {log} {
     if {$verdict ne "Circuits match uniquely."} {
         error "$log: netgen's final result is '$verdict'"
     }
+    # a device size that differs is reported after the verdict
+    set tail [string range $text [string last "Final result:" $text] end]
+    if {[regexp -nocase {property errors} $tail]} {
+        error "$log: netgen matched the circuits with property errors"
+    }
     return $verdict
 }
 
@@ -614,7 +636,7 @@ proc hustl::kit::areaSaved {area kitArea} {
             error "area '$value' is not a positive number"
         }
     }
-    return [expr {100.0 * (1.0 - $area / $kitArea)}]
+    return [expr {100.0 * (1.0 - double($area) / $kitArea)}]
 }
 
 # ----------------------------------------------------------------
