@@ -13,8 +13,8 @@ HUSTL design review
 HUSTL builds one bit slice of a superscalar operand stack in sky130A, with
 eight elements that are each a ganged tri-state inverter multiplexer, a tag
 MUX2 and an active-low D latch. The seven leaf cells, the slice and the word
-cell of three slices are built; the kit build, the sizing loop and the
-benches of the slice are not. This document keeps the review findings on "HUSTL
+cell of three slices, the benches of the slice and the kit build are
+built; the sizing loop is not. This document keeps the review findings on "HUSTL
 architecture" with the fix adopted and the test or run that covers each one.
 A part not built yet has a row in ``signoff/pending`` under the key given
 here.
@@ -63,20 +63,26 @@ listed in the following table.
        repairs the design.
      - high
      - Yosys skipped, repair off, instance check of the final netlist.
-     - Not built yet, pending row ``kit:build``.
+     - The kit stage (``kit/config.mk``, ``tclsh bin/hustl kit flow``) with
+       the instance check of R14 and netgen's match of the flat extraction
+       against the structural netlist (datasheet Section 15.2).
    * - R4
      - One deck cannot take both builds, and a spec limit cannot come from
        another run.
      - high
      - One wrapper, the bound in ``kit/bound.csv``, a 2 percent drift test.
-     - Not built yet, pending rows ``kit:bound`` and ``test:bound_drift``.
+     - Both builds run the slice bench behind ``slice_wrap``. The rows
+       ``fo5_cascade_tt``, ``_ss`` and ``_ff`` hold the slice to the bound,
+       ``make kit-drift`` in CI fails on a move past 2 percent, and
+       ``tests/kit_build.test`` shows 2.1 percent failing and 1.9 percent
+       passing in both directions.
    * - R5
      - The loop chose at tt on its own extraction, so its point could fail
        at ss or ff.
      - high
      - ``signoff extract`` per point, confirmation at ss and ff.
-     - Not built yet, pending rows ``loop:sweep`` and
-       ``test:extraction_agreement``.
+     - The loop is not built yet, pending row ``loop:sweep``. The
+       extraction agreement is built (``make kit-agreement`` in CI, R16).
    * - R6
      - Mirrored bits merge their control columns, so per-bit control ports
        fail LVS.
@@ -138,31 +144,42 @@ listed in the following table.
        the rising select pins take and VPWR's, not the drivers' own supply
        (datasheet Section 13), and ``hand-energy`` in
        ``tests/slice_bench.test`` holds it within 25 percent of C times
-       VDD squared at tt. The kit build's figure is pending with
-       ``bench:slice:energy_select_fj``.
+       VDD squared at tt. The kit build's figure on the same bench is in
+       ``kit/bound.csv`` (datasheet Section 15.3).
    * - R14
      - The floorplan step removed 61 of 70 kit-build instances.
      - high
-     - ``set_dont_touch`` on every instance.
-     - Not built yet, pending row ``kit:build``.
+     - ``set_dont_touch`` on every instance in ``kit/constraint.sdc``. The
+       flow's global connections pass over such instances, so the PDN
+       script lifts the mark while it connects them.
+     - The instance check of the kit stage (``tclsh bin/hustl kit flow``,
+       in CI through ``make kit-drift``): the routed netlist holds exactly
+       the 70 structural instances. ``tests/kit_build.test`` fails a
+       planted extra buffer, a removed latch, a moved pin, a changed cell
+       and an assign in copies of the routed netlist.
    * - R15
      - The platform power grid has no room for met4 straps on the kit core.
      - high
-     - The kit build's own PDN script.
-     - Not built yet, pending row ``kit:build``.
+     - ``kit/pdn.tcl`` with met4 and met5 straps 10.88 um apart.
+     - The kit stage in CI builds at 75 percent, and the search table
+       ``kit/utilisation.csv`` routed every utilisation from 40 to 75
+       percent (80 failed detailed placement).
    * - R16
      - Widths in SI units find no bin in the combined models.
      - high
-     - The ``ngspice()`` extract style, widths in microns.
-     - The cells run on the ``signoff extract`` netlist, in microns, as in
-       Section 4. The project's own script is pending with ``kit:build``.
+     - ``kit/extract.tcl`` uses the ``ngspice()`` style, widths in microns.
+     - The kit stage's bound runs at tt, ss and ff on that netlist, and
+       ``make kit-agreement`` holds the script within 2 percent of
+       ``signoff extract`` on the hustl slice's fo5_cascade_ps at tt
+       (0.00 percent at commit 1d0c161).
    * - R17
      - Resistance took the kit fo5 bench from about 80 s to 5 minutes for
        8 percent in delay.
      - high
-     - Capacitance-only extraction, resistance study outside CI.
-     - Cells are extracted with capacitance only. Study pending row
-       ``study:resistance``.
+     - Capacitance-only extraction for the bound and the slice,
+       resistance study outside CI.
+     - The kit stage's stage time in ``reports/ci_stage_times.md``; the
+       study is RESISTANCE_STATUS.
 
 3. Second review
 ================

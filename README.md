@@ -2,7 +2,7 @@
 
 HUSTL is a full-custom standard-cell library for SKY130 (sky130A) that sizes and builds one bit slice of a superscalar operand stack. The slice holds eight stack elements, a tidal zone of four 3:1 multiplexers and a hot zone of 5:1, 4:1, 4:1 and 5:1 multiplexers. Each element is a ganged tri-state inverter multiplexer with one-hot selects, a tag MUX2 and an active-low D latch. Every cell is drawn as an xschem schematic, painted in Magic by Tcl from a width vector, checked against its schematic with netgen, extracted, and characterised with ngspice at the tt, ss and ff corners.
 
-The library holds nine cells today, listed in the following table: seven leaf cells, the eight-element slice built from them, and a word cell of three slices that holds both kinds of bit seam. The slice has its bench (fan-out-5 delay, select energy and area) and its race bench (the GATE_N pulse window); the kit build and the sizing loop are on the pending list (`signoff/pending`).
+The library holds nine cells today, listed in the following table: seven leaf cells, the eight-element slice built from them, and a word cell of three slices that holds both kinds of bit seam. The slice has its bench (fan-out-5 delay, select energy and area) and its race bench (the GATE_N pulse window). The same slice built from sky130_fd_sc_hd cells, placed and routed by OpenROAD-flow-scripts (the kit build), sets the slice's delay limit at each corner. The sizing loop is on the pending list (`signoff/pending`).
 
 | Cell         | Function                                               | Size (um)     |
 |--------------|--------------------------------------------------------|---------------|
@@ -22,7 +22,7 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 
 ```
 make -j2          # netlist, paint, extract and characterise every cell, and write the views under build/
-make -j2 test     # the same build, then every test suite; ends with "N passed, N failed"
+make -j2 test     # the same build and the kit build, then every test suite; ends with "N passed, N failed"
 ```
 
 The sizing loop (`hustl sweep`) is not built yet. Once it is, `make` runs it on its default grid as well, and until then it stands on the pending list.
@@ -41,6 +41,8 @@ The select bench (`benches/select.tcl`) runs inside `signoff run` as one command
 
 The slice bench (`benches/slice.tcl`, signoff bench `slice`) prints fo5_cascade_ps, energy_select_fj and area_um2 of the slice behind a wrapper with the slice's port list; `signoff sim signoff/hustl.toml slice` runs it at tt, ss and ff (about two minutes a corner), and `tclsh benches/slice.tcl local CORNER NETLIST FOLDER` runs it outside signoff. The race bench (`benches/race.tcl`, signoff bench `race`) writes a push and a hot-zone swap with both GATE_N pulses at once at the ends of the pulse window in `benches/race_window.txt`. That file is written by `tclsh benches/race.tcl window -skew 50 -margin 20 -short "150 400" -long "600 300" -out benches/race_window.txt build/extracted/hustl_slice.spice build/race_window`, which bisects the shortest pulse that writes at ss and the longest that moves data one place at ff in two processes (about 20 minutes). Both benches need `build/extracted/sky130_fd_sc_hd__inv_1.spice` for their input drivers (`make test` makes it).
 
+The kit build lives in `kit/`. `make kit` writes its structural netlist from the slice description (`tclsh bin/hustl kit verilog`), places and routes it with the flow in `$FLOW_HOME` at the utilisation that `kit/utilisation.csv` chose, checks the router's violations and that the routed netlist holds exactly the structural instances, extracts it flat with Magic (`kit/label_nets.py`, `kit/extract.tcl`), matches it with netgen and runs the slice bench on it at tt, ss and ff (about four minutes on two cores). `make kit-search` runs the flow at 40 to 80 percent and writes the utilisation table, `make kit-bound` writes `kit/bound.csv` from a work tree without changes, `make kit-drift` fails when the rebuilt kit build moves more than 2 percent from it, and `make kit-agreement` holds the kit build's extraction script within 2 percent of `signoff extract` on the hustl slice. `tclsh benches/kit_path.tcl compare tt build/kit/extracted/hustl_kit_slice.spice build/kit_path/tt build/kit/bench_tt.txt` measures the kit build's fo5 path from its cells for a second figure.
+
 `make kit-compare` extracts sky130_fd_sc_hd__einvp_1, inv_1 and dlxtn_1 with `signoff extract`, characterises them at tt on the same bench as the hustl cells, and writes `reports/kit_compare.md`. It is left out of `make` and `make test` because the kit latch alone takes minutes. The report's gang section reads `benches/gang_compare.csv`, which `tclsh benches/select.tcl compare` writes once `make extract` and `signoff extract signoff/hustl.toml sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1` have run (about 80 s, one ngspice process for the four gangs and their kit gangs).
 
 ## Tools
@@ -58,6 +60,7 @@ The build needs these tools on PATH, and the sky130A PDK under `$PDK_ROOT`:
 | python3 with klayout | the slice's bounding box in the slice bench    |
 | iverilog, vvp | the slice model tests                                 |
 | signoff | extraction and the project's sign-off                       |
+| openroad, yosys, klayout | the kit build, with OpenROAD-flow-scripts in `$FLOW_HOME` |
 
 `signoff` is the project's sign-off command. `signoff run signoff/hustl.toml` judges the library, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
@@ -70,6 +73,7 @@ The build needs these tools on PATH, and the sky130A PDK under `$PDK_ROOT`:
 | paint/              | Magic painting procedures and the batch script         |
 | bin/hustl, tcl/hustl/ | the command and its Tcl package                      |
 | benches/            | ngspice decks                                          |
+| kit/                | the kit build: flow configuration, PDN, extraction, utilisation table and bound |
 | lef/ lib/ verilog/  | committed views, each written by the build             |
 | signoff/            | sign-off configuration, the locked limits and the pending list |
 | doc/                | datasheet and design review                            |
