@@ -183,7 +183,7 @@ KIT_SPICE    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 SLICE_BENCH  := benches/slice.tcl benches/slicedeck.tcl $(KIT_TCL)
 
-.PHONY: kit kit-search kit-bound kit-drift kit-chosen kit-agreement
+.PHONY: kit kit-search kit-bound kit-drift kit-chosen kit-agreement study-resistance
 
 $(KIT)/hustl_kit_slice.v: $(KIT_TCL) | tools
 	$(HUSTL) kit verilog $@
@@ -239,6 +239,10 @@ kit-agreement: $(AGREE)/own.txt $(AGREE)/signoff.txt
 	$(HUSTL) kit agreement $^
 
 kit: $(KIT_BENCHES)
+
+# Outside CI: fo5_cascade_ps of both builds at tt with wire resistance.
+study-resistance: $(KIT_NETLIST) $(EXTRACTED) $(KIT_EXTRACTED)
+	$(TCLSH) study/resistance.tcl $(KIT)/labelled.gds $(KIT_RUN)/6_final.def $(KIT_NETLIST)
 
 # The bound is written outside CI from a clean work tree, and CI holds
 # the rebuilt kit build to it.

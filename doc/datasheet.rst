@@ -2232,3 +2232,19 @@ build/kit/bench_tt.txt`` at commit 1d0c161 are given below.
 ``tests/kit_path.test`` holds each within 10 percent. The two edges of Q4
 differ by about 60 percent, so a bench or a deck with its edges swapped
 fails at Q4.
+
+15.5 Wire resistance
+--------------------
+
+Every build is extracted with capacitance only. ``make study-resistance``
+(``tclsh study/resistance.tcl``, outside CI) extracts both builds again
+with wire resistance and runs the slice bench at tt on them. Magic's
+extresist writes a capacitance of its own on each resistor node beside
+the ordinary capacitors, so the study keeps each net's capacitance once,
+with coupling moved to ground (``study/resistance.md``, Section 3). In the
+run on the kit build at 75 percent, resistance alone slowed the hustl
+slice from 1021.9 to 1102.6 ps (7.9 percent) and the kit build from
+1418.4 to 1522.5 ps (7.3 percent), against the netlists with coupling
+moved to ground. The ratio of the two builds moves from 0.711 with
+capacitance only to 0.724 with resistance, so the slice keeps its margin
+over the bound.

@@ -178,8 +178,10 @@ listed in the following table.
      - high
      - Capacitance-only extraction for the bound and the slice,
        resistance study outside CI.
-     - The kit stage's stage time in ``reports/ci_stage_times.md``; the
-       study is RESISTANCE_STATUS.
+     - The kit stage's stage time in ``reports/ci_stage_times.md``. The
+       study (``make study-resistance``, ``study/resistance.md``) found that
+       resistance alone slows the hustl slice by 7.9 percent and the kit
+       build by 7.3 percent at tt, so the ratio moves from 0.711 to 0.724.
 
 3. Second review
 ================
