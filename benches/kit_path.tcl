@@ -363,31 +363,12 @@ proc kitpath::local {corner netlist folder} {
 # ================================================================
 # The slice bench's figures
 # ================================================================
-# The four arrivals that the slice bench prints as NAME = VALUE (ps).
-# Each must be there once, as a positive number; other lines are not
-# read.
+# The four arrivals that the slice bench prints (ps).
 proc kitpath::readBench {path} {
-    set wanted {q4_rise_ps q4_fall_ps fo5_rise_ps fo5_fall_ps}
     if {![file exists $path]} {
         error "slice bench figures $path are missing (make [target $path])"
     }
-    set found {}
-    foreach line [split [hustl::readFile $path "slice bench figures"] \n] {
-        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line - name value] || $name ni $wanted} continue
-        if {[dict exists $found $name]} {
-            error "$path gives $name twice"
-        }
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$path: $name is '$value', not a positive time"
-        }
-        dict set found $name $value
-    }
-    foreach name $wanted {
-        if {![dict exists $found $name]} {
-            error "$path gives no $name"
-        }
-    }
-    return $found
+    return [hustl::kit::benchFigures $path {q4_rise_ps q4_fall_ps fo5_rise_ps fo5_fall_ps}]
 }
 
 # Share by which a figure departs from the bench's.

@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] slicedeck.tcl]
 namespace eval slicebench {
     variable root       $slicedeck::root
     variable windowNs   2.0
-    variable settleNs   3.5
+    variable settleNs   3.0
     variable leakNs     0.2
     variable tailNs     0.1
     variable senses     {rise fall}
@@ -58,7 +58,7 @@ proc slicebench::cases {{parts {fo5 energy}}} {
 # ================================================================
 # Measures
 # ================================================================
-# The energy window is 2 ns, and Q7 is read 3.5 ns after the event,
+# The energy window is 2 ns, and Q7 is read 3 ns after the event,
 # because the kit build's cascade takes over 2 ns at ss.
 proc slicebench::control {build vdd {parts {fo5 energy}}} {
     variable senses

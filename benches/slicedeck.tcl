@@ -52,38 +52,29 @@ proc slicedeck::outputs {} {
 # Builds behind the wrapper
 # ================================================================
 # A build is a dict: the wrapper's text, and the node of each latch
-# output and multiplexer output inside the wrapper instance.
-proc slicedeck::hustlBuild {netlist} {
+# output and multiplexer output inside the wrapper instance. Both builds
+# name those nets alike (Q<e>, m<e>); the kit build has no SB ports, so
+# the wrapper leaves them open.
+proc slicedeck::build {name module ports netlist} {
     variable wrapper
-    set ports [hustl::slice::netlistPorts $netlist]
-    set lines [list "* hustl_slice behind the bench wrapper" \
+    set lines [list "* $module behind the bench wrapper" \
                    ".subckt $wrapper [join [ports]]" \
-                   "xs [join $ports] hustl_slice" \
+                   "xs [join $ports] $module" \
                    ".ends $wrapper"]
     set nodes {}
     foreach element [hustl::slice::elementList] {
         dict set nodes Q$element xs.q$element
         dict set nodes m$element xs.m$element
     }
-    return [dict create name hustl text [join $lines \n]\n nodes $nodes netlist $netlist]
+    return [dict create name $name text [join $lines \n]\n nodes $nodes netlist $netlist]
 }
 
-# The kit build's flat extraction behind the same wrapper: its ports by
-# name, the SB ports of the wrapper left open. Its internal nets carry
-# the structural netlist's names (Q<e>, m<e>), as the hustl slice's do.
+proc slicedeck::hustlBuild {netlist} {
+    return [build hustl hustl_slice [hustl::slice::netlistPorts $netlist] $netlist]
+}
+
 proc slicedeck::kitBuild {netlist} {
-    variable wrapper
-    set ports [hustl::kit::netlistPorts $netlist]
-    set lines [list "* hustl_kit_slice behind the bench wrapper, SB ports open" \
-                   ".subckt $wrapper [join [ports]]" \
-                   "xs [join $ports] $hustl::kit::module" \
-                   ".ends $wrapper"]
-    set nodes {}
-    foreach element [hustl::slice::elementList] {
-        dict set nodes Q$element xs.q$element
-        dict set nodes m$element xs.m$element
-    }
-    return [dict create name kit text [join $lines \n]\n nodes $nodes netlist $netlist]
+    return [build kit $hustl::kit::module [hustl::kit::netlistPorts $netlist] $netlist]
 }
 
 proc slicedeck::driverNetlist {folder} {

@@ -1774,7 +1774,7 @@ extract``) on a supply of their own, every select and tag select that moves
 is a 50 ps ramp, every static input is a DC source, and Q0, Q6 and Q7 each
 carry 2 fF. The deck uses Gear integration, because the trapezoidal rule
 rang in the supply current for nanoseconds after each GATE_N edge. Q7 is
-read 3.5 ns after the event and the energy over the first 2 ns, because
+read 3 ns after the event and the energy over the first 2 ns, because
 the kit build's cascade takes 2.3 ns at ss.
 
 Each case sets its state through the ports. At the operating point every

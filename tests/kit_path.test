@@ -191,7 +191,7 @@ test bench-missing {a missing bench file names its make target} -body {
 
 test bench-garbled {a value that is no number fails} -body {
     kitpath::readBench [case kit_path_bench_garbled.txt]
-} -returnCodes error -match glob -result {*: q4_fall_ps is '300.000 ps', not a positive time}
+} -returnCodes error -match glob -result {*: q4_fall_ps '300.000 ps' is not a positive number}
 
 test bench-short {a bench file without one of the four fails} -body {
     kitpath::readBench [case kit_path_bench_short.txt]

@@ -491,7 +491,8 @@ namespace eval hustl::kit {
     variable driftLimitPct 2.0
 }
 
-# Figures printed by the slice bench as "name = number".
+# Figures printed by the slice bench as "name = number"; a named figure
+# must be there once, as a positive number.
 proc hustl::kit::benchFigures {path {names ""}} {
     variable boundFigures
     if {$names eq ""} {
@@ -499,8 +500,7 @@ proc hustl::kit::benchFigures {path {names ""}} {
     }
     set figures {}
     foreach line [split [hustl::readFile $path "slice bench output"] \n] {
-        if {![regexp {^(\w+) = (\S+)$} [string trim $line] - name value]} continue
-        if {$name ni $names} continue
+        if {![regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line - name value] || $name ni $names} continue
         if {[dict exists $figures $name]} {
             error "$path gives $name twice"
         }
