@@ -256,8 +256,9 @@ kit-drift: $(KIT_BENCHES)
 # Tests and sign-off
 # ----------------------------------------------------------------
 # The gang comparison test runs a deck of the extracted kit cells, and
-# the kit path test reads the slice bench on the kit build.
-test: views $(EXTRACTED) $(KIT_EXTRACTED) $(KIT)/bench_tt.txt | tools
+# the kit tests read the slice bench on the kit build and the
+# extraction agreement runs.
+test: views $(EXTRACTED) $(KIT_EXTRACTED) $(KIT)/bench_tt.txt $(AGREE)/own.txt $(AGREE)/signoff.txt | tools
 	$(TCLSH) tests/all.tcl -jobs 2
 
 signoff: views

@@ -2134,7 +2134,7 @@ flow's own figure).
 The same extraction script, run on the hustl slice's GDS with the slice's
 ports named, is held within 2 percent of ``signoff extract`` on
 ``fo5_cascade_ps`` at tt (``make kit-agreement``, the fo5 part of the slice
-bench alone). Both gave 1036.130 ps at commit 1d0c161, with equal total
+bench alone, which ``make test`` runs for ``tests/kit_build.test``). Both gave 1036.130 ps at commit 1d0c161, with equal total
 capacitance (258.0 fF).
 
 15.3 Bound

@@ -82,7 +82,8 @@ listed in the following table.
      - high
      - ``signoff extract`` per point, confirmation at ss and ff.
      - The loop is not built yet, pending row ``loop:sweep``. The
-       extraction agreement is built (``make kit-agreement`` in CI, R16).
+       extraction agreement is built (``make kit-agreement``, run by
+       ``make test`` in CI, R16).
    * - R6
      - Mirrored bits merge their control columns, so per-bit control ports
        fail LVS.
@@ -169,7 +170,8 @@ listed in the following table.
      - high
      - ``kit/extract.tcl`` uses the ``ngspice()`` style, widths in microns.
      - The kit stage's bound runs at tt, ss and ff on that netlist, and
-       ``make kit-agreement`` holds the script within 2 percent of
+       ``make kit-agreement`` (run by ``make test``, test
+       ``agreement-built``) holds the script within 2 percent of
        ``signoff extract`` on the hustl slice's fo5_cascade_ps at tt
        (0.00 percent at commit 1d0c161).
    * - R17

@@ -636,6 +636,18 @@ test agreement-missing {a missing bench output fails} -body {
     hustl::kit::agreement [fo5Output own 1000.0] [file join $work agreement no_such.txt]
 } -returnCodes error -match glob -result {slice bench output *no_such.txt can't be read*}
 
+# The kit stage's own run: the hustl slice through kit/extract.tcl and
+# through signoff extract, on the fo5 part of the slice bench at tt.
+test agreement-built {the built slice's two extractions agree within 2 percent} -body {
+    set folder [file join $root build kit agreement]
+    foreach name {own.txt signoff.txt} {
+        if {![file exists [file join $folder $name]]} {
+            error "[file join $folder $name] is missing (make build/kit/agreement/$name)"
+        }
+    }
+    hustl::kit::agreement [file join $folder own.txt] [file join $folder signoff.txt]
+} -match glob -result {fo5_cascade_ps: own extraction * ps, signoff extract * ps, *}
+
 # ================================================================
 # Signoff configuration against the bound
 # ================================================================

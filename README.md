@@ -41,7 +41,7 @@ The select bench (`benches/select.tcl`) runs inside `signoff run` as one command
 
 The slice bench (`benches/slice.tcl`, signoff bench `slice`) prints fo5_cascade_ps, energy_select_fj and area_um2 of the slice behind a wrapper with the slice's port list; `signoff sim signoff/hustl.toml slice` runs it at tt, ss and ff (about two minutes a corner), and `tclsh benches/slice.tcl local CORNER NETLIST FOLDER` runs it outside signoff. The race bench (`benches/race.tcl`, signoff bench `race`) writes a push and a hot-zone swap with both GATE_N pulses at once at the ends of the pulse window in `benches/race_window.txt`. That file is written by `tclsh benches/race.tcl window -skew 50 -margin 20 -short "150 400" -long "600 300" -out benches/race_window.txt build/extracted/hustl_slice.spice build/race_window`, which bisects the shortest pulse that writes at ss and the longest that moves data one place at ff in two processes (about 20 minutes). Both benches need `build/extracted/sky130_fd_sc_hd__inv_1.spice` for their input drivers (`make test` makes it).
 
-The kit build lives in `kit/`. `make kit` writes its structural netlist from the slice description (`tclsh bin/hustl kit verilog`), places and routes it with the flow in `$FLOW_HOME` at the utilisation that `kit/utilisation.csv` chose, checks the router's violations and that the routed netlist holds exactly the structural instances, extracts it flat with Magic (`kit/label_nets.py`, `kit/extract.tcl`), matches it with netgen and runs the slice bench on it at tt, ss and ff (about four minutes on two cores). `make kit-search` runs the flow at 40 to 80 percent and writes the utilisation table, `make kit-bound` writes `kit/bound.csv` from a work tree without changes, `make kit-drift` fails when the rebuilt kit build moves more than 2 percent from it, and `make kit-agreement` holds the kit build's extraction script within 2 percent of `signoff extract` on the hustl slice. `tclsh benches/kit_path.tcl compare tt build/kit/extracted/hustl_kit_slice.spice build/kit_path/tt build/kit/bench_tt.txt` measures the kit build's fo5 path from its cells for a second figure.
+The kit build lives in `kit/`. `make kit` writes its structural netlist from the slice description (`tclsh bin/hustl kit verilog`), places and routes it with the flow in `$FLOW_HOME` at the utilisation that `kit/utilisation.csv` chose, checks the router's violations and that the routed netlist holds exactly the structural instances, extracts it flat with Magic (`kit/label_nets.py`, `kit/extract.tcl`), matches it with netgen and runs the slice bench on it at tt, ss and ff (about four minutes on two cores). `make kit-search` runs the flow at 40 to 80 percent and writes the utilisation table, `make kit-bound` writes `kit/bound.csv` from a work tree without changes, `make kit-drift` fails when the rebuilt kit build moves more than 2 percent from it, and `make kit-agreement` holds the kit build's extraction script within 2 percent of `signoff extract` on the hustl slice (`make test` runs it). `tclsh benches/kit_path.tcl compare tt build/kit/extracted/hustl_kit_slice.spice build/kit_path/tt build/kit/bench_tt.txt` measures the kit build's fo5 path from its cells for a second figure.
 
 `make kit-compare` extracts sky130_fd_sc_hd__einvp_1, inv_1 and dlxtn_1 with `signoff extract`, characterises them at tt on the same bench as the hustl cells, and writes `reports/kit_compare.md`. It is left out of `make` and `make test` because the kit latch alone takes minutes. The report's gang section reads `benches/gang_compare.csv`, which `tclsh benches/select.tcl compare` writes once `make extract` and `signoff extract signoff/hustl.toml sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1` have run (about 80 s, one ngspice process for the four gangs and their kit gangs).
 
