@@ -224,6 +224,7 @@ $(KIT)/bench_%.txt: $(KIT_NETLIST) $(SLICE_BENCH) $(KIT_EXTRACTED)
 AGREE := $(KIT)/agreement
 
 $(AGREE)/hustl_slice.spice: build/gds/hustl_slice.gds kit/extract.tcl $(BASE)
+	@mkdir -p $(AGREE)
 	HUSTL_GDS=build/gds/hustl_slice.gds HUSTL_TOP=hustl_slice HUSTL_OUT=$(ROOT)/$@ \
 	  HUSTL_PORTS="$$($(HUSTL) kit ports)" $(MAGIC) kit/extract.tcl > $(AGREE).log 2>&1 || { tail -20 $(AGREE).log; exit 1; }
 

@@ -8,7 +8,7 @@
 foreach name {HUSTL_GDS HUSTL_TOP HUSTL_OUT} {
     if {![info exists env($name)]} {
         puts "extract: $name is not set"
-        quit -noprompt
+        exit 1
     }
 }
 set top $env(HUSTL_TOP)
@@ -29,7 +29,7 @@ if {$kitGds ne ""} {
 gds read $gds
 if {[lsearch [cellname list allcells] $top] < 0} {
     puts "extract: $gds has no cell $top"
-    quit -noprompt
+    exit 1
 }
 
 # flatten, keeping the top cell's labels only

@@ -362,7 +362,9 @@ proc hustl::kit::flow {build utilisation cores} {
     if {[llength $faults]} {
         return [dict set outcome reason "routed with [join $faults {, }]"]
     }
-    checkInstances [file join $results 6_final.v] [file join $build $module.v]
+    if {[catch {checkInstances [file join $results 6_final.v] [file join $build $module.v]} message]} {
+        return [dict set outcome reason $message]
+    }
     dict set outcome core_area_um2 [format %.4f [coreArea [file join $results 6_final.def]]]
     return [dict set outcome outcome routed]
 }
