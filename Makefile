@@ -196,6 +196,7 @@ kit-chosen:
 
 # A failed run still writes its outcome, which the search tabulates.
 $(KIT)/u%.outcome: $(KIT)/hustl_kit_slice.v kit/config.mk kit/constraint.sdc kit/pdn.tcl $(KIT_TCL)
+	@mkdir -p $(@D)
 	$(HUSTL) kit flow $(KIT) $* $(KIT_CORES) || test -n "$(KIT_SEARCH)"
 
 kit-search: | tools
@@ -216,6 +217,7 @@ $(KIT_NETLIST): $(KIT)/u$(KIT_UTIL).outcome $(KIT)/hustl_kit_slice.spice kit/lab
 	$(HUSTL) kit lvs $(KIT)/lvs.log
 
 $(KIT)/bench_%.txt: $(KIT_NETLIST) $(SLICE_BENCH) $(KIT_EXTRACTED)
+	@mkdir -p $(@D)
 	$(TCLSH) benches/slice.tcl kit $* $(KIT_NETLIST) $(KIT_RUN)/6_final.def $(KIT)/bench_$* > $@.part
 	mv $@.part $@
 
@@ -229,10 +231,12 @@ $(AGREE)/hustl_slice.spice: build/gds/hustl_slice.gds kit/extract.tcl $(BASE)
 	  HUSTL_PORTS="$$($(HUSTL) kit ports)" $(MAGIC) kit/extract.tcl > $(AGREE).log 2>&1 || { tail -20 $(AGREE).log; exit 1; }
 
 $(AGREE)/own.txt: $(AGREE)/hustl_slice.spice $(SLICE_BENCH) $(KIT_EXTRACTED)
+	@mkdir -p $(@D)
 	$(TCLSH) benches/slice.tcl fo5 tt $< $(AGREE)/own > $@.part
 	mv $@.part $@
 
 $(AGREE)/signoff.txt: build/extracted/hustl_slice.spice $(SLICE_BENCH) $(KIT_EXTRACTED)
+	@mkdir -p $(@D)
 	$(TCLSH) benches/slice.tcl fo5 tt $< $(AGREE)/signoff > $@.part
 	mv $@.part $@
 
