@@ -2069,7 +2069,9 @@ routed when the flow ends, the detailed router's last violation count and
 both antenna counts of the route log are zero, the route DRC report is
 empty, and the instance check of Section 15.2 passes. CI builds at the
 highest utilisation that routed, and fails with a clear message when none
-did. The table, from the search at commit 27916a4, is given below.
+did. The table from the search is given below. Its flows ran on commit
+27916a4, and the table was written by the corrected writer of commit
+929faa2.
 
 .. list-table::
    :header-rows: 1
@@ -2134,7 +2136,8 @@ flow's own figure).
 The same extraction script, run on the hustl slice's GDS with the slice's
 ports named, is held within 2 percent of ``signoff extract`` on
 ``fo5_cascade_ps`` at tt (``make kit-agreement``, the fo5 part of the slice
-bench alone, which ``make test`` runs for ``tests/kit_build.test``). Both gave 1036.130 ps at commit 1d0c161, with equal total
+bench alone, which ``make test`` runs for ``tests/kit_build.test``).
+Both gave 1036.130 ps in the CI run at commit 266f007, with equal total
 capacitance (258.0 fF).
 
 15.3 Bound
@@ -2146,8 +2149,8 @@ probes Q4 and m7 are found by their labelled names. ``make kit-bound``
 writes ``kit/bound.csv`` from a work tree without changes, with the
 command and the commit of each row. The bound and the slice's figures are
 listed in the following table. The kit figures are from the bound
-(commit 929faa2); the slice's are from ``signoff sim signoff/hustl.toml
-slice`` at commit 1d0c161.
+(commit 929faa2); the slice's are from the spec check of ``signoff run``
+in the CI run at commit 266f007.
 
 .. list-table::
    :header-rows: 1
@@ -2203,7 +2206,8 @@ capacitance on their pins, which the cell netlists already hold. The
 stimulus, models and steps are those of the slice bench. The arrivals
 from ``tclsh benches/kit_path.tcl compare tt
 build/kit/extracted/hustl_kit_slice.spice build/kit_path/tt
-build/kit/bench_tt.txt`` at commit 1d0c161 are given below.
+build/kit/bench_tt.txt`` on the build of the CI run at commit 266f007 are
+given below.
 
 .. list-table::
    :header-rows: 1

@@ -173,7 +173,7 @@ listed in the following table.
        ``make kit-agreement`` (run by ``make test``, test
        ``agreement-built``) holds the script within 2 percent of
        ``signoff extract`` on the hustl slice's fo5_cascade_ps at tt
-       (0.00 percent at commit 1d0c161).
+       (0.00 percent in the CI run at commit 266f007).
    * - R17
      - Resistance took the kit fo5 bench from about 80 s to 5 minutes for
        8 percent in delay.
