@@ -162,7 +162,7 @@ proc kitpath::cells {folder names} {
         if {![file exists $path]} {
             error "cell netlist $path is missing (make [target $path])"
         }
-        set order [dict get [hustl::kit::pinOrder $path [list $cell]] $cell]
+        set order [dict get [hustl::subcircuitPorts $path [list $cell]] $cell]
         dict set found $cell [dict create path $path pins $order]
     }
     return $found

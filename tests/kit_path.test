@@ -83,7 +83,7 @@ test farads-garbled {a value with a stray sign or unit fails} -body {
 proc pathCells {} {
     set cells {}
     foreach cell {sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__dlxtn_1} {
-        set order [dict get [hustl::kit::pinOrder [case kit_path_cells.spice] [list $cell]] $cell]
+        set order [dict get [hustl::subcircuitPorts [case kit_path_cells.spice] [list $cell]] $cell]
         dict set cells $cell [dict create path [case kit_path_cells.spice] pins $order]
     }
     return $cells

@@ -35,6 +35,38 @@ proc hustl::writeFile {path text} {
     return $path
 }
 
+# Port lists of subcircuits of a SPICE file, as a dict of name and
+# ports in their own order.
+proc hustl::subcircuitPorts {path names {what netlist}} {
+    set text [string map {"\r" ""} [readFile $path $what]]
+    regsub -all {\n\+} $text { } text
+    set found {}
+    foreach name $names {
+        if {![regexp -line -nocase "^\\s*\\.subckt\\s+$name\\s+(\[^\n\]*)\$" $text - ports]} {
+            error "$path has no subcircuit $name"
+        }
+        dict set found $name [lmap port $ports {if {[string match *=* $port]} break; set port}]
+    }
+    return $found
+}
+
+# Ports of one subcircuit, which must be exactly the expected ones;
+# owner names what the expected ones come from.
+proc hustl::expectedPorts {netlist module expected owner} {
+    set ports [dict get [subcircuitPorts $netlist [list $module]] $module]
+    foreach port $ports {
+        if {$port ni $expected} {
+            error "$netlist: $module has a port $port that $owner lacks"
+        }
+    }
+    foreach port $expected {
+        if {$port ni $ports} {
+            error "$netlist: $module lacks the port $port"
+        }
+    }
+    return $ports
+}
+
 # Width times height of a macro's SIZE in a LEF file (um2).
 proc hustl::lefArea {path cell} {
     set text "\n[string map {"\r" ""} [readFile $path "LEF of $cell"]]\n"

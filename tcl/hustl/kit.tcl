@@ -104,26 +104,13 @@ proc hustl::kit::verilog {} {
 # ----------------------------------------------------------------
 # Structural SPICE
 # ----------------------------------------------------------------
-# Pin order of each cell from the kit's SPICE library; VPB and VNB go
-# to the supplies.
-proc hustl::kit::pinOrder {library cells} {
-    set text [string map {"\r" ""} [hustl::readFile $library "kit SPICE library"]]
-    regsub -all {\n\+} $text { } text
-    set orders {}
-    foreach cell $cells {
-        if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s+(\[^\n\]*)\$" $text - pins]} {
-            error "$library has no subcircuit $cell"
-        }
-        dict set orders $cell [lmap pin $pins {if {[string match *=* $pin]} break; set pin}]
-    }
-    return $orders
-}
-
+# Each cell's pins in the order of the kit's SPICE library; VPB and VNB
+# go to the supplies.
 proc hustl::kit::spice {library} {
     variable module
     set instances [instances]
     set cells [lsort -unique [lmap {- cell -} $instances {set cell}]]
-    set orders [pinOrder $library $cells]
+    set orders [hustl::subcircuitPorts $library $cells "kit SPICE library"]
     set text "* $module: the hustl slice from sky130_fd_sc_hd cells\n"
     append text "* written by tclsh bin/hustl kit spice from tcl/hustl/slice.tcl\n"
     append text ".subckt $module [join [ports]] VPWR VGND\n"
@@ -160,24 +147,7 @@ proc hustl::kit::library {} {
 # build and the supplies, nothing else.
 proc hustl::kit::netlistPorts {netlist} {
     variable module
-    set text [string map {"\r" ""} [hustl::readFile $netlist netlist]]
-    regsub -all {\n\+} $text { } text
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$module\\s+(.*)\$" $text - ports]} {
-        error "$netlist has no subcircuit $module"
-    }
-    set ports [lmap port $ports {if {[string match *=* $port]} break; set port}]
-    set expected [concat [ports] VPWR VGND]
-    foreach port $ports {
-        if {$port ni $expected} {
-            error "$netlist: $module has a port $port that the kit build lacks"
-        }
-    }
-    foreach port $expected {
-        if {$port ni $ports} {
-            error "$netlist: $module lacks the port $port"
-        }
-    }
-    return $ports
+    return [hustl::expectedPorts $netlist $module [concat [ports] VPWR VGND] "the kit build"]
 }
 
 # ----------------------------------------------------------------

@@ -179,26 +179,7 @@ proc hustl::slice::latchLegal {} {
 # Ports of the hustl_slice subcircuit of a netlist, in its own order;
 # they must be the slice description's.
 proc hustl::slice::netlistPorts {netlist} {
-    set text [string map {"\r" ""} [hustl::readFile $netlist netlist]]
-    regsub -all {\n\+} $text { } text
-    if {![regexp -nocase -line {^\s*\.subckt\s+hustl_slice\s+(.*)$} $text - ports]} {
-        error "$netlist has no subcircuit hustl_slice"
-    }
-    set found {}
-    set expected [ports]
-    foreach port $ports {
-        if {[string match *=* $port]} break
-        if {$port ni $expected} {
-            error "$netlist: hustl_slice has a port $port that the slice description lacks"
-        }
-        lappend found $port
-    }
-    foreach port $expected {
-        if {$port ni $found} {
-            error "$netlist: hustl_slice lacks the port $port"
-        }
-    }
-    return $found
+    return [hustl::expectedPorts $netlist hustl_slice [ports] "the slice description"]
 }
 
 # ----------------------------------------------------------------
