@@ -10,6 +10,7 @@
 # HUSTL_OUT, and the netlist as ext2spice writes it before the
 # capacitance is spread goes beside it (.raw.spice).
 source [file join [file dirname [file normalize [info script]]] rc.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] kit layout.tcl]
 
 proc fail {message} {
     puts "extract_rc: $message"
@@ -26,7 +27,6 @@ foreach name {HUSTL_GDS HUSTL_TOP HUSTL_OUT} {
     }
 }
 set top $env(HUSTL_TOP)
-set flat ${top}_flat
 set gds [file normalize $env(HUSTL_GDS)]
 set out [file normalize $env(HUSTL_OUT)]
 set kitGds [setting HUSTL_KIT_GDS]
@@ -48,41 +48,12 @@ cd $work
 # ================================================================
 # Layout
 # ================================================================
-gds readonly true
-gds rescale false
-if {$kitGds ne ""} {
-    gds read [file normalize $kitGds]
-    gds noduplicates true
+if {[catch {
+    layout::flat $top $gds [expr {$kitGds eq "" ? "" : [file normalize $kitGds]}]
+    layout::ports $ports
+} message]} {
+    fail $message
 }
-gds read $gds
-if {[lsearch [cellname list allcells] $top] < 0} {
-    fail "$gds has no cell $top"
-}
-
-# flatten, keeping the top cell's labels only
-load $top
-select top cell
-flatten -nolabels -dotoplabels $flat
-load $flat
-cellname delete $top
-cellname rename $flat $top
-load $top
-select top cell
-
-# ports
-set index 0
-foreach name $ports {
-    select top cell
-    findlabel $name
-    select clear
-    select area label
-    set labels [lindex [what -list] 1]
-    if {[llength $labels] != 1 || [lindex $labels 0 0] ne $name} {
-        fail "the layout has no single label $name to make a port"
-    }
-    port make [incr index]
-}
-select top cell
 
 extract style ngspice()
 extract do capacitance
@@ -140,8 +111,8 @@ ext2spice -o [file rootname $out].raw.spice
 if {[catch {
     lassign [rcstudy::spread [rcstudy::readText $top.ext extraction] \
                  [rcstudy::readText $top.res.ext "resistance extraction"]] ext res
-    rcstudy::writeText $top.ext $ext
-    rcstudy::writeText $top.res.ext $res
+    hustl::writeFile $top.ext $ext
+    hustl::writeFile $top.res.ext $res
 } message]} {
     fail $message
 }

@@ -1,25 +1,15 @@
 # ----------------------------------------------------------------
 # rc.tcl   netlists and extraction files of the resistance study
 # ----------------------------------------------------------------
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require hustl
+
 namespace eval rcstudy {
     variable units {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 a 1e-18}
 }
 
 proc rcstudy::readText {path what} {
-    if {[catch {open $path} handle]} {
-        error "$what $path can't be read: $handle"
-    }
-    set text [read $handle]
-    close $handle
-    return [string map {"\r" ""} $text]
-}
-
-proc rcstudy::writeText {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
+    return [string map {"\r" ""} [hustl::readFile $path $what]]
 }
 
 # ================================================================

@@ -23,8 +23,6 @@ namespace eval resistance {
     }
 }
 source [file join $resistance::root study rc.tcl]
-lappend auto_path [file join $resistance::root tcl]
-package require hustl
 
 # ================================================================
 # Figures
@@ -210,7 +208,7 @@ proc resistance::runJobs {jobs slots folder} {
         foreach name $finished {
             incr running -1
             set seconds [expr {($state($name,end) - $state($name,start)) / 1000.0}]
-            set log [rcstudy::writeText [file join $folder $name.log] $state($name,output)]
+            set log [hustl::writeFile [file join $folder $name.log] $state($name,output)]
             if {$state($name,failed) ne ""} {
                 set tail [join [lrange [split [string trimright $state($name,output)] \n] end-9 end] \n]
                 if {$failure eq ""} {
@@ -315,7 +313,7 @@ proc resistance::study {kitGds kitDef kitNetlist command} {
     dict for {build paths} $inputs {
         set text [rcstudy::readText [dict get $paths c] netlist]
         set grounded [file join $work ${build}_grounded.spice]
-        rcstudy::writeText $grounded [rcstudy::groundCoupling $text $ground]\n
+        hustl::writeFile $grounded [rcstudy::groundCoupling $text $ground]\n
         dict set inputs $build grounded $grounded
         foreach kind $kinds {
             set path [dict get $inputs $build $kind]
@@ -365,7 +363,7 @@ proc resistance::study {kitGds kitDef kitNetlist command} {
     }
     lappend times [list "whole study" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
-    set path [rcstudy::writeText [file join $root study resistance.md] [note $figures $capacitance $times $command]]
+    set path [hustl::writeFile [file join $root study resistance.md] [note $figures $capacitance $times $command]]
     puts [resultTable $figures]
     puts "resistance: wrote $path"
 }
