@@ -30,7 +30,7 @@ if {[catch {
         dict set tile ports {}
         dict set tile height $hustl::paint::height
     } else {
-        set tile [hustl::paint::tile $cell $vector]
+        set tile [hustl::paint::cell $cell $vector]
     }
 } message]} {
     fail $message

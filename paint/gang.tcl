@@ -11,8 +11,10 @@ namespace eval hustl::paint {
     variable viaEnclose   0.055
     variable viaEndcap    0.085
 
-    # shared node track, over the p row
-    variable gangTrackDown 0.21
+    # shared node track, over the p row and clear of the VPWR contact
+    # tabs, and the least drop from it to the top of an SB gate pad
+    variable gangTrackDown 0.345
+    variable gangPadClear  0.095
 
     # an end unit is one track wider than a tri-state unit
     variable endWidth     1.84
@@ -156,10 +158,12 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
     variable contact
     variable metalEnclose
     variable gangTrackDown
+    variable gangPadClear
 
     if {$count < 2 || $count > 8} {
         error "$cell: a gang has 2 to 8 inputs, not $count"
     }
+    pitch $vector
     set devices [lmap name {mna mns mpa mpsb} {string cat $prefix _ $name}]
     set oneFinger [expr {$padToDiff + 2 * $padHeight + $polyGap + $padToPdiff}]
     split $cell $vector [lrange $devices 0 1] [lrange $devices 2 3] [list $oneFinger] 1
@@ -168,6 +172,10 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
     lassign $widths mna mns mpa mpsb
     set nTop [expr {$nRowBottom + max($mna, $mns)}]
     set pBottom [expr {$pRowTop - max($mpa, $mpsb)}]
+
+    # the SB pads keep the met1 spacing from the shared node track
+    set trackY [round5 [expr {$pRowTop - $gangTrackDown}]]
+    set pBottom [expr {min($pBottom, $trackY - $gangPadClear)}]
 
     # units, left to right
     set units {}
@@ -230,7 +238,6 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
 
     # shared node: a met1 track over the p row joining every output
     # strap, and a met1 drop to the output inverter's gate contact
-    set trackY [round5 [expr {$pRowTop - $gangTrackDown}]]
     lappend rects {*}[track [lmap x $nodeXs {round5 [expr {$x - $contact / 2.0}]}] $trackY]
     set ax0 [round5 [expr {$ax - $contact / 2.0}]]
     set ay0 [round5 [expr {$aMiddle - $contact / 2.0}]]
@@ -338,6 +345,7 @@ namespace eval hustl::paint {
 # and borrow the widths of hustl_mux5.
 proc hustl::paint::tile {cell vector} {
     variable painters
+    pitch $vector
     if {[regexp {^gang([0-9]+)$} $cell - count]} {
         return [studyGang $vector $count]
     }
@@ -347,6 +355,27 @@ proc hustl::paint::tile {cell vector} {
     return [[dict get $painters $cell] $vector]
 }
 
+# A leaf cell as drawn alone: its tile with a tap track at the left.
+proc hustl::paint::cell {name vector} {
+    set tile [tile $name $vector]
+    if {$name in {hustl_slice hustl_slice_x3}} {
+        return $tile
+    }
+    set tileWidth [dict get $tile width]
+    set tap [tapTrack {} [edgeRows [dict get $tile rects] 0]]
+    set shift [dict get $tap width]
+    set rects [concat [dict get $tap rects] [place [dict get $tile rects] $shift $tileWidth 0]]
+    set labels [lmap label [dict get $tile labels] {
+        lassign $label name layer x y
+        list $name $layer [round5 [expr {$x + $shift}]] $y
+    }]
+    dict set tile rects $rects
+    dict set tile labels $labels
+    dict set tile width [round5 [expr {$tileWidth + $shift}]]
+    dict set tile tileWidth $tileWidth
+    return $tile
+}
+
 proc hustl::paint::studyGang {vector count} {
     return [gangTile gang$count $vector mux5 $count {*}[muxPins $count]]
 }
@@ -354,6 +383,7 @@ proc hustl::paint::studyGang {vector count} {
 # Tiles side by side, each given as its cell name, with ":mirrored" to
 # flip it about its vertical axis. Only the shapes are kept.
 proc hustl::paint::row {vector entries} {
+    pitch $vector
     set rects {}
     set offset 0
     foreach entry $entries {

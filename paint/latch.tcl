@@ -28,8 +28,6 @@ namespace eval hustl::paint {
     # the E pad and fb to the right of the K pad, 0.17 um from each.
     variable latchBands   {en 0.185  fb 3.465}
     variable gateLength   0.15
-    variable polyBottom   0.435
-    variable polyTop      3.51
 
     # ------------------------------------------------------------
     # Room between the rows (um)
@@ -165,6 +163,7 @@ proc hustl::paint::latchRightLevels {stack feed keeper out} {
 # least count of fingers (up to fingerMost) that fits its row, the room
 # that it shares with the keeper, and the level of the F pad.
 proc hustl::paint::latchWidths {vector} {
+    pitch $vector
     variable nRowBottom
     variable pRowTop
     variable nwellBottom
@@ -238,8 +237,7 @@ proc hustl::paint::latch {vector} {
     variable latchTileWidths
     variable latchBands
     variable gateLength
-    variable polyBottom
-    variable polyTop
+    variable polyEndcap
     variable nRowBottom
     variable pRowTop
     variable height
@@ -250,6 +248,8 @@ proc hustl::paint::latch {vector} {
     variable metalEnclose
 
     lassign [latchWidths $vector] count nFingers pFingers
+    set polyBottom [expr {$nRowBottom - $polyEndcap}]
+    set polyTop [expr {$pRowTop + $polyEndcap}]
     foreach name {E D C H F K} device {e d c h f k} {
         set w(n,$name) [width $vector latch_mn$device]
         set w(p,$name) [width $vector latch_mp$device]
@@ -315,8 +315,8 @@ proc hustl::paint::latch {vector} {
             lappend rects $nStrap $pStrap \
                 [list li $band($node) [lindex $nStrap 2] [expr {$band($node) + $contact}] [lindex $pStrap 4]]
         } else {
-            lappend rects [strap $c($node) $contacts(n,$node) 0]
-            lappend rects [strap $c($node) $contacts(p,$node) "" $height]
+            lappend rects {*}[railStrap $c($node) $contacts(n,$node) VGND]
+            lappend rects {*}[railStrap $c($node) $contacts(p,$node) VPWR]
         }
     }
 

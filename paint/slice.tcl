@@ -2,9 +2,8 @@
 # slice.tcl   the bit slice and the three-bit word cell
 # ----------------------------------------------------------------
 namespace eval hustl::paint {
-    # met3 data lanes (um): six tracks of 0.68 um
+    # met3 data lanes (um): tracks of 0.68 um, as many as the pitch holds
     variable lanePitch    0.68
-    variable laneCount    6
     variable laneWidth    0.34
     variable laneLeast    0.92
 
@@ -56,7 +55,9 @@ proc hustl::paint::latchVias {tile} {
     # Q: mcon on the output strap, via on the latch track nearest to it
     variable trackPitch
     variable trackFirst
-    set qy 1.97
+    variable nRowBottom
+    variable pRowTop
+    set qy [round5 [expr {($nRowBottom + $pRowTop) / 2.0}]]
     set qx [lindex $at(Q) 0]
     set qTrack [round5 [expr {$trackFirst + round(($qx - $trackFirst) / $trackPitch) * $trackPitch}]]
     lappend rects [list mcon [expr {$qx - $contact / 2.0}] [expr {$qy - $contact / 2.0}] \
@@ -132,8 +133,8 @@ proc hustl::paint::jog {from to} {
 # tracks by the left edge rule, in the order of their left ends; a net
 # whose span meets no earlier one on a track takes the lowest such track.
 proc hustl::paint::laneTracks {spans} {
-    variable laneCount
     variable laneGap
+    set laneCount [laneCount]
     set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0] [lindex $span 1]}]]
     set ends [lrepeat $laneCount -1e9]
     set tracks [dict create]
@@ -156,6 +157,12 @@ proc hustl::paint::laneTracks {spans} {
         dict set tracks $net $chosen
     }
     return $tracks
+}
+
+proc hustl::paint::laneCount {} {
+    variable height
+    variable lanePitch
+    return [expr {int(floor($height / $lanePitch + 1e-9))}]
 }
 
 proc hustl::paint::laneY {track} {
@@ -257,6 +264,7 @@ proc hustl::paint::slice {vector} {
     set offset 0
     set elementOffsets {}
     set previous {}
+    pitch $vector
     foreach element [hustl::slice::elementList] {
         # e7 is mirrored whole, so its parts run right to left
         set parts [elementParts $vector $element]
@@ -264,6 +272,14 @@ proc hustl::paint::slice {vector} {
         if {$mirrored} {
             set parts [lreverse $parts]
         }
+
+        # a tap track before every element
+        lassign [lindex $parts 0] firstTile
+        set firstRects [place [dict get $firstTile rects] 0 [dict get $firstTile width] $mirrored]
+        set tap [tapTrack [edgeRows $previous $offset] [edgeRows $firstRects 0]]
+        lappend rects {*}[place [dict get $tap rects] $offset [dict get $tap width] 0]
+        set offset [round5 [expr {$offset + [dict get $tap width]}]]
+        set previous {}
 
         # places of each part's pins, in slice coordinates
         set first 1
@@ -277,11 +293,11 @@ proc hustl::paint::slice {vector} {
                 set offset [round5 [expr {$offset + $trackPitch}]]
                 set placed [place [dict get $tile rects] $offset $partWidth $mirrored]
             }
+            lappend rects {*}$placed
             if {$first} {
                 lappend elementOffsets $offset
                 set first 0
             }
-            lappend rects {*}$placed
             set previous $placed
             set pins [dict create]
             if {$cell eq "hustl_latch"} {
@@ -325,6 +341,11 @@ proc hustl::paint::slice {vector} {
         lappend jogs [list $pin($element,mux.Y) $pin($element,tag.D0)] \
             [list $pin($element,tag.Y) $pin($element,latch.D)]
     }
+
+    # and one after e7
+    set tap [tapTrack [edgeRows $previous $offset] {}]
+    lappend rects {*}[place [dict get $tap rects] $offset [dict get $tap width] 0]
+    set offset [round5 [expr {$offset + [dict get $tap width]}]]
     set sliceWidth $offset
 
     # ------------------------------------------------------------

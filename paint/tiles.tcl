@@ -5,18 +5,26 @@ namespace eval hustl::paint {
     # ------------------------------------------------------------
     # Tile grid (um)
     # ------------------------------------------------------------
-    variable height       4.08
+    # The pitch of the width vector sets the height and the rows (see
+    # pitch below); these are the values at the default of 10 tracks.
+    variable height       3.40
     variable rail         0.24
+    variable railContact  0.095
 
-    # Rail taps and rows. Every shape keeps at least half of its spacing
-    # rule from the tile edges, so a tile mirrored about any edge is legal.
+    # The rows stop short of the rails by the poly end cap and half the
+    # poly spacing, so that a bit mirrored about either rail is legal.
+    variable rowMargin    0.235
+    variable nRowBottom   0.235
+    variable pRowTop      3.165
+    variable nwellBottom  1.565
+
+    # share of the room between the rows, less the well spacings, that
+    # the n row takes
+    variable nShare       0.41
+
+    # tap track: one met2 track, a p tap under VGND and an n tap under VPWR
     variable tapPitch     0.46
-    variable ptapTop      0.295
-    variable ntapBottom   3.65
-    variable ntapTop      3.90
-    variable nwellBottom  1.90
-    variable nRowBottom   0.565
-    variable pRowTop      3.38
+    variable tapReach     0.325
 
     # ------------------------------------------------------------
     # Rules used in placement (um)
@@ -115,47 +123,131 @@ proc hustl::paint::strap {x contacts {y0 ""} {y1 ""}} {
 }
 
 # ----------------------------------------------------------------
-# Rails, taps and well, common to every tile
+# Pitch, rails and well
 # ----------------------------------------------------------------
+
+# Height and rows from the vector's pitch. Every painter calls this
+# first, so the rows of one run follow one pitch.
+proc hustl::paint::pitch {vector} {
+    variable height
+    variable rowMargin
+    variable nRowBottom
+    variable pRowTop
+    variable nwellBottom
+    variable nShare
+    variable wellOverhang
+    set height [hustl::widths::height $vector]
+    set nRowBottom $rowMargin
+    set pRowTop [round5 [expr {$height - $rowMargin}]]
+    set room [expr {$pRowTop - $nRowBottom - 0.34 - $wellOverhang}]
+    set nwellBottom [round5 [expr {$nRowBottom + 0.34 + $nShare * $room}]]
+    return $height
+}
+
+# Well and half rails of a tile; the supply straps bring their own
+# contacts to the rails.
 proc hustl::paint::frame {tileWidth} {
     variable height
     variable rail
-    variable tapPitch
-    variable ptapTop
-    variable ntapBottom
-    variable ntapTop
     variable nwellBottom
-    variable contact
-    variable mconToEdge
-    variable metalEnclose
-
     variable wellOverhang
     set rects {}
     lappend rects [list nwell -$wellOverhang $nwellBottom [expr {$tileWidth + $wellOverhang}] $height]
-
-    # substrate and well taps
-    lappend rects [list psd 0 0 $tileWidth $ptapTop]
-    lappend rects [list nsd 0 $ntapBottom $tileWidth $ntapTop]
-    lappend rects [list li 0 0 $tileWidth $ptapTop]
-    lappend rects [list li 0 [expr {$ntapBottom - 0.04}] $tileWidth $height]
-
-    # half rails with one tab round each rail contact
     lappend rects [list m1 0 0 $tileWidth $rail]
     lappend rects [list m1 0 [expr {$height - $rail}] $tileWidth $height]
-    set columns [expr {int(round($tileWidth / $tapPitch))}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set x0 [round5 [expr {($column + 0.5) * $tapPitch - $contact / 2.0}]]
-        set x1 [expr {$x0 + $contact}]
-        lappend rects [list psc $x0 0.085 $x1 [expr {0.085 + $contact}]]
-        lappend rects [list nsc $x0 [expr {$ntapTop - 0.04 - $contact}] $x1 [expr {$ntapTop - 0.04}]]
-        set low $mconToEdge
-        set high [expr {$height - $mconToEdge}]
-        lappend rects [list mcon $x0 $low $x1 [expr {$low + $contact}]]
-        lappend rects [list mcon $x0 [expr {$high - $contact}] $x1 $high]
-        lappend rects [list m1 [expr {$x0 - $metalEnclose}] 0 [expr {$x1 + $metalEnclose}] [expr {$low + $contact + 0.03}]]
-        lappend rects [list m1 [expr {$x0 - $metalEnclose}] [expr {$high - $contact - 0.03}] [expr {$x1 + $metalEnclose}] $height]
-    }
     return $rects
+}
+
+# A supply strap on li from its contacts to the rail on the given side
+# (VGND or VPWR), with a met1 contact in the rail. Its met1 tab reaches
+# 0.06 um into the tile, because the half rail covers the contact by
+# less than that on the other side.
+proc hustl::paint::railStrap {x contacts side} {
+    variable height
+    variable contact
+    variable railContact
+    if {$side eq "VGND"} {
+        set y0 $railContact
+        set rects [list [strap $x $contacts 0]]
+        set tab [list m1 [expr {$x - 0.03}] 0 [expr {$x + $contact + 0.03}] [expr {$y0 + $contact + 0.06}]]
+    } else {
+        set y0 [expr {$height - $railContact - $contact}]
+        set rects [list [strap $x $contacts "" $height]]
+        set tab [list m1 [expr {$x - 0.03}] [expr {$y0 - 0.06}] [expr {$x + $contact + 0.03}] $height]
+    }
+    lappend rects [list mcon $x $y0 [expr {$x + $contact}] [expr {$y0 + $contact}]] $tab
+    return $rects
+}
+
+# Diffusion of a tile's rows that reaches the edge at x, as the n and p
+# ranges in y; a row that stops short of the edge is left out.
+proc hustl::paint::edgeRows {rects x} {
+    set rows [dict create]
+    foreach rect $rects {
+        lassign $rect layer x0 y0 x1 y1
+        if {$layer ni {ndiff pdiff}} continue
+        if {abs($x0 - $x) < 1e-6 || abs($x1 - $x) < 1e-6} {
+            dict set rows [string index $layer 0] [list $y0 $y1]
+        }
+    }
+    return $rows
+}
+
+# A tap track: a p tap under VGND and an n tap in the well under VPWR,
+# each contacted to its rail. A tap that butts a tile's supply row must
+# match its height (psd.5 and nsd.5) and reach 0.29 um from it
+# (diff/tap.4), so where the rows on the two sides differ the track is
+# two met2 tracks wide and steps in its middle. A side with no diffusion
+# at its edge follows the other side; with neither, the tap is of the
+# least width. Returns the track's width and shapes.
+proc hustl::paint::tapTrack {{left {}} {right {}}} {
+    variable height
+    variable tapPitch
+    variable contact
+    variable nRowBottom
+    variable pRowTop
+    variable minimumWidth
+    set defaults [dict create n [list $nRowBottom [expr {$nRowBottom + $minimumWidth}]] \
+                      p [list [expr {$pRowTop - $minimumWidth}] $pRowTop]]
+    set spans [dict create]
+    foreach row {n p} {
+        foreach sideRows [list $left $right] other [list $right $left] {
+            if {[dict exists $sideRows $row]} {
+                dict lappend spans $row [dict get $sideRows $row]
+            } elseif {[dict exists $other $row]} {
+                dict lappend spans $row [dict get $other $row]
+            } else {
+                dict lappend spans $row [dict get $defaults $row]
+            }
+        }
+    }
+    set stepped [expr {[lindex [dict get $spans n] 0] ne [lindex [dict get $spans n] 1] ||
+                       [lindex [dict get $spans p] 0] ne [lindex [dict get $spans p] 1]}]
+    set trackWidth [expr {$stepped ? 2 * $tapPitch : $tapPitch}]
+    set half [round5 [expr {$trackWidth / 2.0}]]
+    set x0 [round5 [expr {($trackWidth - $contact) / 2.0}]]
+
+    set rects [frame $trackWidth]
+    foreach row {n p} layer {psd nsd} contactLayer {psc nsc} side {VGND VPWR} {
+        lassign [dict get $spans $row] leftSpan rightSpan
+        if {$leftSpan eq $rightSpan} {
+            lappend rects [list $layer 0 [lindex $leftSpan 0] $trackWidth [lindex $leftSpan 1]]
+        } else {
+            lappend rects [list $layer 0 [lindex $leftSpan 0] $half [lindex $leftSpan 1]]
+            lappend rects [list $layer $half [lindex $rightSpan 0] $trackWidth [lindex $rightSpan 1]]
+        }
+
+        # one contact column where both halves are, strapped to the rail
+        set low [expr {max([lindex $leftSpan 0], [lindex $rightSpan 0])}]
+        set high [expr {min([lindex $leftSpan 1], [lindex $rightSpan 1])}]
+        set contacts [contactColumn $x0 $low $high $contactLayer]
+        lappend rects {*}$contacts {*}[railStrap $x0 $contacts $side]
+    }
+    set rects [lmap rect $rects {
+        lassign $rect layer a b c d
+        list $layer [round5 $a] [round5 $b] [round5 $c] [round5 $d]
+    }]
+    return [dict create width $trackWidth rects $rects]
 }
 
 # Rail labels between two rail contacts.
@@ -314,6 +406,7 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined} {
     variable padToPdiff
     variable padHeight
     variable height
+    variable rail
 
     set unitWidth 1.38
     set supplyX 0.125
@@ -369,9 +462,9 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined} {
 
     # source contacts strapped to the rails
     set contacts [contactColumn $supplyX $nRowBottom $nTopA ndiffc]
-    lappend rects {*}$contacts [strap $supplyX $contacts 0]
+    lappend rects {*}$contacts {*}[railStrap $supplyX $contacts VGND]
     set contacts [contactColumn $supplyX $pBottomA $pRowTop pdiffc]
-    lappend rects {*}$contacts [strap $supplyX $contacts "" $height]
+    lappend rects {*}$contacts {*}[railStrap $supplyX $contacts VPWR]
 
     # output contacts and strap
     set contacts [concat [contactColumn $outputX $nRowBottom $nTopS ndiffc] \
@@ -385,18 +478,26 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined} {
     if {$joined} {
         set nLow [expr {min($nTopA, $nTopS)}]
         set pHigh [expr {max($pBottomA, $pBottomS)}]
-        foreach {name y0 y1 layer} [list nmid $nRowBottom [expr {$nLow - 0.076}] ndiffc \
-                                        pmid [expr {$pHigh + 0.076}] $pRowTop pdiffc] {
+        # the met1 track that joins them keeps its spacing from the rail,
+        # so each li strap reaches past the rail's clearance
+        set clear [expr {$rail + 0.14 + 0.03}]
+        set nTrack [list $clear [expr {$clear + $contact}]]
+        set pTrack [list [expr {$height - $clear - $contact}] [expr {$height - $clear}]]
+        foreach {name y0 y1 layer span} [list nmid $nRowBottom [expr {$nLow - 0.076}] ndiffc $nTrack \
+                                             pmid [expr {$pHigh + 0.076}] $pRowTop pdiffc $pTrack] {
             set contacts [contactColumn $middleX $y0 $y1 $layer]
-            set middleStrap [strap $middleX $contacts]
+            lassign $span low high
+            set middleStrap [strap $middleX $contacts [expr {$name eq "pmid" ? $low : ""}] \
+                                 [expr {$name eq "nmid" ? $high : ""}]]
             lappend rects {*}$contacts $middleStrap
-            dict set taps $name [list $middleX [lindex $middleStrap 2] [lindex $middleStrap 4]]
+            dict set taps $name [list $middleX $low $high]
         }
     }
     return [dict create width $unitWidth rects $rects labels $labels taps $taps]
 }
 
 proc hustl::paint::tinv {vector} {
+    pitch $vector
     variable nRowBottom
     variable pRowTop
     variable padToDiff
@@ -469,9 +570,9 @@ proc hustl::paint::ginvUnit {mn mp shared {neighbour ""}} {
     set taps [dict create A [list 0.155 [expr {$cy0 - 0.08}] [expr {$cy0 + $contact + 0.08}]]]
 
     set contacts [contactColumn $supplyX $nRowBottom $nTop ndiffc]
-    lappend rects {*}$contacts [strap $supplyX $contacts 0]
+    lappend rects {*}$contacts {*}[railStrap $supplyX $contacts VGND]
     set contacts [contactColumn $supplyX $pBottom $pRowTop pdiffc]
-    lappend rects {*}$contacts [strap $supplyX $contacts "" [set ::hustl::paint::height]]
+    lappend rects {*}$contacts {*}[railStrap $supplyX $contacts VPWR]
 
     set contacts [concat [contactColumn $outputX $nRowBottom $nTop ndiffc] \
                       [contactColumn $outputX $pBottom $pRowTop pdiffc]]
@@ -483,6 +584,7 @@ proc hustl::paint::ginvUnit {mn mp shared {neighbour ""}} {
 }
 
 proc hustl::paint::ginv {vector} {
+    pitch $vector
     variable padHeight
     variable padToStrap
 

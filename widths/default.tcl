@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------
-# default.tcl   default width vector (um)
+# default.tcl   default width vector (um) and bit pitch (tracks)
 # ----------------------------------------------------------------
+pitch      10
 tinv_mna   0.65
 tinv_mns   0.65
 tinv_mpa   1.00

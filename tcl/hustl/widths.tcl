@@ -2,8 +2,14 @@
 # widths.tcl   width vectors: read, check and list devices
 # ----------------------------------------------------------------
 namespace eval hustl::widths {
-    variable minimum 0.42
-    variable gridNm  5
+    variable minimum    0.42
+    variable gridNm     5
+
+    # bit pitch in met1 tracks of 0.34 um; under 10 tracks the slice's
+    # five met3 lanes do not fit
+    variable trackPitch 0.34
+    variable pitchLeast 10
+    variable pitchMost  12
 }
 
 # Device names of every schematic, from W=<name> on each device.
@@ -46,6 +52,29 @@ proc hustl::widths::check {device value} {
     return $value
 }
 
+# The pitch entry, or an error that names it.
+proc hustl::widths::checkPitch {value} {
+    variable pitchLeast
+    variable pitchMost
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "entry pitch: '$value' is not a whole number of met1 tracks"
+    }
+    if {$value < $pitchLeast || $value > $pitchMost} {
+        error "entry pitch: $value tracks is outside $pitchLeast to $pitchMost\
+               (under $pitchLeast the slice's five met3 lanes do not fit)"
+    }
+    return [expr {int($value)}]
+}
+
+# Height of the pitch in um.
+proc hustl::widths::height {vector} {
+    variable trackPitch
+    if {![dict exists $vector pitch]} {
+        error "the width vector has no pitch entry"
+    }
+    return [expr {round([dict get $vector pitch] * $trackPitch * 1000) / 1000.0}]
+}
+
 # Parse a width vector from text: comments, then a dict of device and width.
 proc hustl::widths::parse {text {where "width vector"} {devices ""}} {
     if {$devices eq ""} {
@@ -65,7 +94,14 @@ proc hustl::widths::parse {text {where "width vector"} {devices ""}} {
             error "$where: garbled, '$device' is not a device name"
         }
         if {[dict exists $vector $device]} {
-            error "$where: device $device is given twice"
+            error "$where: [expr {$device eq "pitch" ? "entry" : "device"}] $device is given twice"
+        }
+        if {$device eq "pitch"} {
+            if {[catch {checkPitch $value} pitch]} {
+                error "$where: $pitch"
+            }
+            dict set vector pitch $pitch
+            continue
         }
         if {$device ni $devices} {
             error "$where: device $device is unknown (not in any schematic)"
@@ -76,6 +112,9 @@ proc hustl::widths::parse {text {where "width vector"} {devices ""}} {
         if {![dict exists $vector $device]} {
             error "$where: device $device is missing"
         }
+    }
+    if {![dict exists $vector pitch]} {
+        error "$where: entry pitch is missing (the bit pitch in met1 tracks)"
     }
     return $vector
 }

@@ -1,4 +1,5 @@
 # tinv_mna just under the minimum width
+pitch      10
 tinv_mna   0.415
 tinv_mns   0.42
 tinv_mpa   0.42

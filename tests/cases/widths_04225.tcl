@@ -1,4 +1,5 @@
 # tinv_mpa off the 0.005 um grid
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.4225

@@ -1,4 +1,5 @@
 # every device at its own width, so a painter that reads the wrong one is seen
+pitch      10
 tinv_mna   0.45
 tinv_mns   0.60
 tinv_mpa   0.70

@@ -1,4 +1,5 @@
 # every gang 0.005 um over 1.68 um together
+pitch      10
 tinv_mna   0.65
 tinv_mns   0.65
 tinv_mpa   1.00

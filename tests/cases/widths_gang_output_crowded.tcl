@@ -1,4 +1,5 @@
 # even gangs: output inverter n 0.005 um past the room beside the p supply row
+pitch      10
 tinv_mna   0.65
 tinv_mns   0.65
 tinv_mpa   1.00

@@ -1,4 +1,5 @@
 # even gangs: output inverter n and the p supply row beside it at exactly 2.105 um with the gate pad
+pitch      10
 tinv_mna   0.65
 tinv_mns   0.65
 tinv_mpa   1.00

@@ -1,4 +1,5 @@
 # ginv n too narrow to split while p needs two fingers
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42

@@ -1,4 +1,5 @@
 # ginv at 2.105 um of n and p together, one finger
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42

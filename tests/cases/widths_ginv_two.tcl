@@ -1,4 +1,5 @@
 # ginv 0.005 um over 2.105 um together, so two fingers
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42

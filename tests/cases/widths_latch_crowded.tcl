@@ -1,4 +1,5 @@
 # latch C 0.005 um past the room of the E, D, C, H and F columns
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42

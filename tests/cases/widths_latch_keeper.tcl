@@ -1,4 +1,5 @@
 # latch K at the limit of the F pad: the widest n of E, D, C, H and F with the p of K at 2.105 um
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42

@@ -1,4 +1,5 @@
 # latch K 0.005 um past the limit of the F pad
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42

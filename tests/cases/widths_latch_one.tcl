@@ -1,4 +1,5 @@
 # latch at the limit of one finger: E, D, C, H and F at 1.38 um, the widest n and p of F, K and Q at 2.105 um
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42

@@ -1,4 +1,5 @@
 # latch Q over its row even in two fingers
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42

@@ -1,4 +1,5 @@
 # a width that is not a number
+pitch      10
 tinv_mna   0.42
 tinv_mns   wide
 tinv_mpa   0.42

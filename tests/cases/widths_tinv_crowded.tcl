@@ -1,4 +1,5 @@
 # widest tinv n and p fingers 0.005 um over the 1.68 um between the rows
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.90
 tinv_mpa   0.42

@@ -1,4 +1,5 @@
 # widest tinv n and p fingers at exactly 1.68 um together
+pitch      10
 tinv_mna   0.42
 tinv_mns   0.90
 tinv_mpa   0.42

@@ -1,4 +1,5 @@
 # tinv_mna over one row while the others are too narrow to split
+pitch      10
 tinv_mna   1.00
 tinv_mns   0.42
 tinv_mpa   0.42

@@ -1,4 +1,5 @@
 # tinv wider than one finger, drawn as two
+pitch      10
 tinv_mna   1.20
 tinv_mns   0.85
 tinv_mpa   1.60

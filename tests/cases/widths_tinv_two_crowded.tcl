@@ -1,4 +1,5 @@
 # two tinv fingers 0.005 um over 1.435 um
+pitch      10
 tinv_mna   0.84
 tinv_mns   1.40
 tinv_mpa   0.84

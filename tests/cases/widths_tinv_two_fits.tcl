@@ -1,4 +1,5 @@
 # two tinv fingers whose widest n and p take exactly 1.435 um
+pitch      10
 tinv_mna   0.84
 tinv_mns   1.40
 tinv_mpa   0.84

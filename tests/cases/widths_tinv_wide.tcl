@@ -1,4 +1,5 @@
 # tinv_mna over two n rows of 0.995 um
+pitch      10
 tinv_mna   2.00
 tinv_mns   0.84
 tinv_mpa   0.84
