@@ -79,7 +79,7 @@ foreach {cell widths} {
 # slice puts a spacer track at those six junctions.
 test paint-magic-hustl_slice-gang_output_fits {hustl_slice at widths_gang_output_fits paints with no DRC error} -body {
     paint hustl_slice gang_output_fits
-} -result {0 {paint: hustl_slice 121.440 x 4.080 um}}
+} -result {0 {paint: hustl_slice 128.340 x 3.400 um}}
 
 # An even gang's clear side against the supply side of an unmirrored
 # tag MUX2 leaves 0.135 um between two diffusions.

@@ -19,12 +19,13 @@ test widths-devices {every schematic device is listed once} -body {
     mux5_mna mux5_mno mux5_mns mux5_mpa mux5_mpo mux5_mpsb\
     tagmux_mna tagmux_mno tagmux_mns tagmux_mpa tagmux_mpo tagmux_mpsb tinv_mna tinv_mns tinv_mpa tinv_mpsb}
 
-test widths-default {the default vector reads} -body {
-    dict size [hustl::widths::read [hustl::path widths default.tcl]]
-} -result 44
+test widths-default {the default vector reads, every device and the pitch of 10 tracks} -body {
+    set vector [hustl::widths::read [hustl::path widths default.tcl]]
+    list [dict size [dict remove $vector pitch]] [dict get $vector pitch]
+} -result {44 10}
 
 test widths-distinct {every device of the distinct vector has a width of its own} -body {
-    set widths [dict values [vector distinct]]
+    set widths [dict values [dict remove [vector distinct] pitch]]
     expr {[llength $widths] == [llength [lsort -unique -real $widths]]}
 } -result 1
 
@@ -81,6 +82,55 @@ test widths-text {a width that is not a number names the device} -body {
 test widths-no-file {a file that is not there fails} -body {
     hustl::widths::read [file join $::cases widths_absent.tcl]
 } -returnCodes error -match glob -result {*can't be read*}
+
+# ----------------------------------------------------------------
+# Pitch
+# ----------------------------------------------------------------
+test widths-pitch-10 {the least pitch is accepted} -body {
+    dict get [vector pitch_10] pitch
+} -result 10
+
+test widths-pitch-12 {the greatest pitch is accepted} -body {
+    dict get [vector pitch_12] pitch
+} -result 12
+
+test widths-pitch-9 {one track under the least pitch is refused} -body {
+    vector pitch_9
+} -returnCodes error -match glob -result {*entry pitch: 9 tracks is outside 10 to 12*}
+
+test widths-pitch-13 {one track over the greatest pitch is refused} -body {
+    vector pitch_13
+} -returnCodes error -match glob -result {*entry pitch: 13 tracks is outside 10 to 12*}
+
+test widths-pitch-missing {a vector with no pitch entry is refused} -body {
+    vector pitch_missing
+} -returnCodes error -match glob -result {*widths_pitch_missing.tcl: entry pitch is missing*}
+
+test widths-pitch-twice {a pitch given twice is refused} -body {
+    vector pitch_twice
+} -returnCodes error -match glob -result {*widths_pitch_twice.tcl: entry pitch is given twice}
+
+test widths-pitch-text {a pitch in words is refused} -body {
+    vector pitch_ten
+} -returnCodes error -match glob -result {*entry pitch: 'ten' is not a whole number of met1 tracks}
+
+test widths-pitch-fraction {a pitch between two whole tracks is refused} -body {
+    vector pitch_10_5
+} -returnCodes error -match glob -result {*entry pitch: '10.5' is not a whole number of met1 tracks}
+
+# Tcl 8.6 reads 010 as octal 8 and 012 as 10, so a leading zero is refused
+# rather than converted.
+test widths-pitch-leading-zero {a pitch with a leading zero is refused} -body {
+    vector pitch_010
+} -returnCodes error -match glob -result {*entry pitch: '010' is not a whole number of met1 tracks}
+
+test widths-height {the height is 0.34 um a track} -body {
+    list [hustl::widths::height [vector pitch_10]] [hustl::widths::height [vector pitch_12]]
+} -result {3.4 4.08}
+
+test widths-height-no-pitch {a vector with no pitch has no height} -body {
+    hustl::widths::height [dict remove [vector pitch_10] pitch]
+} -returnCodes error -result {the width vector has no pitch entry}
 
 # ----------------------------------------------------------------
 # Netlist substitution
