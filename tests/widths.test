@@ -96,11 +96,11 @@ test widths-pitch-12 {the greatest pitch is accepted} -body {
 
 test widths-pitch-9 {one track under the least pitch is refused} -body {
     vector pitch_9
-} -returnCodes error -match glob -result {*entry pitch: 9 tracks is outside 10 to 12*}
+} -returnCodes error -match glob -result {*entry pitch: 9 tracks is under 10, where the slice*five met3 lanes do not fit*}
 
 test widths-pitch-13 {one track over the greatest pitch is refused} -body {
     vector pitch_13
-} -returnCodes error -match glob -result {*entry pitch: 13 tracks is outside 10 to 12*}
+} -returnCodes error -match glob -result {*entry pitch: 13 tracks is over 12*}
 
 test widths-pitch-missing {a vector with no pitch entry is refused} -body {
     vector pitch_missing

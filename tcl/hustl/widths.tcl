@@ -59,9 +59,11 @@ proc hustl::widths::checkPitch {value} {
     if {![regexp {^[1-9][0-9]*$} $value]} {
         error "entry pitch: '$value' is not a whole number of met1 tracks"
     }
-    if {$value < $pitchLeast || $value > $pitchMost} {
-        error "entry pitch: $value tracks is outside $pitchLeast to $pitchMost\
-               (under $pitchLeast the slice's five met3 lanes do not fit)"
+    if {$value < $pitchLeast} {
+        error "entry pitch: $value tracks is under $pitchLeast, where the slice's five met3 lanes do not fit"
+    }
+    if {$value > $pitchMost} {
+        error "entry pitch: $value tracks is over $pitchMost, the tallest pitch that the painters and their tests cover"
     }
     return [expr {int($value)}]
 }
