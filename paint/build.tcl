@@ -15,6 +15,77 @@ proc fail {message} {
     exit 1
 }
 
+# ----------------------------------------------------------------
+# Rows, each painted as its own cell and checked alone
+# ----------------------------------------------------------------
+# HUSTL_ROWS holds one row a line: its cell name, then its entries.
+# Every row is reported, and the run fails if any row does.
+if {[info exists ::env(HUSTL_ROWS)]} {
+    foreach name {HUSTL_WIDTHS HUSTL_OUT} {
+        if {![info exists ::env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    if {[catch {hustl::widths::read $::env(HUSTL_WIDTHS)} vector]} {
+        fail $vector
+    }
+    set rows {}
+    foreach line [split $::env(HUSTL_ROWS) \n] {
+        if {[string trim $line] eq ""} continue
+        if {[catch {lrange $line 0 end} words] || [llength $words] < 2} {
+            fail "row line '$line' is no cell name and entries"
+        }
+        if {[dict exists $rows [lindex $words 0]]} {
+            fail "row [lindex $words 0] is given twice"
+        }
+        dict set rows [lindex $words 0] [lrange $words 1 end]
+    }
+    if {[dict size $rows] == 0} {
+        fail "HUSTL_ROWS holds no row"
+    }
+
+    file mkdir [file join [file normalize $::env(HUSTL_OUT)] mag]
+    cd [file join [file normalize $::env(HUSTL_OUT)] mag]
+    drc style drc(full)
+    set scale [cif scale out]
+    set failed 0
+    dict for {cell entries} $rows {
+        if {[catch {hustl::paint::row $vector $entries} tile]} {
+            puts stderr "paint: $cell: $tile"
+            incr failed
+            continue
+        }
+        drc off
+        load $cell -quiet
+        select top cell
+        erase *
+        foreach rect [dict get $tile rects] {
+            lassign $rect layer x0 y0 x1 y1
+            box values ${x0}um ${y0}um ${x1}um ${y1}um
+            paint $layer
+        }
+        drc on
+        select top cell
+        drc check
+        drc catchup
+        set errors [drc listall why]
+        if {[llength $errors] > 0} {
+            foreach {why boxes} $errors {
+                set first [lmap value [lindex $boxes 0] {format %.3f [expr {$value * $scale}]}]
+                puts stderr "DRC: $cell: $why ([llength $boxes] places, first $first um)"
+            }
+            puts stderr "paint: $cell has [expr {[llength $errors] / 2}] kinds of DRC error in Magic's full rules"
+            incr failed
+            continue
+        }
+        puts "paint: row $cell [format %.3f [dict get $tile width]] x [format %.3f $hustl::paint::height] um"
+    }
+    if {$failed > 0} {
+        fail "$failed of [dict size $rows] rows failed"
+    }
+    quit -noprompt
+}
+
 foreach name {HUSTL_CELL HUSTL_WIDTHS HUSTL_OUT} {
     if {![info exists ::env($name)]} {
         fail "$name is not set"

@@ -381,19 +381,66 @@ proc hustl::paint::studyGang {vector count} {
 }
 
 # Tiles side by side, each given as its cell name, with ":mirrored" to
-# flip it about its vertical axis. Only the shapes are kept.
+# flip it about its vertical axis. "tap" places a tap track that steps
+# between the rows of the tiles beside it, as the slice's tracks do, and
+# "spacer" one empty met2 track. A row that ends on a tap track can name
+# the slice's tile beyond it as "beyond:CELL", which is not painted but
+# sets that side of the track. Only the shapes are kept.
 proc hustl::paint::row {vector entries} {
+    variable trackPitch
     pitch $vector
-    set rects {}
-    set offset 0
+
+    # tiles of the entries
+    set parts {}
+    set last [expr {[llength $entries] - 1}]
+    set index -1
     foreach entry $entries {
-        lassign [::split $entry :] cell flag
-        if {$flag ni {"" mirrored}} {
+        incr index
+        set painted [expr {![string match beyond:* $entry]}]
+        set name [expr {$painted ? $entry : [string range $entry 7 end]}]
+        lassign [::split $name :] cell flag extra
+        if {$cell in {tap spacer}} {
+            if {$flag ne "" || !$painted} {
+                error "row entry $entry: a tap track or spacer stands alone"
+            }
+            set tile [expr {$cell eq "spacer" ? [spacer $trackPitch] : {}}]
+            lappend parts [list $cell $tile 0 1]
+            continue
+        }
+        if {$flag ni {"" mirrored} || $extra ne ""} {
             error "row entry $entry: the only flag is mirrored"
         }
-        set tile [tile $cell $vector]
+        if {!$painted && !($index == 0 && [lindex $entries 1] eq "tap" ||
+                           $index == $last && $index > 0 && [lindex $entries end-1] eq "tap")} {
+            error "row entry $entry: a tile beyond the row stands at an end, beside a tap track"
+        }
+        lappend parts [list $cell [tile $cell $vector] [expr {$flag eq "mirrored"}] $painted]
+    }
+
+    # shapes, each tap track from the rows on its two sides
+    set rects {}
+    set offset 0
+    set index -1
+    foreach part $parts {
+        incr index
+        lassign $part cell tile mirrored painted
+        if {!$painted} continue
+        if {$cell eq "tap"} {
+            set sides {}
+            foreach neighbour [list [lindex $parts $index-1] [lindex $parts $index+1]] side {right left} {
+                lassign $neighbour other otherTile otherMirrored
+                if {$other in {"" tap spacer}} {
+                    lappend sides {}
+                    continue
+                }
+                set otherWidth [dict get $otherTile width]
+                set placed [place [dict get $otherTile rects] 0 $otherWidth $otherMirrored]
+                lappend sides [edgeRows $placed [expr {$side eq "left" ? 0 : $otherWidth}]]
+            }
+            set tile [tapTrack {*}$sides]
+        }
         set tileWidth [dict get $tile width]
-        lappend rects {*}[place [dict get $tile rects] $offset $tileWidth [expr {$flag eq "mirrored"}]]
+        lappend rects {*}[place [dict get $tile rects] $offset $tileWidth $mirrored]
         set offset [round5 [expr {$offset + $tileWidth}]]
     }
     return [dict create width $offset rects $rects]

@@ -234,6 +234,66 @@ proc hustl::paint::spacer {tileWidth} {
 }
 
 # ----------------------------------------------------------------
+# Stretches
+# ----------------------------------------------------------------
+# The stretch of an element is the slice from the tap track before it
+# to the next one, as entries of a row in slice order. The tiles that the
+# slice puts beyond the two tracks are given as beyond entries, so each
+# track steps as it does in the slice.
+proc hustl::paint::stretch {vector element} {
+    set elements [hustl::slice::elementList]
+    set index [lsearch -exact $elements $element]
+    if {$index < 0} {
+        error "the slice has no element $element"
+    }
+    set entries {}
+    if {$index > 0} {
+        lappend entries beyond:[lindex [stretchParts $vector [lindex $elements $index-1]] end]
+    }
+    lappend entries tap {*}[stretchParts $vector $element] tap
+    if {$index < [llength $elements] - 1} {
+        lappend entries beyond:[lindex [stretchParts $vector [lindex $elements $index+1]] 0]
+    }
+    return $entries
+}
+
+# Parts of an element as row entries, with the spacer tracks that the
+# slice adds at crowded junctions. The slice mirrors e7 whole.
+proc hustl::paint::stretchParts {vector element} {
+    variable trackPitch
+    set parts [elementParts $vector $element]
+    set mirrored [expr {$element == 7}]
+    if {$mirrored} {
+        set parts [lreverse $parts]
+    }
+    set entries {}
+    set previous {}
+    set offset 0
+    foreach part $parts {
+        lassign $part tile
+        set cell [dict get $tile cell]
+        set partWidth [dict get $tile width]
+        set placed [place [dict get $tile rects] $offset $partWidth $mirrored]
+        if {[crowded $previous $placed $offset]} {
+            lappend entries spacer
+            set offset [round5 [expr {$offset + $trackPitch}]]
+            set placed [place [dict get $tile rects] $offset $partWidth $mirrored]
+        }
+        if {$cell eq "spacer"} {
+            if {abs($partWidth - $trackPitch) > 1e-9} {
+                error "a spacer of $partWidth um is no row entry"
+            }
+            lappend entries spacer
+        } else {
+            lappend entries [expr {$mirrored ? "$cell:mirrored" : $cell}]
+        }
+        set previous $placed
+        set offset [round5 [expr {$offset + $partWidth}]]
+    }
+    return $entries
+}
+
+# ----------------------------------------------------------------
 # hustl_slice
 # ----------------------------------------------------------------
 # Labels of the signal ports in port order; the rails are labelled apart.
