@@ -82,10 +82,15 @@ test paint-magic-hustl_slice-gang_output_fits {hustl_slice at widths_gang_output
 } -result {0 {paint: hustl_slice 128.340 x 3.400 um}}
 
 # An even gang's clear side against the supply side of an unmirrored
-# tag MUX2 leaves 0.135 um between two diffusions.
+# tag MUX2 leaves 0.135 um between two diffusions. The tiles are tapless,
+# so the stretch is painted between its tap tracks, as in the slice.
 test paint-magic-pair-wrong {an even gang beside an unmirrored tag MUX2 breaks the diffusion spacing} -body {
-    paintRow pair_wrong {hustl_mux4 hustl_tagmux} distinct
+    paintRow pair_wrong {tap hustl_mux4 hustl_tagmux hustl_latch tap} distinct
 } -result {1 {paint: pair_wrong has 1 kinds of DRC error in Magic's full rules}}
+
+test paint-magic-pair-spacer {the spacer track after an even gang clears that spacing} -body {
+    paintRow pair_spacer {tap hustl_mux4 spacer hustl_tagmux hustl_latch tap} distinct
+} -match glob -result {0 {paint: row tap hustl_mux4 spacer hustl_tagmux hustl_latch tap * x 3.400 um}}
 
 test paint-magic-crowded {a tinv past the room between its rows is refused} -body {
     paint hustl_tinv tinv_crowded
