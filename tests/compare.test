@@ -147,7 +147,8 @@ test percent-zero {a kit figure of 0 gives no ratio} -body {
 test pair-ginv {every figure of the ginv pair against a hand calculation} -body {
     shown [ginvPair]
 } -result [list \
-    {Area 3.754 3.754 3.754} \
+    {{Area, cell alone} 4.692 3.754 3.754} \
+    {{Area, tapless tile} 3.128 3.754 3.754} \
     {{A to Y, cell_rise} 50.00 100.00 19.33} \
     {{A to Y, cell_fall} 40.00 32.00 12.71} \
     {{A to Y, rise_transition} 60.00 75.00 31.78} \
@@ -162,7 +163,7 @@ test pair-table {the pair's table has a percent in every row} -body {
     lmap line [lrange [split $text \n] 2 end] {
         string trim [lindex [split $line |] end-1]
     }
-} -result {+0.0 -50.0 +25.0 -20.0 +0.0 +2.0 +25.0 +50.0 +4940.0}
+} -result {+25.0 -16.7 -50.0 +25.0 -20.0 +0.0 +2.0 +25.0 +50.0 +4940.0}
 
 test pair-negative-leakage {a state leakage below zero is listed for the note} -body {
     dict get [ginvPair hustl_char [changed compare_hustl_ginv.char {!A 0.004} {!A -0.004}]] negative
@@ -207,6 +208,77 @@ test constraint-off-grid {setup asked for off the simulated constraint grid fail
         setup_rising {rise_constraint {{1 2 3} {4 5 6} {7 8 9}}}}}
     hustl::compare::charValue $figures {constraint setup_rising rise_constraint} [hustl::compare::point 0.005]
 } -returnCodes error -result {hustl_latch: 0.12 ns is not on the constraint grid (0.01, 0.5, 1.5)}
+
+# ================================================================
+# Areas with and without the tap track
+# ================================================================
+
+proc areas {path} {
+    set areas [hustl::compare::cellAreas $path hustl_tinv]
+    list [format %.3f [dict get $areas alone]] [format %.3f [dict get $areas tapless]]
+}
+
+proc tinvWidth {width} {
+    changed compare_hustl_tinv.lef {SIZE 1.840 BY} "SIZE $width BY"
+}
+
+test area-track {the tap track is the painter's, 0.46 um} -body {
+    hustl::compare::tapTrack
+} -result 0.46
+
+test area-painter-missing {a tap track without its painter fails} -body {
+    set root $hustl::root
+    set width $::hustl::paint::tapPitch
+    unset ::hustl::paint::tapPitch
+    set hustl::root [file join $folder nothing]
+    set status [catch {hustl::compare::tapTrack} message]
+    set hustl::root $root
+    set ::hustl::paint::tapPitch $width
+    list $status [string map [list $folder FOLDER] $message]
+} -result {1 {painter FOLDER/nothing/paint/tiles.tcl is missing}}
+
+# Worked through: 1.84 x 3.40 = 6.256 alone, (1.84 - 0.46) x 3.40 = 4.692 tapless.
+test area-tapless {a 1.84 x 3.40 um cell against a hand calculation} -body {
+    areas [case compare_hustl_tinv.lef]
+} -result {6.256 4.692}
+
+test area-two-tracks {a cell two tap tracks wide keeps one track of tile} -body {
+    areas [tinvWidth 0.920]
+} -result {3.128 1.564}
+
+test area-one-track {a cell one tap track wide fails} -body {
+    areas [tinvWidth 0.460]
+} -returnCodes error -match glob -result {*: width 0.460 um of hustl_tinv is not more than one 0.46 um tap track}
+
+test area-off-track {a width off the tap track grid fails} -body {
+    areas [tinvWidth 1.845]
+} -returnCodes error -match glob -result {*: width 1.845 um of hustl_tinv is not a whole number of 0.46 um tap tracks}
+
+test area-missing-lef {a missing hustl LEF fails} -body {
+    areas [file join $folder nothing hustl_tinv.lef]
+} -returnCodes error -match glob -result {LEF of hustl_tinv *nothing/hustl_tinv.lef can't be read*}
+
+test area-no-size {a macro without a SIZE fails} -body {
+    areas [changed compare_hustl_tinv.lef {  SIZE 1.840 BY 3.400 ;
+} {}]
+} -returnCodes error -match glob -result {*: MACRO hustl_tinv has no SIZE}
+
+test area-garbled-height {a garbled LEF height fails} -body {
+    areas [changed compare_hustl_tinv.lef {BY 3.400} {BY 3.4OO}]
+} -returnCodes error -match glob -result {*: height of hustl_tinv: '3.4OO' is not a number}
+
+test area-percent-orders {the cell alone is larger and its tile smaller than the kit cell} -body {
+    lmap row [lrange [shown [ginvPair]] 0 1] {
+        lassign $row label hustl kit
+        list $label [hustl::compare::percent $hustl $kit]
+    }
+} -result {{{Area, cell alone} +25.0} {{Area, tapless tile} -16.7}}
+
+test area-heights {the report states the LEF height and its met1 tracks} -body {
+    set pair [ginvPair]
+    set other [dict merge $pair {cell hustl_tinv height 4.08}]
+    list [hustl::compare::heightText [list $pair]] [hustl::compare::heightText [list $pair $other]]
+} -result {{The hustl cells are 3.40 um tall (10 met1 tracks of 0.34 um), as their LEF macros give.} {By their LEF macros, hustl_ginv is 3.40 um tall (10 met1 tracks of 0.34 um), and hustl_tinv is 4.08 um tall (12 met1 tracks of 0.34 um).}}
 
 # ================================================================
 # Missing and garbled figures
@@ -258,8 +330,8 @@ test garbled-liberty {a garbled kit Liberty value fails} -body {
 } -returnCodes error -match glob -result {*arc A to Y (combinational): values of cell_rise: Liberty: '0.05o' is not a number}
 
 test garbled-area {a garbled LEF SIZE fails} -body {
-    ginvPair hustl_lef [changed compare_hustl_ginv.lef {0.920 BY} {O.920 BY}]
-} -returnCodes error -match glob -result {*: width of hustl_ginv: 'O.920' is not a number}
+    ginvPair hustl_lef [changed compare_hustl_ginv.lef {1.380 BY} {l.380 BY}]
+} -returnCodes error -match glob -result {*: width of hustl_ginv: 'l.380' is not a number}
 
 test kit-units {a kit Liberty in other units fails} -body {
     ginvPair liberty [changed compare_kit.lib {time_unit : "1ns"} {time_unit : "1ps"}]
@@ -289,6 +361,17 @@ proc gangs {path} {
     hustl::compare::readGangs $path
 }
 
+# One LEF per gang, each copied from the case that holds all four.
+set gangLefs [file join $folder lef]
+file mkdir $gangLefs
+foreach cell {hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux} {
+    file copy -force [case compare_gangs.lef] [file join $gangLefs $cell.lef]
+}
+
+proc gangTapless {path} {
+    hustl::compare::gangAreas [gangs $path] $::gangLefs
+}
+
 proc gangMessage {from to} {
     set path [changed compare_gangs.csv $from $to]
     catch {gangs $path} message
@@ -297,7 +380,7 @@ proc gangMessage {from to} {
 
 # Percent column of the gang table, one entry per row of a cell.
 proc gangPercents {path cell} {
-    set lines [split [hustl::compare::gangTable [dict get [gangs $path] figures]] \n]
+    set lines [split [hustl::compare::gangTable [dict get [gangs $path] figures] [gangTapless $path]] \n]
     set percents {}
     foreach line [lrange $lines 2 end] {
         set cells [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]
@@ -358,7 +441,7 @@ test gangs-header {a wrong header and a missing command fail} -body {
 
 # Rise: hustl 100 against kit 125 ps; fall: the same numbers the other way.
 test gangs-percent-orders {hustl faster shows a negative percent, hustl slower a positive one} -body {
-    lrange [gangPercents [case compare_gangs.csv] hustl_mux3] 2 9
+    lrange [gangPercents [case compare_gangs.csv] hustl_mux3] 4 11
 } -result {{D0 to Y, rise} -20.0 {D0 to Y, fall} +25.0 {Select to Y, clean, rise} -50.0 {Select to Y, clean, fall} +25.0}
 
 test gangs-percent-swapped {the same file with hustl and kit swapped turns every sign} -body {
@@ -372,28 +455,58 @@ test gangs-percent-swapped {the same file with hustl and kit swapped turns every
         lappend swapped $line
     }
     hustl::writeFile $path [join $swapped \n]
-    lrange [gangPercents $path hustl_mux3] 2 9
+    lrange [gangPercents $path hustl_mux3] 4 11
 } -result {{D0 to Y, rise} +25.0 {D0 to Y, fall} -20.0 {Select to Y, clean, rise} +100.0 {Select to Y, clean, fall} -20.0}
 
-test gangs-table {the table has a row for every gang and figure, area to three decimals} -body {
-    set lines [split [hustl::compare::gangTable [dict get [gangs [case compare_gangs.csv]] figures]] \n]
-    list [llength $lines] [string map {{ } {}} [lindex $lines 2]] [string map {{ } {}} [lindex $lines end]]
-} -result {30 |hustl_mux3|Area|um2|22.522|22.522|+0.0| |hustl_tagmux|Energypertransition|fJ|30.00|24.00|+25.0|}
+# Worked through: the tile is (5.52 - 0.46) x 4.08 = 20.6448 um2, 8.3 percent under the kit gang.
+test gangs-table {the table has a row for every gang and figure and both areas, to three decimals} -body {
+    set lines [split [hustl::compare::gangTable [dict get [gangs [case compare_gangs.csv]] figures] \
+                          [gangTapless [case compare_gangs.csv]]] \n]
+    list [llength $lines] [string map {{ } {}} [lindex $lines 2]] [string map {{ } {}} [lindex $lines 3]] \
+        [string map {{ } {}} [lindex $lines end]]
+} -result {34 |hustl_mux3|Area,cellalone|um2|22.522|22.522|+0.0| |hustl_mux3|Area,taplesstile|um2|20.645|22.522|-8.3| |hustl_tagmux|Energypertransition|fJ|30.00|24.00|+25.0|}
+
+test gangs-area-agrees {a compare file area equal to the LEF to four decimals is read} -body {
+    dict map {cell area} [gangTapless [case compare_gangs.csv]] {format %.4f $area}
+} -result {hustl_mux3 20.6448 hustl_mux4 20.6448 hustl_mux5 20.6448 hustl_tagmux 20.6448}
+
+test gangs-area-stale {a compare file area 0.0001 um2 off its LEF fails and names the command} -body {
+    gangTapless [changed compare_gangs.csv hustl_mux4,area_um2,22.5216 hustl_mux4,area_um2,22.5217]
+} -returnCodes error -result {the gang compare file gives 22.5217 um2 for hustl_mux4 and its LEF 22.5216 um2 (5.520 x 4.080 um); run `no run, a case of tests/compare.test` again}
+
+test gangs-area-missing-lef {a gang without its LEF fails} -body {
+    hustl::compare::gangAreas [gangs [case compare_gangs.csv]] [file join $folder nothing]
+} -returnCodes error -match glob -result {LEF of hustl_mux3 *nothing/hustl_mux3.lef can't be read*}
+
+test gangs-area-off-track {a gang LEF off the tap track grid fails} -body {
+    set path [changed compare_gangs.lef {MACRO hustl_mux5
+  CLASS BLOCK ;
+  SIZE 5.520} {MACRO hustl_mux5
+  CLASS BLOCK ;
+  SIZE 5.525}]
+    set lefs [file join $folder offtrack]
+    file mkdir $lefs
+    foreach cell {hustl_mux3 hustl_mux4 hustl_mux5 hustl_tagmux} {
+        file copy -force $path [file join $lefs $cell.lef]
+    }
+    hustl::compare::gangAreas [gangs [case compare_gangs.csv]] $lefs
+} -returnCodes error -match glob -result {*: width 5.525 um of hustl_mux5 is not a whole number of 0.46 um tap tracks}
 
 test gangs-section-point {a bench whose load is not the stated point fails} -body {
     hustl::compare::selectBench
     set saved $select::compareLoad
     set select::compareLoad 2e-15
-    set status [catch {hustl::compare::gangSection [case compare_gangs.csv] 6} message]
+    set status [catch {hustl::compare::gangSection [case compare_gangs.csv] $gangLefs 6} message]
     set select::compareLoad $saved
     list $status $message
 } -result {1 {the select bench compares at 0.12 ns and 0.002 pF, not at the stated 0.12 ns and 0.005 pF}}
 
 test gangs-section {the section names the bench and the command of the file} -body {
-    set text [join [hustl::compare::gangSection [case compare_gangs.csv] 6] \n]
+    set text [join [hustl::compare::gangSection [case compare_gangs.csv] $gangLefs 6] \n]
     list [lindex [split $text \n] 0] [regexp {select bench \(benches/select\.tcl\)} $text] \
-        [regexp {made by `no run, a case of tests/compare\.test`} $text]
-} -result {{## 6. hustl gangs against kit gangs} 1 1}
+        [regexp {made by `no run, a case of tests/compare\.test`} $text] \
+        [regexp {less one tap track of 0\.46 um in width} $text]
+} -result {{## 6. hustl gangs against kit gangs} 1 1 1}
 
 test gangs-committed {the committed compare file holds every gang and figure and names its command} -body {
     dict get [gangs [hustl::path benches gang_compare.csv]] command

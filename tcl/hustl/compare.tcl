@@ -82,7 +82,7 @@ namespace eval hustl::compare {
     # rows of the gang section: label and unit of each figure of the
     # select bench's compare file
     variable gangRows {
-        area_um2              {Area                          um2}
+        area_um2              {"Area, cell alone"            um2}
         d_to_y_rise_ps        {"D0 to Y, rise"               ps}
         d_to_y_fall_ps        {"D0 to Y, fall"               ps}
         select_to_y_rise_ps   {"Select to Y, clean, rise"    ps}
@@ -191,6 +191,60 @@ proc hustl::compare::percent {hustl kit} {
         return "no ratio, kit is 0"
     }
     return [format %+.1f [expr {($hustl - $kit) / abs(double($kit)) * 100.0}]]
+}
+
+# ----------------------------------------------------------------
+# Areas
+# ----------------------------------------------------------------
+
+# Width of one tap track (um), from the painter that draws it.
+proc hustl::compare::tapTrack {} {
+    if {![info exists ::hustl::paint::tapPitch]} {
+        set path [hustl::path paint tiles.tcl]
+        if {![file exists $path]} {
+            error "painter $path is missing"
+        }
+        uplevel #0 [list source $path]
+    }
+    return $::hustl::paint::tapPitch
+}
+
+# Width and height of a macro's SIZE in a LEF file (um).
+proc hustl::compare::lefSize {path cell} {
+    set text "\n[string map {"\r" ""} [hustl::readFile $path "LEF of $cell"]]\n"
+    set start [string first "\nMACRO $cell\n" $text]
+    if {$start < 0} {
+        error "$path: no MACRO $cell"
+    }
+    set end [string first "\nEND $cell\n" $text $start]
+    if {$end < 0} {
+        error "$path: MACRO $cell is not closed"
+    }
+    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [string range $text $start $end] - width height]} {
+        error "$path: MACRO $cell has no SIZE"
+    }
+    foreach name {width height} {
+        number [set $name] "$path: $name of $cell"
+    }
+    return [list $width $height]
+}
+
+# Area of a leaf cell alone and of its tapless tile (um2). The LEF of a
+# cell drawn alone holds one tap track at its left, and the tile is the
+# rest of its width.
+proc hustl::compare::cellAreas {path cell} {
+    lassign [lefSize $path $cell] width height
+    set track [tapTrack]
+    set tracks [expr {$width / $track}]
+    if {abs($tracks - round($tracks)) > 1e-6} {
+        error "$path: width $width um of $cell is not a whole number of $track um tap tracks"
+    }
+    if {round($tracks) < 2} {
+        error "$path: width $width um of $cell is not more than one $track um tap track"
+    }
+    return [dict create width $width height $height \
+                alone   [expr {$width * $height}] \
+                tapless [expr {($width - $track) * $height}]]
 }
 
 # ----------------------------------------------------------------
@@ -670,8 +724,28 @@ proc hustl::compare::relative {path} {
     return $path
 }
 
-# Rows in the bench's order of cells and figures.
-proc hustl::compare::gangTable {figures} {
+# Tapless area of every gang from its LEF (um2). The area of the compare
+# file must be that of the same LEF, to the file's four decimals, so that
+# a compare file older than the LEFs is caught here.
+proc hustl::compare::gangAreas {gangs lefFolder} {
+    set tapless [dict create]
+    dict for {cell figures} [dict get $gangs figures] {
+        set areas [cellAreas [file join $lefFolder $cell.lef] $cell]
+        set listed [lindex [dict get $figures area_um2] 0]
+        set drawn [dict get $areas alone]
+        if {[format %.4f $listed] ne [format %.4f $drawn]} {
+            error "the gang compare file gives $listed um2 for $cell and its LEF\
+                   [format %.4f $drawn] um2 ([dict get $areas width] x [dict get $areas height] um);\
+                   run `[dict get $gangs command]` again"
+        }
+        dict set tapless $cell [dict get $areas tapless]
+    }
+    return $tapless
+}
+
+# Rows in the bench's order of cells and figures, with the tapless area
+# after the area of the cell alone.
+proc hustl::compare::gangTable {figures tapless} {
     variable gangRows
     selectBench
     set lines {}
@@ -685,6 +759,11 @@ proc hustl::compare::gangTable {figures} {
             lassign [dict get $figures $cell $figure] hustl kit
             lappend lines [list $cell $label $unit [format $format $hustl] [format $format $kit] \
                                [percent $hustl $kit]]
+            if {$figure eq "area_um2"} {
+                set area [dict get $tapless $cell]
+                lappend lines [list $cell "Area, tapless tile" $unit [format $format $area] \
+                                   [format $format $kit] [percent $area $kit]]
+            }
         }
     }
     return [table {Cell Figure Unit hustl "kit gang" "hustl against kit (%)"} $lines 2]
@@ -692,7 +771,7 @@ proc hustl::compare::gangTable {figures} {
 
 # Section of the report on the gangs. The bench's point must be the
 # report's stated point.
-proc hustl::compare::gangSection {path number} {
+proc hustl::compare::gangSection {path lefFolder number} {
     variable transition
     variable load
     selectBench
@@ -703,6 +782,7 @@ proc hustl::compare::gangSection {path number} {
                not at the stated $transition ns and $load pF"
     }
     set gangs [readGangs $path]
+    set tapless [gangAreas $gangs $lefFolder]
     set counts [lmap {cell count} $::select::cells {string cat $count " for " $cell}]
     set lines [list "## $number. hustl gangs against kit gangs" "" \
         "Each gang cell is set beside its kit gang, G $::select::kitTinv on one node followed by one\
@@ -711,8 +791,10 @@ proc hustl::compare::gangSection {path number} {
          (benches/select.tcl) at tt with the kit's combined models, in one ngspice process.\
          The figures were made by \`[dict get $gangs command]\` and are read from [relative $path]." \
         "" \
-        "The hustl area is the SIZE of the gang's LEF macro, and the kit area is the sum of the SIZE of its\
-         G $::select::kitTinv and one $::select::kitInv in the kit LEF.\
+        "The hustl area of the cell alone is the SIZE of the gang's LEF macro, which holds one tap track\
+         at its left, and the tapless tile is that SIZE less one tap track of [tapTrack] um in width.\
+         The kit area is the sum of the SIZE of its G $::select::kitTinv and one $::select::kitInv\
+         in the kit LEF, and both hustl areas are set against it.\
          D0 to Y is taken with input 0 selected and the other inputs off with D low, D0 a straight ramp of\
          $transition ns from 20 to 80 percent and [format %g [expr {$load * 1e3}]] fF on Y, from D0 at 50 percent\
          to Y at 50 percent. Select to Y is the bench's clean move (S and SB of the old and the new input\
@@ -728,7 +810,7 @@ proc hustl::compare::gangSection {path number} {
          The data and select sources are ideal and are counted on neither build.\
          The percent column is (hustl - kit) / |kit|, as in the other sections. The figures are given in the\
          following table." \
-        "" [gangTable [dict get $gangs figures]]]
+        "" [gangTable [dict get $gangs figures] $tapless]]
     return $lines
 }
 
@@ -752,7 +834,8 @@ proc hustl::compare::rows {cell} {
         set spec [lassign $spec kind]
         switch -- $kind {
             area {
-                lappend rows [row Area area stated {area} {area} {area}]
+                lappend rows [row "Area, cell alone" area stated {area alone} {area} {area}]
+                lappend rows [row "Area, tapless tile" area stated {area tapless} {area} {area}]
             }
             leakage {
                 lappend rows [row "Leakage, mean over states" power stated {leakage} {leakage} {leakage}]
@@ -835,7 +918,8 @@ proc hustl::compare::pair {cell sources loads} {
     onGrid $hustlFigures
     onGrid $kitFigures
     set liberty [kitLiberty [dict get $sources liberty] $kit]
-    set areas [list [hustl::lefArea [dict get $sources hustl_lef] $cell] [hustl::lefArea [dict get $sources kit_lef] $kit]]
+    set areas [cellAreas [dict get $sources hustl_lef] $cell]
+    set kitArea [hustl::lefArea [dict get $sources kit_lef] $kit]
 
     set results {}
     foreach row [rows $cell] {
@@ -843,8 +927,9 @@ proc hustl::compare::pair {cell sources loads} {
             error "pair $cell: no load given for the [dict get $row point] point"
         }
         set point [point [dict get $loads [dict get $row point]]]
-        if {[dict get $row hustl] eq "area"} {
-            lassign $areas hustl simulated
+        if {[lindex [dict get $row hustl] 0] eq "area"} {
+            set hustl [dict get $areas [lindex [dict get $row hustl] 1]]
+            set simulated $kitArea
         } else {
             set hustl [charValue $hustlFigures [dict get $row hustl] $point]
             set simulated [charValue $kitFigures [dict get $row kit] $point]
@@ -863,6 +948,7 @@ proc hustl::compare::pair {cell sources loads} {
         }
     }
     return [dict create cell $cell kit $kit rows $results negative $negative \
+                height [dict get $areas height] \
                 netlists [list [dict get $hustlFigures netlist] [dict get $kitFigures netlist]]]
 }
 
@@ -944,6 +1030,28 @@ proc hustl::compare::defaults {} {
                 out     [hustl::path reports kit_compare.md]]
 }
 
+# Heights of the hustl cells as their LEF macros give them, with the
+# met1 tracks where the height is a whole number of them.
+proc hustl::compare::heightText {results} {
+    set byHeight [dict create]
+    foreach result $results {
+        dict lappend byHeight [format %.2f [dict get $result height]] [dict get $result cell]
+    }
+    set parts {}
+    dict for {height cells} $byHeight {
+        set tracks [expr {$height / $::hustl::widths::trackPitch}]
+        set text "$height um tall"
+        if {abs($tracks - round($tracks)) < 1e-6} {
+            append text " ([expr {round($tracks)}] met1 tracks of $::hustl::widths::trackPitch um)"
+        }
+        if {[dict size $byHeight] == 1} {
+            return "The hustl cells are $text, as their LEF macros give."
+        }
+        lappend parts "[join $cells {, }] [expr {[llength $cells] == 1 ? "is" : "are"}] $text"
+    }
+    return "By their LEF macros, [join $parts {, and }]."
+}
+
 # The whole report as text, headed by the command that made it.
 proc hustl::compare::report {options command} {
     variable pairs
@@ -1001,8 +1109,13 @@ proc hustl::compare::report {options command} {
          The percent column is (hustl - kit) / |kit| of the two simulated figures,\
          so a negative figure means that the hustl cell is faster, smaller or draws less." \
         "" \
-        "The hustl cells are drawn on 4.08 um tracks, the kit cells on the 2.72 um rows of sky130_fd_sc_hd.\
-         Areas are the SIZE of each LEF macro, and the kit Liberty column gives the kit's Liberty area."]
+        "Every hustl leaf cell is drawn alone with one tap track of [tapTrack] um at its left, and the SIZE\
+         of its LEF macro includes that track. The slice places the tapless tiles with one tap track before\
+         each element. The kit cells carry no tap, because sky130_fd_sc_hd places its taps as separate\
+         tapvpwrvgnd cells. Each hustl cell is therefore given two areas. The cell alone is the SIZE of its LEF\
+         macro, and the tapless tile is the LEF width less one tap track, times the LEF height. Both are set\
+         against the SIZE of the kit cell's LEF macro, and the kit Liberty column gives the kit's Liberty area.\
+         [heightText $results] The kit cells sit on the 2.72 um rows of sky130_fd_sc_hd."]
 
     set section 2
     foreach result $results {
@@ -1038,6 +1151,6 @@ proc hustl::compare::report {options command} {
                 "" [figureTable $result slice]
         }
     }
-    lappend lines "" {*}[gangSection [dict get $options gangs] [incr section]]
+    lappend lines "" {*}[gangSection [dict get $options gangs] [dict get $options lef] [incr section]]
     return "[join $lines \n]\n"
 }

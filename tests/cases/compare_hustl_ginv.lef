@@ -1,6 +1,6 @@
 VERSION 5.7 ;
 MACRO hustl_ginv
   CLASS BLOCK ;
-  SIZE 0.920 BY 4.080 ;
+  SIZE 1.380 BY 3.400 ;
 END hustl_ginv
 END LIBRARY
