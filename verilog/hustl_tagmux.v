@@ -25,10 +25,10 @@ module hustl_tagmux (D0, D1, T, TB, Y, VPWR, VGND);
     buf (Y, legal ? selected : 1'bx);
 
     specify
-        (D0 => Y) = (0.166, 0.185);
-        (D1 => Y) = (0.166, 0.186);
-        (T => Y) = (0.151, 0.160);
-        (TB => Y) = (0.153, 0.162);
+        (D0 => Y) = (0.166, 0.186);
+        (D1 => Y) = (0.167, 0.187);
+        (T => Y) = (0.152, 0.161);
+        (TB => Y) = (0.154, 0.163);
     endspecify
 endmodule
 `endcelldefine
