@@ -180,14 +180,15 @@ proc hustl::paint::railStrap {x contacts side} {
 }
 
 # Diffusion of a tile's rows that reaches the edge at x, as the n and p
-# ranges in y; a row that stops short of the edge is left out.
+# ranges in y on the grid, so that equal rows compare equal; a row that
+# stops short of the edge is left out.
 proc hustl::paint::edgeRows {rects x} {
     set rows [dict create]
     foreach rect $rects {
         lassign $rect layer x0 y0 x1 y1
         if {$layer ni {ndiff pdiff}} continue
         if {abs($x0 - $x) < 1e-6 || abs($x1 - $x) < 1e-6} {
-            dict set rows [string index $layer 0] [list $y0 $y1]
+            dict set rows [string index $layer 0] [list [round5 $y0] [round5 $y1]]
         }
     }
     return $rows
