@@ -36,7 +36,7 @@ KIT_CELLS     := sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_CHARS     := $(foreach cell,$(KIT_CELLS),build/char/kit/tt/$(cell)/$(cell).char)
 
-.PHONY: all netlist paint extract characterise views install-views lvs-distinct test signoff kit-compare clean tools FORCE
+.PHONY: all netlist paint extract characterise views install-views lvs-distinct test signoff kit-compare study-pitch clean tools FORCE
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -159,7 +159,7 @@ $(foreach cell,$(KIT_CELLS),$(eval $(call char_rule,tt,$(cell),kit/)))
 # tclsh benches/select.tcl compare writes.
 PAIRED := hustl_tinv hustl_ginv hustl_latch
 
-kit-compare: $(KIT_CHARS) $(foreach cell,$(PAIRED),build/char/tt/$(cell)/$(cell).char) $(LEFS) \
+kit-compare: $(KIT_CHARS) $(foreach cell,$(PAIRED),build/char/tt/$(cell)/$(cell).char) $(LEFS) paint/tiles.tcl \
              benches/gang_compare.csv | tools
 	$(HUSTL) compare
 
@@ -248,6 +248,20 @@ kit: $(KIT_BENCHES)
 # Outside CI: fo5_cascade_ps of both builds at tt with wire resistance.
 study-resistance: $(KIT_NETLIST) $(EXTRACTED) $(KIT_EXTRACTED)
 	$(TCLSH) study/resistance.tcl $(KIT)/labelled.gds $(KIT_RUN)/6_final.def $(KIT_NETLIST)
+
+# Outside CI: the slice at the default widths and each pitch, painted,
+# extracted and measured at tt by the slice bench in a copy of the tree.
+PITCHES := 10 11 12
+study-pitch: $(PITCHES:%=build/pitch%/bench_tt.txt)
+	@for pitch in $(PITCHES); do echo "pitch $$pitch"; grep -E '^(fo5_cascade_ps|energy_select_fj|area_um2|area_saved_pct) ' build/pitch$$pitch/bench_tt.txt; done
+
+build/pitch%/bench_tt.txt: | tools
+	rm -rf build/pitch$*
+	mkdir -p build/pitch$*
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/pitch$*
+	sed 's/^pitch .*/pitch      $*/' widths/default.tcl > build/pitch$*/widths/pitch.tcl
+	$(MAKE) -C build/pitch$* netlist paint extract build/extracted/sky130_fd_sc_hd__inv_1.spice WIDTHS=widths/pitch.tcl
+	cd build/pitch$* && $(TCLSH) benches/slice.tcl local tt build/extracted/hustl_slice.spice build/bench_tt > bench.tmp && mv bench.tmp bench_tt.txt
 
 # The bound is written outside CI from a clean work tree, and CI holds
 # the rebuilt kit build to it.
