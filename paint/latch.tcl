@@ -38,6 +38,7 @@ namespace eval hustl::paint {
     # GATE_N wire on li and the en wire on met1 (high). The F pad and its fb
     # wire cross the K column at least one level from the K pad.
     variable levelPitch   0.42
+    variable npcApart     1.06
     variable lowToDiff    0.275
     variable highToDiff   0.32
     variable padToRow     0.355
@@ -246,6 +247,8 @@ proc hustl::paint::latch {vector} {
     variable lowToDiff
     variable highToDiff
     variable metalEnclose
+    variable levelPitch
+    variable npcApart
 
     lassign [latchWidths $vector] count nFingers pFingers
     set polyBottom [expr {$nRowBottom - $polyEndcap}]
@@ -276,6 +279,15 @@ proc hustl::paint::latch {vector} {
     set low [round5 [expr {$nRowBottom + $nStack + $lowToDiff}]]
     set high [round5 [expr {$pRowTop - $pStack - $highToDiff}]]
     set middle [round5 [expr {$low + floor(($high - $low) * 100 + 1e-6) / 200.0}]]
+
+    # Magic bridges the NPC of the D pad to both C pads when the middle
+    # level is centred, and once the levels are far apart the two bridges
+    # leave a notch that the kit's KLayout deck refuses (npc.2). There the
+    # middle level keeps one level pitch from the low one, so its NPC
+    # stays 0.27 um clear of the high pad's.
+    if {$high - $low >= $npcApart - 1e-9} {
+        set middle [round5 [expr {$low + $levelPitch}]]
+    }
 
     set outputGates [expr {$count > 1 ? {K Q2 Q} : {K Q}}]
     lassign [latchRightLevels [list $nStack $pStack] [list $w(n,F) $w(p,F)] [list $w(n,K) $w(p,K)] \
