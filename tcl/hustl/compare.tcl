@@ -209,31 +209,12 @@ proc hustl::compare::tapTrack {} {
     return $::hustl::paint::tapPitch
 }
 
-# Width and height of a macro's SIZE in a LEF file (um).
-proc hustl::compare::lefSize {path cell} {
-    set text "\n[string map {"\r" ""} [hustl::readFile $path "LEF of $cell"]]\n"
-    set start [string first "\nMACRO $cell\n" $text]
-    if {$start < 0} {
-        error "$path: no MACRO $cell"
-    }
-    set end [string first "\nEND $cell\n" $text $start]
-    if {$end < 0} {
-        error "$path: MACRO $cell is not closed"
-    }
-    if {![regexp -line {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [string range $text $start $end] - width height]} {
-        error "$path: MACRO $cell has no SIZE"
-    }
-    foreach name {width height} {
-        number [set $name] "$path: $name of $cell"
-    }
-    return [list $width $height]
-}
 
 # Area of a leaf cell alone and of its tapless tile (um2). The LEF of a
 # cell drawn alone holds one tap track at its left, and the tile is the
 # rest of its width.
 proc hustl::compare::cellAreas {path cell} {
-    lassign [lefSize $path $cell] width height
+    lassign [hustl::lefSize $path $cell] width height
     set track [tapTrack]
     set tracks [expr {$width / $track}]
     if {abs($tracks - round($tracks)) > 1e-6} {

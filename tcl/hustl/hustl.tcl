@@ -68,7 +68,7 @@ proc hustl::expectedPorts {netlist module expected owner} {
 }
 
 # Width times height of a macro's SIZE in a LEF file (um2).
-proc hustl::lefArea {path cell} {
+proc hustl::lefSize {path cell} {
     set text "\n[string map {"\r" ""} [readFile $path "LEF of $cell"]]\n"
     set start [string first "\nMACRO $cell\n" $text]
     if {$start < 0} {
@@ -86,6 +86,11 @@ proc hustl::lefArea {path cell} {
             error "$path: $name of $cell: '[set $name]' is not a number"
         }
     }
+    return [list $width $height]
+}
+
+proc hustl::lefArea {path cell} {
+    lassign [lefSize $path $cell] width height
     return [expr {$width * $height}]
 }
 
