@@ -23,12 +23,15 @@ from them, and the word cell ``hustl_slice_x3`` stacks three slices
 ``sky130_fd_pr__nfet_01v8`` or ``sky130_fd_pr__pfet_01v8`` with L = 0.15 um.
 The cells are drawn from xschem schematics, painted in Magic from a width
 vector, and characterised with ngspice on the netlist that ``signoff
-extract`` writes from the layout.
+extract`` writes from the layout. The width vector also gives the bit pitch,
+which is the height of every cell (Section 3).
 
 2. Cells
 ========
 
-The cells are listed in the following table.
+The cells are listed in the following table. The sizes are the LEF sizes at
+the default width vector, and each leaf cell includes the tap track at its
+left edge (Section 3).
 
 .. list-table::
    :header-rows: 1
@@ -40,39 +43,39 @@ The cells are listed in the following table.
    * - hustl_tinv
      - Y = !A while S is high, Y off while S is low
      - 2 stacked nfet_01v8, 2 stacked pfet_01v8
-     - 1.38 x 4.08
+     - 1.84 x 3.40
    * - hustl_ginv
      - Y = !A
      - 1 nfet_01v8, 1 pfet_01v8
-     - 0.92 x 4.08
+     - 1.38 x 3.40
    * - hustl_latch
      - Q follows D while GATE_N is low and holds from its rising edge
      - 7 nfet_01v8, 7 pfet_01v8
-     - 4.60 x 4.08
+     - 5.06 x 3.40
    * - hustl_mux3
      - Y = Dk for the one k with Sk high
      - 7 nfet_01v8, 7 pfet_01v8
-     - 5.52 x 4.08
+     - 5.98 x 3.40
    * - hustl_mux4
      - Y = Dk for the one k with Sk high
      - 9 nfet_01v8, 9 pfet_01v8
-     - 6.44 x 4.08
+     - 6.90 x 3.40
    * - hustl_mux5
      - Y = Dk for the one k with Sk high
      - 11 nfet_01v8, 11 pfet_01v8
-     - 8.28 x 4.08
+     - 8.74 x 3.40
    * - hustl_tagmux
      - Y = D1 while T is high, else D0
      - 5 nfet_01v8, 5 pfet_01v8
-     - 3.68 x 4.08
+     - 4.14 x 3.40
    * - hustl_slice
      - the eight-element bit slice (Section 12)
      - 164 nfet_01v8, 164 pfet_01v8
-     - 118.68 x 4.08
+     - 122.82 x 3.40
    * - hustl_slice_x3
      - three slices, the middle one mirrored (Section 12)
      - 492 nfet_01v8, 492 pfet_01v8
-     - 118.68 x 12.24
+     - 122.82 x 10.20
 
 SB must be the complement of S. With S low and SB high both stacks of
 ``hustl_tinv`` are off and Y floats, which is the inactive state of a gang
@@ -122,8 +125,9 @@ storage node while GATE_N is low. A keeper inverter and a clocked feedback
 tri-state inverter hold that node while GATE_N is high, and a separate
 output inverter drives Q. The load on Q is therefore outside the storage
 loop, and the latch holds statically with no refresh. Its pins are listed
-in the following table, with x measured from the left edge of the tile at
-the default width vector.
+in the following table at the default width vector, measured from the left
+and bottom edges of the tile. The tap track of the cell drawn alone adds
+0.46 um to each x.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +145,7 @@ the default width vector.
    * - GATE_N
      - input
      - li1
-     - x 0.525 to 1.655, y 1.575 to 2.385, with met1 under the E gate pad
+     - x 0.525 to 1.655, y 1.30 to 2.17, with met1 under the E gate pad
      - enable, active low, clock of the latch
    * - Q
      - output
@@ -207,40 +211,106 @@ their places in Section 3.
 3. Physical grid
 ================
 
-Every tile is 4.08 um tall, the bit pitch of 12 met1 tracks of 0.34 um, and
-a whole number of 0.46 um tracks wide. The tile grid is given in the
-following table, with y measured from the bottom edge of the tile.
+Every tile is one bit pitch tall and a whole number of 0.46 um tracks wide.
+The pitch is the ``pitch`` entry of the width vector, a whole number of met1
+tracks of 0.34 um from 10 to 12 (Section 4), and the default of 10 tracks is
+3.40 um. The pitch moves the p row, the n-well and the VPWR rail, and sets
+the number of met3 lanes of the slice. The widths of the tiles do not
+depend on it.
+
+The n row starts 0.235 um above the bottom edge and the p row ends 0.235 um
+below the top edge, the poly end cap and half the poly spacing from each
+edge, so a bit mirrored about either rail is legal. The n-well runs from its
+bottom to the top edge and 0.18 um past the left and right edges. Its
+bottom lies at 0.235 + 0.34 + 0.41 (R - 0.52) um on the 0.005 um grid, where
+R is the room from the bottom of the n row to the top of the p row and
+0.52 um is the well's spacing to n diffusion (0.34 um) and its enclosure of
+p diffusion (0.18 um). The widest finger of each row keeps the n
+diffusion 0.34 um below the well and the p diffusion 0.18 um inside it. The
+grid at each pitch is given in the following table, with y measured from the
+bottom edge of the tile.
 
 .. list-table::
    :header-rows: 1
 
    * - Feature
-     - Place (um)
+     - 10 tracks
+     - 11 tracks
+     - 12 tracks
+   * - height (um)
+     - 3.40
+     - 3.74
+     - 4.08
    * - VGND half rail (met1)
-     - y 0 to 0.24 along the whole width, with a tab to y 0.295 round each rail contact
+     - y 0 to 0.24
+     - y 0 to 0.24
+     - y 0 to 0.24
    * - VPWR half rail (met1)
-     - y 3.84 to 4.08 along the whole width, with a tab to y 3.785 round each rail contact
-   * - p-substrate tap
-     - y 0 to 0.295 along the whole width, contacts at x = 0.23 + 0.46 k
-   * - n-well tap
-     - y 3.65 to 3.90 along the whole width, contacts at x = 0.23 + 0.46 k
-   * - n-well
-     - y 1.90 to 4.08, and 0.18 past the left and right edges
+     - y 3.16 to 3.40
+     - y 3.50 to 3.74
+     - y 3.84 to 4.08
+   * - VGND rail contact of a supply strap or tap
+     - y 0.095 to 0.265, tab to 0.325
+     - y 0.095 to 0.265, tab to 0.325
+     - y 0.095 to 0.265, tab to 0.325
+   * - VPWR rail contact of a supply strap or tap
+     - y 3.135 to 3.305, tab from 3.075
+     - y 3.475 to 3.645, tab from 3.415
+     - y 3.815 to 3.985, tab from 3.755
    * - n row
-     - from y 0.565 upwards, at most 0.995 um a finger
+     - from y 0.235 up, at most 0.990 um a finger
+     - from y 0.235 up, at most 1.130 um a finger
+     - from y 0.235 up, at most 1.265 um a finger
    * - p row
-     - down from y 3.38, at most 1.30 um a finger
+     - down from y 3.165, at most 1.420 um a finger
+     - down from y 3.505, at most 1.620 um a finger
+     - down from y 3.845, at most 1.825 um a finger
+   * - n-well
+     - from y 1.565 to the top edge
+     - from y 1.705 to the top edge
+     - from y 1.840 to the top edge
+   * - taps of a tap track with no diffusion beside it
+     - y 0.235 to 0.655 (p), 2.745 to 3.165 (n)
+     - y 0.235 to 0.655 (p), 3.085 to 3.505 (n)
+     - y 0.235 to 0.655 (p), 3.425 to 3.845 (n)
+   * - met3 lanes of the slice, tracks of 0.68 um
+     - 5
+     - 5
+     - 6
+
+Each tile carries its half rails on met1 along its whole width. Every supply
+strap runs on li from its diffusion contacts to its rail and has its own
+mcon there. The mcon passes the inner edge of the half rail by 0.025 um, so
+a met1 tab covers it by 0.03 um in x and reaches 0.06 um past it into the
+tile, which with the 0.095 um of rail on the edge side meets met1.5.
+
+Tiles carry no taps. The substrate and the n-well are tied in tap tracks,
+each one met2 track (0.46 um) wide. A tap track holds a p tap (psd) under
+VGND and an n tap (nsd, inside the n-well) under VPWR, each with a column of
+contacts and an li strap to its rail, with an mcon and tab as a supply strap
+has. The taps butt the supply rows of the tiles on both sides at exactly
+their heights, because psd.5 and nsd.5 allow no step in a tap at a butted
+junction and diff/tap.4 asks 0.29 um of tap beside the butted diffusion.
+Where the rows on the two sides differ, the tap track is two tracks
+(0.92 um) wide and steps in its middle. A side with no diffusion at its
+edge, such as the left side of the latch, follows the other side, and with
+neither side each tap is 0.42 um tall, as in the table.
+
+Every leaf cell drawn alone, as in its GDS, LEF and Liberty, has one tap
+track at its left edge and is tied by it. The slice places the tiles
+without those tracks and puts in tap tracks of its own (Section 12.2).
 
 Every shape near an edge keeps at least half of each spacing rule from it,
-and the shapes that reach an edge are wells, taps, rails or shared
-diffusion, so a tile may be mirrored about any of its four edges. A bit
-mirrored in y shares the VPWR rail, the n-well tap and the n-well with its
-neighbour, and one mirrored about VGND shares the VGND rail and the
-substrate tap. The edge kind of each side of each tile is listed in the
-following table. Supply diffusion reaches the edge and merges with supply
-diffusion across it, output diffusion reaches the edge and is shared with
-the mirrored neighbour, and a clear side keeps its diffusion back from the
-edge by the distance given.
+and the shapes that reach an edge are the n-well, the rails, the li of the
+supply straps, shared diffusion and the taps of a tap track, so a tile may
+be mirrored about any of its four edges. A bit mirrored about VPWR shares
+the VPWR rail and the n-well with its neighbour, and one mirrored about VGND
+shares the VGND rail. The edge kind of each side of each tile is listed in
+the following table. Supply diffusion reaches the edge and merges with
+supply diffusion or a tap across it, output diffusion reaches the edge and
+is shared with the mirrored neighbour, and a clear side keeps its diffusion
+back from the edge by the distance given. A tap side butts the supply
+diffusion across it at that diffusion's own rows.
 
 .. list-table::
    :header-rows: 1
@@ -254,9 +324,12 @@ edge by the distance given.
    * - hustl_tinv, two fingers
      - supply diffusion
      - supply diffusion
-   * - hustl_ginv
+   * - hustl_ginv, one finger
      - supply diffusion
      - clear, 0.135 um
+   * - hustl_ginv, two fingers
+     - supply diffusion
+     - supply diffusion
    * - hustl_latch, one or two Q fingers
      - clear, 0.27 um
      - supply diffusion
@@ -266,6 +339,9 @@ edge by the distance given.
    * - hustl_mux4, hustl_tagmux (even gangs)
      - supply diffusion
      - clear, 0.135 um
+   * - tap track
+     - tap
+     - tap
 
 A second ``hustl_tinv`` mirrored in x shares the output diffusion at the
 common edge, and one mirrored on its left edge shares the supply diffusion.
@@ -275,37 +351,46 @@ of the latch.
 ``hustl_ginv`` may face the supply edge of a ``hustl_tinv``. The left side
 of ``hustl_latch`` keeps a whole diffusion spacing, so it abuts a side of any
 kind, and its right side merges with the supply side of ``hustl_tinv`` or
-of a mirrored latch. Magic's full rules found no error in a probe outside
-CI that painted the latch beside its own mirror image about each edge and
-beside ``hustl_tinv`` and ``hustl_ginv`` on both sides.
+of a mirrored latch. Wherever the painters put a tap track, it faces supply
+diffusion or the left side of the latch. In a probe outside CI at the
+default vector, Magic's full rules were run on rows of tiles without a tap
+track: the latch beside its own mirror image in x on either side, and
+beside an unmirrored ``hustl_tinv`` and ``hustl_ginv`` on both sides. The
+only errors were those of the tap rules nwell.4, LU.2 and LU.3, which any
+row without a tap track breaks.
 
-In the slice each element is its multiplexer, its tag MUX2 and its latch,
-left to right, and e7 is mirrored whole. An even gang (``hustl_mux4``)
-ends on its clear side, and a spacer track keeps it from the supply side of
-its tag MUX2 (Section 12.2). Signoff's DRC of ``hustl_slice`` judges every
-neighbour pair of the slice, and the ``paint-magic-hustl_slice`` tests of
-``tests/paint_magic.test`` paint it under Magic's full rules at the
-minimum, distinct and other limit vectors. ``paint-magic-pair-wrong``
-shows that ``hustl_mux4`` beside an unmirrored tag MUX2 breaks the
-diffusion spacing.
+In the slice a tap track stands before each element and one after e7. Each
+element is its multiplexer, its tag MUX2 and its latch, left to right, and
+e7 is mirrored whole. An even gang (``hustl_mux4``) ends on its clear side,
+and a spacer track keeps it from the supply side of its tag MUX2
+(Section 12.2). Signoff's DRC of ``hustl_slice`` judges every neighbour pair
+of the slice, and the ``paint-magic-hustl_slice`` tests of
+``tests/paint_magic.test`` paint it under Magic's full rules at the minimum,
+distinct and other limit vectors. ``paint-magic-pair-wrong`` paints
+``hustl_mux4`` beside an unmirrored tag MUX2, which breaks the diffusion
+spacing.
 
-Because the n-well and the implants pass the tile edge, the layout is larger
-than the tile. Signoff's ``area_um2`` figure is the bounding box of the
-layout, while the Liberty area and the LEF size are the tile, which is the
-area a cell takes in an array.
+Because the n-well passes the left and right edges by 0.18 um, the layout is
+0.36 um wider than the tile. Signoff's ``area_um2`` figure is the bounding
+box of the layout, while the Liberty area and the LEF size are the tile,
+which is the area a cell takes in an array.
 
-The gate contacts sit between the rows, so the widest n finger and the
-widest p finger of a tile may take at most 1.68 um together in
-``hustl_tinv``, which has three contacts there, and 2.105 um in
-``hustl_ginv``, which has one. A tile whose widths do not fit is drawn as
-two mirrored fingers that share the output diffusion, each device split
-evenly on the 0.005 um grid, and the tile doubles in width. The two fingers
-of ``hustl_tinv`` join their A, S and SB gates and the middle nodes of both
-stacks on met1 tracks, one for each net, so the netlist keeps one middle
-node a stack as in the schematic. Those tracks take room between the rows,
-so its widest n and p fingers may take 1.435 um together. Widths that fit
-no drawing of one or two fingers, or that would split below 0.42 um, are
-refused with a message that names them.
+The gate contacts sit between the rows, so at 10 tracks the widest n finger
+and the widest p finger of a tile may take at most 1.795 um together in
+``hustl_tinv``, which has three contacts there, and 2.22 um in
+``hustl_ginv``, which has one. This limit and every other limit on the room
+between the rows below grows by 0.34 um with each track of pitch, as the
+room does. A tile whose widths do not fit is drawn as two mirrored fingers
+that share the output diffusion, each device split evenly on the 0.005 um
+grid, and the tile doubles in width. The two fingers of ``hustl_tinv`` join
+their A, S and SB gates on met1 tracks between the rows, one for each net.
+They join the middle nodes of both stacks on met1 tracks whose contacts sit
+at y 0.41 to 0.58 and mirrored below VPWR, 0.14 um clear of the half rail,
+and the li strap of each middle node reaches its track. The netlist thus
+keeps one middle node a stack as in the schematic. The tracks between the
+rows take room, so with two fingers the widest n and p fingers may take
+1.55 um together. Widths that fit no drawing of one or two fingers, or that
+would split below 0.42 um, are refused with a message that names them.
 
 A gang of G inputs is drawn by ``paint/gang.tcl`` from G tri-state units
 and one output inverter unit, the units of ``hustl_tinv`` and ``hustl_ginv``
@@ -315,10 +400,12 @@ the last tri-state unit ends on supply diffusion, which the output inverter
 shares. In an odd gang the last tri-state unit is an end unit one track
 wider (1.84 um), whose output diffusion stops 0.485 um short of its right
 edge, and the output inverter follows it mirrored, with its clear side
-towards the end unit. A met1 track 0.21 um below the top of the p row joins
-the output strap of every pair to the output inverter's gate contact, and
-is the shared node ``gang``. The widths of the gang tiles are listed in the
-following table.
+towards the end unit. A met1 track 0.345 um below the top of the p row,
+clear of the VPWR contact tabs, joins the output strap of every pair to the
+output inverter's gate contact, and is the shared node ``gang``. The SB gate
+contacts are placed as for a p row that starts at least 0.095 um below that
+track, so that their met1 pads keep the met1 spacing from it. The widths of
+the gang tiles, without a tap track, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -343,13 +430,14 @@ following table.
      - 9.20, 11.04, 11.96
 
 Each tri-state unit of a gang is drawn in one finger, so its widest n and p
-devices may take at most 1.68 um together, as in ``hustl_tinv``. In an even
-gang the gate contact of the output inverter also keeps clear of the supply
-rows of the tri-state unit that shares its diffusion. The output
-inverter's n width with that unit's ``_mpa`` width, and its p width with
-that unit's ``_mna`` width, may each take at most 2.105 um together. Widths past these limits are refused with a message that names them,
-and splitting a gang into fingers stays on the pending list as
-``gang:fingers``.
+devices may take at most 1.795 um together at 10 tracks, as in
+``hustl_tinv``. In an even gang the gate contact of the output inverter
+also keeps clear of the supply rows of the tri-state unit that shares its
+diffusion. The output inverter's n width with that unit's ``_mpa`` width,
+and its p width with that unit's ``_mna`` width, may each take at most
+2.22 um together at 10 tracks. Widths past these limits are refused with a
+message that names them, and splitting a gang into fingers stays on the
+pending list as ``gang:fingers``.
 
 Every input of a gang has three met1 pins, each on a met2 track of its own,
 so that the select columns of the slice run straight through the tile and
@@ -357,7 +445,7 @@ land on their pins with a via1, and a stub from a met3 data lane lands on
 the D pin. The pins of an unmirrored tri-state unit are listed in the
 following table, with x from the left edge of the unit; a mirrored unit
 takes x' = 1.38 - x. y is the centre of the via1 place at the default width
-vector, and moves with the rows.
+vector, and moves with the rows and the widths.
 
 .. list-table::
    :header-rows: 1
@@ -368,20 +456,22 @@ vector, and moves with the rows.
      - Pad
    * - Dk
      - 0.23
-     - 1.800
+     - 1.525
      - beside the A gate contact
    * - Sk
      - 0.69
-     - 1.215
+     - 0.885
      - below the S gate contact
    * - SBk
      - 1.15
-     - 2.060
+     - 1.845
      - beside the SB gate contact
 
 The pins of each gang at the default width vector are listed in the
-following table as the x of their track in the tile; y is as in the
-previous table, and Y is at y 1.800.
+following table as the x of their track in the tile, to which the gang
+drawn alone adds its 0.46 um tap track. In the multiplexers y is as in the
+previous table, and Y is at y 1.525. The tag MUX2, at its own widths, has
+D0 and D1 at y 1.41, T and TB at 0.785 and Y at 1.46.
 
 .. list-table::
    :header-rows: 1
@@ -420,8 +510,10 @@ first unit to the SB contact of the second on met1, so each has one pin.
 ``hustl_latch`` is drawn as two chains of diffusion, ``en E VGND D C store H
 F VGND K fb`` and ``out Q VGND``, with the gates of C and H split between
 their n and p devices, each half with its own contact pad between the rows.
-Its limits are listed in the following table. Only the output inverter is
-drawn in two fingers (the tile then grows to 11 tracks, 5.06 um). Widths
+Its limits at 10 tracks are listed in the following table. The limits on
+the room between the rows grow by 0.34 um with each track of pitch, and
+the limits of one finger are those of the grid. Only the output inverter
+is drawn in two fingers (the tile then grows to 11 tracks, 5.06 um). Widths
 of the other devices past their limits are refused with a message that
 names them, and this stays on the pending list as ``hustl_latch:fingers``.
 
@@ -431,21 +523,22 @@ names them, and this stays on the pending list as ``hustl_latch:fingers``.
    * - Devices
      - Limit (um)
    * - widest n and widest p of E, D, C, H and F together
-     - 1.38
+     - 1.495
    * - widest n and widest p of E, D, C, H, F and K together
-     - 2.105
+     - 2.22
    * - widest n and p of F, K and one Q finger together
-     - 2.105
+     - 2.22
    * - one Q finger
-     - 0.995 (n), 1.30 (p), at least 0.42
+     - 0.990 (n), 1.420 (p), at least 0.42
 
 
 4. Widths
 =========
 
 A width vector gives the width of every device by its schematic name, in um
-on the 0.005 um grid, each at least 0.42 um. The default vector
-(``widths/default.tcl``) is listed in the following table.
+on the 0.005 um grid, each at least 0.42 um, and the bit pitch as its
+``pitch`` entry. The default vector (``widths/default.tcl``) has a pitch of
+10 tracks, and its widths are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -589,6 +682,34 @@ The tag MUX2's p devices are wider than those of the multiplexers because
 a select move with the new select 50 ps early makes the new input's p stack
 fight the old input's n stack, and at 1.00 um against 0.65 um its select to
 Y at ff was 0.6 percent over the kit gang's (select bench, Section 11).
+
+The ``pitch`` entry is the height of every cell in met1 tracks of 0.34 um,
+a whole number from 10 to 12 (3.40 to 4.08 um). Under 10 tracks the slice's
+five met3 lanes do not fit (Section 12.2), and 12 is the tallest pitch that
+the painters and their tests cover. The reader of the vector
+(``hustl::widths::read``) refuses the pitch entries listed in the following
+table, with a message that begins with the vector's path, so no cell is
+painted from them. A leading zero is refused because Tcl would read the
+number as octal. ``tests/widths.test`` reads one case of each from
+``tests/cases/widths_pitch_*.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pitch entry
+     - Message
+   * - missing
+     - entry pitch is missing (the bit pitch in met1 tracks)
+   * - given twice
+     - entry pitch is given twice
+   * - not a plain whole number (``ten``, ``10.5``, ``010``)
+     - entry pitch: 'ten' is not a whole number of met1 tracks
+   * - under 10 (``9``)
+     - entry pitch: 9 tracks is under 10, where the slice's five met3 lanes
+       do not fit
+   * - over 12 (``13``)
+     - entry pitch: 13 tracks is over 12, the tallest pitch that the
+       painters and their tests cover
 
 5. Views
 ========
@@ -1081,8 +1202,8 @@ element e4 drives in the slice, ``hustl_latch`` gives D to Q in 229.7 ps
 GATE_N to Q in 306.0 ps and 228.0 ps against 522.5 ps and 346.1 ps, so the
 default vector is not slower than the kit latch on that load. The latch
 reaches Q through two stages from D where ``dlxtn_1`` uses four, but it is
-25 percent larger, because the bit pitch of 4.08 um leaves the kit cell's
-8 tracks of area to a tile that needs 10. Its setup for a falling D is
+25 percent larger, because at the bit pitch its tile needs more tracks of
+0.46 um than the kit cell's area would fill. Its setup for a falling D is
 53 percent longer than the kit's, because the input tri-state inverter
 writes a 0 through two p devices in series whose clocked device turns off
 as soon as GATE_N rises. GATE_N carries 4.1 fF against 2.0 fF, because it
@@ -1568,9 +1689,21 @@ the race bench of Section 14 and in the model test of Section 12.5.
 
 The composition procedure ``hustl::paint::slice`` (``paint/slice.tcl``)
 paints the slice from the width vector that paints its cells. It places
-the tiles of Section 3, adds the routing, and checks Magic's full rules at
-every paint. Every tile keeps its own rails and taps, so the half rails
-run unbroken along the slice. The routing uses the layers as follows.
+the tiles of Section 3 with a tap track before each element and one after
+e7, adds the routing, and checks Magic's full rules at every paint. The
+tiles carry no taps, and the tag MUX2 and latch of an element are tied by
+the tap tracks on either side of it. Every tile and tap track has its own
+half rails, so the rails run unbroken along the slice.
+
+A tap track between two elements butts the output rows of one element's
+latch (``latch_mnq`` and ``latch_mpq``) and the first supply rows of the
+next element's multiplexer (its ``_mna`` and ``_mpa``), or, before e7, the
+output rows of e7's mirrored latch. At the default vector these rows are
+0.65 um and 1.00 um on both sides, so all nine tap tracks are one track
+wide. Where the two sides differ, the tap track steps and is two tracks wide
+(Section 12.3).
+
+The routing uses the layers as follows.
 
 - Every S, SB, T, TB and GATE_N pin is reached by a via1 on its own met2
   track, and a met2 column runs from that via through the whole height of
@@ -1585,15 +1718,19 @@ run unbroken along the slice. The routing uses the layers as follows.
   the slice adds a met1 pad over each, with its via1 on the latch tracks at
   1.15 um (D), 2.07 um (GATE_N) and the track nearest the Q strap (3.91 um
   with one Q finger). The D pad sits on the latch's middle level and the
-  GATE_N pad on its low level, which move with the latch's widths.
+  GATE_N pad on its low level, which move with the latch's widths, and
+  the Q pad halfway between the rows.
+- The tap tracks carry no met2.
 
-The data lanes run on six met3 tracks of 0.68 um, 0.34 um wide. Each net
-spans one lane from its leftmost to its rightmost point, and the lanes are
-given tracks by the left edge rule. At the default vector the most lanes at
-any cut are five (CDB, Q4, Q5, Q6 and Q7 in e4 to e7), so one track is
-spare, and the lanes take tracks 0 to 4. In the tidal zone at most three
-lanes cross any cut. A net that would need a seventh track stops the paint
-with the names of the nets at that cut.
+The data lanes run on met3 tracks of 0.68 um, 0.34 um wide, as many as the
+pitch holds: five at 10 and 11 tracks and six at 12. Each net spans one
+lane from its leftmost to its rightmost point, and the lanes are given
+tracks by the left edge rule. At the default vector the most lanes at any
+cut are five (CDB, Q4, Q5, Q6 and Q7 in e4 to e7), and the lanes take
+tracks 0 to 4, so at 10 tracks no track is spare. In the tidal zone at most
+three lanes cross any cut. A net that would need a sixth track at 10 or
+11 tracks stops the paint with the names of the nets that cross at that
+cut.
 
 The use of the met2 tracks by element at the default vector is listed in
 the following table. A column runs through the whole height; the other
@@ -1624,66 +1761,93 @@ of the edge, while the tag MUX2 begins with supply diffusion at its edge.
 Mirroring the tag MUX2 instead, as an earlier plan had it, would turn its
 signal flow round, so that the multiplexer output and the tag MUX2 output
 both cross the tag MUX2 on met3, and seven lanes would cross e5 and e6.
-The slice puts a spacer of one track (0.46 um, rails and taps only) between
-``hustl_mux4`` and its tag MUX2 instead, which costs 3.75 um2 in all.
+The slice puts a spacer of one track (0.46 um, rails and n-well only)
+between ``hustl_mux4`` and its tag MUX2 instead, which costs 3.13 um2 in all
+at 10 tracks.
 
 The output inverter of an odd gang has its gate contact between the rows,
 0.155 um inside the gang's supply side. Where the neighbouring tile's row
 is taller than the gang's own, that row comes closer to the contact than
 licon.9 with psdm.5a (0.235 um) or licon.14 (0.19 um) allow. The slice
-therefore checks every junction and puts a spacer track where a poly
-contact of one tile faces the other tile's diffusion too closely. No
+therefore checks every junction between the tiles of an element and puts a
+spacer track where a poly contact of one tile faces the other tile's
+diffusion too closely. No
 junction needs one at the default, minimum or distinct vector. At
 ``tests/cases/widths_gang_output_fits.tcl``, whose tag MUX2 p row is
 1.26 um tall, the six junctions of an odd gang and its tag MUX2 take one
-each, and the slice is 121.44 um wide (``tests/paint_slice.test``,
-``tests/paint_magic.test``).
+each, and the slice is 128.34 um wide, with six stepped tap tracks
+(``tests/paint_slice.test``, ``tests/paint_magic.test``).
 
 12.3 Size
 ---------
 
-The size and area of the slice and the word cell at the default vector
-are listed in the following table. The tile is the LEF size. The bounding
-box is signoff's ``area_um2`` figure, which holds the n-well and implants
-that pass the tile edge.
+At the default vector the slice is 4 x 13.80 + 2 x 16.56 + 2 x 15.18 +
+9 x 0.46 = 122.82 um wide: the eight elements of the table in Section 12
+and nine tap tracks, one before each element and one after e7. The default
+widths give the same width at every pitch. At a vector whose rows differ on
+the two sides of a tap track, that track steps and is two tracks wide. At
+``tests/cases/widths_distinct.tcl`` the six tap tracks between a latch and
+the next element's multiplexer step, and the slice is 125.58 um wide.
+
+The size and area of the slice and the word cell at the default widths are
+listed in the following table. The tile is the LEF size. The bounding box
+is signoff's ``area_um2`` figure, which holds the n-well that passes the
+left and right edges. It was read by ``benches/gds_bbox.py`` from the GDS
+that ``paint/build.tcl`` wrote at commit 437616b.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Pitch (tracks)
      - Tile (um)
      - Tile area (um2)
      - Bounding box area (um2)
    * - hustl_slice
-     - 118.68 x 4.08
-     - 484.21
-     - 500.56
+     - 10
+     - 122.82 x 3.40
+     - 417.59
+     - 418.81
+   * - hustl_slice
+     - 11
+     - 122.82 x 3.74
+     - 459.35
+     - 460.69
+   * - hustl_slice
+     - 12
+     - 122.82 x 4.08
+     - 501.11
+     - 502.57
    * - hustl_slice_x3
-     - 118.68 x 12.24
-     - 1452.64
-     - 1471.90
+     - 10
+     - 122.82 x 10.20
+     - 1252.76
+     - 1256.44
 
 The same slice built from kit cells uses 30 ``sky130_fd_sc_hd__einvp_1``
 gang inputs, 16 einvp_1 tag inputs, 16 ``sky130_fd_sc_hd__inv_1`` and 8
 ``sky130_fd_sc_hd__dlxtn_1``, whose LEF sizes add up to 467.95 um2
-(46 x 6.256, 16 x 3.754 and 8 x 15.014 um2). The hustl tile area is 3.5
-percent larger than that sum. The sum counts no routing, while the kit
-build's core area, which is not built yet, will count its routing and its
-utilisation. The eight latches are 30.0 um2 larger than eight dlxtn_1
-(Section 9) and the two spacers add 3.75 um2, while the gangs and tag
-MUX2s are 17.6 um2 smaller than their kit cells.
+(46 x 6.256, 16 x 3.754 and 8 x 15.014 um2). The hustl tile area at
+10 tracks is 10.8 percent smaller than that sum. The eight latch tiles are
+5.00 um2 larger than eight dlxtn_1, the nine tap tracks add 14.08 um2 and
+the two spacers 3.13 um2, while the gang and tag MUX2 tiles are 72.57 um2
+smaller than their kit cells. The sum counts no routing and no taps, which
+the kit build's core area of Section 15 holds with its utilisation.
 
 12.4 Word cell
 --------------
 
 ``hustl_slice_x3`` stacks three slices, the middle one mirrored about its
 horizontal axis, so the word holds the VPWR seam of bits 0 and 1 and the
-VGND seam of bits 1 and 2. The control columns run on through the three
-bits, so the word has one set of control ports, in the order of the slice,
-and the data ports of bit b are B<b>_CDB, B<b>_DN, B<b>_MF, B<b>_Q0,
-B<b>_Q6 and B<b>_Q7. VPWR and VGND are each in two pieces, an outer rail
-and a seam, which the level above joins (``joined`` in the signoff
-configuration). Signoff's DRC and LVS of the word judge both seams.
+VGND seam of bits 1 and 2. It is three pitches tall, 122.82 x 10.20 um at
+the default vector. The tap tracks of the three bits stand at the same x,
+and the n-wells of bits 0 and 1 meet at the VPWR seam. The control columns
+run on through the three bits, so the word has one set of control ports,
+in the order of the slice, and the data ports of bit b are B<b>_CDB,
+B<b>_DN, B<b>_MF, B<b>_Q0, B<b>_Q6 and B<b>_Q7. VPWR and VGND are each in
+two pieces, an outer rail and a seam, which the level above joins
+(``joined`` in the signoff configuration). Signoff's DRC and LVS of the
+word judge both seams.
 
 12.5 Model
 ----------

@@ -2,19 +2,19 @@
 
 HUSTL is a full-custom standard-cell library for SKY130 (sky130A) that sizes and builds one bit slice of a superscalar operand stack. The slice holds eight stack elements, a tidal zone of four 3:1 multiplexers and a hot zone of 5:1, 4:1, 4:1 and 5:1 multiplexers. Each element is a ganged tri-state inverter multiplexer with one-hot selects, a tag MUX2 and an active-low D latch. Every cell is drawn as an xschem schematic, painted in Magic by Tcl from a width vector, checked against its schematic with netgen, extracted, and characterised with ngspice at the tt, ss and ff corners.
 
-The library holds nine cells today, listed in the following table: seven leaf cells, the eight-element slice built from them, and a word cell of three slices that holds both kinds of bit seam. The slice has its bench (fan-out-5 delay, select energy and area) and its race bench (the GATE_N pulse window). The same slice built from sky130_fd_sc_hd cells, placed and routed by OpenROAD-flow-scripts (the kit build), sets the slice's delay limit at each corner. The sizing loop is on the pending list (`signoff/pending`).
+The library holds nine cells today, listed in the following table: seven leaf cells, the eight-element slice built from them, and a word cell of three slices that holds both kinds of bit seam. The sizes are the LEF sizes at the default width vector, whose bit pitch is 10 met1 tracks (3.40 um). Each leaf cell includes the 0.46 um tap track at its left edge, and the slice places the tiles without it, with a tap track before each element and one after the last. The slice has its bench (fan-out-5 delay, select energy and area) and its race bench (the GATE_N pulse window). The same slice built from sky130_fd_sc_hd cells, placed and routed by OpenROAD-flow-scripts (the kit build), sets the slice's delay limit at each corner. The sizing loop is on the pending list (`signoff/pending`).
 
 | Cell         | Function                                               | Size (um)     |
 |--------------|--------------------------------------------------------|---------------|
-| hustl_tinv   | tri-state inverter, Y = !A while S is high             | 1.38 x 4.08   |
-| hustl_ginv   | gang output inverter, Y = !A                           | 0.92 x 4.08   |
-| hustl_latch  | active-low D latch, Q follows D while GATE_N is low    | 4.60 x 4.08   |
-| hustl_mux3   | 3:1 ganged multiplexer, Y = Dk for the one Sk high     | 5.52 x 4.08   |
-| hustl_mux4   | 4:1 ganged multiplexer                                 | 6.44 x 4.08   |
-| hustl_mux5   | 5:1 ganged multiplexer                                 | 8.28 x 4.08   |
-| hustl_tagmux | tag MUX2, Y = D1 while T is high, else D0              | 3.68 x 4.08   |
-| hustl_slice  | the eight-element bit slice (328 devices)              | 118.68 x 4.08 |
-| hustl_slice_x3 | three slices, the middle one mirrored (984 devices)  | 118.68 x 12.24 |
+| hustl_tinv   | tri-state inverter, Y = !A while S is high             | 1.84 x 3.40   |
+| hustl_ginv   | gang output inverter, Y = !A                           | 1.38 x 3.40   |
+| hustl_latch  | active-low D latch, Q follows D while GATE_N is low    | 5.06 x 3.40   |
+| hustl_mux3   | 3:1 ganged multiplexer, Y = Dk for the one Sk high     | 5.98 x 3.40   |
+| hustl_mux4   | 4:1 ganged multiplexer                                 | 6.90 x 3.40   |
+| hustl_mux5   | 5:1 ganged multiplexer                                 | 8.74 x 3.40   |
+| hustl_tagmux | tag MUX2, Y = D1 while T is high, else D0              | 4.14 x 3.40   |
+| hustl_slice  | the eight-element bit slice (328 devices)              | 122.82 x 3.40 |
+| hustl_slice_x3 | three slices, the middle one mirrored (984 devices)  | 122.82 x 10.20 |
 
 ## Set-up and use
 
@@ -27,7 +27,7 @@ make -j2 test     # the same build and the kit build, then every test suite; end
 
 The sizing loop (`hustl sweep`) is not built yet. Once it is, `make` runs it on its default grid as well, and until then it stands on the pending list.
 
-`make WIDTHS=FILE` builds the cells at another width vector, and `make install-views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`. `make signoff` runs the project's sign-off, and `bash .ci/run` runs the whole of CI with an empty HOME.
+`make WIDTHS=FILE` builds the cells at another width vector, whose `pitch` entry (10 to 12 met1 tracks) sets their height, and `make install-views` copies the built LEF, Liberty and Verilog over the committed ones in `lef/`, `lib/` and `verilog/`. `make signoff` runs the project's sign-off, and `bash .ci/run` runs the whole of CI with an empty HOME.
 
 The Verilog models of hustl_slice and hustl_slice_x3 are written by `tclsh bin/hustl slicemodel CELL OUTPATH` from the slice description, and `make views` builds them with the other views. They include the cell models by name, so `verilog/` must be on the simulator's include path (`iverilog -I verilog`). Each latch output of the slice model carries a transport delay, the parameter `LATCH_DELAY`, which the writer sets above the longest GATE_N pulse plus the skew of `benches/race_window.txt`.
 
@@ -69,7 +69,7 @@ The build needs these tools on PATH, and the sky130A PDK under `$PDK_ROOT`:
 | Path                | Contents                                               |
 |---------------------|--------------------------------------------------------|
 | xschem/             | schematics, symbols and the xschemrc                   |
-| widths/default.tcl  | the default width vector (device name, width in um)    |
+| widths/default.tcl  | the default width vector (device name, width in um) and bit pitch |
 | paint/              | Magic painting procedures and the batch script         |
 | bin/hustl, tcl/hustl/ | the command and its Tcl package                      |
 | benches/            | ngspice decks                                          |
