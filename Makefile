@@ -255,7 +255,8 @@ PITCHES := 10 11 12
 study-pitch: $(PITCHES:%=build/pitch%/bench_tt.txt)
 	@for pitch in $(PITCHES); do echo "pitch $$pitch"; grep -E '^(fo5_cascade_ps|energy_select_fj|area_um2|area_saved_pct) ' build/pitch$$pitch/bench_tt.txt; done
 
-build/pitch%/bench_tt.txt: | tools
+build/pitch%/bench_tt.txt: $(wildcard paint/*.tcl xschem/*.sch xschem/*.sym) widths/default.tcl \
+                           benches/slice.tcl benches/slicedeck.tcl kit/bound.csv $(BASE) | tools
 	rm -rf build/pitch$*
 	mkdir -p build/pitch$*
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/pitch$*
