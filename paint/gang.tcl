@@ -77,13 +77,14 @@ proc hustl::paint::unitTracks {unitWidth} {
 # A tri-state unit of a gang with its pin pads: D on the first track,
 # S on the second with its via below the S contact, SB on the third.
 # The end unit of an odd gang stops its output diffusion short of its
-# right edge, which lies one track further out.
-proc hustl::paint::gangUnit {widths nTop pBottom end} {
+# right edge, which lies one track further out. Devices names the
+# entries of the widths, for the unit's refusal.
+proc hustl::paint::gangUnit {cell devices widths nTop pBottom end} {
     variable contact
     variable diffEnclose
     variable endWidth
     lassign $widths mna mns mpa mpsb
-    set unit [tinvUnit $mna $mns $mpa $mpsb $nTop $pBottom 0]
+    set unit [tinvUnit $cell $devices $mna $mns $mpa $mpsb $nTop $pBottom 0]
     set unitWidth [dict get $unit width]
     lassign [unitTracks $unitWidth] dTrack sTrack sbTrack
 
@@ -150,11 +151,6 @@ proc hustl::paint::placeX {x offset unitWidth mirrored} {
 proc hustl::paint::gangTile {cell vector prefix count pins order} {
     variable nRowBottom
     variable pRowTop
-    variable padToDiff
-    variable padToPdiff
-    variable padHeight
-    variable polyGap
-    variable padToStrap
     variable contact
     variable metalEnclose
     variable gangTrackDown
@@ -164,10 +160,63 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
         error "$cell: a gang has 2 to 8 inputs, not $count"
     }
     pitch $vector
+
+    # Fit checks: the tri-state rows and the output inverter's rows, then
+    # the output inverter's gate contact beside an even gang's last
+    # supply rows. Refusals try other widths with these same checks.
+    set checks {{cell vector prefix count} {
+        variable nRowBottom
+        variable pRowTop
+        variable padToDiff
+        variable padToPdiff
+        variable padHeight
+        variable polyGap
+        variable padToStrap
+
+        set oneFinger [expr {$padToDiff + 2 * $padHeight + $polyGap + $padToPdiff}]
+        set between [expr {2 * $padToStrap + $padHeight}]
+        set failures {}
+        foreach nDevices [list [list ${prefix}_mna ${prefix}_mns] ${prefix}_mno] \
+                pDevices [list [list ${prefix}_mpa ${prefix}_mpsb] ${prefix}_mpo] room [list $oneFinger $between] {
+            lassign [split $cell $vector $nDevices $pDevices [list $room] 1 0] fits found
+            if {!$fits} {
+                lappend failures {*}$found
+            }
+        }
+        if {[llength $failures] > 0} {
+            return [list $failures {}]
+        }
+
+        set mna [width $vector ${prefix}_mna]
+        set mpa [width $vector ${prefix}_mpa]
+        set mno [width $vector ${prefix}_mno]
+        set mpo [width $vector ${prefix}_mpo]
+        set neighbour {}
+        set nPairs [list ${prefix}_mno $mno]
+        set pPairs [list ${prefix}_mpo $mpo]
+        if {$count % 2 == 0} {
+            set neighbour [list [expr {$nRowBottom + $mna}] [expr {$pRowTop - $mpa}]]
+            lappend nPairs ${prefix}_mna $mna
+            lappend pPairs ${prefix}_mpa $mpa
+        }
+        if {[catch {gangOutput $mno $mpo $neighbour} output]} {
+            lassign [widest $nPairs] nWidest nNamed
+            lassign [widest $pPairs] pWidest pNamed
+            set text [format "beside the supply rows of the last tri-state unit the widest n, %s, with the widest p, %s,\
+                              of the output inverter and those rows are over the %.3f um that its gate contact leaves (%s)" \
+                          [nameList $nNamed] [nameList $pNamed] [expr {$pRowTop - $nRowBottom - $between}] $output]
+            return [list [list [list $text [concat $nNamed $pNamed]]] {}]
+        }
+        return [list {} $output]
+    } ::hustl::paint}
+    lassign [apply $checks $cell $vector $prefix $count] failures output
+    if {[llength $failures] > 0} {
+        refuse $cell $vector $failures [list apply {{checks cell prefix count vector} {
+            expr {[llength [lindex [apply $checks $cell $vector $prefix $count] 0]] == 0}
+        }} $checks $cell $prefix $count]
+    }
+
     set devices [lmap name {mna mns mpa mpsb} {string cat $prefix _ $name}]
-    set oneFinger [expr {$padToDiff + 2 * $padHeight + $polyGap + $padToPdiff}]
-    split $cell $vector [lrange $devices 0 1] [lrange $devices 2 3] [list $oneFinger] 1
-    split $cell $vector ${prefix}_mno ${prefix}_mpo [list [expr {2 * $padToStrap + $padHeight}]] 1
     set widths [lmap device $devices {width $vector $device}]
     lassign $widths mna mns mpa mpsb
     set nTop [expr {$nRowBottom + max($mna, $mns)}]
@@ -181,18 +230,10 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
     set units {}
     for {set index 0} {$index < $count} {incr index} {
         set end [expr {$count % 2 == 1 && $index == $count - 1}]
-        lappend units [list [gangUnit $widths $nTop $pBottom $end] [expr {$index % 2}]]
+        lappend units [list [gangUnit $cell $devices $widths $nTop $pBottom $end] [expr {$index % 2}]]
     }
-    # an even gang's last unit shares its supply diffusion with the output inverter
-    set neighbour {}
-    if {$count % 2 == 0} {
-        set neighbour [list [expr {$nRowBottom + $mna}] [expr {$pRowTop - $mpa}]]
-    }
-    if {[catch {gangOutput [width $vector ${prefix}_mno] [width $vector ${prefix}_mpo] $neighbour} output]} {
-        error "$cell: output inverter of ${prefix}_mno [width $vector ${prefix}_mno] and ${prefix}_mpo\
-               [width $vector ${prefix}_mpo] um beside tri-state supply rows of ${prefix}_mna $mna and\
-               ${prefix}_mpa $mpa um: $output"
-    }
+    # an even gang's last unit shares its supply diffusion with the
+    # output inverter, drawn by the checks
     lappend units [list $output [expr {$count % 2}]]
 
     set rects {}

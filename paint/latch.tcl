@@ -117,22 +117,35 @@ proc hustl::paint::latchMcon {x y} {
 # ----------------------------------------------------------------
 # Widths and fingers
 # ----------------------------------------------------------------
-proc hustl::paint::latchRefuse {vector devices reason} {
-    set listed [lmap device $devices {format "%s %s" $device [width $vector $device]}]
-    error "hustl_latch: widths [join $listed {, }] um fit no drawing: $reason"
+
+# Refusal of the latch's widths; other widths are tried with the same
+# checks, and Q can fit again in more fingers.
+proc hustl::paint::latchRefuse {vector failures} {
+    variable nwellBottom
+    variable pRowTop
+    variable wellOverhang
+    variable fingerMost
+    refuse hustl_latch $vector $failures {apply {{vector} {
+        expr {[lindex [hustl::paint::latchWidths $vector 0] 0] > 0}
+    }}} {latch_mnq latch_mpq} [expr {$fingerMost * ($pRowTop - $nwellBottom - $wellOverhang)}]
 }
 
 # Levels of the F pad, the K and Q pad and the fb wire that crosses the
 # K column between them. A pad keeps padToRow from the diffusion on both
 # sides of its gate, so the F pad counts K and the K pad counts F. The
 # fb wire passes the shared VGND strap of F and K, and keeps one level
-# from the K pad. Returns the levels, or an empty list when none fit.
-proc hustl::paint::latchRightLevels {stack feed keeper out} {
+# from the K pad. Returns the levels, or an empty list when none fit;
+# then the variable named by why, if any, is set to the check that
+# failed: feed (the F pad), bar (the K pad) or wire (the fb wire).
+proc hustl::paint::latchRightLevels {stack feed keeper out {why ""}} {
     variable nRowBottom
     variable pRowTop
     variable padToRow
     variable levelPitch
     variable lowToDiff
+    if {$why ne ""} {
+        upvar 1 $why failed
+    }
     lassign $stack nStack pStack
     lassign $feed nFeed pFeed
     lassign $keeper nKeeper pKeeper
@@ -144,7 +157,12 @@ proc hustl::paint::latchRightLevels {stack feed keeper out} {
     set barHigh  [expr {$pRowTop - max($pFeed, $pKeeper, $pOut) - $padToRow}]
     set wireLow  [expr {$nRowBottom + min($nFeed, $nKeeper) + $lowToDiff}]
     set wireHigh [expr {$pRowTop - min($pFeed, $pKeeper) - $lowToDiff}]
-    if {$feedHigh < $feedLow - 1e-9 || $barHigh < $barLow - 1e-9} {
+    if {$feedHigh < $feedLow - 1e-9} {
+        set failed feed
+        return {}
+    }
+    if {$barHigh < $barLow - 1e-9} {
+        set failed bar
         return {}
     }
     if {$wireHigh - $barLow >= $barHigh - $wireLow} {
@@ -153,6 +171,7 @@ proc hustl::paint::latchRightLevels {stack feed keeper out} {
         lassign [list $barHigh $wireLow] bar wire
     }
     if {abs($wire - $bar) < $levelPitch - 1e-9} {
+        set failed wire
         return {}
     }
     set pad [expr {min(max($wire, $feedLow), $feedHigh)}]
@@ -161,8 +180,10 @@ proc hustl::paint::latchRightLevels {stack feed keeper out} {
 
 # Every device is one finger but the output inverter, which takes the
 # least count of fingers (up to fingerMost) that fits its row, the room
-# that it shares with the keeper, and the level of the F pad.
-proc hustl::paint::latchWidths {vector} {
+# that it shares with the keeper, and the level of the F pad. Unless
+# refusing is 0, widths that fit no drawing are refused; with 0 the
+# count is 0.
+proc hustl::paint::latchWidths {vector {refusing 1}} {
     pitch $vector
     variable nRowBottom
     variable pRowTop
@@ -180,29 +201,56 @@ proc hustl::paint::latchWidths {vector} {
     set rows [expr {$pRowTop - $nRowBottom}]
     set padRoom [expr {$rows - 2 * $padToRow}]
     set threeLevels [expr {$rows - $lowToDiff - 2 * $levelPitch - $highToDiff}]
+    set failures {}
 
     set single {latch_mne latch_mpe latch_mnd latch_mpd latch_mnc latch_mpc
                 latch_mnh latch_mph latch_mnf latch_mpf latch_mnk latch_mpk}
+    set over {n {} p {}}
     foreach {n p} $single {
-        if {[width $vector $n] > $nMaximum + 1e-9 || [width $vector $p] > $pMaximum + 1e-9} {
-            latchRefuse $vector [list $n $p] [format "one finger is at most %.3f um (n) and %.3f um (p)" $nMaximum $pMaximum]
+        if {[width $vector $n] > $nMaximum + 1e-9} {
+            dict lappend over n $n
+        }
+        if {[width $vector $p] > $pMaximum + 1e-9} {
+            dict lappend over p $p
+        }
+    }
+    foreach row {n p} maximum [list $nMaximum $pMaximum] {
+        set devices [dict get $over $row]
+        if {[llength $devices] > 0} {
+            lappend failures [list [format "in one finger %s %s over the %.3f um %s row" [nameList $devices] \
+                                        [expr {[llength $devices] > 1 ? "are" : "is"}] $maximum $row] $devices]
         }
     }
 
     # E, D, C, H and F under the three levels
     set stack {latch_mne latch_mpe latch_mnd latch_mpd latch_mnc latch_mpc
                latch_mnh latch_mph latch_mnf latch_mpf}
-    set nWidest [tcl::mathfunc::max {*}[lmap {n p} $stack {width $vector $n}]]
-    set pWidest [tcl::mathfunc::max {*}[lmap {n p} $stack {width $vector $p}]]
-    if {$nWidest + $pWidest > $threeLevels + 1e-9} {
-        latchRefuse $vector $stack [format "the widest n and p of E, D, C, H and F are at most %.3f um together" $threeLevels]
+    set nStack [concat {*}[lmap {n p} $stack {list $n [width $vector $n]}]]
+    set pStack [concat {*}[lmap {n p} $stack {list $p [width $vector $p]}]]
+    lassign [widest $nStack] nWidest nNamed
+    lassign [widest $pStack] pWidest pNamed
+    if {[llength $failures] == 0 && $nWidest + $pWidest > $threeLevels + 1e-9} {
+        lappend failures [list [format "the widest n of E, D, C, H and F, %s, with the widest p, %s, are over the\
+                                        %.3f um that the three levels leave" [nameList $nNamed] [nameList $pNamed] \
+                                    $threeLevels] [concat $nNamed $pNamed]]
     }
 
     # F pad, clear of the K diffusion beside it
     set nKeeper [width $vector latch_mnk]
     set pKeeper [width $vector latch_mpk]
-    if {max($nWidest, $nKeeper) + max($pWidest, $pKeeper) > $padRoom + 1e-9} {
-        latchRefuse $vector [concat $stack latch_mnk latch_mpk] [format "the widest n and p of E, D, C, H, F and K are at most %.3f um together" $padRoom]
+    lassign [widest [concat $nStack latch_mnk $nKeeper]] - nNamed
+    lassign [widest [concat $pStack latch_mpk $pKeeper]] - pNamed
+    set padFailure [list [format "the widest n of E, D, C, H, F and K, %s, with the widest p, %s, are over the %.3f um\
+                                  that the F pad leaves" [nameList $nNamed] [nameList $pNamed] $padRoom] \
+                        [concat $nNamed $pNamed]]
+    if {[llength $failures] == 0 && max($nWidest, $nKeeper) + max($pWidest, $pKeeper) > $padRoom + 1e-9} {
+        lappend failures $padFailure
+    }
+    if {[llength $failures] > 0} {
+        if {!$refusing} {
+            return {0 {} {}}
+        }
+        latchRefuse $vector $failures
     }
 
     # output inverter
@@ -214,17 +262,55 @@ proc hustl::paint::latchWidths {vector} {
         set pFingers [fingers [width $vector latch_mpq] $count]
         set nFinger [lindex $nFingers 0]
         set pFinger [lindex $pFingers 0]
-        if {min([lindex $nFingers end], [lindex $pFingers end]) < $minimumWidth - 1e-9} {
+        set narrow {}
+        foreach device {latch_mnq latch_mpq} split [list $nFingers $pFingers] {
+            if {[lindex $split end] < $minimumWidth - 1e-9} {
+                lappend narrow $device
+            }
+        }
+        if {[llength $narrow] > 0} {
+            lappend failures [list "[fingerCount $count] [nameList $narrow] would be under the least finger\
+                                    of $minimumWidth um" $narrow]
             break
         }
-        if {$nFinger <= $nMaximum + 1e-9 && $pFinger <= $pMaximum + 1e-9 &&
-            [llength [latchRightLevels $stackWidths $feed $keeper [list $nFinger $pFinger]]] > 0} {
+
+        set found {}
+        foreach device {latch_mnq latch_mpq} finger [list $nFinger $pFinger] row {n p} \
+                maximum [list $nMaximum $pMaximum] {
+            if {$finger > $maximum + 1e-9} {
+                lappend found [list [format "%s is over the %.3f um %s row" [fingerName $device $finger $count] \
+                                         $maximum $row] $device]
+            }
+        }
+        set levels [latchRightLevels $stackWidths $feed $keeper [list $nFinger $pFinger] failed]
+        if {[llength $levels] == 0} {
+            # The F pad check above is the feed level's own, and the fb wire
+            # fails only where F, n and p together, is wider than the three
+            # levels allow, so once the checks above pass only the K pad can
+            # fail here.
+            if {$failed ne "bar"} {
+                error "hustl_latch: the $failed level of the K column failed after its checks passed"
+            }
+            set nRight [list latch_mnf [lindex $feed 0] latch_mnk $nKeeper latch_mnq $nFinger]
+            set pRight [list latch_mpf [lindex $feed 1] latch_mpk $pKeeper latch_mpq $pFinger]
+            lassign [widest $nRight] nBar nWide
+            lassign [widest $pRight] pBar pWide
+            set nNames [lmap device $nWide {fingerName $device $nBar [expr {$device eq "latch_mnq" ? $count : 1}]}]
+            set pNames [lmap device $pWide {fingerName $device $pBar [expr {$device eq "latch_mpq" ? $count : 1}]}]
+            lappend found [list [format "the widest n of F, K and a Q finger, %s, with the widest p, %s, are over the\
+                                         %.3f um that the K pad leaves" [nameList $nNames] [nameList $pNames] $padRoom] \
+                               [concat $nWide $pWide]]
+        }
+        if {[llength $found] == 0} {
             return [list $count $nFingers $pFingers]
         }
+        lset found 0 0 "[fingerCount $count] [lindex $found 0 0]"
+        lappend failures {*}$found
     }
-    latchRefuse $vector {latch_mnf latch_mpf latch_mnk latch_mpk latch_mnq latch_mpq} [format \
-        "up to %d finger(s) of Q, a finger is at most %.3f um (n) and %.3f um (p), the widest n and p of F, K and a Q finger at most %.3f um together with the fb wire a level from their pad, each finger at least %s um" \
-        $fingerMost $nMaximum $pMaximum $padRoom $minimumWidth]
+    if {!$refusing} {
+        return {0 {} {}}
+    }
+    latchRefuse $vector $failures
 }
 
 # ----------------------------------------------------------------

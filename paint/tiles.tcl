@@ -258,6 +258,112 @@ proc hustl::paint::railLabels {tileWidth} {
 }
 
 # ----------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------
+
+# Names joined as in a sentence: "a", "a and b", "a, b and c".
+proc hustl::paint::nameList {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+# The greatest of name and value pairs, and every name that has it.
+proc hustl::paint::widest {pairs} {
+    set greatest [tcl::mathfunc::max {*}[dict values $pairs]]
+    set names {}
+    foreach {name value} $pairs {
+        if {$value >= $greatest - 1e-9} {
+            lappend names $name
+        }
+    }
+    return [list $greatest $names]
+}
+
+# Refusal of a vector that a painter can't draw. Each failure is a
+# sentence and the devices whose widths broke that check. Every device
+# named is tried at each width on the 0.005 um grid below its own with
+# the painter's own checks (fits, a command that takes a vector and
+# gives 1 when it can be drawn), so the most that fits is exact for the
+# other widths as given. A device that the painter can split (one of
+# splits) can fit again when wider, in more fingers, so its widths up to
+# top um are tried too.
+proc hustl::paint::refuse {cell vector failures fits {splits {}} {top 0}} {
+    variable minimumWidth
+
+    set named {}
+    foreach failure $failures {
+        foreach device [lindex $failure 1] {
+            if {$device ni $named} {
+                lappend named $device
+            }
+        }
+    }
+    set listed [lmap device $named {format "%s %s" $device [dict get $vector $device]}]
+
+    set least [expr {round($minimumWidth * 200)}]
+    set highest [expr {round($top * 200)}]
+    set mosts {}
+    set nones {}
+    set wider {}
+    foreach device $named {
+        set given [expr {round([dict get $vector $device] * 200)}]
+        set most ""
+        for {set units [expr {$given - 1}]} {$units >= $least} {incr units -1} {
+            if {[{*}$fits [dict replace $vector $device [expr {$units / 200.0}]]]} {
+                set most $units
+                break
+            }
+        }
+        if {$most eq ""} {
+            lappend nones $device
+        } else {
+            lappend mosts [format "%.3f um of %s" [expr {$most / 200.0}] $device]
+        }
+
+        set spans {}
+        set first ""
+        set last [expr {$device in $splits ? $highest : 0}]
+        for {set units [expr {$given + 1}]} {$units <= $last + 1} {incr units} {
+            set fit [expr {$units <= $last && [{*}$fits [dict replace $vector $device [expr {$units / 200.0}]]]}]
+            if {$fit && $first eq ""} {
+                set first $units
+            } elseif {!$fit && $first ne ""} {
+                lappend spans [format "from %.3f to %.3f um" [expr {$first / 200.0}] [expr {($units - 1) / 200.0}]]
+                set first ""
+            }
+        }
+        if {[llength $spans] > 0} {
+            lappend wider " Wider $device fits [nameList $spans]."
+        }
+    }
+    if {[llength $nones] > 0} {
+        lappend mosts "none of [join [lrange $nones 0 end-1] {, }][expr {[llength $nones] > 1 ? " or " : ""}][lindex $nones end]"
+    }
+    error "$cell: widths [join $listed {, }] um fit no drawing at pitch [dict get $vector pitch] (tracks):\
+           [join [lmap failure $failures {lindex $failure 0}] {; }]. With the other widths as given,\
+           the most that fits is [nameList $mosts].[join $wider {}]"
+}
+
+# Words that open the first failure of a finger count in a refusal.
+proc hustl::paint::fingerCount {count} {
+    switch -- $count {
+        1 {return "in one finger"}
+        2 {return "in two fingers"}
+    }
+    return "in $count fingers"
+}
+
+# A device as named in a refusal, with its finger width when it is split.
+proc hustl::paint::fingerName {device finger count} {
+    if {$count == 1} {
+        return $device
+    }
+    return [format "%s (%.3f um a finger)" $device $finger]
+}
+
+# ----------------------------------------------------------------
 # Fingers
 # ----------------------------------------------------------------
 
@@ -266,7 +372,9 @@ proc hustl::paint::railLabels {tileWidth} {
 # every finger fits its row and the widest n and p fingers leave the
 # room between the rows that the gate contacts need. A mirrored pair of
 # units shares its output diffusion, so no output track is needed.
-proc hustl::paint::split {cell vector nDevices pDevices betweens most} {
+# Unless refusing is 0, a vector that fits no count is refused; with 0
+# the count is 0 and the failed checks of every count tried follow it.
+proc hustl::paint::split {cell vector nDevices pDevices betweens most {refusing 1}} {
     variable nRowBottom
     variable pRowTop
     variable nwellBottom
@@ -275,31 +383,66 @@ proc hustl::paint::split {cell vector nDevices pDevices betweens most} {
 
     set nMaximum [expr {$nwellBottom - 0.34 - $nRowBottom}]
     set pMaximum [expr {$pRowTop - $nwellBottom - $wellOverhang}]
+    set failures {}
     for {set count 1} {$count <= $most} {incr count} {
         set budget [expr {$pRowTop - $nRowBottom - [lindex $betweens [expr {min($count, [llength $betweens]) - 1}]]}]
         set widths [dict create]
-        set widest {n 0 p 0}
+        set rowFingers {n {} p {}}
         foreach row {n p} devices [list $nDevices $pDevices] {
             foreach device $devices {
                 set split [fingers [width $vector $device] $count]
                 dict set widths $device $split
-                dict set widest $row [tcl::mathfunc::max [dict get $widest $row] {*}$split]
+                dict set rowFingers $row $device [lindex $split 0]
             }
         }
-        set least [tcl::mathfunc::min {*}[concat {*}[dict values $widths]]]
-        if {$least < $minimumWidth - 1e-9} {
+
+        # a finger under the least width ends the search
+        set narrow {}
+        dict for {device split} $widths {
+            if {[lindex $split end] < $minimumWidth - 1e-9} {
+                lappend narrow $device
+            }
+        }
+        if {[llength $narrow] > 0} {
+            lappend failures [list "[fingerCount $count] [nameList $narrow] would be under the least finger of $minimumWidth um" $narrow]
             break
         }
-        if {[dict get $widest n] <= $nMaximum + 1e-9 && [dict get $widest p] <= $pMaximum + 1e-9 &&
-            [dict get $widest n] + [dict get $widest p] <= $budget + 1e-9} {
+
+        # each row, then the room that both rows share
+        set before [llength $failures]
+        foreach row {n p} maximum [list $nMaximum $pMaximum] {
+            set over {}
+            foreach {device finger} [dict get $rowFingers $row] {
+                if {$finger > $maximum + 1e-9} {
+                    lappend over $device
+                }
+            }
+            if {[llength $over] > 0} {
+                set names [lmap device $over {fingerName $device [dict get $rowFingers $row $device] $count}]
+                lappend failures [list [format "%s %s over the %.3f um %s row" [nameList $names] \
+                                            [expr {[llength $over] > 1 ? "are" : "is"}] $maximum $row] $over]
+            }
+        }
+        lassign [widest [dict get $rowFingers n]] nWidest nNamed
+        lassign [widest [dict get $rowFingers p]] pWidest pNamed
+        if {$nWidest + $pWidest > $budget + 1e-9} {
+            set nNames [lmap device $nNamed {fingerName $device $nWidest $count}]
+            set pNames [lmap device $pNamed {fingerName $device $pWidest $count}]
+            lappend failures [list [format "the widest n, %s, with the widest p, %s, are over the %.3f um that the rows share" \
+                                        [nameList $nNames] [nameList $pNames] $budget] [concat $nNamed $pNamed]]
+        }
+        if {[llength $failures] == $before} {
             return [list $count $widths]
         }
+        lset failures $before 0 "[fingerCount $count] [lindex $failures $before 0]"
     }
-    set listed [lmap device [concat $nDevices $pDevices] {format "%s %s" $device [width $vector $device]}]
-    set budgets [lmap between $betweens {format %.3f [expr {$pRowTop - $nRowBottom - $between}]}]
-    error "$cell: widths [join $listed {, }] um fit no drawing of up to $most finger(s):\
-           a finger is at most [format %.3f $nMaximum] um (n) and [format %.3f $pMaximum] um (p),\
-           the widest n and p fingers at most [join $budgets { or }] um together, each finger at least $minimumWidth um"
+    if {!$refusing} {
+        return [list 0 $failures]
+    }
+    refuse $cell $vector $failures [list apply {{cell nDevices pDevices betweens most vector} {
+        expr {[lindex [split $cell $vector $nDevices $pDevices $betweens $most 0] 0] > 0}
+    } ::hustl::paint} $cell $nDevices $pDevices $betweens $most] [expr {$most > 1 ? [concat $nDevices $pDevices] : {}}] \
+        [expr {$most * max($nMaximum, $pMaximum)}]
 }
 
 # Move a unit's shapes to its place, mirrored about its own centre when asked.
@@ -394,8 +537,9 @@ proc hustl::paint::assemble {cell units tracks bridge ports} {
 # contacts are placed against the rows given (the widest of every finger),
 # so that the fingers of a tile line up. A joined unit also contacts its
 # middle nodes, low in the n row and high in the p row, clear of the S
-# and SB contacts.
-proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined} {
+# and SB contacts. Devices names the entries of mna, mns, mpa and mpsb
+# in the cell's width vector, for its refusal.
+proc hustl::paint::tinvUnit {cell devices mna mns mpa mpsb nTop pBottom joined} {
     variable padToStrap
     variable nRowBottom
     variable pRowTop
@@ -435,7 +579,16 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined} {
     set sPad [list [expr {$nTop + $padToDiff}] [expr {$nTop + $padToDiff + $padHeight}]]
     set sbPad [list [expr {$pBottom - $padToPdiff - $padHeight}] [expr {$pBottom - $padToPdiff}]]
     if {[lindex $sbPad 0] - [lindex $sPad 1] < $polyGap - 1e-9} {
-        error "hustl_tinv: rows of $mna and $mns um (tinv_mna, tinv_mns) and of $mpa and $mpsb um (tinv_mpa, tinv_mpsb) leave no room for the S and SB contacts"
+        lassign $devices nameA nameS namePA namePSB
+        lassign [widest [list $nameA $mna $nameS $mns]] - nNamed
+        lassign [widest [list $namePA $mpa $namePSB $mpsb]] - pNamed
+        set widths [dict create $nameA $mna $nameS $mns $namePA $mpa $namePSB $mpsb]
+        set listed [lmap device [concat $nNamed $pNamed] {format "%s %s" $device [dict get $widths $device]}]
+        error [format "%s: finger widths %s um fit no drawing at pitch %d (tracks): with the widest n, %s,\
+                       and the widest p, %s, of this finger the rows end at %.3f and %.3f um, which leaves no room\
+                       for the S and SB contacts" \
+                   $cell [join $listed {, }] [expr {round($height / $hustl::widths::trackPitch)}] \
+                   [nameList $nNamed] [nameList $pNamed] $nTop $pBottom]
     }
     set aMiddle [padMiddle $nTop $pBottom $padToStrap $padToStrap]
     set aPad [list [expr {$aMiddle - $padHeight / 2.0}] [expr {$aMiddle + $padHeight / 2.0}]]
@@ -517,8 +670,9 @@ proc hustl::paint::tinv {vector} {
     set pBottom [expr {$pRowTop - $pWidest}]
 
     set units {}
+    set devices {tinv_mna tinv_mns tinv_mpa tinv_mpsb}
     for {set index 0} {$index < $count} {incr index} {
-        lappend units [tinvUnit {*}[lmap device {tinv_mna tinv_mns tinv_mpa tinv_mpsb} {
+        lappend units [tinvUnit hustl_tinv $devices {*}[lmap device $devices {
             lindex [dict get $widths $device] $index}] $nTop $pBottom [expr {$count > 1}]]
     }
     return [assemble hustl_tinv $units {nmid S A SB pmid} Y {A S SB Y VPWR VGND}]
