@@ -84,7 +84,7 @@ proc hustl::paint::gangUnit {cell devices widths nTop pBottom end} {
     variable diffEnclose
     variable endWidth
     lassign $widths mna mns mpa mpsb
-    set unit [tinvUnit $cell $devices $mna $mns $mpa $mpsb $nTop $pBottom 0]
+    set unit [tinvUnit $mna $mns $mpa $mpsb $nTop $pBottom 0 $cell $devices]
     set unitWidth [dict get $unit width]
     lassign [unitTracks $unitWidth] dTrack sTrack sbTrack
 
@@ -202,9 +202,11 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
         if {[catch {gangOutput $mno $mpo $neighbour} output]} {
             lassign [widest $nPairs] nWidest nNamed
             lassign [widest $pPairs] pWidest pNamed
-            set text [format "beside the supply rows of the last tri-state unit the widest n, %s, with the widest p, %s,\
-                              of the output inverter and those rows are over the %.3f um that its gate contact leaves (%s)" \
-                          [nameList $nNamed] [nameList $pNamed] [expr {$pRowTop - $nRowBottom - $between}] $output]
+            set rows [expr {$count % 2 == 0 ? "the output inverter and the last tri-state unit's supply rows" : \
+                                "the output inverter"}]
+            set text [format "the widest n, %s, with the widest p, %s, of %s are over the %.3f um that the output\
+                              inverter's gate contact leaves (%s)" [nameList $nNamed] [nameList $pNamed] $rows \
+                          [expr {$pRowTop - $nRowBottom - $between}] $output]
             return [list [list [list $text [concat $nNamed $pNamed]]] {}]
         }
         return [list {} $output]

@@ -285,9 +285,9 @@ proc hustl::paint::latchWidths {vector {refusing 1}} {
         set levels [latchRightLevels $stackWidths $feed $keeper [list $nFinger $pFinger] failed]
         if {[llength $levels] == 0} {
             # The F pad check above is the feed level's own, and the fb wire
-            # fails only where F, n and p together, is wider than the three
-            # levels allow, so once the checks above pass only the K pad can
-            # fail here.
+            # can fail only where the n and p of F together are wider than
+            # the three levels allow, so once the checks above pass only the
+            # K pad can fail here.
             if {$failed ne "bar"} {
                 error "hustl_latch: the $failed level of the K column failed after its checks passed"
             }

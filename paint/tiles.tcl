@@ -537,9 +537,12 @@ proc hustl::paint::assemble {cell units tracks bridge ports} {
 # contacts are placed against the rows given (the widest of every finger),
 # so that the fingers of a tile line up. A joined unit also contacts its
 # middle nodes, low in the n row and high in the p row, clear of the S
-# and SB contacts. Devices names the entries of mna, mns, mpa and mpsb
-# in the cell's width vector, for its refusal.
-proc hustl::paint::tinvUnit {cell devices mna mns mpa mpsb nTop pBottom joined} {
+# and SB contacts. A gang's unit passes the gang's cell and its entries
+# for mna, mns, mpa and mpsb, which the unit's refusal names. hustl_tinv
+# leaves them at their defaults, so that its call keeps the form that
+# the wrong_device_width fault patch edits.
+proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined
+                             {cell hustl_tinv} {devices {tinv_mna tinv_mns tinv_mpa tinv_mpsb}}} {
     variable padToStrap
     variable nRowBottom
     variable pRowTop
@@ -670,9 +673,8 @@ proc hustl::paint::tinv {vector} {
     set pBottom [expr {$pRowTop - $pWidest}]
 
     set units {}
-    set devices {tinv_mna tinv_mns tinv_mpa tinv_mpsb}
     for {set index 0} {$index < $count} {incr index} {
-        lappend units [tinvUnit hustl_tinv $devices {*}[lmap device $devices {
+        lappend units [tinvUnit {*}[lmap device {tinv_mna tinv_mns tinv_mpa tinv_mpsb} {
             lindex [dict get $widths $device] $index}] $nTop $pBottom [expr {$count > 1}]]
     }
     return [assemble hustl_tinv $units {nmid S A SB pmid} Y {A S SB Y VPWR VGND}]
