@@ -45,7 +45,7 @@ test paint-latch-widths {the latch rows take each device's own width} -body {
     list [heights $tile ndiff] [heights $tile pdiff]
 } -result {{0.430 0.470 0.480 0.460 0.490 0.440 0.620} {0.510 0.520 0.530 0.560 0.570 0.540 0.900}}
 
-test paint-grid {every tile is a whole number of tracks and 4.08 um tall} -body {
+test paint-grid {every tile is a whole number of tracks and 3.40 um tall} -body {
     set sizes {}
     foreach kind {tinv ginv latch} {
         set tile [hustl::paint::$kind [vector distinct]]
@@ -53,7 +53,7 @@ test paint-grid {every tile is a whole number of tracks and 4.08 um tall} -body 
         lappend sizes [expr {abs($tracks - round($tracks)) < 1e-9}] [dict get $tile height]
     }
     set sizes
-} -result {1 4.08 1 4.08 1 4.08}
+} -result {1 3.4 1 3.4 1 3.4}
 
 test paint-edges {nothing but wells and implant-free layers cross the tile edges} -body {
     set outside {}
@@ -61,7 +61,7 @@ test paint-edges {nothing but wells and implant-free layers cross the tile edges
         set tile [hustl::paint::$kind [vector distinct]]
         foreach rect [dict get $tile rects] {
             lassign $rect layer x0 y0 x1 y1
-            if {$layer ne "nwell" && ($x0 < -1e-9 || $y0 < -1e-9 || $x1 > [dict get $tile width] + 1e-9 || $y1 > 4.08 + 1e-9)} {
+            if {$layer ne "nwell" && ($x0 < -1e-9 || $y0 < -1e-9 || $x1 > [dict get $tile width] + 1e-9 || $y1 > [dict get $tile height] + 1e-9)} {
                 lappend outside $kind $rect
             }
         }
@@ -88,32 +88,32 @@ test paint-ginv-limit-one {n and p at exactly the room between the rows take one
 test paint-ginv-limit-two {0.005 um more takes two fingers} -body {
     set tile [hustl::paint::ginv [vector ginv_two]]
     list [dict get $tile fingers] [heights $tile ndiff] [heights $tile pdiff]
-} -result {2 {0.495 0.495} {0.560 0.560}}
+} -result {2 {0.495 0.495} {0.620 0.615}}
 
 test paint-ginv-wide {a finger over its row even in two is refused} -body {
     hustl::paint::ginv [vector ginv_wide]
-} -returnCodes error -match glob -result {*hustl_ginv: widths * fit no drawing of up to 2 finger(s)*}
+} -returnCodes error -match glob -result {hustl_ginv: widths ginv_mn 1.985, * fit no drawing at pitch 10 (tracks): *in two fingers ginv_mn (0.995 um a finger) is over the 0.990 um n row*}
 
 test paint-ginv-narrow {a device too narrow to split is refused} -body {
     hustl::paint::ginv [vector ginv_narrow]
-} -returnCodes error -match glob -result {*each finger at least 0.42 um*}
+} -returnCodes error -match glob -result {*in two fingers ginv_mn would be under the least finger of 0.42 um*}
 
 test paint-tinv-fits {tinv n and p at exactly the room between the rows are drawn} -body {
     set tile [hustl::paint::tinv [vector tinv_fits]]
     list [heights $tile ndiff] [heights $tile pdiff]
-} -result {{0.420 0.900} {0.420 0.780}}
+} -result {{0.420 0.900} {0.420 0.895}}
 
 test paint-tinv-crowded {0.005 um more is refused, naming the widths} -body {
     hustl::paint::tinv [vector tinv_crowded]
-} -returnCodes error -match glob -result {*hustl_tinv: widths * tinv_mns 0.90, * tinv_mpsb 0.785 um fit no drawing of up to 2 finger(s)*}
+} -returnCodes error -match glob -result {hustl_tinv: widths tinv_mns 0.90, tinv_mpsb 0.90, * fit no drawing at pitch 10 (tracks): in one finger the widest n, tinv_mns, with the widest p, tinv_mpsb, are over the 1.795 um that the rows share;*}
 
 test paint-tinv-wide {a tinv finger over its row even in two is refused} -body {
     hustl::paint::tinv [vector tinv_wide]
-} -returnCodes error -match glob -result {*a finger is at most 0.995 um (n) and 1.300 um (p)*}
+} -returnCodes error -match glob -result {*in two fingers tinv_mna (0.995 um a finger) is over the 0.990 um n row*}
 
 test paint-tinv-narrow {a tinv device too narrow to split is refused} -body {
     hustl::paint::tinv [vector tinv_narrow]
-} -returnCodes error -match glob -result {*hustl_tinv: widths tinv_mna 1.00, *each finger at least 0.42 um*}
+} -returnCodes error -match glob -result {hustl_tinv: widths tinv_mna 1.00, *in two fingers tinv_mns, tinv_mpa and tinv_mpsb would be under the least finger of 0.42 um*}
 
 test paint-tinv-two {a wide tinv is two mirrored fingers} -body {
     set tile [hustl::paint::tinv [vector tinv_two]]
@@ -123,41 +123,41 @@ test paint-tinv-two {a wide tinv is two mirrored fingers} -body {
 test paint-tinv-two-fits {two fingers at exactly the room for three tracks are drawn} -body {
     set tile [hustl::paint::tinv [vector tinv_two_fits]]
     list [dict get $tile fingers] [heights $tile pdiff]
-} -result {2 {0.420 0.735 0.735 0.420}}
+} -result {2 {0.420 0.850 0.850 0.420}}
 
 test paint-tinv-two-crowded {0.005 um more is refused} -body {
     hustl::paint::tinv [vector tinv_two_crowded]
-} -returnCodes error -match glob -result {*fit no drawing of up to 2 finger(s)*1.680 or 1.435 um together*}
+} -returnCodes error -match glob -result {*in two fingers the widest n, tinv_mns (0.700 um a finger), with the widest p, tinv_mpsb (0.855 um a finger), are over the 1.550 um that the rows share*}
 
 test paint-latch-one {latch rows at exactly the room of one finger are drawn} -body {
     set tile [hustl::paint::latch [vector latch_one]]
     list [dict get $tile fingers] [dict get $tile width] [heights $tile ndiff] [heights $tile pdiff]
-} -result {1 4.60 {0.960 0.800 0.960 0.700 0.960 0.840 0.960} {0.420 0.420 0.420 0.420 0.420 0.935 1.145}}
+} -result {1 4.60 {0.960 0.800 0.960 0.700 0.960 0.840 0.960} {0.420 0.420 0.535 0.420 0.420 0.935 1.260}}
 
 test paint-latch-two {0.005 um more of Q takes two fingers of Q} -body {
     set tile [hustl::paint::latch [vector latch_two]]
     list [dict get $tile fingers] [dict get $tile width] [lrange [heights $tile ndiff] 5 end] [lrange [heights $tile pdiff] 5 end]
-} -result {2 5.06 {0.840 0.480 0.480} {0.935 0.575 0.575}}
+} -result {2 5.06 {0.840 0.480 0.480} {0.935 0.630 0.635}}
 
 test paint-latch-keeper {K at exactly the room of the F pad is drawn} -body {
     set tile [hustl::paint::latch [vector latch_keeper]]
     list [dict get $tile fingers] [lindex [heights $tile pdiff] 5]
-} -result {1 1.145}
+} -result {1 1.260}
 
 test paint-latch-keeper-wide {0.005 um more of K is refused, naming the widths} -body {
     hustl::paint::latch [vector latch_keeper_wide]
-} -returnCodes error -match glob -result {hustl_latch: widths latch_mne 0.96, * latch_mpk 1.15 um fit no drawing: *E, D, C, H, F and K are at most 2.105 um together}
+} -returnCodes error -match glob -result {hustl_latch: widths latch_mne 0.96, latch_mpk 1.265 um fit no drawing at pitch 10 (tracks): the widest n of E, D, C, H, F and K, latch_mne, with the widest p, latch_mpk, are over the 2.220 um that the F pad leaves.*}
 
 test paint-latch-crowded {latch stack columns past their room are refused, naming the widths} -body {
     hustl::paint::latch [vector latch_crowded]
-} -returnCodes error -match glob -result {hustl_latch: widths latch_mne 0.42, * latch_mnc 0.69, latch_mpc 0.695, * um fit no drawing: *1.380 um together}
+} -returnCodes error -match glob -result {hustl_latch: widths latch_mnc 0.745, latch_mpc 0.755 um fit no drawing at pitch 10 (tracks): the widest n of E, D, C, H and F, latch_mnc, with the widest p, latch_mpc, are over the 1.495 um that the three levels leave.*}
 
 test paint-latch-wide {a latch Q over its row even in two fingers is refused} -body {
     hustl::paint::latch [vector latch_wide]
-} -returnCodes error -match glob -result {hustl_latch: widths latch_mnf 0.42, latch_mpf 0.42, latch_mnk 0.42, latch_mpk 0.42, latch_mnq 2.00, latch_mpq 1.00 um fit no drawing: up to 2 finger(s) of Q, a finger is at most 0.995 um (n)*}
+} -returnCodes error -match glob -result {hustl_latch: widths latch_mnq 1.985, latch_mpq 1.00 um fit no drawing at pitch 10 (tracks): in one finger latch_mnq is over the 0.990 um n row;*in two fingers latch_mnq (0.995 um a finger) is over the 0.990 um n row.*}
 
 test paint-missing {a vector without the device fails} -body {
-    hustl::paint::tinv {tinv_mna 0.42}
+    hustl::paint::tinv {pitch 10 tinv_mna 0.42}
 } -returnCodes error -match glob -result {*tinv_mns has no width*}
 
 # ----------------------------------------------------------------
@@ -281,11 +281,11 @@ test paint-gang-ports {gang ports come in the schematic order} -body {
 test paint-gang-fits {gang n and p at exactly the room of one finger are drawn} -body {
     set tile [hustl::paint::tile hustl_mux4 [vector gang_fits]]
     lindex [unitHeights $tile pdiff 1.38 1] 0
-} -result {1.000 1.260}
+} -result {1.000 1.375}
 
 test paint-gang-crowded {0.005 um more is refused, naming the widths} -body {
     hustl::paint::tile hustl_mux4 [vector gang_crowded]
-} -returnCodes error -match glob -result {hustl_mux4: widths mux4_mna 0.42, mux4_mns 0.425, mux4_mpa 1.00, mux4_mpsb 1.26 um fit no drawing of up to 1 finger(s)*}
+} -returnCodes error -match glob -result {hustl_mux4: widths mux4_mns 0.425, mux4_mpsb 1.375 um fit no drawing at pitch 10 (tracks): in one finger the widest n, mux4_mns, with the widest p, mux4_mpsb, are over the 1.795 um that the rows share.*}
 
 test paint-gang-output-fits {an output inverter just clear of its neighbour's supply rows is drawn} -body {
     dict get [hustl::paint::tile hustl_mux4 [vector gang_output_fits]] width
@@ -293,7 +293,7 @@ test paint-gang-output-fits {an output inverter just clear of its neighbour's su
 
 test paint-gang-output-crowded {0.005 um more of the output inverter is refused} -body {
     hustl::paint::tile hustl_mux4 [vector gang_output_crowded]
-} -returnCodes error -match glob -result {hustl_mux4: output inverter of mux4_mno 0.85 and mux4_mpo 0.42 um beside tri-state supply rows of mux4_mna 0.42 and mux4_mpa 1.26 um: *no room for a gate contact}
+} -returnCodes error -match glob -result {hustl_mux4: widths mux4_mno 0.85, mux4_mpa 1.375 um fit no drawing at pitch 10 (tracks): the widest n, mux4_mno, with the widest p, mux4_mpa, of the output inverter and the last tri-state unit's supply rows are over the 2.220 um that the output inverter's gate contact leaves (*no room for a gate contact)*}
 
 test paint-row-flag {a row entry with an unknown flag is refused} -body {
     hustl::paint::row [vector distinct] {hustl_latch hustl_mux3:upside}

@@ -1,4 +1,4 @@
-# every gang 0.005 um over 1.68 um together
+# mux3, mux4 and mux5 0.005 um over 1.795 um together
 pitch      10
 tinv_mna   0.65
 tinv_mns   0.65
@@ -23,19 +23,19 @@ latch_mpq  1.00
 mux3_mna    0.42
 mux3_mns    0.425
 mux3_mpa    1.00
-mux3_mpsb   1.26
+mux3_mpsb   1.375
 mux3_mno    0.65
 mux3_mpo    1.00
 mux4_mna    0.42
 mux4_mns    0.425
 mux4_mpa    1.00
-mux4_mpsb   1.26
+mux4_mpsb   1.375
 mux4_mno    0.65
 mux4_mpo    1.00
 mux5_mna    0.42
 mux5_mns    0.425
 mux5_mpa    1.00
-mux5_mpsb   1.26
+mux5_mpsb   1.375
 mux5_mno    0.65
 mux5_mpo    1.00
 tagmux_mna  0.42

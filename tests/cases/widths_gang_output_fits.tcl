@@ -1,4 +1,4 @@
-# even gangs: output inverter n and the p supply row beside it at exactly 2.105 um with the gate pad
+# even gangs: output inverter n and the p supply row beside it at exactly 2.22 um with the gate pad
 pitch      10
 tinv_mna   0.65
 tinv_mns   0.65
@@ -22,25 +22,25 @@ latch_mnq  0.65
 latch_mpq  1.00
 mux3_mna    0.42
 mux3_mns    0.42
-mux3_mpa    1.26
+mux3_mpa    1.375
 mux3_mpsb   0.42
 mux3_mno    0.845
 mux3_mpo    0.42
 mux4_mna    0.42
 mux4_mns    0.42
-mux4_mpa    1.26
+mux4_mpa    1.375
 mux4_mpsb   0.42
 mux4_mno    0.845
 mux4_mpo    0.42
 mux5_mna    0.42
 mux5_mns    0.42
-mux5_mpa    1.26
+mux5_mpa    1.375
 mux5_mpsb   0.42
 mux5_mno    0.845
 mux5_mpo    0.42
 tagmux_mna  0.42
 tagmux_mns  0.42
-tagmux_mpa  1.26
+tagmux_mpa  1.375
 tagmux_mpsb 1.00
 tagmux_mno  0.845
 tagmux_mpo  0.42

@@ -1,11 +1,11 @@
-# ginv at 2.105 um of n and p together, one finger
+# ginv at 2.22 um of n and p together, one finger
 pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42
 tinv_mpsb  0.42
 ginv_mn    0.99
-ginv_mp    1.115
+ginv_mp    1.23
 latch_mne  0.42
 latch_mpe  0.42
 latch_mnd  0.42

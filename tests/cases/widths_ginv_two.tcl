@@ -1,11 +1,11 @@
-# ginv 0.005 um over 2.105 um together, so two fingers
+# ginv 0.005 um over 2.22 um together, so two fingers
 pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42
 tinv_mpsb  0.42
 ginv_mn    0.99
-ginv_mp    1.12
+ginv_mp    1.235
 latch_mne  0.42
 latch_mpe  0.42
 latch_mnd  0.42

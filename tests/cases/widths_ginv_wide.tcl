@@ -1,10 +1,10 @@
-# ginv n finger over its row even when split in two
+# ginv n finger 0.005 um over its row of 0.99 um even when split in two
 pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
 tinv_mpa   0.42
 tinv_mpsb  0.42
-ginv_mn    2.00
+ginv_mn    1.985
 ginv_mp    0.84
 latch_mne  0.42
 latch_mpe  0.42

@@ -9,9 +9,9 @@ ginv_mp    0.42
 latch_mne  0.42
 latch_mpe  0.42
 latch_mnd  0.42
-latch_mnc  0.69
+latch_mnc  0.745
 latch_mpd  0.42
-latch_mpc  0.695
+latch_mpc  0.755
 latch_mnk  0.42
 latch_mpk  0.42
 latch_mnh  0.42

@@ -1,4 +1,4 @@
-# latch K at the limit of the F pad: the widest n of E, D, C, H and F with the p of K at 2.105 um
+# latch K at the limit of the F pad: the widest n of E, D, C, H and F with the p of K at 2.22 um
 pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
@@ -13,7 +13,7 @@ latch_mnc  0.42
 latch_mpd  0.42
 latch_mpc  0.42
 latch_mnk  0.42
-latch_mpk  1.145
+latch_mpk  1.26
 latch_mnh  0.42
 latch_mnf  0.42
 latch_mph  0.42

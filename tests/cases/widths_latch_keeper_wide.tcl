@@ -13,7 +13,7 @@ latch_mnc  0.42
 latch_mpd  0.42
 latch_mpc  0.42
 latch_mnk  0.42
-latch_mpk  1.15
+latch_mpk  1.265
 latch_mnh  0.42
 latch_mnf  0.42
 latch_mph  0.42

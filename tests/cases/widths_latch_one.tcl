@@ -1,4 +1,4 @@
-# latch at the limit of one finger: E, D, C, H and F at 1.38 um, the widest n and p of F, K and Q at 2.105 um
+# latch at the limit of one finger: E, D, C, H and F at 1.495 um, the widest n and p of F, K and Q at 2.22 um
 pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
@@ -11,7 +11,7 @@ latch_mpe  0.42
 latch_mnd  0.80
 latch_mnc  0.96
 latch_mpd  0.42
-latch_mpc  0.42
+latch_mpc  0.535
 latch_mnk  0.84
 latch_mpk  0.935
 latch_mnh  0.70
@@ -19,7 +19,7 @@ latch_mnf  0.96
 latch_mph  0.42
 latch_mpf  0.42
 latch_mnq  0.96
-latch_mpq  1.145
+latch_mpq  1.26
 mux3_mna    0.65
 mux3_mns    0.65
 mux3_mpa    1.00

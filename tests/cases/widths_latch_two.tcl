@@ -11,7 +11,7 @@ latch_mpe  0.42
 latch_mnd  0.80
 latch_mnc  0.96
 latch_mpd  0.42
-latch_mpc  0.42
+latch_mpc  0.535
 latch_mnk  0.84
 latch_mpk  0.935
 latch_mnh  0.70
@@ -19,7 +19,7 @@ latch_mnf  0.96
 latch_mph  0.42
 latch_mpf  0.42
 latch_mnq  0.96
-latch_mpq  1.15
+latch_mpq  1.265
 mux3_mna    0.65
 mux3_mns    0.65
 mux3_mpa    1.00

@@ -1,4 +1,4 @@
-# latch Q over its row even in two fingers
+# latch Q over its row of 0.99 um even in two fingers
 pitch      10
 tinv_mna   0.42
 tinv_mns   0.42
@@ -18,7 +18,7 @@ latch_mnh  0.42
 latch_mnf  0.42
 latch_mph  0.42
 latch_mpf  0.42
-latch_mnq  2.00
+latch_mnq  1.985
 latch_mpq  1.00
 mux3_mna    0.65
 mux3_mns    0.65

@@ -1,9 +1,9 @@
-# widest tinv n and p fingers at exactly 1.68 um together
+# widest tinv n and p fingers at exactly 1.795 um together
 pitch      10
 tinv_mna   0.42
 tinv_mns   0.90
 tinv_mpa   0.42
-tinv_mpsb  0.78
+tinv_mpsb  0.895
 ginv_mn    0.42
 ginv_mp    0.42
 latch_mne  0.42

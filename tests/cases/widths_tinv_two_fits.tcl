@@ -1,9 +1,9 @@
-# two tinv fingers whose widest n and p take exactly 1.435 um
+# two tinv fingers whose widest n and p take exactly 1.55 um
 pitch      10
 tinv_mna   0.84
 tinv_mns   1.40
 tinv_mpa   0.84
-tinv_mpsb  1.47
+tinv_mpsb  1.70
 ginv_mn    0.42
 ginv_mp    0.42
 latch_mne  0.42

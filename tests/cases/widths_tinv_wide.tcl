@@ -1,6 +1,6 @@
-# tinv_mna over two n rows of 0.995 um
+# tinv_mna over two n rows of 0.99 um
 pitch      10
-tinv_mna   2.00
+tinv_mna   1.985
 tinv_mns   0.84
 tinv_mpa   0.84
 tinv_mpsb  0.84
