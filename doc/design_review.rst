@@ -370,3 +370,88 @@ Each Liberty value must lie within 10 percent of the simulated one. A table
 with swapped edges would pass both comparisons if the simulated edges lay
 within 10 percent of each other, so the suite also requires them to differ by
 more than that. A missing netlist or Liberty fails the suite.
+
+6. Review of the pitch and tap-track change
+===========================================
+
+The findings of "Design review of the architecture" (Section 4) are listed
+in the following table. The sizing loop is not built, so the parts of R24
+and R25 that belong to it stand under ``loop:sweep`` and ``review2:case2``
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - R23
+     - The tag MUX2 and the latch are tapless, so a pair of them painted
+       alone breaks nwell.4, LU.2 and LU.3, and pairs painted apart never
+       draw a tap track between two different supply rows.
+     - high
+     - The neighbour test paints each stretch from one tap track to the
+       next: tap track, multiplexer, the spacer after an even gang, tag
+       MUX2, latch, tap track, and e7 mirrored with its end track. The
+       tiles that the slice places beyond each end track set that track's
+       other side, so a stretch holds the slice's own tap tracks. A tap
+       track between rows of different heights is two tracks wide and
+       steps in its middle.
+     - ``tests/paint_stretch.test``: the stretches of e0 to e7 at the
+       default, minimum (``widths_0420``), distinct and four limit vectors,
+       at 10, 11 and 12 tracks (168 paintings), have no error in Magic's
+       full rules, and laid end to end they give the slice's diffusion,
+       tap and poly shapes. ``stretch-unstepped`` applies
+       ``tests/cases/tap_unstepped.patch`` (every tap track one track wide
+       with one height) to a copy of the painters, and the stretch of e1
+       at the distinct vector then breaks psd.5a and nsd.5a.
+       ``stretch-pair-bare`` paints a tag MUX2 and a latch with no tap
+       track and gets exactly nwell.4, LU.2 and LU.3.
+   * - R24
+     - The loop had no DRC step, and the pitch was checked as a width, so
+       pitch 9 passed and broke met3.2.
+     - high
+     - The pitch is a whole number from 10 to 12, refused when the vector
+       is read. The loop runs the full DRC as a step, and a violation or a
+       painter's refusal is a rejection that names the rule.
+     - Pitch rule built: ``tests/widths.test`` refuses 9 and 13 tracks, a
+       missing, repeated, text, fractional or zero-led pitch, and reads 10
+       and 12. A painter's refusal names the cell, the device, its width,
+       the pitch and the most that fits (``tests/paint_fit.test``). The
+       DRC step and rejection wait for the loop (``loop:sweep``).
+   * - R25
+     - At a fixed pitch all one-finger points have equal area, so the loop
+       confirmed the widest gangs first and confirmed only fo5 at ss and
+       ff.
+     - high
+     - Ties go to the lower energy, then the lower delay, and confirmation
+       runs every ``[[spec]]`` row at tt, ss and ff and the full DRC.
+     - The pitch is now an entry of the width vector, so a grid can trade
+       it: ``slice-pitch`` in ``tests/paint_slice.test`` paints the slice
+       at the default widths at 10, 11 and 12 tracks (417.59, 459.35 and
+       501.11 um2). The ranking and the confirmation wait for the loop
+       (``loop:sweep``, ``review2:case2``).
+   * - R26
+     - A tile that paints rail taps is refused at 10 tracks at the default
+       widths, and the latch fits at no widths.
+     - medium
+     - Tiles paint no taps. One procedure (``hustl::paint::tapTrack``)
+       paints a tap track, and every leaf cell drawn alone has one at its
+       left edge.
+     - Every leaf cell and both slice cells are painted under Magic's full
+       rules at build time, and ``signoff run`` checks their DRC (Magic's
+       full rules and the kit's KLayout deck) in CI. The paint tests of
+       ``tests/paint_magic.test`` paint every cell at the minimum, distinct
+       and limit vectors.
+   * - R27
+     - The signoff line of the budget named benches that were measured
+       before they existed, and the loop line had no room for its
+       confirmation.
+     - medium
+     - The budget lists the benches and the loop's confirmation as not
+       built and shows a loaded total of about 51 minutes.
+     - The stage times of every landing under ``taskset -c 0,1`` in
+       ``reports/ci_stage_times.md``.
