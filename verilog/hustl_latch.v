@@ -28,10 +28,10 @@ module hustl_latch (D, GATE_N, Q, VPWR, VGND);
     buf (Q, stored);
 
     specify
-        (D => Q) = (0.187, 0.216);
-        (negedge GATE_N => (Q +: D)) = (0.263, 0.193);
-        $setuphold(posedge GATE_N, D, 0.212, -0.084);
-        $width(negedge GATE_N, 0.193);
+        (D => Q) = (0.186, 0.215);
+        (negedge GATE_N => (Q +: D)) = (0.263, 0.194);
+        $setuphold(posedge GATE_N, D, 0.211, -0.084);
+        $width(negedge GATE_N, 0.192);
     endspecify
 endmodule
 `endcelldefine
