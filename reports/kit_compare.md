@@ -20,7 +20,7 @@ The kit Liberty column holds the kit's shipped tables (sky130_fd_sc_hd__tt_025C_
 
 Delays, transitions and internal energy are taken at input transition 0.12 ns and load 0.005 pF. The simulated grid holds that point exactly (transitions 0.01, 0.035, 0.12, 0.42, 1.5 ns, loads 0.0005, 0.0016, 0.005, 0.016, 0.05 pF), and the kit Liberty value is interpolated bilinearly in the kit's own table at that point. Setup and hold are taken where the GATE_N and D transitions are both 0.12 ns, a point of the simulated constraint grid, and are interpolated in the kit's constraint tables. The minimum pulse width of GATE_N low is the min_pulse_width table at a GATE_N transition of 0.12 ns, interpolated in the kit's min_pulse_width table. Pin capacitance is the mean of the rise and fall figures, energy is the internal energy of one transition, and leakage is the mean over the legal states. The percent column is (hustl - kit) / |kit| of the two simulated figures, so a negative figure means that the hustl cell is faster, smaller or draws less.
 
-The hustl cells are drawn on 4.08 um tracks, the kit cells on the 2.72 um rows of sky130_fd_sc_hd. Areas are the SIZE of each LEF macro, and the kit Liberty column gives the kit's Liberty area.
+Every hustl leaf cell is drawn alone with one tap track of 0.46 um at its left, and the SIZE of its LEF macro includes that track. The slice places the tapless tiles with one tap track before each element. The kit cells carry no tap, because sky130_fd_sc_hd places its taps as separate tapvpwrvgnd cells. Each hustl cell is therefore given two areas. The cell alone is the SIZE of its LEF macro, and the tapless tile is the LEF width less one tap track, times the LEF height. Both are set against the SIZE of the kit cell's LEF macro, and the kit Liberty column gives the kit's Liberty area. The hustl cells are 3.40 um tall (10 met1 tracks of 0.34 um), as their LEF macros give. The kit cells sit on the 2.72 um rows of sky130_fd_sc_hd.
 
 ## 3. hustl_tinv against sky130_fd_sc_hd__einvp_1
 
@@ -28,30 +28,31 @@ The figures of hustl_tinv and sky130_fd_sc_hd__einvp_1 are given in the followin
 
 | Figure                                | Unit | hustl simulated | kit simulated | kit Liberty | hustl against kit (%) |
 | :------------------------------------ | ---: | --------------: | ------------: | ----------: | --------------------: |
-| Area                                  |  um2 |           5.630 |         6.256 |       6.256 |                 -10.0 |
-| A to Y, cell_rise                     |   ps |          150.83 |        163.18 |      122.73 |                  -7.6 |
-| A to Y, cell_fall                     |   ps |           91.26 |         83.96 |       68.17 |                  +8.7 |
-| A to Y, rise_transition               |   ps |          125.72 |        143.11 |       95.81 |                 -12.2 |
-| A to Y, fall_transition               |   ps |           59.84 |         59.75 |       47.82 |                  +0.1 |
-| S to Y enable, cell_rise              |   ps |          119.62 |        186.80 |      154.80 |                 -36.0 |
-| S to Y enable, cell_fall              |   ps |           77.84 |         78.49 |       66.68 |                  -0.8 |
-| S to Y enable, rise_transition        |   ps |          127.22 |        143.43 |       93.02 |                 -11.3 |
-| S to Y enable, fall_transition        |   ps |           66.51 |         56.04 |       44.07 |                 +18.7 |
-| S to Y disable, cell_rise             |   ps |           29.10 |         43.21 |       16.31 |                 -32.7 |
-| S to Y disable, cell_fall             |   ps |           23.01 |        179.42 |      148.28 |                 -87.2 |
-| Capacitance A                         |   fF |            2.42 |          2.65 |        2.40 |                  -8.7 |
-| Capacitance S                         |   fF |            1.18 |          2.84 |        2.52 |                 -58.6 |
-| Capacitance SB                        |   fF |            1.42 |          2.84 |        2.52 |                 -49.9 |
-| Capacitance S + SB                    |   fF |            2.60 |          2.84 |        2.52 |                  -8.5 |
-| Capacitance Y                         |   fF |            1.38 |          2.78 |        1.93 |                 -50.5 |
-| Energy A to Y when S&!SB, rise_power  |   fJ |           12.14 |          7.56 |       12.64 |                 +60.6 |
-| Energy A to Y when S&!SB, fall_power  |   fJ |            1.14 |         -0.61 |       -6.64 |                +287.9 |
-| Energy S to Y when !A, rise_power     |   fJ |            7.26 |          8.71 |       17.05 |                 -16.6 |
-| Energy S to Y when !A, fall_power     |   fJ |           -2.63 |          6.38 |        6.31 |                -141.2 |
-| Energy S to Y when A, rise_power      |   fJ |           -1.90 |          5.82 |        5.77 |                -132.6 |
-| Energy S to Y when A, fall_power      |   fJ |            4.94 |          4.83 |       -3.10 |                  +2.3 |
-| Input energy A when !S&SB, rise_power |   fJ |           -3.75 |         -1.93 |       -2.51 |                 -94.7 |
-| Input energy A when !S&SB, fall_power |   fJ |            3.75 |          2.60 |        3.36 |                 +44.4 |
+| Area, cell alone                      |  um2 |           6.256 |         6.256 |       6.256 |                  +0.0 |
+| Area, tapless tile                    |  um2 |           4.692 |         6.256 |       6.256 |                 -25.0 |
+| A to Y, cell_rise                     |   ps |          150.88 |        163.18 |      122.73 |                  -7.5 |
+| A to Y, cell_fall                     |   ps |           91.28 |         83.96 |       68.17 |                  +8.7 |
+| A to Y, rise_transition               |   ps |          125.82 |        143.11 |       95.81 |                 -12.1 |
+| A to Y, fall_transition               |   ps |           59.88 |         59.75 |       47.82 |                  +0.2 |
+| S to Y enable, cell_rise              |   ps |          119.69 |        186.80 |      154.80 |                 -35.9 |
+| S to Y enable, cell_fall              |   ps |           77.88 |         78.49 |       66.68 |                  -0.8 |
+| S to Y enable, rise_transition        |   ps |          127.32 |        143.43 |       93.02 |                 -11.2 |
+| S to Y enable, fall_transition        |   ps |           66.55 |         56.04 |       44.07 |                 +18.7 |
+| S to Y disable, cell_rise             |   ps |           29.15 |         43.21 |       16.31 |                 -32.5 |
+| S to Y disable, cell_fall             |   ps |           23.08 |        179.42 |      148.28 |                 -87.1 |
+| Capacitance A                         |   fF |            2.43 |          2.65 |        2.40 |                  -8.3 |
+| Capacitance S                         |   fF |            1.15 |          2.84 |        2.52 |                 -59.4 |
+| Capacitance SB                        |   fF |            1.40 |          2.84 |        2.52 |                 -50.7 |
+| Capacitance S + SB                    |   fF |            2.56 |          2.84 |        2.52 |                 -10.1 |
+| Capacitance Y                         |   fF |            1.39 |          2.78 |        1.93 |                 -50.1 |
+| Energy A to Y when S&!SB, rise_power  |   fJ |           12.22 |          7.56 |       12.64 |                 +61.6 |
+| Energy A to Y when S&!SB, fall_power  |   fJ |            1.07 |         -0.61 |       -6.64 |                +277.2 |
+| Energy S to Y when !A, rise_power     |   fJ |            7.27 |          8.71 |       17.05 |                 -16.5 |
+| Energy S to Y when !A, fall_power     |   fJ |           -2.60 |          6.38 |        6.31 |                -140.8 |
+| Energy S to Y when A, rise_power      |   fJ |           -1.88 |          5.82 |        5.77 |                -132.2 |
+| Energy S to Y when A, fall_power      |   fJ |            4.89 |          4.83 |       -3.10 |                  +1.3 |
+| Input energy A when !S&SB, rise_power |   fJ |           -3.79 |         -1.93 |       -2.51 |                 -96.8 |
+| Input energy A when !S&SB, fall_power |   fJ |            3.79 |          2.60 |        3.36 |                 +45.9 |
 | Leakage, mean over states             |   pW |           58.84 |          8.89 |        1.36 |                +562.2 |
 
 ## 4. hustl_ginv against sky130_fd_sc_hd__inv_1
@@ -60,14 +61,15 @@ The figures of hustl_ginv and sky130_fd_sc_hd__inv_1 are given in the following 
 
 | Figure                    | Unit | hustl simulated | kit simulated | kit Liberty | hustl against kit (%) |
 | :------------------------ | ---: | --------------: | ------------: | ----------: | --------------------: |
-| Area                      |  um2 |           3.754 |         3.754 |       3.754 |                  +0.0 |
-| A to Y, cell_rise         |   ps |           86.66 |        109.01 |       92.45 |                 -20.5 |
-| A to Y, cell_fall         |   ps |           63.19 |         63.12 |       64.37 |                  +0.1 |
-| A to Y, rise_transition   |   ps |           66.45 |         72.70 |       62.88 |                  -8.6 |
-| A to Y, fall_transition   |   ps |           45.39 |         45.44 |       44.90 |                  -0.1 |
-| Capacitance A             |   fF |            2.56 |          2.42 |        2.30 |                  +5.6 |
-| Energy A to Y, rise_power |   fJ |            7.17 |          6.58 |       14.74 |                  +9.0 |
-| Energy A to Y, fall_power |   fJ |           -1.30 |         -0.88 |       -9.57 |                 -47.4 |
+| Area, cell alone          |  um2 |           4.692 |         3.754 |       3.754 |                 +25.0 |
+| Area, tapless tile        |  um2 |           3.128 |         3.754 |       3.754 |                 -16.7 |
+| A to Y, cell_rise         |   ps |           86.75 |        109.01 |       92.45 |                 -20.4 |
+| A to Y, cell_fall         |   ps |           63.26 |         63.12 |       64.37 |                  +0.2 |
+| A to Y, rise_transition   |   ps |           66.52 |         72.70 |       62.88 |                  -8.5 |
+| A to Y, fall_transition   |   ps |           45.43 |         45.44 |       44.90 |                  -0.0 |
+| Capacitance A             |   fF |            2.57 |          2.42 |        2.30 |                  +6.0 |
+| Energy A to Y, rise_power |   fJ |            7.25 |          6.58 |       14.74 |                 +10.2 |
+| Energy A to Y, fall_power |   fJ |           -1.34 |         -0.88 |       -9.57 |                 -51.9 |
 | Leakage, mean over states |   pW |          255.55 |          4.70 |        5.33 |               +5341.4 |
 
 ## 5. hustl_latch against sky130_fd_sc_hd__dlxtn_1
@@ -76,74 +78,79 @@ The figures of hustl_latch and sky130_fd_sc_hd__dlxtn_1 are given in the followi
 
 | Figure                                 | Unit | hustl simulated | kit simulated | kit Liberty | hustl against kit (%) |
 | :------------------------------------- | ---: | --------------: | ------------: | ----------: | --------------------: |
-| Area                                   |  um2 |          18.768 |        15.014 |      15.014 |                 +25.0 |
-| D to Q, cell_rise                      |   ps |          186.32 |        381.24 |      360.48 |                 -51.1 |
-| D to Q, cell_fall                      |   ps |          215.12 |        283.63 |      268.62 |                 -24.2 |
-| D to Q, rise_transition                |   ps |           65.72 |         69.29 |       60.85 |                  -5.1 |
-| D to Q, fall_transition                |   ps |           55.62 |         36.67 |       36.63 |                 +51.7 |
-| GATE_N to Q, cell_rise                 |   ps |          262.67 |        468.97 |      436.05 |                 -44.0 |
-| GATE_N to Q, cell_fall                 |   ps |          192.90 |        319.98 |      293.60 |                 -39.7 |
-| GATE_N to Q, rise_transition           |   ps |           65.90 |         69.29 |       60.97 |                  -4.9 |
-| GATE_N to Q, fall_transition           |   ps |           55.33 |         37.02 |       37.04 |                 +49.5 |
+| Area, cell alone                       |  um2 |          17.204 |        15.014 |      15.014 |                 +14.6 |
+| Area, tapless tile                     |  um2 |          15.640 |        15.014 |      15.014 |                  +4.2 |
+| D to Q, cell_rise                      |   ps |          186.43 |        381.24 |      360.48 |                 -51.1 |
+| D to Q, cell_fall                      |   ps |          215.33 |        283.63 |      268.62 |                 -24.1 |
+| D to Q, rise_transition                |   ps |           65.81 |         69.29 |       60.85 |                  -5.0 |
+| D to Q, fall_transition                |   ps |           55.72 |         36.67 |       36.63 |                 +51.9 |
+| GATE_N to Q, cell_rise                 |   ps |          262.97 |        468.97 |      436.05 |                 -43.9 |
+| GATE_N to Q, cell_fall                 |   ps |          193.66 |        319.98 |      293.60 |                 -39.5 |
+| GATE_N to Q, rise_transition           |   ps |           66.01 |         69.29 |       60.97 |                  -4.7 |
+| GATE_N to Q, fall_transition           |   ps |           55.47 |         37.02 |       37.04 |                 +49.8 |
 | Setup, D rise                          |   ps |          101.78 |        159.23 |      152.35 |                 -36.1 |
 | Setup, D fall                          |   ps |          210.96 |        137.96 |      137.52 |                 +52.9 |
-| Hold, D rise                           |   ps |          -84.20 |       -151.81 |     -142.52 |                 +44.5 |
+| Hold, D rise                           |   ps |          -84.52 |       -151.81 |     -142.52 |                 +44.3 |
 | Hold, D fall                           |   ps |         -198.46 |       -134.67 |     -123.12 |                 -47.4 |
-| Minimum pulse width, GATE_N low        |   ps |          191.65 |        255.44 |      294.89 |                 -25.0 |
-| Capacitance D                          |   fF |            2.04 |          2.02 |        1.80 |                  +0.9 |
-| Capacitance GATE_N                     |   fF |            4.11 |          1.98 |        1.75 |                +107.3 |
-| Energy D to Q, rise_power              |   fJ |           16.86 |         22.51 |       27.59 |                 -25.1 |
-| Energy D to Q, fall_power              |   fJ |           23.83 |         29.82 |       13.20 |                 -20.1 |
-| Energy GATE_N to Q, rise_power         |   fJ |           30.60 |         37.64 |       27.19 |                 -18.7 |
-| Energy GATE_N to Q, fall_power         |   fJ |           29.73 |         38.67 |       11.70 |                 -23.1 |
-| Input energy D when GATE_N, rise_power |   fJ |           -3.16 |          2.29 |        2.42 |                -238.3 |
-| Input energy D when GATE_N, fall_power |   fJ |            3.23 |          7.52 |        7.57 |                 -57.0 |
-| Input energy GATE_N, rise_power        |   fJ |           -1.59 |         10.16 |       10.08 |                -115.7 |
-| Input energy GATE_N, fall_power        |   fJ |           11.60 |         17.93 |       17.07 |                 -35.3 |
+| Minimum pulse width, GATE_N low        |   ps |          191.97 |        255.44 |      294.89 |                 -24.8 |
+| Capacitance D                          |   fF |            2.05 |          2.02 |        1.80 |                  +1.3 |
+| Capacitance GATE_N                     |   fF |            4.15 |          1.98 |        1.75 |                +109.2 |
+| Energy D to Q, rise_power              |   fJ |           16.96 |         22.51 |       27.59 |                 -24.7 |
+| Energy D to Q, fall_power              |   fJ |           23.89 |         29.82 |       13.20 |                 -19.9 |
+| Energy GATE_N to Q, rise_power         |   fJ |           30.69 |         37.64 |       27.19 |                 -18.5 |
+| Energy GATE_N to Q, fall_power         |   fJ |           29.81 |         38.67 |       11.70 |                 -22.9 |
+| Input energy D when GATE_N, rise_power |   fJ |           -3.17 |          2.29 |        2.42 |                -238.7 |
+| Input energy D when GATE_N, fall_power |   fJ |            3.24 |          7.52 |        7.57 |                 -56.9 |
+| Input energy GATE_N, rise_power        |   fJ |           -1.56 |         10.16 |       10.08 |                -115.3 |
+| Input energy GATE_N, fall_power        |   fJ |           11.64 |         17.93 |       17.07 |                 -35.1 |
 | Leakage, mean over states              |   pW |          399.83 |         36.50 |        8.12 |                +995.5 |
 
-In the slice the latch drives the A inputs of 5 hustl_tinv cells, a load of 5 x 2.42 fF = 12.09 fF (the A pin capacitance of hustl_tinv at tt). The delays into that load at input transition 0.12 ns are interpolated bilinearly in the simulated tables and in the kit Liberty, and are given in the following table.
+In the slice the latch drives the A inputs of 5 hustl_tinv cells, a load of 5 x 2.43 fF = 12.15 fF (the A pin capacitance of hustl_tinv at tt). The delays into that load at input transition 0.12 ns are interpolated bilinearly in the simulated tables and in the kit Liberty, and are given in the following table.
 
 | Figure                 | Unit | hustl simulated | kit simulated | kit Liberty | hustl against kit (%) |
 | :--------------------- | ---: | --------------: | ------------: | ----------: | --------------------: |
-| D to Q, cell_rise      |   ps |          229.72 |        434.73 |      406.52 |                 -47.2 |
-| D to Q, cell_fall      |   ps |          250.69 |        309.84 |      295.66 |                 -19.1 |
-| GATE_N to Q, cell_rise |   ps |          305.98 |        522.52 |      482.18 |                 -41.4 |
-| GATE_N to Q, cell_fall |   ps |          227.97 |        346.06 |      320.78 |                 -34.1 |
+| D to Q, cell_rise      |   ps |          230.16 |        435.18 |      406.89 |                 -47.1 |
+| D to Q, cell_fall      |   ps |          251.21 |        310.06 |      295.87 |                 -19.0 |
+| GATE_N to Q, cell_rise |   ps |          306.62 |        522.97 |      482.56 |                 -41.4 |
+| GATE_N to Q, cell_fall |   ps |          229.03 |        346.27 |      320.99 |                 -33.9 |
 
 ## 6. hustl gangs against kit gangs
 
 Each gang cell is set beside its kit gang, G sky130_fd_sc_hd__einvp_1 on one node followed by one sky130_fd_sc_hd__inv_1, as the kit build wires them (G is 3 for hustl_mux3, 4 for hustl_mux4, 5 for hustl_mux5 and 2 for hustl_tagmux). Both come from `signoff extract` and run on one deck of the select bench (benches/select.tcl) at tt with the kit's combined models, in one ngspice process. The figures were made by `tclsh benches/select.tcl compare` and are read from benches/gang_compare.csv.
 
-The hustl area is the SIZE of the gang's LEF macro, and the kit area is the sum of the SIZE of its G sky130_fd_sc_hd__einvp_1 and one sky130_fd_sc_hd__inv_1 in the kit LEF. D0 to Y is taken with input 0 selected and the other inputs off with D low, D0 a straight ramp of 0.12 ns from 20 to 80 percent and 5 fF on Y, from D0 at 50 percent to Y at 50 percent. Select to Y is the bench's clean move (S and SB of the old and the new input together, 50 ps ramps, old and new data opposite) at the same load, from the new select at 50 percent to the last crossing of Y. The skewed figure is the worst of the early, late and SB-late moves over both edges. The kit gang has no SB, so its SB-late move is its clean move, and so is that of hustl_tagmux, whose T and TB are each the select of one input and the complement of the other. Energy per transition is VDD times the charge drawn from VPWR from 0.2 to 1.5 ns (D0 starts to move at 0.3 ns), less the leakage over that window, as the mean of the D0 rise and the D0 fall. It includes the charge into the load. The data and select sources are ideal and are counted on neither build. The percent column is (hustl - kit) / |kit|, as in the other sections. The figures are given in the following table.
+The hustl area of the cell alone is the SIZE of the gang's LEF macro, which holds one tap track at its left, and the tapless tile is that SIZE less one tap track of 0.46 um in width. The kit area is the sum of the SIZE of its G sky130_fd_sc_hd__einvp_1 and one sky130_fd_sc_hd__inv_1 in the kit LEF, and both hustl areas are set against it. D0 to Y is taken with input 0 selected and the other inputs off with D low, D0 a straight ramp of 0.12 ns from 20 to 80 percent and 5 fF on Y, from D0 at 50 percent to Y at 50 percent. Select to Y is the bench's clean move (S and SB of the old and the new input together, 50 ps ramps, old and new data opposite) at the same load, from the new select at 50 percent to the last crossing of Y. The skewed figure is the worst of the early, late and SB-late moves over both edges. The kit gang has no SB, so its SB-late move is its clean move, and so is that of hustl_tagmux, whose T and TB are each the select of one input and the complement of the other. Energy per transition is VDD times the charge drawn from VPWR from 0.2 to 1.5 ns (D0 starts to move at 0.3 ns), less the leakage over that window, as the mean of the D0 rise and the D0 fall. It includes the charge into the load. The data and select sources are ideal and are counted on neither build. The percent column is (hustl - kit) / |kit|, as in the other sections. The figures are given in the following table.
 
 | Cell         | Figure                    | Unit |  hustl | kit gang | hustl against kit (%) |
 | :----------- | :------------------------ | ---: | -----: | -------: | --------------------: |
-| hustl_mux3   | Area                      |  um2 | 22.522 |   22.522 |                  +0.0 |
-| hustl_mux3   | D0 to Y, rise             |   ps | 163.78 |   192.89 |                 -15.1 |
-| hustl_mux3   | D0 to Y, fall             |   ps | 227.41 |   249.99 |                  -9.0 |
-| hustl_mux3   | Select to Y, clean, rise  |   ps | 123.49 |   169.57 |                 -27.2 |
-| hustl_mux3   | Select to Y, clean, fall  |   ps | 170.18 |   273.41 |                 -37.8 |
-| hustl_mux3   | Select to Y, worst skewed |   ps | 220.47 |   273.41 |                 -19.4 |
-| hustl_mux3   | Energy per transition     |   fJ |  27.60 |    27.41 |                  +0.7 |
-| hustl_mux4   | Area                      |  um2 | 26.275 |   28.778 |                  -8.7 |
-| hustl_mux4   | D0 to Y, rise             |   ps | 172.49 |   218.21 |                 -21.0 |
-| hustl_mux4   | D0 to Y, fall             |   ps | 243.32 |   282.27 |                 -13.8 |
-| hustl_mux4   | Select to Y, clean, rise  |   ps | 132.05 |   193.83 |                 -31.9 |
-| hustl_mux4   | Select to Y, clean, fall  |   ps | 186.17 |   305.97 |                 -39.2 |
-| hustl_mux4   | Select to Y, worst skewed |   ps | 236.45 |   305.97 |                 -22.7 |
-| hustl_mux4   | Energy per transition     |   fJ |  29.19 |    31.87 |                  -8.4 |
-| hustl_mux5   | Area                      |  um2 | 33.782 |   35.034 |                  -3.6 |
-| hustl_mux5   | D0 to Y, rise             |   ps | 187.25 |   243.34 |                 -23.1 |
-| hustl_mux5   | D0 to Y, fall             |   ps | 268.08 |   313.09 |                 -14.4 |
-| hustl_mux5   | Select to Y, clean, rise  |   ps | 146.75 |   218.15 |                 -32.7 |
-| hustl_mux5   | Select to Y, clean, fall  |   ps | 210.94 |   336.81 |                 -37.4 |
-| hustl_mux5   | Select to Y, worst skewed |   ps | 261.18 |   336.81 |                 -22.5 |
-| hustl_mux5   | Energy per transition     |   fJ |  32.16 |    36.24 |                 -11.3 |
-| hustl_tagmux | Area                      |  um2 | 15.014 |   16.266 |                  -7.7 |
-| hustl_tagmux | D0 to Y, rise             |   ps | 165.48 |   167.15 |                  -1.0 |
-| hustl_tagmux | D0 to Y, fall             |   ps | 185.05 |   215.46 |                 -14.1 |
-| hustl_tagmux | Select to Y, clean, rise  |   ps | 122.68 |   145.38 |                 -15.6 |
-| hustl_tagmux | Select to Y, clean, fall  |   ps | 130.01 |   238.09 |                 -45.4 |
-| hustl_tagmux | Select to Y, worst skewed |   ps | 191.99 |   238.09 |                 -19.4 |
-| hustl_tagmux | Energy per transition     |   fJ |  24.62 |    22.88 |                  +7.6 |
+| hustl_mux3   | Area, cell alone          |  um2 | 20.332 |   22.522 |                  -9.7 |
+| hustl_mux3   | Area, tapless tile        |  um2 | 18.768 |   22.522 |                 -16.7 |
+| hustl_mux3   | D0 to Y, rise             |   ps | 164.97 |   192.89 |                 -14.5 |
+| hustl_mux3   | D0 to Y, fall             |   ps | 229.37 |   249.99 |                  -8.2 |
+| hustl_mux3   | Select to Y, clean, rise  |   ps | 124.71 |   169.57 |                 -26.5 |
+| hustl_mux3   | Select to Y, clean, fall  |   ps | 172.12 |   273.41 |                 -37.0 |
+| hustl_mux3   | Select to Y, worst skewed |   ps | 222.39 |   273.41 |                 -18.7 |
+| hustl_mux3   | Energy per transition     |   fJ |  27.83 |    27.41 |                  +1.5 |
+| hustl_mux4   | Area, cell alone          |  um2 | 23.460 |   28.778 |                 -18.5 |
+| hustl_mux4   | Area, tapless tile        |  um2 | 21.896 |   28.778 |                 -23.9 |
+| hustl_mux4   | D0 to Y, rise             |   ps | 173.75 |   218.21 |                 -20.4 |
+| hustl_mux4   | D0 to Y, fall             |   ps | 245.44 |   282.27 |                 -13.0 |
+| hustl_mux4   | Select to Y, clean, rise  |   ps | 133.34 |   193.83 |                 -31.2 |
+| hustl_mux4   | Select to Y, clean, fall  |   ps | 188.26 |   305.97 |                 -38.5 |
+| hustl_mux4   | Select to Y, worst skewed |   ps | 238.52 |   305.97 |                 -22.0 |
+| hustl_mux4   | Energy per transition     |   fJ |  29.44 |    31.87 |                  -7.6 |
+| hustl_mux5   | Area, cell alone          |  um2 | 29.716 |   35.034 |                 -15.2 |
+| hustl_mux5   | Area, tapless tile        |  um2 | 28.152 |   35.034 |                 -19.6 |
+| hustl_mux5   | D0 to Y, rise             |   ps | 189.05 |   243.34 |                 -22.3 |
+| hustl_mux5   | D0 to Y, fall             |   ps | 271.12 |   313.09 |                 -13.4 |
+| hustl_mux5   | Select to Y, clean, rise  |   ps | 148.57 |   218.15 |                 -31.9 |
+| hustl_mux5   | Select to Y, clean, fall  |   ps | 213.95 |   336.81 |                 -36.5 |
+| hustl_mux5   | Select to Y, worst skewed |   ps | 264.17 |   336.81 |                 -21.6 |
+| hustl_mux5   | Energy per transition     |   fJ |  32.53 |    36.24 |                 -10.3 |
+| hustl_tagmux | Area, cell alone          |  um2 | 14.076 |   16.266 |                 -13.5 |
+| hustl_tagmux | Area, tapless tile        |  um2 | 12.512 |   16.266 |                 -23.1 |
+| hustl_tagmux | D0 to Y, rise             |   ps | 166.25 |   167.15 |                  -0.5 |
+| hustl_tagmux | D0 to Y, fall             |   ps | 185.97 |   215.46 |                 -13.7 |
+| hustl_tagmux | Select to Y, clean, rise  |   ps | 123.50 |   145.38 |                 -15.1 |
+| hustl_tagmux | Select to Y, clean, fall  |   ps | 130.89 |   238.09 |                 -45.0 |
+| hustl_tagmux | Select to Y, worst skewed |   ps | 192.94 |   238.09 |                 -19.0 |
+| hustl_tagmux | Energy per transition     |   fJ |  24.74 |    22.88 |                  +8.1 |
