@@ -15,6 +15,35 @@ proc fail {message} {
     exit 1
 }
 
+# A tile's shapes in a fresh top cell of the given name.
+proc paintShapes {cell rects} {
+    drc off
+    load $cell -quiet
+    select top cell
+    erase *
+    foreach rect $rects {
+        lassign $rect layer x0 y0 x1 y1
+        box values ${x0}um ${y0}um ${x1}um ${y1}um
+        paint $layer
+    }
+}
+
+# Errors of the top cell in Magic's full rules, a line for each kind.
+proc fullRules {} {
+    drc style drc(full)
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    set scale [cif scale out]
+    set lines {}
+    foreach {why boxes} [drc listall why] {
+        set first [lmap value [lindex $boxes 0] {format %.3f [expr {$value * $scale}]}]
+        lappend lines "$why ([llength $boxes] places, first $first um)"
+    }
+    return $lines
+}
+
 # ----------------------------------------------------------------
 # Rows, each painted as its own cell and checked alone
 # ----------------------------------------------------------------
@@ -46,8 +75,6 @@ if {[info exists ::env(HUSTL_ROWS)]} {
 
     file mkdir [file join [file normalize $::env(HUSTL_OUT)] mag]
     cd [file join [file normalize $::env(HUSTL_OUT)] mag]
-    drc style drc(full)
-    set scale [cif scale out]
     set failed 0
     dict for {cell entries} $rows {
         if {[catch {hustl::paint::row $vector $entries} tile]} {
@@ -55,26 +82,13 @@ if {[info exists ::env(HUSTL_ROWS)]} {
             incr failed
             continue
         }
-        drc off
-        load $cell -quiet
-        select top cell
-        erase *
-        foreach rect [dict get $tile rects] {
-            lassign $rect layer x0 y0 x1 y1
-            box values ${x0}um ${y0}um ${x1}um ${y1}um
-            paint $layer
-        }
-        drc on
-        select top cell
-        drc check
-        drc catchup
-        set errors [drc listall why]
+        paintShapes $cell [dict get $tile rects]
+        set errors [fullRules]
         if {[llength $errors] > 0} {
-            foreach {why boxes} $errors {
-                set first [lmap value [lindex $boxes 0] {format %.3f [expr {$value * $scale}]}]
-                puts stderr "DRC: $cell: $why ([llength $boxes] places, first $first um)"
+            foreach line $errors {
+                puts stderr "DRC: $cell: $line"
             }
-            puts stderr "paint: $cell has [expr {[llength $errors] / 2}] kinds of DRC error in Magic's full rules"
+            puts stderr "paint: $cell has [llength $errors] kinds of DRC error in Magic's full rules"
             incr failed
             continue
         }
@@ -110,17 +124,9 @@ if {[catch {
 # ----------------------------------------------------------------
 # Paint
 # ----------------------------------------------------------------
-drc off
 file mkdir [file join $out mag]
 cd [file join $out mag]
-load $cell -quiet
-select top cell
-erase *
-foreach rect [dict get $tile rects] {
-    lassign $rect layer x0 y0 x1 y1
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
+paintShapes $cell [dict get $tile rects]
 
 # a port in several pieces labels each with one index
 set index 0
@@ -176,17 +182,12 @@ property LEFsymmetry "X Y"
 # ----------------------------------------------------------------
 # DRC
 # ----------------------------------------------------------------
-drc style drc(full)
-drc on
-select top cell
-drc check
-drc catchup
-set errors [drc listall why]
+set errors [fullRules]
 if {[llength $errors] > 0} {
-    foreach {why boxes} $errors {
-        puts stderr "DRC: $why ([llength $boxes] places, first [lindex $boxes 0])"
+    foreach line $errors {
+        puts stderr "DRC: $line"
     }
-    fail "$cell has [expr {[llength $errors] / 2}] kinds of DRC error in Magic's full rules"
+    fail "$cell has [llength $errors] kinds of DRC error in Magic's full rules"
 }
 
 # ----------------------------------------------------------------
