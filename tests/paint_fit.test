@@ -11,12 +11,64 @@ source [file join $::env(HUSTL_ROOT) paint gang.tcl]
 
 set root $::env(HUSTL_ROOT)
 set cases [file join $root tests cases]
+set default [hustl::widths::read [file join $root widths default.tcl]]
 
-# Outcome of painting one case: the cell that refused it, the width and
-# pitch that the refusal gives for the device, and the most of it that
-# fits; or "paints" and the cell of the tile.
+# ----------------------------------------------------------------
+# Fit case table
+# ----------------------------------------------------------------
+# Rows of case, device, width, pitch and reason. A row that can't be
+# read stops the suite, because a case dropped without notice would
+# leave its limit untested.
+proc limits {path} {
+    set devices [dict keys [dict remove $::default pitch]]
+    set text [hustl::readFile $path "fit limits"]
+    set rows [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        set where "[file tail $path] line $number"
+        if {![regexp {^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S.*)$} $line - name device width pitch reason]} {
+            error "$where: expected case, device, width, pitch and reason"
+        }
+        if {[dict exists $rows $name]} {
+            error "$where: case $name is named twice"
+        }
+        if {$device ni $devices} {
+            error "$where: device $device is not in widths/default.tcl"
+        }
+        if {[catch {hustl::widths::check $device $width} message]} {
+            error "$where: $message"
+        }
+        if {[catch {hustl::widths::checkPitch $pitch} pitch]} {
+            error "$where: $pitch"
+        }
+        dict set rows $name [dict create device $device width $width pitch $pitch \
+                                 reason [string trimright $reason]]
+    }
+    if {[dict size $rows] == 0} {
+        error "[file tail $path]: no case"
+    }
+    return $rows
+}
+
+set limits [limits [file join $cases fit_limits.txt]]
+
+# widths/default.tcl with the device and pitch of one case
+proc vector {name} {
+    set row [dict get $::limits $name]
+    set vector $::default
+    dict set vector [dict get $row device] [dict get $row width]
+    dict set vector pitch [dict get $row pitch]
+    return $vector
+}
+
+# Outcome of painting one vector: the cell that refused it, the width
+# and pitch that the refusal gives for the device, and the most of it
+# that fits; or "paints" and the cell of the tile.
 set outcomeBody {
-    set vector [hustl::widths::read [file join $cases widths_$name.tcl]]
     if {![catch {hustl::paint::tile $cell $vector} tile]} {
         return [list paints [dict get $tile cell]]
     }
@@ -34,7 +86,7 @@ set outcomeBody {
     regexp "(\[0-9.\]+) um of $device\\M" $rest - most
     return [list $named $width $pitch $most]
 }
-proc outcome {cases name device cell} $::outcomeBody
+proc outcome {vector device cell} $::outcomeBody
 
 # An interpreter with the painters, the latch's from the file given.
 proc painters {latch} {
@@ -44,112 +96,205 @@ proc painters {latch} {
     foreach file [list [file join $::root paint tiles.tcl] $latch [file join $::root paint gang.tcl]] {
         $child eval [list source $file]
     }
-    $child eval [list proc outcome {cases name device cell} $::outcomeBody]
+    $child eval [list proc outcome {vector device cell} $::outcomeBody]
     return $child
 }
 
 # ----------------------------------------------------------------
 # Limits at pitch 10
 # ----------------------------------------------------------------
-# Case, device, cell, its width in the case, the pitch, and the most of
-# it that fits with the other widths of widths/default.tcl. Each limit
-# comes from the rows at pitch 10: 0.99 um of n and 1.42 um of p in one
-# finger, 1.795 um that the tri-state rows share, 2.22 um that a gate
-# contact between the rows leaves (ginv, the gang output inverter and the
-# latch's F and K pads), and 1.495 um under the latch's three levels.
+# Case, the cell that refuses it, and the most of its device that fits
+# with the other widths of widths/default.tcl. Each limit comes from the
+# rows at pitch 10: 0.99 um of n and 1.42 um of p in one finger, 1.795 um
+# that the tri-state rows share, 2.22 um that a gate contact between the
+# rows leaves (ginv, the gang output inverter and the latch's F and K
+# pads), and 1.495 um under the latch's three levels.
 set past {
-    tinv_mna      tinv_mna     hustl_tinv    0.80   10  0.795
-    tinv_mns      tinv_mns     hustl_tinv    0.80   10  0.795
-    tinv_mpa      tinv_mpa     hustl_tinv    1.15   10  1.145
-    tinv_mpsb     tinv_mpsb    hustl_tinv    1.15   10  1.145
-    ginv_mn       ginv_mn      hustl_ginv    1.985  10  1.980
-    ginv_mp       ginv_mp      hustl_ginv    1.425  10  1.420
-    mux3_mna      mux3_mna     hustl_mux3    0.80   10  0.795
-    mux3_mns      mux3_mns     hustl_mux3    0.80   10  0.795
-    mux3_mpa      mux3_mpa     hustl_mux3    1.15   10  1.145
-    mux3_mpsb     mux3_mpsb    hustl_mux3    1.15   10  1.145
-    mux3_mno      mux3_mno     hustl_mux3    0.995  10  0.990
-    mux3_mpo      mux3_mpo     hustl_mux3    1.425  10  1.420
-    mux4_mna      mux4_mna     hustl_mux4    0.80   10  0.795
-    mux4_mns      mux4_mns     hustl_mux4    0.80   10  0.795
-    mux4_mpa      mux4_mpa     hustl_mux4    1.15   10  1.145
-    mux4_mpsb     mux4_mpsb    hustl_mux4    1.15   10  1.145
-    mux4_mno      mux4_mno     hustl_mux4    0.995  10  0.990
-    mux4_mpo      mux4_mpo     hustl_mux4    1.425  10  1.420
-    mux5_mna      mux5_mna     hustl_mux5    0.80   10  0.795
-    mux5_mns      mux5_mns     hustl_mux5    0.80   10  0.795
-    mux5_mpa      mux5_mpa     hustl_mux5    1.15   10  1.145
-    mux5_mpsb     mux5_mpsb    hustl_mux5    1.15   10  1.145
-    mux5_mno      mux5_mno     hustl_mux5    0.995  10  0.990
-    mux5_mpo      mux5_mpo     hustl_mux5    1.425  10  1.420
-    tagmux_mna    tagmux_mna   hustl_tagmux  0.67   10  0.665
-    tagmux_mns    tagmux_mns   hustl_tagmux  0.67   10  0.665
-    tagmux_mpa    tagmux_mpa   hustl_tagmux  1.25   10  1.245
-    tagmux_mpsb   tagmux_mpsb  hustl_tagmux  1.25   10  1.245
-    tagmux_mno    tagmux_mno   hustl_tagmux  0.995  10  0.990
-    tagmux_mpo    tagmux_mpo   hustl_tagmux  1.425  10  1.420
-    latch_mne     latch_mne    hustl_latch   0.66   10  0.655
-    latch_mpe     latch_mpe    hustl_latch   1.08   10  1.075
-    latch_mnd     latch_mnd    hustl_latch   0.66   10  0.655
-    latch_mpd     latch_mpd    hustl_latch   1.08   10  1.075
-    latch_mnc     latch_mnc    hustl_latch   0.66   10  0.655
-    latch_mpc     latch_mpc    hustl_latch   1.08   10  1.075
-    latch_mnh     latch_mnh    hustl_latch   0.66   10  0.655
-    latch_mph     latch_mph    hustl_latch   1.08   10  1.075
-    latch_mnf     latch_mnf    hustl_latch   0.66   10  0.655
-    latch_mpf     latch_mpf    hustl_latch   1.08   10  1.075
-    latch_mnk     latch_mnk    hustl_latch   0.995  10  0.990
-    latch_mpk     latch_mpk    hustl_latch   1.425  10  1.420
-    latch_mnq     latch_mnq    hustl_latch   1.985  10  1.980
-    latch_mpq     latch_mpq    hustl_latch   1.425  10  1.420
+    tinv_mna      hustl_tinv    0.795
+    tinv_mns      hustl_tinv    0.795
+    tinv_mpa      hustl_tinv    1.145
+    tinv_mpsb     hustl_tinv    1.145
+    ginv_mn       hustl_ginv    1.980
+    ginv_mp       hustl_ginv    1.420
+    mux3_mna      hustl_mux3    0.795
+    mux3_mns      hustl_mux3    0.795
+    mux3_mpa      hustl_mux3    1.145
+    mux3_mpsb     hustl_mux3    1.145
+    mux3_mno      hustl_mux3    0.990
+    mux3_mpo      hustl_mux3    1.420
+    mux4_mna      hustl_mux4    0.795
+    mux4_mns      hustl_mux4    0.795
+    mux4_mpa      hustl_mux4    1.145
+    mux4_mpsb     hustl_mux4    1.145
+    mux4_mno      hustl_mux4    0.990
+    mux4_mpo      hustl_mux4    1.420
+    mux5_mna      hustl_mux5    0.795
+    mux5_mns      hustl_mux5    0.795
+    mux5_mpa      hustl_mux5    1.145
+    mux5_mpsb     hustl_mux5    1.145
+    mux5_mno      hustl_mux5    0.990
+    mux5_mpo      hustl_mux5    1.420
+    tagmux_mna    hustl_tagmux  0.665
+    tagmux_mns    hustl_tagmux  0.665
+    tagmux_mpa    hustl_tagmux  1.245
+    tagmux_mpsb   hustl_tagmux  1.245
+    tagmux_mno    hustl_tagmux  0.990
+    tagmux_mpo    hustl_tagmux  1.420
+    latch_mne     hustl_latch   0.655
+    latch_mpe     hustl_latch   1.075
+    latch_mnd     hustl_latch   0.655
+    latch_mpd     hustl_latch   1.075
+    latch_mnc     hustl_latch   0.655
+    latch_mpc     hustl_latch   1.075
+    latch_mnh     hustl_latch   0.655
+    latch_mph     hustl_latch   1.075
+    latch_mnf     hustl_latch   0.655
+    latch_mpf     hustl_latch   1.075
+    latch_mnk     hustl_latch   0.990
+    latch_mpk     hustl_latch   1.420
+    latch_mnq     hustl_latch   1.980
+    latch_mpq     hustl_latch   1.420
 }
 
 # At pitch 10 and 11 the three levels hold the n of E, D, C, H and F
 # below their row, so only at pitch 12 (1.265 um of n against 1.335 um
 # under the levels) does the one-finger check decide.
 lappend past \
-    latch_mne_pitch12  latch_mne  hustl_latch  1.27  12  1.265 \
-    latch_mnd_pitch12  latch_mnd  hustl_latch  1.27  12  1.265 \
-    latch_mnc_pitch12  latch_mnc  hustl_latch  1.27  12  1.265 \
-    latch_mnh_pitch12  latch_mnh  hustl_latch  1.27  12  1.265 \
-    latch_mnf_pitch12  latch_mnf  hustl_latch  1.27  12  1.265
+    latch_mne_pitch12  hustl_latch  1.265 \
+    latch_mnd_pitch12  hustl_latch  1.265 \
+    latch_mnc_pitch12  hustl_latch  1.265 \
+    latch_mnh_pitch12  hustl_latch  1.265 \
+    latch_mnf_pitch12  hustl_latch  1.265
 
 set inside {
-    tinv_mna_inside           tinv_mna   hustl_tinv
-    ginv_mn_inside            ginv_mn    hustl_ginv
-    mux4_mpsb_inside          mux4_mpsb  hustl_mux4
-    tagmux_mna_inside         tagmux_mna hustl_tagmux
-    latch_mnc_inside          latch_mnc  hustl_latch
-    latch_mpd_inside          latch_mpd  hustl_latch
-    latch_mnk_inside          latch_mnk  hustl_latch
-    latch_mnq_inside          latch_mnq  hustl_latch
-    latch_mnd_pitch12_inside  latch_mnd  hustl_latch
+    tinv_mna_inside           hustl_tinv
+    ginv_mn_inside            hustl_ginv
+    mux4_mpsb_inside          hustl_mux4
+    tagmux_mna_inside         hustl_tagmux
+    latch_mnc_inside          hustl_latch
+    latch_mpd_inside          hustl_latch
+    latch_mnk_inside          hustl_latch
+    latch_mnq_inside          hustl_latch
+    latch_mnd_pitch12_inside  hustl_latch
 }
+
+# ----------------------------------------------------------------
+# Reading the table
+# ----------------------------------------------------------------
+proc limitsOf {text} {
+    set path [makeFile $text fit_limits_case.txt]
+    try {
+        return [limits $path]
+    } finally {
+        removeFile fit_limits_case.txt
+    }
+}
+
+test fit-limits-read {rows after comments and blank lines, each with the rest of its line as reason} -body {
+    limitsOf "# case device width pitch reason\n\n  tinv_mna  tinv_mna  0.80  10  over the rows\nlatch_mnd_pitch12 latch_mnd 1.27 12 over the n row  "
+} -result {tinv_mna {device tinv_mna width 0.80 pitch 10 reason {over the rows}} latch_mnd_pitch12 {device latch_mnd width 1.27 pitch 12 reason {over the n row}}}
+
+test fit-limits-field {a row without its reason fails} -body {
+    limitsOf "tinv_mna  tinv_mna  0.80  10  over the rows\ntinv_mns  tinv_mns  0.80  10"
+} -returnCodes error -result {fit_limits_case.txt line 2: expected case, device, width, pitch and reason}
+
+test fit-limits-width {a width that is not a number fails} -body {
+    limitsOf "tinv_mna  tinv_mna  0.8O  10  over the rows"
+} -returnCodes error -result {fit_limits_case.txt line 1: device tinv_mna: width '0.8O' is not a number}
+
+test fit-limits-pitch {a pitch that is not a whole number fails} -body {
+    limitsOf "tinv_mna  tinv_mna  0.80  10.5  over the rows"
+} -returnCodes error -result {fit_limits_case.txt line 1: entry pitch: '10.5' is not a whole number of met1 tracks}
+
+test fit-limits-device {a device outside the width vector fails} -body {
+    limitsOf "tinv_mna  tinv_mnx  0.80  10  over the rows"
+} -returnCodes error -result {fit_limits_case.txt line 1: device tinv_mnx is not in widths/default.tcl}
+
+test fit-limits-twice {a case named twice fails at its second row} -body {
+    limitsOf "tinv_mna  tinv_mna  0.80  10  over the rows\ntinv_mna  tinv_mns  0.80  10  over the rows"
+} -returnCodes error -result {fit_limits_case.txt line 2: case tinv_mna is named twice}
+
+test fit-limits-empty {a table of comments only fails} -body {
+    limitsOf "# case device width pitch reason"
+} -returnCodes error -result {fit_limits_case.txt: no case}
+
+test fit-limits-missing {a missing table fails} -body {
+    limits [file join [temporaryDirectory] fit_limits_none.txt]
+} -returnCodes error -match glob -result {fit limits * can't be read: *}
+
+# Every row has an expected outcome and every expected outcome a row.
+# A case past its limit is 0.005 um over the most that fits, and a case
+# at its limit has that most as its width.
+test fit-every-case {the table and the expected outcomes name the same cases} -body {
+    set expected [concat [lmap {name - -} $past {set name}] [lmap {name -} $inside {set name}]]
+    list [lmap name [dict keys $limits] {if {$name in $expected} continue; set name}] \
+         [lmap name $expected {if {[dict exists $limits $name]} continue; set name}]
+} -result {{} {}}
+
+test fit-past-step {each case past its limit is 0.005 um over the most that fits} -body {
+    set off {}
+    foreach {name - most} $past {
+        if {round(([dict get $limits $name width] - $most) * 1000) != 5} {
+            lappend off $name
+        }
+    }
+    set off
+} -result {}
+
+test fit-inside-limit {each case at its limit has the device, pitch and most of its case past the limit} -body {
+    set mosts {}
+    foreach {name - most} $past {
+        dict set mosts $name $most
+    }
+    set off {}
+    foreach {name -} $inside {
+        set row [dict get $limits $name]
+        set pastName [regsub {_inside$} $name {}]
+        set pastRow [dict get $limits $pastName]
+        if {[dict get $row device] ne [dict get $pastRow device]
+            || [dict get $row pitch] != [dict get $pastRow pitch]
+            || round(([dict get $row width] - [dict get $mosts $pastName]) * 1000) != 0} {
+            lappend off $name
+        }
+    }
+    set off
+} -result {}
 
 # ----------------------------------------------------------------
 # Each device just past its limit, and some at it
 # ----------------------------------------------------------------
-test fit-every-device {every device of the width vector has a case just past its limit} -body {
-    set default [hustl::widths::read [file join $root widths default.tcl]]
-    set named [lmap {name - - - - -} $past {set name}]
+test fit-every-device {every device of the width vector has a case just past its limit at pitch 10} -body {
     set missing {}
     foreach device [dict keys [dict remove $default pitch]] {
-        if {$device ni $named || ![file exists [file join $cases widths_fit_$device.tcl]]} {
+        set found 0
+        foreach {name - -} $past {
+            if {[dict exists $limits $name] && [dict get $limits $name device] eq $device
+                && [dict get $limits $name pitch] == 10} {
+                set found 1
+            }
+        }
+        if {!$found} {
             lappend missing $device
         }
     }
     set missing
 } -result {}
 
-foreach {name device cell width pitch most} $past {
+# A case without a row is left to fit-every-case.
+foreach {name cell most} $past {
+    if {![dict exists $limits $name]} continue
+    set row [dict get $limits $name]
+    set device [dict get $row device]
     test fit-$name "$device 0.005 um past its limit is refused by $cell, naming it, the pitch and $most um" -body {
-        outcome $cases fit_$name $device $cell
-    } -result [list $cell $width $pitch $most]
+        outcome [vector $name] $device $cell
+    } -result [list $cell [dict get $row width] [dict get $row pitch] $most]
 }
 
-foreach {name device cell} $inside {
+foreach {name cell} $inside {
+    if {![dict exists $limits $name]} continue
+    set device [dict get $limits $name device]
     test fit-$name "$device at its limit is painted by $cell" -body {
-        outcome $cases fit_$name $device $cell
+        outcome [vector $name] $device $cell
     } -result [list paints $cell]
 }
 
@@ -157,7 +302,7 @@ foreach {name device cell} $inside {
 # the widest of each row, all of them where widths are equal; and a
 # device too narrow to split that fits again when wider.
 proc refusal {cell name} {
-    catch {hustl::paint::tile $cell [hustl::widths::read [file join $::cases widths_fit_$name.tcl]]} message
+    catch {hustl::paint::tile $cell [vector $name]} message
     return $message
 }
 
@@ -204,19 +349,19 @@ test fit-missing-pitch {a vector without its pitch fails} -body {
 # Each patch makes one check read another device's width; the cases
 # that it changes show that the fit cases catch it.
 set latchCases {}
-foreach {name device cell - - -} $past {
+foreach {name cell -} $past {
     if {$cell eq "hustl_latch"} {
-        lappend latchCases $name $device
+        lappend latchCases $name
     }
 }
-foreach {name device cell} $inside {
+foreach {name cell} $inside {
     if {$cell eq "hustl_latch"} {
-        lappend latchCases $name $device
+        lappend latchCases $name
     }
 }
 set outcomes {}
-foreach {name device} $latchCases {
-    dict set outcomes $name [outcome $cases fit_$name $device hustl_latch]
+foreach name $latchCases {
+    dict set outcomes $name [outcome [vector $name] [dict get $limits $name device] hustl_latch]
 }
 
 foreach {patch caught} {
@@ -232,8 +377,9 @@ foreach {patch caught} {
         set child [painters [file join $folder latch.tcl]]
     } -body {
         set changed {}
-        foreach {name device} $latchCases {
-            if {[$child eval [list outcome $cases fit_$name $device hustl_latch]] ne [dict get $outcomes $name]} {
+        foreach name $latchCases {
+            set found [$child eval [list outcome [vector $name] [dict get $limits $name device] hustl_latch]]
+            if {$found ne [dict get $outcomes $name]} {
                 lappend changed $name
             }
         }
