@@ -11,6 +11,27 @@ proc vector {name} {
     hustl::widths::read [file join $::cases widths_$name.tcl]
 }
 
+# The default vector with its pitch line replaced by the lines given,
+# written to the test's temporary folder as widths_NAME.tcl and read.
+set pitchLines {
+    pitch_10      {{pitch      10}}
+    pitch_12      {{pitch      12}}
+    pitch_9       {{pitch      9}}
+    pitch_13      {{pitch      13}}
+    pitch_missing {}
+    pitch_twice   {{pitch      10} {pitch      10}}
+    pitch_ten     {{pitch      ten}}
+    pitch_10_5    {{pitch      10.5}}
+    pitch_010     {{pitch      010}}
+}
+proc pitchVector {name} {
+    set text [hustl::readFile [file join $::env(HUSTL_ROOT) widths default.tcl] "width vector"]
+    if {[regsub -line {^pitch\s.*$} $text [join [dict get $::pitchLines $name] \n] text] != 1} {
+        error "widths/default.tcl has no pitch line to replace"
+    }
+    hustl::widths::read [makeFile $text widths_$name.tcl]
+}
+
 test widths-devices {every schematic device is listed once} -body {
     lsort [hustl::widths::devices]
 } -result {ginv_mn ginv_mp latch_mnc latch_mnd latch_mne latch_mnf latch_mnh latch_mnk latch_mnq\
@@ -87,49 +108,49 @@ test widths-no-file {a file that is not there fails} -body {
 # Pitch
 # ----------------------------------------------------------------
 test widths-pitch-10 {the least pitch is accepted} -body {
-    dict get [vector pitch_10] pitch
+    dict get [pitchVector pitch_10] pitch
 } -result 10
 
 test widths-pitch-12 {the greatest pitch is accepted} -body {
-    dict get [vector pitch_12] pitch
+    dict get [pitchVector pitch_12] pitch
 } -result 12
 
 test widths-pitch-9 {one track under the least pitch is refused} -body {
-    vector pitch_9
+    pitchVector pitch_9
 } -returnCodes error -match glob -result {*entry pitch: 9 tracks is under 10, where the slice*five met3 lanes do not fit*}
 
 test widths-pitch-13 {one track over the greatest pitch is refused} -body {
-    vector pitch_13
+    pitchVector pitch_13
 } -returnCodes error -match glob -result {*entry pitch: 13 tracks is over 12*}
 
 test widths-pitch-missing {a vector with no pitch entry is refused} -body {
-    vector pitch_missing
+    pitchVector pitch_missing
 } -returnCodes error -match glob -result {*widths_pitch_missing.tcl: entry pitch is missing*}
 
 test widths-pitch-twice {a pitch given twice is refused} -body {
-    vector pitch_twice
+    pitchVector pitch_twice
 } -returnCodes error -match glob -result {*widths_pitch_twice.tcl: entry pitch is given twice}
 
 test widths-pitch-text {a pitch in words is refused} -body {
-    vector pitch_ten
+    pitchVector pitch_ten
 } -returnCodes error -match glob -result {*entry pitch: 'ten' is not a whole number of met1 tracks}
 
 test widths-pitch-fraction {a pitch between two whole tracks is refused} -body {
-    vector pitch_10_5
+    pitchVector pitch_10_5
 } -returnCodes error -match glob -result {*entry pitch: '10.5' is not a whole number of met1 tracks}
 
 # Tcl 8.6 reads 010 as octal 8 and 012 as 10, so a leading zero is refused
 # rather than converted.
 test widths-pitch-leading-zero {a pitch with a leading zero is refused} -body {
-    vector pitch_010
+    pitchVector pitch_010
 } -returnCodes error -match glob -result {*entry pitch: '010' is not a whole number of met1 tracks}
 
 test widths-height {the height is 0.34 um a track} -body {
-    list [hustl::widths::height [vector pitch_10]] [hustl::widths::height [vector pitch_12]]
+    list [hustl::widths::height [pitchVector pitch_10]] [hustl::widths::height [pitchVector pitch_12]]
 } -result {3.4 4.08}
 
 test widths-height-no-pitch {a vector with no pitch has no height} -body {
-    hustl::widths::height [dict remove [vector pitch_10] pitch]
+    hustl::widths::height [dict remove [pitchVector pitch_10] pitch]
 } -returnCodes error -result {the width vector has no pitch entry}
 
 # ----------------------------------------------------------------
