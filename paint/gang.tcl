@@ -167,13 +167,10 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
     set checks {{cell vector prefix count} {
         variable nRowBottom
         variable pRowTop
-        variable padToDiff
-        variable padToPdiff
         variable padHeight
-        variable polyGap
         variable padToStrap
 
-        set oneFinger [expr {$padToDiff + 2 * $padHeight + $polyGap + $padToPdiff}]
+        set oneFinger [tinvRoom]
         set between [expr {2 * $padToStrap + $padHeight}]
         set failures {}
         foreach nDevices [list [list ${prefix}_mna ${prefix}_mns] ${prefix}_mno] \

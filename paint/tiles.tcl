@@ -653,18 +653,27 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined
     return [dict create width $unitWidth rects $rects labels $labels taps $taps]
 }
 
-proc hustl::paint::tinv {vector} {
-    pitch $vector
-    variable nRowBottom
-    variable pRowTop
+# Room between the rows that a tri-state unit of one finger needs: the S
+# pad above the n row, the SB pad below the p row, the poly spacing
+# between them, and the A pad beside.
+proc hustl::paint::tinvRoom {} {
     variable padToDiff
     variable padToPdiff
     variable padHeight
     variable polyGap
+    return [expr {$padToDiff + 2 * $padHeight + $polyGap + $padToPdiff}]
+}
+
+proc hustl::paint::tinv {vector} {
+    pitch $vector
+    variable nRowBottom
+    variable pRowTop
+    variable padToPdiff
+    variable padHeight
 
     # room between the rows: S, A and SB contacts, and for two fingers
     # one met1 track on each of them
-    set oneFinger [expr {$padToDiff + 2 * $padHeight + $polyGap + $padToPdiff}]
+    set oneFinger [tinvRoom]
     set twoFingers [expr {2 * ($padToPdiff + $padHeight / 2.0 + 0.37)}]
     lassign [split hustl_tinv $vector {tinv_mna tinv_mns} {tinv_mpa tinv_mpsb} [list $oneFinger $twoFingers] 2] count widths
 
