@@ -110,6 +110,22 @@ proc hustl::paint::gangUnit {cell devices widths nTop pBottom end} {
     return [dict create width $unitWidth rects $rects pins $pins taps [dict get $unit taps]]
 }
 
+# Height of the A pad of a gang's tri-state units, placed as gangTile
+# places it: between the widest rows, the p row taken no higher than the
+# SB pads' clearance from the shared node track allows.
+proc hustl::paint::unitMiddle {vector prefix} {
+    variable nRowBottom
+    variable pRowTop
+    variable padToStrap
+    variable gangTrackDown
+    variable gangPadClear
+    set nTop [expr {$nRowBottom + max([width $vector ${prefix}_mna], [width $vector ${prefix}_mns])}]
+    set pBottom [expr {$pRowTop - max([width $vector ${prefix}_mpa], [width $vector ${prefix}_mpsb])}]
+    set trackY [round5 [expr {$pRowTop - $gangTrackDown}]]
+    set pBottom [expr {min($pBottom, $trackY - $gangPadClear)}]
+    return [padMiddle $nTop $pBottom $padToStrap $padToStrap]
+}
+
 # The gang output inverter, with Y on met1 over its output strap and
 # its A contact reached from the shared node track.
 proc hustl::paint::gangOutput {mn mp neighbour} {
@@ -192,7 +208,7 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
         set nPairs [list ${prefix}_mno $mno]
         set pPairs [list ${prefix}_mpo $mpo]
         if {$count % 2 == 0} {
-            set neighbour [list [expr {$nRowBottom + $mna}] [expr {$pRowTop - $mpa}]]
+            set neighbour [list [expr {$nRowBottom + $mna}] [expr {$pRowTop - $mpa}] [unitMiddle $vector $prefix]]
             lappend nPairs ${prefix}_mna $mna
             lappend pPairs ${prefix}_mpa $mpa
         }

@@ -40,6 +40,13 @@ namespace eval hustl::paint {
     # The A contact sits over the supply straps in x, so its li keeps
     # 0.17 um from them: 0.19 um from either diffusion to its pad.
     variable padToStrap   0.19
+    # the most that a tri-state unit's SB pad stands above its S pad, the
+    # gap to which it closes in when just over npcMerge, and the offset
+    # under which a gang's output inverter takes the units' A height (all
+    # against gaps in Magic's NPC that npc.2 refuses)
+    variable npcCluster   0.40
+    variable npcMerge     0.29
+    variable npcAlign     0.03
     variable wellOverhang 0.18
     variable mconToEdge   0.095
     variable metalEnclose 0.06
@@ -555,6 +562,8 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined
     variable padHeight
     variable height
     variable rail
+    variable npcCluster
+    variable npcMerge
 
     set unitWidth 1.38
     set supplyX 0.125
@@ -593,6 +602,23 @@ proc hustl::paint::tinvUnit {mna mns mpa mpsb nTop pBottom joined
                        for the S and SB contacts" \
                    $cell [join $listed {, }] [expr {round($height / $hustl::widths::trackPitch)}] \
                    [nameList $nNamed] [nameList $pNamed] $nTop $pBottom]
+    }
+
+    # Magic's NPC reaches 0.02 um past each pad and closes gaps under
+    # 0.26 um, while the kit's deck refuses gaps under 0.27 um (npc.2).
+    # The S and SB pads of a unit of one finger therefore stand either
+    # close enough for their NPC to merge, or clear of that band; and no
+    # more than npcCluster apart, because past about 0.4 um the bridges
+    # from the A pad's NPC to both leave a notch of 0.265 um.
+    if {!$joined} {
+        set gap [expr {[lindex $sbPad 0] - [lindex $sPad 1]}]
+        if {$gap > $npcCluster + 1e-9} {
+            set gap $npcCluster
+        } elseif {$gap > $npcMerge + 1e-9 && $gap < $npcMerge + 0.02 - 1e-9} {
+            set gap $npcMerge
+        }
+        set sbBottom [expr {[lindex $sPad 1] + $gap}]
+        set sbPad [list $sbBottom [expr {$sbBottom + $padHeight}]]
     }
     set aMiddle [padMiddle $nTop $pBottom $padToStrap $padToStrap]
     set aPad [list [expr {$aMiddle - $padHeight / 2.0}] [expr {$aMiddle + $padHeight / 2.0}]]
@@ -699,6 +725,7 @@ proc hustl::paint::tinv {vector} {
 # so a neighbour that shares that diffusion gives its rows (n top and
 # p bottom) to keep the contact clear of them too.
 proc hustl::paint::ginvUnit {mn mp shared {neighbour ""}} {
+    variable npcAlign
     variable padToStrap
     variable nRowBottom
     variable pRowTop
@@ -723,8 +750,19 @@ proc hustl::paint::ginvUnit {mn mp shared {neighbour ""}} {
     if {$neighbour eq ""} {
         set middle [padMiddle $nTop $pBottom $padToStrap $padToStrap]
     } else {
-        lassign $neighbour nearTop nearBottom
-        set middle [padMiddle [expr {max($nTop, $nearTop)}] [expr {min($pBottom, $nearBottom)}] $padToStrap $padToStrap]
+        # Beside a tri-state unit, a gate contact within a few tens of nm
+        # of that unit's A height takes it where its rows allow, because
+        # Magic bridges two NPC shapes 5 nm apart in height into a notch
+        # that npc.2 refuses.
+        lassign $neighbour nearTop nearBottom prefer
+        set low [expr {max($nTop, $nearTop)}]
+        set high [expr {min($pBottom, $nearBottom)}]
+        set middle [padMiddle $low $high $padToStrap $padToStrap]
+        if {$prefer ne "" && abs($prefer - $middle) < $npcAlign - 1e-9 &&
+            $prefer >= $low + $padToStrap + $padHeight / 2.0 - 1e-9 &&
+            $prefer <= $high - $padToStrap - $padHeight / 2.0 + 1e-9} {
+            set middle $prefer
+        }
     }
     set pad [list [expr {$middle - $padHeight / 2.0}] [expr {$middle + $padHeight / 2.0}]]
     lappend rects [list poly $gx0 [expr {$nRowBottom - $polyEndcap}] $gx1 [expr {$pRowTop + $polyEndcap}]]

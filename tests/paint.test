@@ -299,4 +299,76 @@ test paint-row-flag {a row entry with an unknown flag is refused} -body {
     hustl::paint::row [vector distinct] {hustl_latch hustl_mux3:upside}
 } -returnCodes error -result {row entry hustl_mux3:upside: the only flag is mirrored}
 
+# ----------------------------------------------------------------
+# Gate pads against gaps in Magic's NPC
+# ----------------------------------------------------------------
+# Poly contacts of a tile at one x, bottom to top, as their bottom y.
+proc contactsAt {tile x} {
+    set ys {}
+    foreach rect [dict get $tile rects] {
+        lassign $rect layer x0 y0
+        if {$layer eq "pc" && abs($x0 - $x) < 1e-6} {
+            lappend ys $y0
+        }
+    }
+    return [lsort -real $ys]
+}
+
+# Gap between the S and SB pads of a one-finger tinv (pads reach 0.08 um
+# past their contacts), for the default widths with some replaced.
+proc padGap {args} {
+    set vector [dict replace [hustl::widths::read [file join $::env(HUSTL_ROOT) widths default.tcl]] {*}$args]
+    lassign [contactsAt [hustl::paint::tinv $vector] 0.76] s sb
+    format %.3f [expr {$sb - $s - 0.17 - 0.16}]
+}
+
+test paint-npc-default {the default tinv keeps its pads 0.355 um apart} -body {
+    padGap tinv_mna 0.65
+} -result 0.355
+
+# 0.30 and 0.305 would leave 0.26 to 0.265 um of NPC between the pads,
+# which Magic keeps and npc.2 refuses; 0.45 and more would let the A pad's
+# bridges leave a notch.
+test paint-npc-gaps {every pad gap is at most 0.40 um and outside 0.29 to 0.31 um} -body {
+    set bad {}
+    foreach device {tinv_mna tinv_mns tinv_mpa tinv_mpsb} top {0.79 0.79 1.14 1.14} {
+        for {set units 84} {$units <= round($top * 200)} {incr units} {
+            set gap [padGap $device [expr {$units / 200.0}]]
+            if {$gap > 0.40 + 1e-9 || ($gap > 0.29 + 1e-9 && $gap < 0.31 - 1e-9)} {
+                lappend bad $device [expr {$units / 200.0}] $gap
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test paint-npc-moved {pad gaps that would fall in the band or past 0.40 um are moved} -body {
+    list [padGap tinv_mna 0.70] [padGap tinv_mna 0.42 tinv_mns 0.42] [padGap tinv_mpa 0.42 tinv_mpsb 0.42]
+} -result {0.290 0.400 0.400}
+
+# The output inverter of an even gang takes the units' A height when it
+# would be within 0.03 um of it.
+test paint-npc-aligned {an even gang's output gate contact is level with the units' or 0.03 um clear} -body {
+    set bad {}
+    foreach mno {0.42 0.45 0.50 0.55 0.60 0.65 0.70 0.80 0.90} {
+        set vector [dict replace [vector distinct] tagmux_mno $mno]
+        set tile [hustl::paint::tile hustl_tagmux $vector]
+        set unit [lindex [contactsAt $tile [expr {2 * 1.38 - 0.28 - 0.17}]] 0]
+        set output [lindex [contactsAt $tile [expr {2 * 1.38 + 0.155}]] 0]
+        set offset [expr {abs($unit - $output)}]
+        if {$offset > 1e-6 && $offset < 0.03 - 1e-9} {
+            lappend bad $mno $offset
+        }
+    }
+    set bad
+} -result {}
+
+# The latch's middle level is centred between its low and high ones until
+# they stand 1.06 um apart, and from there one level pitch above the low.
+test paint-npc-latch-levels {the latch's middle level leaves the centre at 1.06 um between low and high} -body {
+    lmap width {0.84 0.855 0.86 0.90} {
+        dict get [hustl::paint::latch [dict replace [hustl::widths::read [file join $::env(HUSTL_ROOT) widths default.tcl]] latch_mpd $width]] levels
+    }
+} -result {{0.93 1.35 2.005} {0.93 1.35 1.99} {0.93 1.455 1.985} {0.93 1.435 1.945}}
+
 cleanupTests
