@@ -145,7 +145,7 @@ and bottom edges of the tile. The tap track of the cell drawn alone adds
    * - GATE_N
      - input
      - li1
-     - x 0.525 to 1.655, y 1.30 to 2.17, with met1 under the E gate pad
+     - x 0.525 to 1.655, y 1.185 to 2.17, with met1 under the E gate pad
      - enable, active low, clock of the latch
    * - Q
      - output
@@ -390,7 +390,24 @@ and the li strap of each middle node reaches its track. The netlist thus
 keeps one middle node a stack as in the schematic. The tracks between the
 rows take room, so with two fingers the widest n and p fingers may take
 1.55 um together. Widths that fit no drawing of one or two fingers, or that
-would split below 0.42 um, are refused with a message that names them.
+would split below 0.42 um, are refused. The message names the cell, the
+pitch, each device whose width broke a check with its own width, and the
+checks that failed. It then gives the most of each of those devices that
+fits with the other widths as given, and for a device that can be split,
+the wider widths at which it fits in more fingers. At the default vector
+with ``tinv_mpa`` at 1.15 um, ``hustl::paint::tinv`` refuses with the
+following message, which is one line and is wrapped here.
+
+.. code-block:: text
+
+   hustl_tinv: widths tinv_mna 0.65, tinv_mns 0.65, tinv_mpa 1.15 um fit no
+   drawing at pitch 10 (tracks): in one finger the widest n, tinv_mna and
+   tinv_mns, with the widest p, tinv_mpa, are over the 1.795 um that the rows
+   share; in two fingers tinv_mna and tinv_mns would be under the least
+   finger of 0.42 um. With the other widths as given, the most that fits is
+   1.145 um of tinv_mpa and none of tinv_mna or tinv_mns.
+
+The limits of each device at the default vector are given in Section 4.
 
 A gang of G inputs is drawn by ``paint/gang.tcl`` from G tri-state units
 and one output inverter unit, the units of ``hustl_tinv`` and ``hustl_ginv``
@@ -435,9 +452,9 @@ devices may take at most 1.795 um together at 10 tracks, as in
 also keeps clear of the supply rows of the tri-state unit that shares its
 diffusion. The output inverter's n width with that unit's ``_mpa`` width,
 and its p width with that unit's ``_mna`` width, may each take at most
-2.22 um together at 10 tracks. Widths past these limits are refused with a
-message that names them, and splitting a gang into fingers stays on the
-pending list as ``gang:fingers``.
+2.22 um together at 10 tracks. Widths past these limits are refused in the
+same form, which names the gang and its own entries, and splitting a gang
+into fingers stays on the pending list as ``gang:fingers``.
 
 Every input of a gang has three met1 pins, each on a met2 track of its own,
 so that the select columns of the slice run straight through the tile and
@@ -514,8 +531,8 @@ Its limits at 10 tracks are listed in the following table. The limits on
 the room between the rows grow by 0.34 um with each track of pitch, and
 the limits of one finger are those of the grid. Only the output inverter
 is drawn in two fingers (the tile then grows to 11 tracks, 5.06 um). Widths
-of the other devices past their limits are refused with a message that
-names them, and this stays on the pending list as ``hustl_latch:fingers``.
+of the other devices past their limits are refused in the same form, and
+this stays on the pending list as ``hustl_latch:fingers``.
 
 .. list-table::
    :header-rows: 1
@@ -683,6 +700,56 @@ a select move with the new select 50 ps early makes the new input's p stack
 fight the old input's n stack, and at 1.00 um against 0.65 um its select to
 Y at ff was 0.6 percent over the kit gang's (select bench, Section 11).
 
+With the other widths of the default vector, each device may grow up to the
+limit listed in the following table, past which its painter refuses the
+vector (Section 3). P is the prefix of a gang's entries, as in the previous
+table. ``tests/paint_fit.test`` paints a case 0.005 um past each limit and
+requires the refusal to name the cell, the device at its width, the pitch
+and the limit as the most that fits. Nine cases sit exactly at their limits
+and must paint: ``tinv_mna``, ``ginv_mn``, ``mux4_mpsb``, ``tagmux_mna``,
+``latch_mnc``, ``latch_mpd``, ``latch_mnk``, ``latch_mnq``, and
+``latch_mnd`` at 12 tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Limit at 10 tracks (um)
+     - Check that sets it
+   * - tinv_mna, tinv_mns, P_mna and P_mns of the multiplexers
+     - 0.795
+     - the 1.795 um that the tri-state rows share, less the widest p (1.00)
+   * - tinv_mpa, tinv_mpsb, P_mpa and P_mpsb of the multiplexers
+     - 1.145
+     - the 1.795 um that the tri-state rows share, less the widest n (0.65)
+   * - tagmux_mna, tagmux_mns
+     - 0.665
+     - the 1.795 um that the tri-state rows share, less the widest p (1.13)
+   * - tagmux_mpa, tagmux_mpsb
+     - 1.245
+     - the 1.795 um that the tri-state rows share, less the widest n (0.55)
+   * - ginv_mn, latch_mnq
+     - 1.980
+     - two fingers of 0.990 um, the n row
+   * - ginv_mp, latch_mpq
+     - 1.420
+     - the p row, because the n device of 0.65 um can't be split in two
+   * - P_mno, latch_mnk
+     - 0.990
+     - the n row
+   * - P_mpo, latch_mpk
+     - 1.420
+     - the p row
+   * - latch_mne, latch_mnd, latch_mnc, latch_mnh, latch_mnf
+     - 0.655
+     - the 1.495 um under the latch's three levels, less latch_mpd (0.84)
+   * - latch_mpe, latch_mpd, latch_mpc, latch_mph, latch_mpf
+     - 1.075
+     - the 1.495 um under the latch's three levels, less the widest n (0.42)
+   * - latch_mne, latch_mnd, latch_mnc, latch_mnh, latch_mnf at 12 tracks
+     - 1.265 (at 12 tracks)
+     - the n row at 12 tracks, where the three levels would allow 1.335 um
+
 The ``pitch`` entry is the height of every cell in met1 tracks of 0.34 um,
 a whole number from 10 to 12 (3.40 to 4.08 um). Under 10 tracks the slice's
 five met3 lanes do not fit (Section 12.2), and 12 is the tallest pitch that
@@ -845,7 +912,9 @@ select delays by several percent. A gang run settles for a third as long as
 those of the other cells, with half the steps and a step of at most a
 hundredth of the settling time. On the extracted ``hustl_mux3`` at tt this
 gave delays within 0.2 percent and transitions within 1.2 percent or 2.6 ps
-of a run with ten times finer steps.
+of a run with ten times finer steps. That comparison was made on the
+drawing before the pitch entry, whose cells were 4.08 um tall (the 4.08 um
+drawing below), and was not made again at 10 tracks.
 
 Each data arc of a gang has its input selected and the others off (its
 ``when``), and its side state is the slower of the other data inputs all
@@ -857,13 +926,16 @@ its ``cell_fall`` is Y falling as input j is left with Dj high for the
 slowest new input with its data low, so the arc is positive unate in Sj as
 the function is. Its ``when`` is Dj high with every other data input low.
 The side states are ranked once at 0.12 ns and 5 fF and then tabled over
-the grid. On the extracted netlists they differ by 0.4 ps at most. SB pins
-carry no arc, because the function does not name them, and their
-capacitance is listed. Leakage is read for every legal state from operating
-points (160 states of ``hustl_mux5``).
+the grid. On the extracted netlists they differ by 0.44 ps at most at tt
+and 0.64 ps at most at any corner (``hustl_mux5`` at ss), in the
+characterisation files that ``make views`` wrote for the views of commit
+9b509de. SB pins carry no arc, because the function does not name them,
+and their capacitance is listed. Leakage is read for every legal state
+from operating points (160 states of ``hustl_mux5``).
 
 The times of the gang characterisation on one core are listed in the
-following table, as measured while other runs shared the machine.
+following table, as recorded in the characterisation files that ``make
+views`` wrote for the views of commit 9b509de.
 
 .. list-table::
    :header-rows: 1
@@ -874,32 +946,33 @@ following table, as measured while other runs shared the machine.
      - ff (s)
      - Transients a corner
    * - hustl_tagmux
-     - 15 to 25
-     - 16 to 19
-     - 20
+     - 24
+     - 28
+     - 29
      - 51
    * - hustl_mux3
-     - 30 to 39
-     - 31
-     - 31 to 32
+     - 45
+     - 48
+     - 54
      - 78
    * - hustl_mux4
-     - 51 to 65
-     - 50 to 53
-     - 54 to 58
+     - 74
+     - 79
+     - 76
      - 105
    * - hustl_mux5
-     - 82 to 129
-     - 85 to 99
-     - 90 to 94
+     - 127
+     - 115
+     - 148
      - 133
 
 7. Typical figures
 ==================
 
 The figures below were read from ``lib/hustl__tt_025C_1v80.lib``, written by
-``make views`` from the default width vector, at an input transition of
-0.12 ns and a load of 0.005 pF. They are listed in the following table.
+``make views`` from the default width vector and installed at commit
+9b509de, at an input transition of 0.12 ns and a load of 0.005 pF. They are
+listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -912,27 +985,27 @@ The figures below were read from ``lib/hustl__tt_025C_1v80.lib``, written by
      - Fall transition (ps)
    * - hustl_tinv
      - A to Y
-     - 150.8
+     - 150.9
      - 91.3
-     - 125.7
-     - 59.8
+     - 125.8
+     - 59.9
    * - hustl_tinv
      - S and SB to Y, enable
-     - 119.6
-     - 77.8
-     - 127.2
+     - 119.7
+     - 77.9
+     - 127.3
      - 66.5
    * - hustl_tinv
      - S and SB to Y, disable
      - 29.1
-     - 23.0
+     - 23.1
      - none
      - none
    * - hustl_ginv
      - A to Y
-     - 86.7
-     - 63.2
-     - 66.4
+     - 86.8
+     - 63.3
+     - 66.5
      - 45.4
 
 The pin capacitances and areas from the same file are listed in the
@@ -946,27 +1019,28 @@ following table.
      - Capacitance (fF)
    * - hustl_tinv
      - A
-     - 2.418
+     - 2.430
    * - hustl_tinv
      - S
-     - 1.175
+     - 1.154
    * - hustl_tinv
      - SB
-     - 1.425
+     - 1.401
    * - hustl_tinv
      - Y, both stacks off
-     - 1.376
+     - 1.386
    * - hustl_ginv
      - A
-     - 2.559
+     - 2.569
 
-The Liberty area is 5.6304 um2 for ``hustl_tinv`` and 3.7536 um2 for
-``hustl_ginv``, the tile sizes of Section 2.
+The Liberty area is 6.256 um2 for ``hustl_tinv`` and 4.692 um2 for
+``hustl_ginv``, the sizes of Section 2, which hold the tap track of the
+cell drawn alone.
 
 The delays of ``hustl_latch`` at the same point of
 ``lib/hustl__tt_025C_1v80.lib`` are listed in the following table. D has
-2.042 fF and GATE_N 4.114 fF of pin capacitance, the Liberty area is
-18.768 um2, and the leakage is 0.40 nW on average over its six states.
+2.050 fF and GATE_N 4.151 fF of pin capacitance, the Liberty area is
+17.204 um2, and the leakage is 0.40 nW on average over its six states.
 
 .. list-table::
    :header-rows: 1
@@ -977,15 +1051,15 @@ The delays of ``hustl_latch`` at the same point of
      - Rise transition (ps)
      - Fall transition (ps)
    * - D to Q, GATE_N low
-     - 186.3
-     - 215.1
-     - 65.7
-     - 55.6
+     - 186.4
+     - 215.3
+     - 65.8
+     - 55.7
    * - GATE_N falling to Q
-     - 262.7
-     - 192.9
-     - 65.9
-     - 55.3
+     - 263.0
+     - 193.7
+     - 66.0
+     - 55.5
 
 Its constraints at 0.12 ns on GATE_N and on D are listed for each corner in
 the following table, from the three Liberty files. Rise and fall name the
@@ -1006,24 +1080,24 @@ a few picoseconds, the aperture of the latch.
    * - tt
      - 101.8
      - 211.0
-     - -84.2
+     - -84.5
      - -198.5
-     - 191.7
-     - 610.2
+     - 192.0
+     - 611.4
    * - ss
-     - 165.6
+     - 165.9
      - 267.1
-     - -129.3
+     - -129.6
      - -247.3
-     - 269.4
-     - 694.9
+     - 270.4
+     - 697.2
    * - ff
      - 76.7
      - 178.0
      - -66.1
      - -168.9
-     - 157.1
-     - 578.9
+     - 157.7
+     - 580.1
 
 The pulse width in the table is the ``min_pulse_width`` entry at a GATE_N
 transition of 0.12 ns, the larger of the pulse that writes 1 and the pulse
@@ -1034,7 +1108,7 @@ own ramps barely leaves the rail. The Verilog model checks
 
 The arcs of the gangs at the same point of ``lib/hustl__tt_025C_1v80.lib``
 are listed in the following table. The data arcs of the inputs of one gang
-differ by 1.3 ps at most and its select arcs by 0.6 ps at most, so the
+differ by less than 1.5 ps and its select arcs by less than 0.8 ps, so the
 table gives input 0 (D0 and S0) and, for the tag MUX2, D0, D1, T and TB.
 
 .. list-table::
@@ -1048,56 +1122,56 @@ table gives input 0 (D0 and S0) and, for the tag MUX2, D0, D1, T and TB.
      - Fall transition (ps)
    * - hustl_mux3
      - D0 to Y
-     - 163.8
-     - 227.4
-     - 61.8
-     - 53.3
+     - 165.0
+     - 229.4
+     - 62.1
+     - 53.8
    * - hustl_mux3
      - S0 to Y, select move
-     - 154.7
-     - 200.5
-     - 61.9
-     - 53.3
+     - 155.9
+     - 202.5
+     - 62.2
+     - 53.7
    * - hustl_mux4
      - D0 to Y
-     - 172.5
-     - 243.3
-     - 63.1
-     - 55.9
+     - 173.8
+     - 245.5
+     - 63.4
+     - 56.4
    * - hustl_mux4
      - S0 to Y, select move
-     - 163.6
-     - 216.3
-     - 63.1
-     - 55.9
+     - 164.9
+     - 218.5
+     - 63.4
+     - 56.3
    * - hustl_mux5
      - D0 to Y
-     - 187.3
-     - 268.1
-     - 66.2
-     - 61.1
+     - 189.1
+     - 271.1
+     - 66.6
+     - 61.8
    * - hustl_mux5
      - S0 to Y, select move
-     - 178.4
-     - 241.0
-     - 66.1
-     - 61.1
+     - 180.2
+     - 244.1
+     - 66.7
+     - 61.8
    * - hustl_tagmux
      - D0 to Y, D1 to Y
-     - 165.6, 166.4
-     - 185.1, 186.1
-     - 61.3
-     - 45.1
+     - 166.3, 167.2
+     - 186.0, 187.0
+     - 61.5
+     - 45.3
    * - hustl_tagmux
      - TB to Y, T to Y
-     - 153.4, 151.5
-     - 162.4, 160.2
-     - 61.4
-     - 45.2
+     - 154.2, 152.2
+     - 163.4, 161.1
+     - 61.6, 61.5
+     - 45.3, 45.4
 
-The data pins of the gangs take 2.48 to 2.64 fF, the S pins 1.45 to
-1.49 fF, the SB pins 0.85 to 1.75 fF, and T and TB of the tag MUX2 3.24 and
-3.39 fF, from the same file. The mean leakage over the legal states is
+The data pins of the gangs take 2.50 to 2.65 fF, the S pins 1.42 to
+1.47 fF, the SB pins 0.82 to 1.73 fF, and T and TB of the tag MUX2 3.20 and
+3.36 fF, from the same file. The mean leakage over the legal states is
 0.63 nW for ``hustl_mux3``, 0.76 nW for ``hustl_mux4``, 0.90 nW for
 ``hustl_mux5`` and 0.51 nW for ``hustl_tagmux``.
 
@@ -1109,7 +1183,7 @@ lightest load, so the latch keeps Q outside its storage loop. The
 characteriser runs setup and the writing pulse once more at tt with 16 fF
 on Q, at 0.12 ns on both pins. Both loads are listed in the following
 table, from ``build/char/tt/hustl_latch/hustl_latch.char`` as written by
-``make views`` at the default width vector.
+``make views`` at the default width vector for the views of commit 9b509de.
 
 .. list-table::
    :header-rows: 1
@@ -1121,11 +1195,11 @@ table, from ``build/char/tt/hustl_latch/hustl_latch.char`` as written by
    * - 0.5 fF
      - 101.8
      - 211.0
-     - 191.7
+     - 192.0
    * - 16 fF
-     - 100.5
+     - 100.8
      - 208.7
-     - 191.0
+     - 191.7
 
 The two loads agree within 2.3 ps. Signoff does not simulate the 16 fF
 figures, so ``tests/latch_load.test`` runs ``benches/latch_load.tcl``, a
@@ -1143,10 +1217,13 @@ Each hustl cell was set beside the kit cell that it replaces in the slice,
 for ``hustl_ginv`` and ``sky130_fd_sc_hd__dlxtn_1`` for ``hustl_latch``. Both
 netlists of each pair come from ``signoff extract`` and went through the
 same characteriser at tt. ``make kit-compare`` made the full report,
-``reports/kit_compare.md``, which also gives the kit's shipped Liberty value
-beside each simulated kit value. The main figures at an input transition of
-0.12 ns and a load of 5 fF are listed in the following table, with the
-constraints at 0.12 ns on both pins.
+``reports/kit_compare.md``, at commit 9b509de, and it also gives the kit's
+shipped Liberty value beside each simulated kit value. Each hustl cell has
+two areas there: the cell drawn alone, which holds its tap track, and the
+tapless tile that the slice places. The kit cells carry no tap, because
+the kit places its taps as separate cells. The main figures at an input
+transition of 0.12 ns and a load of 5 fF are listed in the following table,
+with the constraints at 0.12 ns on both pins.
 
 .. list-table::
    :header-rows: 1
@@ -1155,32 +1232,32 @@ constraints at 0.12 ns on both pins.
      - hustl (ps or um2)
      - kit, same bench
      - kit, shipped Liberty
-   * - hustl_tinv and einvp_1 area
-     - 5.630
+   * - hustl_tinv and einvp_1 area, cell alone and tapless tile
+     - 6.256, 4.692
      - 6.256
      - 6.256
    * - A to Y (Z), rise and fall
-     - 150.8, 91.3
+     - 150.9, 91.3
      - 163.2, 84.0
      - 122.7, 68.2
-   * - hustl_ginv and inv_1 area
-     - 3.754
+   * - hustl_ginv and inv_1 area, cell alone and tapless tile
+     - 4.692, 3.128
      - 3.754
      - 3.754
    * - A to Y, rise and fall
-     - 86.7, 63.2
+     - 86.8, 63.3
      - 109.0, 63.1
      - 92.5, 64.4
-   * - hustl_latch and dlxtn_1 area
-     - 18.768
+   * - hustl_latch and dlxtn_1 area, cell alone and tapless tile
+     - 17.204, 15.640
      - 15.014
      - 15.014
    * - D to Q, rise and fall
-     - 186.3, 215.1
+     - 186.4, 215.3
      - 381.2, 283.6
      - 360.5, 268.6
    * - GATE_N falling to Q, rise and fall
-     - 262.7, 192.9
+     - 263.0, 193.7
      - 469.0, 320.0
      - 436.1, 293.6
    * - Setup, D rise and fall
@@ -1188,25 +1265,26 @@ constraints at 0.12 ns on both pins.
      - 159.2, 138.0
      - 152.4, 137.5
    * - Hold, D rise and fall
-     - -84.2, -198.5
+     - -84.5, -198.5
      - -151.8, -134.7
      - -142.5, -123.1
    * - Minimum GATE_N low pulse
-     - 191.7
+     - 192.0
      - 255.4
      - 294.9
 
-Into the load of five ``hustl_tinv`` A inputs (12.09 fF), which the latch of
-element e4 drives in the slice, ``hustl_latch`` gives D to Q in 229.7 ps
-(rise) and 250.7 ps (fall) against 434.7 ps and 309.8 ps for ``dlxtn_1``, and
-GATE_N to Q in 306.0 ps and 228.0 ps against 522.5 ps and 346.1 ps, so the
-default vector is not slower than the kit latch on that load. The latch
+Into the load of five ``hustl_tinv`` A inputs (12.15 fF), which the latch of
+element e4 drives in the slice, ``hustl_latch`` gives D to Q in 230.2 ps
+(rise) and 251.2 ps (fall) against 435.2 ps and 310.1 ps for ``dlxtn_1``,
+and GATE_N to Q in 306.6 ps and 229.0 ps against 523.0 ps and 346.3 ps, so
+the default vector is not slower than the kit latch on that load. The latch
 reaches Q through two stages from D where ``dlxtn_1`` uses four, but it is
-25 percent larger, because at the bit pitch its tile needs more tracks of
+14.6 percent larger drawn alone with its tap track and 4.2 percent larger as
+a tapless tile, because at the bit pitch its tile needs more tracks of
 0.46 um than the kit cell's area would fill. Its setup for a falling D is
 53 percent longer than the kit's, because the input tri-state inverter
-writes a 0 through two p devices in series whose clocked device turns off
-as soon as GATE_N rises. GATE_N carries 4.1 fF against 2.0 fF, because it
+writes a 0 through two p devices in series whose clocked device turns off as
+soon as GATE_N rises. GATE_N carries 4.2 fF against 2.0 fF, because it
 drives the p device of the input stack and the n device of the feedback
 stack directly. The latch leaks 0.40 nW against 0.04 nW, ``hustl_tinv``
 7 times and ``hustl_ginv`` 54 times as much as their kit cells, because the
@@ -1227,9 +1305,11 @@ late and SB-late moves. The energy is VDD times the charge drawn from VPWR
 from 0.2 to 1.5 ns, with the D0 edge starting at 0.3 ns, less the leakage
 over that window, as the mean of a D0 rise and a D0 fall. It includes the
 charge into the load, and the ideal data and select sources are counted on
-neither build. The kit area is the sum of the SIZE of its cells in the kit
-LEF. The figures were made by ``tclsh benches/select.tcl compare``, which
-writes ``benches/gang_compare.csv``, and are listed in the following table.
+neither build. The hustl area is the SIZE of the gang's LEF macro, which
+holds its tap track, and the kit area is the sum of the SIZE of its cells
+in the kit LEF. The figures were made at 10 tracks by ``tclsh
+benches/select.tcl compare``, which writes ``benches/gang_compare.csv``, and
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1243,11 +1323,11 @@ writes ``benches/gang_compare.csv``, and are listed in the following table.
      - Energy per transition (fJ)
    * - ``hustl_mux3``
      - hustl
-     - 22.522
-     - 163.8, 227.4
-     - 123.5, 170.2
-     - 220.5
-     - 27.60
+     - 20.332
+     - 165.0, 229.4
+     - 124.7, 172.1
+     - 222.4
+     - 27.83
    * - ``hustl_mux3``
      - kit gang
      - 22.522
@@ -1257,11 +1337,11 @@ writes ``benches/gang_compare.csv``, and are listed in the following table.
      - 27.41
    * - ``hustl_mux4``
      - hustl
-     - 26.275
-     - 172.5, 243.3
-     - 132.1, 186.2
-     - 236.4
-     - 29.19
+     - 23.460
+     - 173.8, 245.4
+     - 133.3, 188.3
+     - 238.5
+     - 29.44
    * - ``hustl_mux4``
      - kit gang
      - 28.778
@@ -1271,11 +1351,11 @@ writes ``benches/gang_compare.csv``, and are listed in the following table.
      - 31.87
    * - ``hustl_mux5``
      - hustl
-     - 33.782
-     - 187.2, 268.1
-     - 146.8, 210.9
-     - 261.2
-     - 32.16
+     - 29.716
+     - 189.1, 271.1
+     - 148.6, 214.0
+     - 264.2
+     - 32.53
    * - ``hustl_mux5``
      - kit gang
      - 35.034
@@ -1285,11 +1365,11 @@ writes ``benches/gang_compare.csv``, and are listed in the following table.
      - 36.24
    * - ``hustl_tagmux``
      - hustl
-     - 15.014
-     - 165.5, 185.1
-     - 122.7, 130.0
-     - 192.0
-     - 24.62
+     - 14.076
+     - 166.3, 186.0
+     - 123.5, 130.9
+     - 192.9
+     - 24.74
    * - ``hustl_tagmux``
      - kit gang
      - 16.266
@@ -1298,17 +1378,18 @@ writes ``benches/gang_compare.csv``, and are listed in the following table.
      - 238.1
      - 22.88
 
-Every hustl gang is faster than its kit gang on each of these delays.
-``hustl_mux3`` takes the same area as its kit gang, and the other gangs are
-3.6 to 8.7 percent smaller. The energy of ``hustl_mux4`` and ``hustl_mux5``
-is 8.4 and 11.3 percent below that of their kit gangs, and the energy of
-``hustl_mux3`` and ``hustl_tagmux`` 0.7 and 7.6 percent above it. The worst
+Every hustl gang is faster than its kit gang on each of these delays, and
+smaller, by 9.7 to 18.5 percent drawn alone and by 16.7 to 23.9 percent as
+the tapless tile that the slice places (HUSTL cells against the kit cells
+they replace, Section 6). The energy of ``hustl_mux4`` and ``hustl_mux5`` is
+7.6 and 10.3 percent below that of their kit gangs, and the energy of
+``hustl_mux3`` and ``hustl_tagmux`` 1.5 and 8.1 percent above it. The worst
 skewed move of each kit gang is its SB-late fall, which for a gang without
 SB is its clean move, so the kit's worst skewed figure equals its clean
-fall. For ``hustl_mux3`` to ``hustl_mux5`` the worst skewed move is also
-the SB-late fall, and for ``hustl_tagmux`` it is the early fall. T and TB
-of the tag MUX2 are each the select of one input and the complement of the
-other, so its SB-late move is its clean move as well.
+fall. For ``hustl_mux3`` to ``hustl_mux5`` the worst skewed move is also the
+SB-late fall, and for ``hustl_tagmux`` it is the early fall. T and TB of the
+tag MUX2 are each the select of one input and the complement of the other,
+so its SB-late move is its clean move as well.
 
 10. What signoff judges
 =======================
@@ -1321,14 +1402,16 @@ simulates setup and hold of each D edge and the ``min_pulse_width`` table at
 one grid point of each, requiring the latch to work 5 percent beyond the
 Liberty value and to be disturbed 30 percent short of it. It does not
 simulate the scalar ``min_pulse_width_low``, which is the largest entry of
-the simulated table (``tests/latch_views.test``). Those arcs are compared at one
-point with a second simulation, written apart from the characteriser, by
+the simulated table (``tests/latch_views.test``). Those arcs are compared at
+one point with a second simulation, written apart from the characteriser, by
 ``tests/disable_crosscheck.test`` (``benches/tinv_disable.tcl``). It runs
 the extracted ``hustl_tinv`` at tt at 0.12 ns and 0.005 pF and holds each
-Liberty value within 10 percent of its own. Its last run gave 29.11 ps
-(rise) and 23.07 ps (fall) against 29.10 ps and 23.01 ps in the Liberty.
-Because the two edges differ by more than 10 percent, a table with the
-edges swapped, or a value twice or half as large, fails it.
+Liberty value within 10 percent of its own. Its last run, on the 4.08 um
+drawing, gave 29.11 ps (rise) and 23.07 ps (fall) against 29.10 ps and
+23.01 ps in the Liberty of that drawing. It was not run again at 10 tracks,
+where the Liberty gives 29.15 ps and 23.08 ps. Because the two edges differ
+by more than 10 percent, a table with the edges swapped, or a value twice or
+half as large, fails it.
 
 The fault ``wrong_device_width`` (``tests/faults/wrong_device_width.patch``)
 makes the painter draw ``tinv_mna`` at the width of its neighbour
@@ -1343,23 +1426,23 @@ itself, so each gang carries a ``vectors`` list and a ``step_ns`` in
 them, signoff's logic check runs only those rows, and its arcs check
 re-simulates each select and data arc from the rows before it, at one grid
 point of each corner. The floating stack nodes of an off input keep the
-charge of earlier rows, and a select change made right after another was
-5 to 8 percent faster than the tables, which start from a held state. For
-that reason the list shows each arc first with the stack nodes of the new
-input set by its own data, as the characteriser holds them. For input j,
-with k the next input, the rows select k with all data low, raise Dj, move
-k to j (Sj rising, Y rising), move Dj low and high (the data arc), raise
-and lower Dk, and move j to k (Sj falling, Y falling). The lists have 29,
-38, 47 and 19 rows for ``hustl_mux3``, ``hustl_mux4``, ``hustl_mux5`` and
-``hustl_tagmux``. They do not walk every select change at every pair of
-old and new data. That full walk, 4 G (G - 1) changes after the arc rows,
-is written by ``tclsh bin/hustl vectors CELL -full 1`` and checked by
-``tests/vectors.test``, but signoff's arcs check on it ran for more than 11
-minutes on eight cores without ending, because every arc replays all the
-rows before it, so it stays on the pending list as ``gang:vectors_full``.
-``step_ns`` is twice the longest delay plus transition of the cell in the
-ss Liberty at the smallest input transition and the largest load, rounded
-up to 0.5 ns (2.5 ns for every gang).
+charge of earlier rows, and on the 4.08 um drawing a select change made
+right after another was 5 to 8 percent faster than the tables, which start
+from a held state. For that reason the list shows each arc first with the
+stack nodes of the new input set by its own data, as the characteriser holds
+them. For input j, with k the next input, the rows select k with all data
+low, raise Dj, move k to j (Sj rising, Y rising), move Dj low and high (the
+data arc), raise and lower Dk, and move j to k (Sj falling, Y falling). The
+lists have 29, 38, 47 and 19 rows for ``hustl_mux3``, ``hustl_mux4``,
+``hustl_mux5`` and ``hustl_tagmux``. They do not walk every select change at
+every pair of old and new data. That full walk, 4 G (G - 1) changes after
+the arc rows, is written by ``tclsh bin/hustl vectors CELL -full 1`` and
+checked by ``tests/vectors.test``, but signoff's arcs check on it ran for
+more than 11 minutes on eight cores without ending, because every arc
+replays all the rows before it, so it stays on the pending list as
+``gang:vectors_full``. ``step_ns`` is twice the longest delay plus
+transition of the cell in the ss Liberty at the smallest input transition
+and the largest load, rounded up to 0.5 ns (2.5 ns for every gang).
 
 Signoff does not judge the timing of a select change with the new select
 early or late, or with SB late, or the charge that such an overlap draws.
@@ -1368,8 +1451,8 @@ pin capacitance and leakage of the gangs are compared within a factor of
 1.35. The input energy of a deselected data pin is one state's figure in
 the Liberty. For ``hustl_mux5`` at tt the Liberty gives 0.51 to 0.81 fJ
 for the rise plus fall of D0 to D4 while their inputs are off, and
-signoff's simulation 0.45 to 0.49 fJ, up to 1.8 times less. Those items
-passed in ``signoff run signoff/hustl.toml``, so signoff judges these
+signoff's simulation 0.45 to 0.47 fJ, up to 1.8 times less. Those items
+passed in the signoff run at commit 9b509de, so signoff judges these
 sub-femtojoule figures more loosely than the factor says, and the project
 does not bound them either.
 
@@ -1422,9 +1505,10 @@ worst kit figure at the same corner, and the ``[[spec]]`` rows
 ``select_to_y_CELL`` and ``crowbar_CELL`` hold each ratio at 1 or less at
 every corner.
 
-The figures are listed in the following table, from ``signoff sim
-signoff/hustl.toml select_CELL --corner CORNER`` at the default width
-vector. Delays are in ps and charges in fC.
+The figures are listed in the following table, from the ``select_CELL``
+benches of the signoff run at commit 9b509de at the default width vector,
+and the kit's from ``benches/select_kit.csv``. Delays are in ps and charges
+in fC.
 
 .. list-table::
    :header-rows: 1
@@ -1440,112 +1524,112 @@ vector. Delays are in ps and charges in fC.
      - Ratio
    * - hustl_mux3
      - tt
-     - 150.4
-     - 200.7
+     - 152.2
+     - 202.5
      - 248.9
-     - 0.806
-     - 1.889
+     - 0.814
+     - 1.873
      - 2.433
-     - 0.776
+     - 0.770
    * - hustl_mux3
      - ss
-     - 219.6
-     - 269.9
+     - 222.3
+     - 272.5
      - 395.7
-     - 0.682
-     - 0.903
+     - 0.689
+     - 0.894
      - 1.471
-     - 0.614
+     - 0.608
    * - hustl_mux3
      - ff
-     - 113.1
-     - 163.5
+     - 114.5
+     - 164.9
      - 180.3
-     - 0.906
-     - 3.171
+     - 0.914
+     - 3.150
      - 3.338
-     - 0.950
+     - 0.944
    * - hustl_mux4
      - tt
-     - 165.2
-     - 215.5
+     - 167.2
+     - 217.4
      - 277.6
-     - 0.776
-     - 1.760
+     - 0.783
+     - 1.744
      - 2.189
-     - 0.804
+     - 0.797
    * - hustl_mux4
      - ss
-     - 242.7
-     - 292.9
+     - 245.5
+     - 295.8
      - 445.4
-     - 0.658
-     - 0.824
+     - 0.664
+     - 0.815
      - 1.274
-     - 0.647
+     - 0.640
    * - hustl_mux4
      - ff
-     - 123.6
-     - 174.0
+     - 125.1
+     - 175.5
      - 199.7
-     - 0.871
-     - 3.011
+     - 0.878
+     - 2.989
      - 3.149
-     - 0.956
+     - 0.949
    * - hustl_mux5
      - tt
-     - 188.3
-     - 238.6
+     - 191.2
+     - 241.4
      - 305.3
-     - 0.782
-     - 1.612
+     - 0.791
+     - 1.594
      - 1.965
-     - 0.821
+     - 0.811
    * - hustl_mux5
      - ss
-     - 278.0
-     - 328.2
+     - 282.1
+     - 332.3
      - 493.1
-     - 0.666
-     - 0.741
+     - 0.674
+     - 0.731
      - 1.114
-     - 0.665
+     - 0.656
    * - hustl_mux5
      - ff
-     - 140.5
-     - 190.8
+     - 142.7
+     - 193.0
      - 218.6
-     - 0.873
-     - 2.814
+     - 0.883
+     - 2.786
      - 2.926
-     - 0.962
+     - 0.952
    * - hustl_tagmux
      - tt
-     - 113.0
-     - 175.0
+     - 113.9
+     - 175.9
      - 218.6
-     - 0.801
-     - 1.135
+     - 0.805
+     - 1.141
      - 2.618
-     - 0.433
+     - 0.436
    * - hustl_tagmux
      - ss
-     - 162.9
-     - 224.4
+     - 164.1
+     - 225.6
      - 343.2
-     - 0.654
-     - 0.731
+     - 0.657
+     - 0.730
      - 1.679
      - 0.435
    * - hustl_tagmux
      - ff
-     - 85.4
-     - 147.2
+     - 86.0
+     - 147.9
      - 160.0
-     - 0.920
-     - 1.438
+     - 0.924
+     - 1.448
      - 3.418
-     - 0.421
+     - 0.424
 
 The worst hustl delay of the multiplexers is the SB-late move with Y
 falling, in which the old input's p stack stays on for 50 ps after the new
@@ -1555,13 +1639,15 @@ early move, and that of the tag MUX2 its early move at tt and ff and its
 late move at ss. The late move draws no crowbar charge in a multiplexer, whose
 shared node floats for 50 ps instead.
 
-``tests/select_bench.test`` compares the crowbar charge with a current
-times a time. With the old and new inputs of the extracted ``hustl_mux3``
-both enabled and driving opposite levels, the supply current is 81.0 uA at
-tt. The bench's early move held for 1 ns draws 77.3 fC beyond the clean
-move, against 81.0 fC from the current, and the test allows 10 percent. At
-the 50 ps of the bench the node never reaches its DC point (1.39 fC against
-4.05 fC), so the comparison is made over 1 ns.
+``tests/select_bench.test`` compares the crowbar charge with a current times
+a time, and the test allows 10 percent. The comparison is made over 1 ns,
+because at the 50 ps of the bench the node never reaches its DC point. Its
+figures were measured on the 4.08 um drawing and not measured again at
+10 tracks. There, with the old and new inputs of the extracted
+``hustl_mux3`` both enabled and driving opposite levels, the supply current
+was 81.0 uA at tt. The bench's early move held for 1 ns drew 77.3 fC beyond
+the clean move, against 81.0 fC from the current, and at 50 ps it drew
+1.39 fC against 4.05 fC.
 
 The select arcs of the Liberty are compared with a second simulation,
 written apart from the characteriser, by ``tests/select_arc.test``
@@ -1789,40 +1875,51 @@ the two sides of a tap track, that track steps and is two tracks wide. At
 ``tests/cases/widths_distinct.tcl`` the six tap tracks between a latch and
 the next element's multiplexer step, and the slice is 125.58 um wide.
 
-The size and area of the slice and the word cell at the default widths are
-listed in the following table. The tile is the LEF size. The bounding box
-is signoff's ``area_um2`` figure, which holds the n-well that passes the
-left and right edges. It was read by ``benches/gds_bbox.py`` from the GDS
-that ``paint/build.tcl`` wrote at commit 437616b.
+``make study-pitch`` (outside CI) builds the slice at the default widths at
+each pitch, each in a copy of the tree, and measures it at tt with ``tclsh
+benches/slice.tcl local tt build/extracted/hustl_slice.spice
+build/bench_tt`` (Section 13). Its size and figures at each pitch are
+listed in the following table. The LEF area is the tile, which is the area
+a cell takes in an array. The bench's ``area_um2`` is the bounding box of
+the GDS, which is the tile with the n-well's 0.18 um past each side, and
+equals signoff's ``area_um2`` figure. ``area_saved_pct`` is taken against
+the kit build's core area (Section 15.3).
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell
-     - Pitch (tracks)
-     - Tile (um)
-     - Tile area (um2)
-     - Bounding box area (um2)
-   * - hustl_slice
-     - 10
-     - 122.82 x 3.40
+   * - Pitch (tracks)
+     - Height (um)
+     - LEF area (um2)
+     - Bounding box (um2)
+     - fo5_cascade_ps
+     - energy_select_fj
+     - area_saved_pct
+   * - 10
+     - 3.40
      - 417.59
-     - 418.81
-   * - hustl_slice
-     - 11
-     - 122.82 x 3.74
+     - 418.812
+     - 1044.740
+     - 64.980
+     - 21.055
+   * - 11
+     - 3.74
      - 459.35
-     - 460.69
-   * - hustl_slice
-     - 12
-     - 122.82 x 4.08
+     - 460.693
+     - 1056.020
+     - 66.094
+     - 13.160
+   * - 12
+     - 4.08
      - 501.11
-     - 502.57
-   * - hustl_slice_x3
-     - 10
-     - 122.82 x 10.20
-     - 1252.76
-     - 1256.44
+     - 502.574
+     - 1069.590
+     - 67.469
+     - 5.266
+
+The word cell at 10 tracks is 122.82 x 10.20 um, a tile area of
+1252.76 um2, and signoff's ``area_um2`` figure for it was 1256.4 um2 in the
+signoff run at commit 9b509de.
 
 The same slice built from kit cells uses 30 ``sky130_fd_sc_hd__einvp_1``
 gang inputs, 16 einvp_1 tag inputs, 16 ``sky130_fd_sc_hd__inv_1`` and 8
@@ -1908,7 +2005,7 @@ last case passes the old input through for a moment, and the latch then
 holds it. Each select moves in the row before its latch opens.
 
 ``step_ns`` is 1.3 ns for both cells, 1.25 times the slowest settling of
-any row at ss on the extracted slice, 0.994 ns (Q6 after row 13 of the word
+any row at ss on the extracted slice, 1.007 ns (Q6 after row 13 of the word
 list), which ``tclsh benches/slice_settle.tcl -out benches/slice_settle.txt
 build/extracted/hustl_slice.spice build/settle`` measured. The margin
 covers signoff's own input edges, which are not known here.
@@ -1974,9 +2071,8 @@ comes at 1.2 ns. The figures are defined in the following table.
      - the bounding box of ``hustl_slice`` in its GDS, read by KLayout
        (``benches/gds_bbox.py``), which equals signoff's ``area_um2``
 
-The figures at each corner, from ``signoff sim signoff/hustl.toml slice``
-on the extracted slice in the CI run at commit 6f25767, are listed in the
-following table.
+The figures at each corner, from the slice bench on the extracted slice in
+the signoff run at commit 9b509de, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1988,31 +2084,34 @@ following table.
      - energy_select_fj
      - area_um2
    * - tt
-     - 1036.1
-     - 1036.1
-     - 988.1
-     - 65.67
-     - 500.56
+     - 1044.7
+     - 1044.7
+     - 997.1
+     - 64.98
+     - 418.81
    * - ss
-     - 1602.6
-     - 1602.6
-     - 1450.5
-     - 52.83
-     - 500.56
+     - 1614.9
+     - 1614.9
+     - 1463.7
+     - 52.27
+     - 418.81
    * - ff
-     - 779.9
-     - 779.9
-     - 733.9
-     - 75.83
-     - 500.56
+     - 787.1
+     - 787.1
+     - 740.7
+     - 74.98
+     - 418.81
 
-Q4 takes 391 ps (rising) and 281 ps (falling) of the tt figure, because
-its net carries about 32 fF (the load found in Section 13.1): five
-multiplexer inputs and the wiring across the hot zone, which couples
-6.6 fF to the CDB lane. The energy
-is lower at ss because VDD is 1.6 V there. The leakage term is 0.71 to
-0.84 fJ at tt, mostly the settling tail of the GATE_N edges at 0.1 ns (0.2
-uA), against a static leakage of about 7 nA at the operating point.
+Q4 takes 393 ps (rising) and 284 ps (falling) of the tt figure, because
+its net carries five multiplexer inputs and the wiring across the hot
+zone, which runs beside the CDB lane. On the 4.08 um drawing the
+calculation of Section 13.1 found about 32 fF on that net, 6.6 fF of it
+coupled to the CDB lane, and it was not run again at 10 tracks. The energy
+is lower at ss because VDD is 1.6 V there. The leakage term is 0.70 to
+0.83 fJ at tt, mostly the settling tail of the GATE_N edges at 0.1 ns. On
+the 4.08 um drawing that tail drew 0.2 uA against a static leakage of
+about 7 nA at the operating point, and neither current was measured again
+at 10 tracks.
 
 The bench also prints the slice against the kit build's bound at the
 same corner (Section 15.3): ``fo5_over_kit``, ``energy_over_kit`` and
@@ -2036,25 +2135,29 @@ rising select pins S7_1 and SB7_0 take C times VDD squared in both
 senses, and each data net (the shared node of e7's multiplexer, m7, the
 tag MUX2's shared node and d7) draws half of that on average, because it
 rises in one sense of the two. Short-circuit current and the stack nodes
-are left out. In the CI run at commit 6f25767 the calculation gave
-60.92 fJ at tt against the bench's
-65.67 fJ (S7_1 2.41 fF, SB7_0 2.66 fF, shared node 11.80 fF, m7 4.83 fF,
-tag node 6.36 fF, d7 4.49 fF), and the test allows 25 percent, so a factor
-of 2 in either direction fails it.
+are left out. The test allows 25 percent, so a factor of 2 in either
+direction fails it.
 
-``fo5_cascade_ps`` is set against the sum of its four stages read from
-the tt Liberty (``hustl_latch`` GATE_N to Q, ``hustl_mux5`` D0 to Y with S0
+``fo5_cascade_ps`` is set against the sum of its four stages read from the
+tt Liberty (``hustl_latch`` GATE_N to Q, ``hustl_mux5`` D0 to Y with S0
 selected, ``hustl_tagmux`` D0 to Y, ``hustl_latch`` D to Q), each at the
-transition of the stage before and at its load in the slice: the
-receivers' Liberty capacitance, the slice's wiring less what the cells'
-own netlists already hold, and 2 fF on Q7. GATE_N4 enters at the bench's
-own transition (33 ps, 80 to 20 percent). In the same run the sum gave
-1005.1 ps (rise)
-and 964.6 ps (fall) against the bench's 1036.1 ps and 988.1 ps, and the
-arrival at Q4 382.6 ps and 276.6 ps against 391.4 ps and 281.4 ps. The test
-holds each within 10 percent. The two edges of Q4 differ by about 38
-percent, so a bench with its edges swapped fails at Q4; the totals differ
-by only 5 percent and could not show it alone.
+transition of the stage before and at its load in the slice: the receivers'
+Liberty capacitance, the slice's wiring less what the cells' own netlists
+already hold, and 2 fF on Q7. GATE_N4 enters at the bench's own transition
+(33 ps, 80 to 20 percent). The test holds the rise and the fall of the sum
+and of the arrival at Q4 each within 10 percent. In the signoff run at
+commit 9b509de the two edges of Q4 differ by about 39 percent (393.4 ps and
+283.5 ps), so a bench with its edges swapped fails at Q4, and the totals by
+only 5 percent, which could not show it alone.
+
+Neither calculation was run again at 10 tracks. Their last figures are
+those of the 4.08 um drawing, in the CI run at commit 6f25767, and do not
+describe the slice at 10 tracks. There the energy calculation gave 60.92 fJ
+at tt against the bench's 65.67 fJ (S7_1 2.41 fF, SB7_0 2.66 fF, shared
+node 11.80 fF, m7 4.83 fF, tag node 6.36 fF, d7 4.49 fF), and the sum of
+the stages gave 1005.1 ps (rise) and 964.6 ps (fall) against the bench's
+1036.1 ps and 988.1 ps, and the arrival at Q4 382.6 ps and 276.6 ps against
+391.4 ps and 281.4 ps.
 
 14. GATE_N pulse window
 =======================
@@ -2087,33 +2190,37 @@ It bisects, in six steps each, the shortest pulse with which a push and a
 swap both write at ss, and the longest with which both move data one
 place only at ff while the receiving element is late by the skew (e1 in
 the push, e6 and then e7 in the swap). Each bisection runs both of its
-bounds first. The shortest pulse that wrote at ss was 255.5 ps (251.6 ps
-failed), and the longest that moved data one place at ff was 412.5 ps
-(417.2 ps moved it two places), in both cases the push. Each stated end
-keeps at least 30 ps inside its limit, rounded to 10 ps, so that the
-bench's guard (below) stays inside the window. The skew is a choice that
-leaves both margins, and the greater the skew, the shorter the longest
-pulse.
+bounds first. The window was measured again at 10 tracks with the same
+command, and came out identical to that of the 4.08 um drawing at the
+search's resolution (3.9 ps on the short search and 4.7 ps on the long).
+The shortest pulse that wrote at ss was 255.5 ps (251.6 ps failed), and
+the longest that moved data one place at ff was 412.5 ps (417.2 ps moved
+it two places), in both cases the push. Each stated end keeps at least
+30 ps inside its limit, rounded to 10 ps, so that the bench's guard
+(below) stays inside the window. The skew is a choice that leaves both
+margins, and the greater the skew, the shorter the longest pulse.
 
-A case writes correctly when every latch output that it reads (Q0 and Q1
-in the push, Q6 and Q7 in the swap) ends within 10 percent of VDD of its
-right level, 1.5 ns after the later pulse ends. Near the shortest pulse an
-output settles slowly, and 0.8 ns after the pulse a 275 ps pulse had
-reached only 87 percent, so the bench reads later. The drivers' own skew
-is taken out by their measured delays. Each pulse is set 12 ps and the
-skew 5 ps beyond the end that a case tests, because at the pin they still
-differ from their sources with the case's data moving beside them (up to
-8 ps in width at ss and 2 ps in skew at tt). A bench run whose pulses or
+A case writes correctly when every latch output that it reads (Q0 and Q1 in
+the push, Q6 and Q7 in the swap) ends within 10 percent of VDD of its right
+level, 1.5 ns after the later pulse ends. Near the shortest pulse an output
+settles slowly, and on the 4.08 um drawing a 275 ps pulse had reached only
+87 percent 0.8 ns after the pulse, so the bench reads later. The drivers'
+own skew is taken out by their measured delays. Each pulse is set 12 ps and
+the skew 5 ps beyond the end that a case tests, because at the pin they
+still differ from their sources with the case's data moving beside them. In
+the signoff run at commit 9b509de the pins were up to 8.2 ps in width and
+3.7 ps in skew from the values set, both at ss. A bench run whose pulses or
 skew at the pins are not at least as far out as the stated ends fails.
 
-The window is set against the latch's Liberty by ``tests/race_bench.test``.
-The latch's ``min_pulse_width`` at ss is 267.3 ps, against the 255.5 ps
-that wrote in the slice. In the push at ff, d1 reaches latch e1 through
-latch e0, e1's ``hustl_mux3`` and its tag MUX2, at their loads in the
-slice, 451.1 ps after GATE_N0 falls when the data rises, including e1's
-setup time. Less the 50 ps skew, data moves two places from 401.1 ps,
-against the search's 412.5 to 417.2 ps. The test allows 15 percent for
-each.
+The window is set against the latch's Liberty by ``tests/race_bench.test``,
+with GATE_N entering at 30 ps. The latch's ``min_pulse_width`` at ss and a
+GATE_N transition of 30 ps is 268.3 ps, against the 255.5 ps that wrote in
+the slice. In the push at ff, d1 reaches latch e1 through latch e0, e1's
+``hustl_mux3`` and its tag MUX2, at their loads in the slice. On the
+4.08 um drawing it arrived 451.1 ps after GATE_N0 fell when the data rose,
+including e1's setup time, so that, less the 50 ps skew, data moved two
+places from 401.1 ps, against the search's 412.5 to 417.2 ps. That sum was
+not taken again at 10 tracks. The test allows 15 percent for each.
 
 14.1 Race bench
 ---------------
@@ -2157,11 +2264,10 @@ at tt, ss and ff.
 
 The writes at ss with the shortest pulse and the single moves at ff with
 the longest are the ends that the window was found at, and the other
-corners are held as well. In the ``signoff run signoff/hustl.toml`` of the
-CI run at commit 6f25767, every row's figure was at least 0.9997 at every
-corner (the least was the swap at ss). The short pulses were 271.6 to
-286.1 ps wide at the pins, the long ones 386.2 to 395.3 ps, and the skews
-51.4 to 57.1 ps.
+corners are held as well. In the signoff run at commit 9b509de, every
+row's figure was at least 0.9996 at every corner (the least was the swap
+at ss). The short pulses were 271.4 to 286.2 ps wide at the pins, the long
+ones 386.2 to 395.3 ps, and the skews 51.3 to 57.1 ps.
 
 Signoff does not move two GATE_N at once, so this bench and the model test
 of Section 12.5 are what judge simultaneous writes. The slice has no
@@ -2301,8 +2407,9 @@ The same extraction script, run on the hustl slice's GDS with the slice's
 ports named, is held within 2 percent of ``signoff extract`` on
 ``fo5_cascade_ps`` at tt (``make kit-agreement``, the fo5 part of the slice
 bench alone, which ``make test`` runs for ``tests/kit_build.test``).
-Both gave 1036.130 ps in the CI run at commit 266f007, with equal total
-capacitance (258.0 fF).
+Both gave 1036.130 ps on the 4.08 um drawing in the CI run at commit
+266f007, with equal total capacitance (258.0 fF). The agreement was not run
+again at 10 tracks.
 
 15.3 Bound
 ----------
@@ -2313,8 +2420,8 @@ probes Q4 and m7 are found by their labelled names. ``make kit-bound``
 writes ``kit/bound.csv`` from a work tree without changes, with the
 command and the commit of each row. The bound and the slice's figures are
 listed in the following table. The kit figures are from the bound
-(commit 929faa2); the slice's are from the spec check of ``signoff run``
-in the CI run at commit 266f007.
+(commit 929faa2), and the slice's from the slice bench of the signoff run
+at commit 9b509de.
 
 .. list-table::
    :header-rows: 1
@@ -2328,28 +2435,28 @@ in the CI run at commit 266f007.
      - Ratio
    * - tt
      - 1457.27
-     - 1036.1
-     - 0.711
+     - 1044.7
+     - 0.717
      - 101.87
-     - 65.67
-     - 0.645
+     - 64.98
+     - 0.638
    * - ss
      - 2332.34
-     - 1602.6
-     - 0.687
+     - 1614.9
+     - 0.692
      - 81.29
-     - 52.83
-     - 0.650
+     - 52.27
+     - 0.643
    * - ff
      - 1051.83
-     - 779.9
-     - 0.742
+     - 787.1
+     - 0.748
      - 117.82
-     - 75.83
-     - 0.644
+     - 74.98
+     - 0.636
 
-The slice's 500.56 um2 against the kit core of 530.51 um2 saves
-5.65 percent of the area. Each ``[[spec]]`` row ``fo5_cascade_tt``,
+The slice's 418.81 um2 against the kit core of 530.51 um2 saves
+21.05 percent of the area. Each ``[[spec]]`` row ``fo5_cascade_tt``,
 ``_ss`` and ``_ff`` holds the slice's ``fo5_cascade_ps`` to the bound at its
 corner, and ``tests/kit_build.test`` holds the rows equal to the file.
 
@@ -2409,10 +2516,11 @@ Every build is extracted with capacitance only. ``make study-resistance``
 with wire resistance and runs the slice bench at tt on them. Magic's
 extresist writes a capacitance of its own on each resistor node beside
 the ordinary capacitors, so the study keeps each net's capacitance once,
-with coupling moved to ground (``study/resistance.md``, Section 3). In the
-run on the kit build at 75 percent, resistance alone slowed the hustl
-slice from 1021.9 to 1102.6 ps (7.9 percent) and the kit build from
-1418.4 to 1522.5 ps (7.3 percent), against the netlists with coupling
-moved to ground. The ratio of the two builds moves from 0.711 with
-capacitance only to 0.724 with resistance, so the slice keeps its margin
-over the bound.
+with coupling moved to ground (``study/resistance.md``, Section 3). The
+study was not run again at 10 tracks, so its figures are those of the
+4.08 um drawing and do not describe the slice at 10 tracks. In that run,
+on the kit build at 75 percent, resistance alone slowed the hustl slice
+from 1021.9 to 1102.6 ps (7.9 percent) and the kit build from 1418.4 to
+1522.5 ps (7.3 percent), against the netlists with coupling moved to
+ground, and the ratio of the two builds moved from 0.711 with capacitance
+only to 0.724 with resistance.
