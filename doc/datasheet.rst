@@ -421,8 +421,27 @@ towards the end unit. A met1 track 0.345 um below the top of the p row,
 clear of the VPWR contact tabs, joins the output strap of every pair to the
 output inverter's gate contact, and is the shared node ``gang``. The SB gate
 contacts are placed as for a p row that starts at least 0.095 um below that
-track, so that their met1 pads keep the met1 spacing from it. The widths of
-the gang tiles, without a tap track, are listed in the following table.
+track, so that their met1 pads keep the met1 spacing from it.
+
+Magic draws the NPC layer 0.1 um round each poly contact, bridges shapes
+that come closer than 0.27 um and closes gaps under 0.26 um, while the
+kit's KLayout deck refuses any gap under 0.27 um (npc.2). The pads are
+placed so that no gap of 0.26 to 0.27 um is left. In a tri-state unit of
+one finger the SB pad stands at most 0.40 um above the S pad, because past
+about 0.4 um the bridges from the A pad to both leave such a notch, and a
+gap of 0.295 to 0.305 um is closed to 0.29 um so that the two pads' NPC
+merges. The default widths give 0.355 um, which neither rule moves. The
+gate contact of an even gang's output inverter takes the height of the
+units' A contacts when it would otherwise lie within 0.03 um of it. In
+``hustl_latch`` the middle level is centred between the low and high
+levels until they stand 1.06 um apart, and from there it lies one level
+pitch (0.42 um) above the low one, which is the case at the default widths
+(levels at 0.93, 1.35 and 2.005 um). The pad rules are tested in
+``tests/paint.test`` (``paint-npc-*``), and the cells at the default,
+distinct and minimum vectors pass signoff's DRC, which runs the deck.
+
+The widths of the gang tiles, without a tap track, are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -757,8 +776,8 @@ the painters and their tests cover. The reader of the vector
 (``hustl::widths::read``) refuses the pitch entries listed in the following
 table, with a message that begins with the vector's path, so no cell is
 painted from them. A leading zero is refused because Tcl would read the
-number as octal. ``tests/widths.test`` reads one case of each from
-``tests/cases/widths_pitch_*.tcl``.
+number as octal. ``tests/widths.test`` writes one case of each from
+``widths/default.tcl`` with its pitch line replaced and reads it.
 
 .. list-table::
    :header-rows: 1

@@ -181,9 +181,11 @@ listed in the following table.
      - Capacitance-only extraction for the bound and the slice,
        resistance study outside CI.
      - The kit stage's stage time in ``reports/ci_stage_times.md``. The
-       study (``make study-resistance``, ``study/resistance.md``) found that
-       resistance alone slows the hustl slice by 7.9 percent and the kit
-       build by 7.3 percent at tt, so the ratio moves from 0.711 to 0.724.
+       study (``make study-resistance``, ``study/resistance.md``) found, on
+       the 4.08 um drawing before the pitch change, that resistance alone
+       slows the hustl slice by 7.9 percent and the kit build by 7.3 percent
+       at tt, so the ratio moves from 0.711 to 0.724. It was not run again
+       at 10 tracks.
 
 3. Second review
 ================
