@@ -437,8 +437,11 @@ units' A contacts when it would otherwise lie within 0.03 um of it. In
 levels until they stand 1.06 um apart, and from there it lies one level
 pitch (0.42 um) above the low one, which is the case at the default widths
 (levels at 0.93, 1.35 and 2.005 um). The pad rules are tested in
-``tests/paint.test`` (``paint-npc-*``), and the cells at the default,
-distinct and minimum vectors pass signoff's DRC, which runs the deck.
+``tests/paint.test`` (``paint-npc-*``). Signoff's DRC, which runs the
+deck, passes on every cell at the default vector in CI, and passed at the
+distinct and minimum vectors in runs outside CI (``signoff run
+signoff/hustl.toml --only drc,lvs`` in a copy of the tree built with
+``make netlist paint extract WIDTHS=...``).
 
 The widths of the gang tiles, without a tap track, are listed in the
 following table.
