@@ -257,12 +257,17 @@ proc hustl::paint::stretch {vector element} {
     return $entries
 }
 
+# The last element is mirrored whole, so that its multiplexer faces DN.
+proc hustl::paint::mirroredElement {element} {
+    return [expr {$element == [lindex [hustl::slice::elementList] end]}]
+}
+
 # Parts of an element as row entries, with the spacer tracks that the
-# slice adds at crowded junctions. The slice mirrors e7 whole.
+# slice adds at crowded junctions.
 proc hustl::paint::stretchParts {vector element} {
     variable trackPitch
     set parts [elementParts $vector $element]
-    set mirrored [expr {$element == 7}]
+    set mirrored [mirroredElement $element]
     if {$mirrored} {
         set parts [lreverse $parts]
     }
@@ -328,7 +333,7 @@ proc hustl::paint::slice {vector} {
     foreach element [hustl::slice::elementList] {
         # e7 is mirrored whole, so its parts run right to left
         set parts [elementParts $vector $element]
-        set mirrored [expr {$element == 7}]
+        set mirrored [mirroredElement $element]
         if {$mirrored} {
             set parts [lreverse $parts]
         }
