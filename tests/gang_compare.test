@@ -148,15 +148,15 @@ test figure-text {each unit has its own decimals, and a value that is no number 
 # Areas
 # ================================================================
 
-# hustl_mux3 5.520 x 4.080 um and hustl_tagmux 3.680 x 4.080 um;
-# einvp_1 2.300 x 2.720 um and inv_1 1.380 x 2.720 um.
+# hustl_mux3 5.980 x 3.400 um and hustl_tagmux 4.140 x 3.400 um, each
+# with its tap track; einvp_1 2.300 x 2.720 um and inv_1 1.380 x 2.720 um.
 test area-gang-of-3 {hustl_mux3 against 3 einvp_1 and one inv_1} -body {
     lmap area [select::areas hustl_mux3 [file join $root lef] [select::kitLef]] {fixed $area 4}
-} -result [list [fixed [expr {5.520 * 4.080}] 4] [fixed [expr {3 * 2.300 * 2.720 + 1.380 * 2.720}] 4]]
+} -result [list [fixed [expr {5.980 * 3.400}] 4] [fixed [expr {3 * 2.300 * 2.720 + 1.380 * 2.720}] 4]]
 
 test area-tag-mux2 {hustl_tagmux against 2 einvp_1 and one inv_1} -body {
     lmap area [select::areas hustl_tagmux [file join $root lef] [select::kitLef]] {fixed $area 4}
-} -result {15.0144 16.2656}
+} -result {14.0760 16.2656}
 
 test area-missing {a LEF without the gang fails} -body {
     select::areas hustl_mux4 [file join $work nothing] [select::kitLef]

@@ -190,9 +190,10 @@ test area-garbled {a file that is no GDS fails} -body {
     slicebench::area [case race_window_good.txt] hustl_slice
 } -returnCodes error -match glob -result {bounding box of hustl_slice in *race_window_good.txt: *}
 
+# 122.82 um of tiles and the n-well 0.18 um past each side, 3.40 um tall
 test area-slice {the bounding box of the painted slice} -body {
     format %.4f [slicebench::area [file join $root build gds hustl_slice.gds] hustl_slice]
-} -result {500.5632}
+} -result [format %.4f [expr {(122.82 + 2 * 0.18) * 3.40}]]
 
 test area-cell {a cell that the layout lacks fails} -body {
     slicebench::area [file join $root build gds hustl_slice.gds] nokit_cell
