@@ -110,19 +110,24 @@ proc hustl::paint::gangUnit {cell devices widths nTop pBottom end} {
     return [dict create width $unitWidth rects $rects pins $pins taps [dict get $unit taps]]
 }
 
-# Height of the A pad of a gang's tri-state units, placed as gangTile
-# places it: between the widest rows, the p row taken no higher than the
-# SB pads' clearance from the shared node track allows.
-proc hustl::paint::unitMiddle {vector prefix} {
+# Rows that a gang's tri-state units are placed against: the top of the
+# widest n row, the bottom of the widest p row taken no higher than the SB
+# pads' clearance from the shared node track, and that track's height.
+proc hustl::paint::unitRows {vector prefix} {
     variable nRowBottom
     variable pRowTop
-    variable padToStrap
     variable gangTrackDown
     variable gangPadClear
     set nTop [expr {$nRowBottom + max([width $vector ${prefix}_mna], [width $vector ${prefix}_mns])}]
     set pBottom [expr {$pRowTop - max([width $vector ${prefix}_mpa], [width $vector ${prefix}_mpsb])}]
     set trackY [round5 [expr {$pRowTop - $gangTrackDown}]]
-    set pBottom [expr {min($pBottom, $trackY - $gangPadClear)}]
+    return [list $nTop [expr {min($pBottom, $trackY - $gangPadClear)}] $trackY]
+}
+
+# Height of the A pad of a gang's tri-state units.
+proc hustl::paint::unitMiddle {vector prefix} {
+    variable padToStrap
+    lassign [unitRows $vector $prefix] nTop pBottom
     return [padMiddle $nTop $pBottom $padToStrap $padToStrap]
 }
 
@@ -169,8 +174,6 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
     variable pRowTop
     variable contact
     variable metalEnclose
-    variable gangTrackDown
-    variable gangPadClear
 
     if {$count < 2 || $count > 8} {
         error "$cell: a gang has 2 to 8 inputs, not $count"
@@ -233,13 +236,7 @@ proc hustl::paint::gangTile {cell vector prefix count pins order} {
 
     set devices [lmap name {mna mns mpa mpsb} {string cat $prefix _ $name}]
     set widths [lmap device $devices {width $vector $device}]
-    lassign $widths mna mns mpa mpsb
-    set nTop [expr {$nRowBottom + max($mna, $mns)}]
-    set pBottom [expr {$pRowTop - max($mpa, $mpsb)}]
-
-    # the SB pads keep the met1 spacing from the shared node track
-    set trackY [round5 [expr {$pRowTop - $gangTrackDown}]]
-    set pBottom [expr {min($pBottom, $trackY - $gangPadClear)}]
+    lassign [unitRows $vector $prefix] nTop pBottom trackY
 
     # units, left to right
     set units {}
