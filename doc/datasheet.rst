@@ -2189,7 +2189,14 @@ both latches are open together. A pulse that is too short fails to write,
 and one that is too long lets the new data of one element run on into the
 other. The slice is written within the window in the following table,
 with every width and skew at the slice's GATE_N pins between 50 percent
-crossings, from ``benches/race_window.txt``.
+crossings, from ``benches/race_window.txt``, when the selects and tags of
+both elements are at their final levels before either GATE_N falls. The
+window was found, and the race bench holds it at tt, ss and ff, with the
+selects and tags moved 0.8 ns ahead of the GATE_N steps (Section 13) and
+with nominal devices. It carries no margin for device mismatch: with the
+PDK's mismatch models, a push and a swap at its shortest pulse failed to
+write at ss in some samples. The project's benches run neither a shorter
+lead nor the mismatch models.
 
 .. list-table::
    :header-rows: 1

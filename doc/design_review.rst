@@ -457,3 +457,25 @@ in ``signoff/pending``.
        built and shows a loaded total of about 51 minutes.
      - The stage times of every landing under ``taskset -c 0,1`` in
        ``reports/ci_stage_times.md``.
+
+7. Report on the GATE_N pulse window
+====================================
+
+A report on the datasheet's Section 14 is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or status
+   * - R28
+     - Under mismatch at ss the shortest pulse failed to write; late
+       selects lost a swap.
+     - medium
+     - Section 14 states nominal devices, no mismatch margin, selects and
+       tags set first.
+     - Datasheet only; no bench runs mismatch or late selects.
