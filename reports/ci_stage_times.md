@@ -1,28 +1,30 @@
 # CI stage times
 
-The stage times below were printed by `.ci/run` in a fresh clone of main at commit 4b37c40 (the bit pitch from the width vector, 10 tracks, with tap tracks), on two cores of this machine, with an empty environment apart from PATH, the PDK variables and FLOW_HOME:
+The stage times below were printed by `.ci/run` in fresh clones of main at commits 31c638f and 4b37c40 (the bit pitch from the width vector, 10 tracks, with tap tracks), on two cores of this machine, with an empty environment apart from PATH, the PDK variables and FLOW_HOME:
 
 ```
 env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" FLOW_HOME="$FLOW_HOME" CI=true HOME=/nonexistent \
     taskset -c 0,1 bash .ci/run
 ```
 
-The run ended in `SIGNOFF PASS hustl: 11 passed` (lock not applicable without the shared folder beside the clone), the tests in `1320 passed, 0 failed`, the kit drift check at +0.00 percent for every figure and corner, and the script in exit status 0. No other simulation ran on the machine during the run. Its stages are listed in the following table against the budget for two cores in HUSTL architecture, Section 15, beside the runs of the kit build landing at commits 934e0b6 and 266f007 (the 4.08 um drawing).
+The run at 4b37c40 ended in `SIGNOFF PASS hustl: 11 passed` (lock not applicable without the shared folder beside the clone), the tests in `1320 passed, 0 failed`, the kit drift check at +0.00 percent for every figure and corner, and the script in exit status 0. No other simulation ran on the machine during the run. Its stages are listed in the following table against the budget for two cores in HUSTL architecture, Section 15, beside the runs of the kit build landing at commits 934e0b6 and 266f007 (the 4.08 um drawing).
 
-| Stage                          | 4b37c40 (s) | 934e0b6 (s) | 266f007 (s) | Budget line                                  | Budget (s) |
-|--------------------------------|-------------|-------------|-------------|----------------------------------------------|------------|
-| install and tool checks        | 8           | 5           | 6           | install, tool checks, lock                   | 60         |
-| lock and configuration         | 3           | 2           | 2           | install, tool checks, lock                   |            |
-| netlist, paint, LEF, extract   | 29          | 21          | 26          | paint, LEF, extraction, LVS                  | 120        |
-| LVS at the distinct vector     | 31          | 22          | 25          | paint, LEF, extraction, LVS                  |            |
-| characterise, three corners    | 842         | 602         | 649         | characterisation, three corners              | 780        |
-| kit build and bound runs       | 321         | 270         | 270         | kit build and its three bound runs           | 300        |
-| tests (`make -j2 test`)        | 277         | 165         | 157         | tests                                        | 120        |
-| signoff run                    | 1177        | 909         | 802         | signoff run (logic, arcs, select bench)      | 840        |
-| slice figures (read, not run)  | 0           | 0           | 0           | signoff run (slice and race benches)         | 240        |
-| total                          | 2688        | 1996        | 1937        |                                              | 2460       |
+| Stage                          | 31c638f (s) | 4b37c40 (s) | 934e0b6 (s) | 266f007 (s) | Budget line                                  | Budget (s) |
+|--------------------------------|-------------|-------------|-------------|-------------|----------------------------------------------|------------|
+| install and tool checks        | 2           | 8           | 5           | 6           | install, tool checks, lock                   | 60         |
+| lock and configuration         | 0           | 3           | 2           | 2           | install, tool checks, lock                   |            |
+| netlist, paint, LEF, extract   | 10          | 29          | 21          | 26          | paint, LEF, extraction, LVS                  | 120        |
+| LVS at the distinct vector     | 9           | 31          | 22          | 25          | paint, LEF, extraction, LVS                  |            |
+| characterise, three corners    | 256         | 842         | 602         | 649         | characterisation, three corners              | 780        |
+| kit build and bound runs       | 116         | 321         | 270         | 270         | kit build and its three bound runs           | 300        |
+| tests (`make -j2 test`)        | 87          | 277         | 165         | 157         | tests                                        | 120        |
+| signoff run                    | 405         | 1177        | 909         | 802         | signoff run (logic, arcs, select bench)      | 840        |
+| slice figures (read, not run)  | 0           | 0           | 0           | 0           | signoff run (slice and race benches)         | 240        |
+| total                          | 886         | 2688        | 1996        | 1937        |                                              | 2460       |
 
-The run takes 44.8 minutes of the 60-minute limit. The loop on the CI grid (8 minutes in the budget) is not built yet; at its line the total would be about 53 minutes. Four stages are over their lines, and `ci:budget_lines` stays on the pending list: characterisation (842 s against 780 s), the kit stage (321 s against 300 s), the tests (277 s against 120 s) and signoff run (1177 s against the 1080 s of its two lines). The causes were not isolated. The tests now hold `tests/paint_stretch.test`, whose 21 Magic runs take about 74 s on one core, and the painters' fit and NPC tests; in signoff run the logic check took 1120 s and the arcs check 1134 s of wall time side by side, against 653 s and 755 s at 266f007. An earlier run on the same two cores at commit e42f432, stopped by three stale area tests, took 890 s to characterise and 385 s for the kit stage while tests ran on other cores of the machine; those times are not counted here.
+The run at 31c638f (a change to the datasheet's words only, the same drawing and build) took 886 s (14.8 minutes) with the same command on two cores of this machine in a later session, ended in `SIGNOFF PASS hustl: 11 passed`, `1320 passed, 0 failed` and the kit drift check at +0.00 percent, and printed the same slice figures; every stage was within its line. Each stage of more than 5 s ran 2.8 to 3.4 times faster than at 4b37c40 (signoff run's logic check 345 s and arcs check 390 s); no other simulation ran on the machine, and the cause of the difference was not isolated. The paragraph below is of the run at 4b37c40.
+
+The run at 4b37c40 takes 44.8 minutes of the 60-minute limit. The loop on the CI grid (8 minutes in the budget) is not built yet; at its line the total would be about 53 minutes. Four stages are over their lines, and `ci:budget_lines` stays on the pending list: characterisation (842 s against 780 s), the kit stage (321 s against 300 s), the tests (277 s against 120 s) and signoff run (1177 s against the 1080 s of its two lines). The causes were not isolated. The tests now hold `tests/paint_stretch.test`, whose 21 Magic runs take about 74 s on one core, and the painters' fit and NPC tests; in signoff run the logic check took 1120 s and the arcs check 1134 s of wall time side by side, against 653 s and 755 s at 266f007. An earlier run on the same two cores at commit e42f432, stopped by three stale area tests, took 890 s to characterise and 385 s for the kit stage while tests ran on other cores of the machine; those times are not counted here.
 
 The kit stage rebuilds the kit build at 75 percent through the flow, extracts and matches it, and runs the slice bench on it at tt, ss and ff. The kit build is unchanged by this landing.
 
