@@ -1,6 +1,6 @@
 # CI stage times
 
-The stage times below were printed by `.ci/run` in fresh clones of main at commits 31c638f and 4b37c40 (the bit pitch from the width vector, 10 tracks, with tap tracks), on two cores of this machine, with an empty environment apart from PATH, the PDK variables and FLOW_HOME:
+The stage times below were printed by `.ci/run` in fresh clones of main at commits 31c638f (the datasheet's pulse-window conditions) and 4b37c40 (the bit pitch from the width vector, 10 tracks, with tap tracks), on two cores of this machine, with an empty environment apart from PATH, the PDK variables and FLOW_HOME:
 
 ```
 env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" PDK="$PDK" FLOW_HOME="$FLOW_HOME" CI=true HOME=/nonexistent \
