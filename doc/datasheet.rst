@@ -2190,13 +2190,15 @@ and one that is too long lets the new data of one element run on into the
 other. The slice is written within the window in the following table,
 with every width and skew at the slice's GATE_N pins between 50 percent
 crossings, from ``benches/race_window.txt``, when the selects and tags of
-both elements are at their final levels before either GATE_N falls. The
-window was found, and the race bench holds it at tt, ss and ff, with the
-selects and tags moved 0.8 ns ahead of the GATE_N steps (Section 13) and
-with nominal devices. It carries no margin for device mismatch: with the
-PDK's mismatch models, a push and a swap at its shortest pulse failed to
-write at ss in some samples. The project's benches run neither a shorter
-lead nor the mismatch models.
+both elements are moved at least 0.8 ns ahead of the GATE_N steps, as in
+the slice bench (Section 13), and with nominal devices. Selects and tags
+that have only reached their final levels when GATE_N falls are not
+enough: in a report on this section, a hot swap with a shorter lead failed
+to write at ss. The window was found, and the race bench holds it at tt,
+ss and ff, with that lead and with nominal devices. It carries no margin
+for device mismatch: with the PDK's mismatch models, a push and a swap at
+its shortest pulse failed to write at ss in some samples. The project's
+benches run no other lead and no mismatch models.
 
 .. list-table::
    :header-rows: 1

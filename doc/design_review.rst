@@ -477,5 +477,5 @@ A report on the datasheet's Section 14 is listed in the following table.
        selects lost a swap.
      - medium
      - Section 14 states nominal devices, no mismatch margin, selects and
-       tags set first.
+       tags 0.8 ns ahead.
      - Datasheet only; no bench runs mismatch or late selects.
