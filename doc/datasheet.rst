@@ -2195,7 +2195,7 @@ the slice bench (Section 13), and with nominal devices. Selects and tags
 that have only reached their final levels when GATE_N falls are not
 enough: in a report on this section, a hot swap with a shorter lead failed
 to write at ss. The window was found, and the race bench holds it at tt,
-ss and ff, with that lead and with nominal devices. It carries no margin
+ss and ff, under these two conditions. It carries no margin
 for device mismatch: with the PDK's mismatch models, a push and a swap at
 its shortest pulse failed to write at ss in some samples. The project's
 benches run no other lead and no mismatch models.

@@ -22,7 +22,7 @@ The run at 4b37c40 ended in `SIGNOFF PASS hustl: 11 passed` (lock not applicable
 | slice figures (read, not run)  | 0           | 0           | 0           | 0           | 0           | signoff run (slice and race benches)         | 240        |
 | total                          | 1231        | 886         | 2688        | 1996        | 1937        |                                              | 2460       |
 
-The run at b074e8a (a change to the datasheet's and the design review's words only, the same drawing and build) took 1231 s (20.5 minutes, `real` of `time`) with the same command on two cores of this machine in the next session, in a clone at /work/ci-b074, and ended in `SIGNOFF PASS hustl: 12 passed`: beside that clone the locked limits were found, so the lock check ran and passed (2 of 2 items) where the earlier runs had it not applicable. The tests printed `1320 passed, 0 failed`, the kit drift check +0.00 percent at every figure and corner, and the slice figures were those of the runs below. The tests took 129 s against their 120 s line; every other stage was within its line. In signoff run the logic check took 476 s and the arcs check 543 s. No other simulation ran on the machine.
+The run at b074e8a (a change to the datasheet's and the design review's words only, the same drawing and build) took 1231 s (20.5 minutes, `real` of `time`) with the same command on two cores of this machine in the next session, in a clone placed beside the folder that holds the locked limits, and ended in `SIGNOFF PASS hustl: 12 passed`: beside that clone the locked limits were found, so the lock check ran and passed (2 of 2 items) where the earlier runs had it not applicable. The tests printed `1320 passed, 0 failed`, the kit drift check +0.00 percent at every figure and corner, and the slice figures were those of the runs below. The tests took 129 s against their 120 s line; every other stage was within its line. In signoff run the logic check took 476 s and the arcs check 543 s. No other simulation ran on the machine.
 
 The run at 31c638f (a change to the datasheet's words only, the same drawing and build) took 886 s (14.8 minutes) with the same command on two cores of this machine in a later session, ended in `SIGNOFF PASS hustl: 11 passed`, `1320 passed, 0 failed` and the kit drift check at +0.00 percent, and printed the same slice figures; every stage was within its line. Each stage of more than 5 s ran 2.8 to 3.4 times faster than at 4b37c40 (signoff run's logic check 345 s and arcs check 390 s); no other simulation ran on the machine, and the cause of the difference was not isolated. The paragraph below is of the run at 4b37c40.
 
